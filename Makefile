@@ -1,0 +1,66 @@
+# Thiloq build, tests and sign-off
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/thiloq.toml
+BUILD := build
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all netlist rtl behav test loop loop-behav signoff check clean
+
+all: netlist rtl behav
+
+# Top-level schematic, netlisted by xschem
+netlist: $(BUILD)/xschem/thiloq_analog.spice
+
+$(BUILD)/xschem/thiloq_analog.spice: xschem/thiloq_analog.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	cd xschem && xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory' -o ../$(BUILD)/xschem thiloq_analog.sch
+	grep -q '^\.subckt thiloq_analog' $@
+
+# Controller for the loop bench's d_cosim
+rtl: $(BUILD)/rtl/loop_ctrl.vvp $(BUILD)/rtl/loop_ctrl_behav.vvp $(BUILD)/rtl/synth.log
+
+# The wrapper comes first so that the RTL takes its timescale
+$(BUILD)/rtl/loop_ctrl.vvp: $(RTL) benches/loop_ctrl.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ -s loop_ctrl benches/loop_ctrl.sv $(RTL)
+
+# The behavioural loop starts from the codes at which its DCO model runs at
+# 2.000 GHz, and needs no settling time before the divider release
+$(BUILD)/rtl/loop_ctrl_behav.vvp: $(RTL) benches/loop_ctrl.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ -s loop_ctrl -Ploop_ctrl.PRESET_PVT=16 -Ploop_ctrl.PRESET_ACQ=10 -Ploop_ctrl.HOLD_CYCLES=1 benches/loop_ctrl.sv $(RTL)
+
+# Synthesis with no latch and no netlist problem
+$(BUILD)/rtl/synth.log: $(RTL)
+	mkdir -p $(BUILD)/rtl
+	TMPDIR=/tmp yosys -l $@.tmp -q -p "read_slang $(RTL); synth -top ctrl; check -assert; select -assert-none t:\$$*latch* t:\$$_DLATCH*"
+	mv $@.tmp $@
+
+# Behavioural DCO for bring-up and the settling run
+behav: $(BUILD)/behav/dco_va.osdi
+
+$(BUILD)/behav/dco_va.osdi: circuits/behavioural/dco_va.va
+	mkdir -p $(BUILD)/behav
+	openvaf -o $@ $<
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# Bring-up loop with the behavioural DCO, divider and detector
+loop-behav: all
+	$(SIGNOFF) sim $(CONFIG) loop_behav --corner tt
+
+# Main job: the whole transistor loop at the typical corner
+loop: all
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+check: test
+	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,260 @@
+Thiloq DCO range, bank steps and amplitude
+
+* supplies, the core on its own source to read its current
+vcore vdd_core 0 {vdd}
+vlogic vdd 0 {vdd}
+.csparam supply={vdd}
+
+* 100 uA into ib through a PMOS mirror, standing in for the bias block, so the core sees a real source
+ibias bias_ref 0 dc 100u
+x_mp_bias_ref bias_ref bias_ref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=1.52p ps=10.72u pd=9.52u
+x_mp_bias_out ib bias_ref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=1.52p ps=10.72u pd=9.52u
+x_wire_ib ib 0 cparasitic c=50f
+
+* codes: each bit is driven by a kit inverter, so its source holds the complement
+.param trk_units=0
+v_pvt4 pvt4_b 0 dc {vdd}
+x_drive_pvt4 pvt4 pvt4_b vdd 0 sg13g2_inv_1
+v_pvt3 pvt3_b 0 dc {vdd}
+x_drive_pvt3 pvt3 pvt3_b vdd 0 sg13g2_inv_1
+v_pvt2 pvt2_b 0 dc {vdd}
+x_drive_pvt2 pvt2 pvt2_b vdd 0 sg13g2_inv_1
+v_pvt1 pvt1_b 0 dc {vdd}
+x_drive_pvt1 pvt1 pvt1_b vdd 0 sg13g2_inv_1
+v_pvt0 pvt0_b 0 dc {vdd}
+x_drive_pvt0 pvt0 pvt0_b vdd 0 sg13g2_inv_1
+v_acq4 acq4_b 0 dc {vdd}
+x_drive_acq4 acq4 acq4_b vdd 0 sg13g2_inv_1
+v_acq3 acq3_b 0 dc {vdd}
+x_drive_acq3 acq3 acq3_b vdd 0 sg13g2_inv_1
+v_acq2 acq2_b 0 dc {vdd}
+x_drive_acq2 acq2 acq2_b vdd 0 sg13g2_inv_1
+v_acq1 acq1_b 0 dc {vdd}
+x_drive_acq1 acq1 acq1_b vdd 0 sg13g2_inv_1
+v_acq0 acq0_b 0 dc {vdd}
+x_drive_acq0 acq0 acq0_b vdd 0 sg13g2_inv_1
+v_trk0 trk0_b 0 dc {0 < trk_units ? 0 : vdd}
+x_drive_trk0 trk0 trk0_b vdd 0 sg13g2_inv_1
+v_trk1 trk1_b 0 dc {1 < trk_units ? 0 : vdd}
+x_drive_trk1 trk1 trk1_b vdd 0 sg13g2_inv_1
+v_trk2 trk2_b 0 dc {2 < trk_units ? 0 : vdd}
+x_drive_trk2 trk2 trk2_b vdd 0 sg13g2_inv_1
+v_trk3 trk3_b 0 dc {3 < trk_units ? 0 : vdd}
+x_drive_trk3 trk3 trk3_b vdd 0 sg13g2_inv_1
+v_trk4 trk4_b 0 dc {4 < trk_units ? 0 : vdd}
+x_drive_trk4 trk4 trk4_b vdd 0 sg13g2_inv_1
+v_trk5 trk5_b 0 dc {5 < trk_units ? 0 : vdd}
+x_drive_trk5 trk5 trk5_b vdd 0 sg13g2_inv_1
+v_trk6 trk6_b 0 dc {6 < trk_units ? 0 : vdd}
+x_drive_trk6 trk6 trk6_b vdd 0 sg13g2_inv_1
+v_trk7 trk7_b 0 dc {7 < trk_units ? 0 : vdd}
+x_drive_trk7 trk7 trk7_b vdd 0 sg13g2_inv_1
+v_trk8 trk8_b 0 dc {8 < trk_units ? 0 : vdd}
+x_drive_trk8 trk8 trk8_b vdd 0 sg13g2_inv_1
+v_trk9 trk9_b 0 dc {9 < trk_units ? 0 : vdd}
+x_drive_trk9 trk9 trk9_b vdd 0 sg13g2_inv_1
+v_trk10 trk10_b 0 dc {10 < trk_units ? 0 : vdd}
+x_drive_trk10 trk10 trk10_b vdd 0 sg13g2_inv_1
+v_trk11 trk11_b 0 dc {11 < trk_units ? 0 : vdd}
+x_drive_trk11 trk11 trk11_b vdd 0 sg13g2_inv_1
+v_trk12 trk12_b 0 dc {12 < trk_units ? 0 : vdd}
+x_drive_trk12 trk12 trk12_b vdd 0 sg13g2_inv_1
+v_trk13 trk13_b 0 dc {13 < trk_units ? 0 : vdd}
+x_drive_trk13 trk13 trk13_b vdd 0 sg13g2_inv_1
+v_trk14 trk14_b 0 dc {14 < trk_units ? 0 : vdd}
+x_drive_trk14 trk14 trk14_b vdd 0 sg13g2_inv_1
+v_trk15 trk15_b 0 dc {15 < trk_units ? 0 : vdd}
+x_drive_trk15 trk15 trk15_b vdd 0 sg13g2_inv_1
+
+* 125 MHz tracking clock through a kit inverter, first rising edge at 1 ns
+v_clock clock_b 0 pulse({vdd} 0 1n 50p 50p 3.95n 8n)
+x_drive_clock clk125 clock_b vdd 0 sg13g2_inv_2
+
+xdut vdd_core 0 tank_p tank_n ib pvt4 pvt3 pvt2 pvt1 pvt0 acq4 acq3 acq2 acq1 acq0
++ trk15 trk14 trk13 trk12 trk11 trk10 trk9 trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 clk125 dco_core
+xcoil tank_p tank_n 0 coil
+
+* next stages
+x_div_p tank_p 0 cparasitic c=10f   ; estimated load of div32
+x_div_n tank_n 0 cparasitic c=10f   ; estimated load of div32
+x_buf_p tank_p 0 cparasitic c=20f   ; estimated load of clkbuf
+x_buf_n tank_n 0 cparasitic c=20f   ; estimated load of clkbuf
+
+* admittance probe for the .ac runs, open in the transients
+i_probe tank_n tank_p dc 0 ac 1
+
+* start-up kick
+.ic v(tank_p)={vdd/2+0.002} v(tank_n)={vdd/2-0.002}
+
+.control
+let omega = 2*pi*2e9
+let cap_pvt_bit = vector(5)
+let cap_acq_bit = vector(5)
+
+* highest frequency, every bank out
+tran 10p 12n 0 10p
+let diff = v(tank_p) - v(tank_n)
+meas tran t_first when diff=0 rise=1 td=7n
+meas tran t_last when diff=0 rise=9 td=7n
+meas tran i_run avg i(vcore) from=7n to=12n
+let f_run = 8/(t_last - t_first)
+set run = $curplot
+setplot const
+let f_high = {$run}.f_run
+let idd_ma = -1e3*{$run}.i_run
+destroy $run
+
+* The same with 13 tracking units in. The run repeats the first one edge for edge, so the slow
+* settling of the tail filter after start-up drops out of the difference.
+alterparam trk_units=13
+reset
+tran 10p 12n 0 10p
+let diff = v(tank_p) - v(tank_n)
+meas tran t_first when diff=0 rise=1 td=7n
+meas tran t_last when diff=0 rise=9 td=7n
+let f_run = 8/(t_last - t_first)
+set run = $curplot
+setplot const
+let f_thirteen = {$run}.f_run
+destroy $run
+alterparam trk_units=0
+reset
+
+* .ac susceptance at 2 GHz of every bank bit alone, the coil included
+ac lin 1 2e9 2e9
+let c_run = imag(1/(v(tank_p) - v(tank_n)))/omega
+set run = $curplot
+setplot const
+let cap_out = {$run}.c_run
+destroy $run
+foreach bank pvt acq
+  foreach i 0 1 2 3 4
+    alter v_$bank$i dc = 0
+    ac lin 1 2e9 2e9
+    let c_run = imag(1/(v(tank_p) - v(tank_n)))/omega
+    set run = $curplot
+    setplot const
+    let cap_{$bank}_bit[$i] = {$run}.c_run - cap_out
+    destroy $run
+    alter v_$bank$i dc = $&supply
+  end
+end
+let cap_in = cap_out + 5*mean(cap_pvt_bit) + 5*mean(cap_acq_bit)
+
+* lowest frequency, every bank in
+alterparam trk_units=16
+reset
+foreach i 4 3 2 1 0
+  alter v_pvt$i dc = 0
+  alter v_acq$i dc = 0
+end
+tran 10p 12n 0 10p
+let diff = v(tank_p) - v(tank_n)
+meas tran t_first when diff=0 rise=1 td=7n
+meas tran t_last when diff=0 rise=8 td=7n
+let f_run = 7/(t_last - t_first)
+set run = $curplot
+setplot const
+let f_low = {$run}.f_run
+destroy $run
+
+* amplitude with the tail at 80 %, every bank in for the lowest tank Q
+alter ibias dc = 80u
+tran 10p 12n 0 10p
+let diff = v(tank_p) - v(tank_n)
+meas tran swing_high max diff from=9n to=12n
+meas tran swing_low min diff from=9n to=12n
+let amp_run = (swing_high - swing_low)/2
+set run = $curplot
+setplot const
+let amp_v = {$run}.amp_run
+destroy $run
+
+* The tank obeys 1/(2 pi f)^2 = L (c + c_extra), with c the .ac susceptance over omega.
+* The dynamic tracking flops sit in whatever state leakage gives them in the operating point,
+* which c_extra takes in. The 13-unit run gives the tracking unit, so the three transients fix
+* L, c_extra and the unit.
+let k_high = 1/(2*pi*f_high)^2
+let k_thirteen = 1/(2*pi*f_thirteen)^2
+let k_low = 1/(2*pi*f_low)^2
+let l_eff = (k_low - k_high - 16*(k_thirteen - k_high)/13)/(cap_in - cap_out)
+let trk_unit = (k_thirteen - k_high)/(13*l_eff)
+let c_extra = k_high/l_eff - cap_out
+let code = vector(32)
+let cap_pvt = 0*code
+let cap_acq = 0*code
+foreach i 0 1 2 3 4
+  let weight = 2^$i
+  let bit = floor(code/weight) - 2*floor(code/(2*weight))
+  let cap_pvt = cap_pvt + bit*cap_pvt_bit[$i]
+  let cap_acq = cap_acq + bit*cap_acq_bit[$i]
+end
+
+* PVT code nearest 2.000 GHz at acquisition 10 and tracking 8, then the acquisition code
+let f_pvt = 1/(2*pi*sqrt(l_eff*(cap_out + c_extra + cap_pvt + cap_acq[10] + 8*trk_unit)))
+let miss = abs(f_pvt - 2e9)
+let pvt_code = 0
+foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  if miss[$i] < miss[pvt_code]
+    let pvt_code = $i
+  end
+end
+let f_acq = 1/(2*pi*sqrt(l_eff*(cap_out + c_extra + cap_pvt[pvt_code] + cap_acq + 8*trk_unit)))
+let miss = abs(f_acq - 2e9)
+let acq_code = 0
+foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  if miss[$i] < miss[acq_code]
+    let acq_code = $i
+  end
+end
+
+* steps at the operating point, tracking 8, where every bank step scales alike
+let c_centre = cap_out + c_extra + cap_pvt[pvt_code] + cap_acq[acq_code] + 8*trk_unit
+let f_centre = 1/(2*pi*sqrt(l_eff*c_centre))
+let pvt_steps = cap_pvt[1,31] - cap_pvt[0,30]
+let acq_steps = cap_acq[1,31] - cap_acq[0,30]
+let pvt_step_max = f_centre - 1/(2*pi*sqrt(l_eff*(c_centre + vecmax(pvt_steps))))
+let pvt_step_min = f_centre - 1/(2*pi*sqrt(l_eff*(c_centre + vecmin(pvt_steps))))
+let acq_step_max = f_centre - 1/(2*pi*sqrt(l_eff*(c_centre + vecmax(acq_steps))))
+let acq_step_min = f_centre - 1/(2*pi*sqrt(l_eff*(c_centre + vecmin(acq_steps))))
+let acq_span = f_centre - 1/(2*pi*sqrt(l_eff*(c_centre + cap_acq[31])))
+let trk_usable = f_centre - 1/(2*pi*sqrt(l_eff*(c_centre + 13*trk_unit)))
+let trk_step = f_centre - 1/(2*pi*sqrt(l_eff*(c_centre + trk_unit)))
+
+let fmin_ghz = f_low/1e9
+let fmax_ghz = f_high/1e9
+let acq_span_over_pvt_step = acq_span/pvt_step_max
+let trk_usable_over_acq_step = trk_usable/acq_step_max
+let trk_step_khz = trk_step/1e3
+let fcentre_ghz = f_centre/1e9
+let pvt_step_mhz = pvt_step_max/1e6
+let pvt_min_step_mhz = pvt_step_min/1e6
+let acq_step_mhz = acq_step_max/1e6
+let acq_min_step_mhz = acq_step_min/1e6
+let acq_span_mhz = acq_span/1e6
+let trk_usable_mhz = trk_usable/1e6
+let trk_unit_ff = trk_unit*1e15
+let pvt_unit_ff = cap_pvt_bit[0]*1e15
+let acq_unit_ff = cap_acq_bit[0]*1e15
+
+echo fmin_ghz = $&fmin_ghz
+echo fmax_ghz = $&fmax_ghz
+echo acq_span_over_pvt_step = $&acq_span_over_pvt_step
+echo trk_usable_over_acq_step = $&trk_usable_over_acq_step
+echo trk_step_khz = $&trk_step_khz
+echo amp_v = $&amp_v
+echo pvt_code = $&pvt_code
+echo acq_code = $&acq_code
+echo fcentre_ghz = $&fcentre_ghz
+echo pvt_step_mhz = $&pvt_step_mhz
+echo pvt_min_step_mhz = $&pvt_min_step_mhz
+echo acq_step_mhz = $&acq_step_mhz
+echo acq_min_step_mhz = $&acq_min_step_mhz
+echo acq_span_mhz = $&acq_span_mhz
+echo trk_usable_mhz = $&trk_usable_mhz
+echo idd_ma = $&idd_ma
+echo pvt_unit_ff = $&pvt_unit_ff
+echo acq_unit_ff = $&acq_unit_ff
+echo trk_unit_ff = $&trk_unit_ff
+.endc
+.end

@@ -1,0 +1,420 @@
+* Thiloq LC DCO core: cross-coupled pair, tail mirror, three capacitor banks and the tracking flops
+
+.subckt dco_core vdd vss tank_p tank_n ib pvt4 pvt3 pvt2 pvt1 pvt0 acq4 acq3 acq2 acq1 acq0
++ trk15 trk14 trk13 trk12 trk11 trk10 trk9 trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 clk125
+
+* tail mirror
+x_mn_ref ib ib vss vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; four 2u fingers, low Vdsat for tail headroom
+x_rtail ib tail_gate vss rppd w=0.5u l=40u   ; about 21 kohm, pole near 1.5 MHz with the tail gate
+x_ctail tail_gate vss cap_cmim w=36u l=36u   ; about 2 pF, keeps tank ripple off the mirror
+x_mn_tail tail tail_gate vss vss sg13_lv_nmos w=504u l=0.5u ng=252 as=96.36p ad=95.76p ps=604.4u pd=599.8u   ; 63 reference units, 6.3 mA
+
+* cross-coupled pair
+x_mp_left tank_p tank_n vdd vdd sg13_lv_pmos w=1600u l=0.26u ng=320 as=305.5p ad=304p ps=1732u pd=1722u   ; 2x min L for flicker, wide for headroom and start-up at ss
+x_mp_right tank_n tank_p vdd vdd sg13_lv_pmos w=1600u l=0.26u ng=320 as=305.5p ad=304p ps=1732u pd=1722u   ; 2x min L for flicker, wide for headroom and start-up at ss
+x_mn_left tank_p tank_n tail vss sg13_lv_nmos w=400u l=0.26u ng=100 as=77.2p ad=76p ps=446.6u pd=438u   ; 2x min L for flicker, wide for headroom and start-up at ss
+x_mn_right tank_n tank_p tail vss sg13_lv_nmos w=400u l=0.26u ng=100 as=77.2p ad=76p ps=446.6u pd=438u   ; 2x min L for flicker, wide for headroom and start-up at ss
+
+* fixed tank capacitance
+x_cfix_left tank_p tank_n cap_cmim w=13.97u l=13.97u   ; sets the band, split to keep the plates symmetric
+x_cfix_right tank_n tank_p cap_cmim w=13.97u l=13.97u
+
+* estimated wire load of the tank, banks spread over about 150 um
+x_wire_p tank_p vss cparasitic c=40f
+x_wire_n tank_n vss cparasitic c=40f
+
+* PVT bank, binary, 75 fF differential unit
+x_cpvt4_left tank_p pvt4_left cap_cmim w=167.519u l=10.498u   ; 16 units, area trimmed for linearity
+x_cpvt4_right tank_n pvt4_right cap_cmim w=167.519u l=10.498u
+x_mn_pvt4_switch pvt4_left pvt4 pvt4_right vss sg13_lv_nmos w=512u l=0.13u ng=128 as=98.48p ad=97.28p ps=569.2u pd=560.6u   ; 16 x unit, same Ron C as bit 0
+x_mn_pvt4_down_left pvt4_left pvt4 vss vss sg13_lv_nmos w=8u l=0.5u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u   ; weak, above the plate reactance
+x_mn_pvt4_down_right pvt4_right pvt4 vss vss sg13_lv_nmos w=8u l=0.5u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u   ; weak, above the plate reactance
+x_mp_pvt4_up_left pvt4_left pvt4 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u   ; weak, above the plate reactance
+x_mp_pvt4_up_right pvt4_right pvt4 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u   ; weak, above the plate reactance
+
+x_cpvt3_left tank_p pvt3_left cap_cmim w=83.767u l=10.498u   ; 8 units, area trimmed for linearity
+x_cpvt3_right tank_n pvt3_right cap_cmim w=83.767u l=10.498u
+x_mn_pvt3_switch pvt3_left pvt3 pvt3_right vss sg13_lv_nmos w=256u l=0.13u ng=64 as=49.84p ad=48.64p ps=288.9u pd=280.3u   ; 8 x unit, same Ron C as bit 0
+x_mn_pvt3_down_left pvt3_left pvt3 vss vss sg13_lv_nmos w=4u l=0.5u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u   ; weak, above the plate reactance
+x_mn_pvt3_down_right pvt3_right pvt3 vss vss sg13_lv_nmos w=4u l=0.5u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u   ; weak, above the plate reactance
+x_mp_pvt3_up_left pvt3_left pvt3 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u   ; weak, above the plate reactance
+x_mp_pvt3_up_right pvt3_right pvt3 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u   ; weak, above the plate reactance
+
+x_cpvt2_left tank_p pvt2_left cap_cmim w=41.895u l=10.498u   ; 4 units, area trimmed for linearity
+x_cpvt2_right tank_n pvt2_right cap_cmim w=41.895u l=10.498u
+x_mn_pvt2_switch pvt2_left pvt2 pvt2_right vss sg13_lv_nmos w=128u l=0.13u ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u   ; 4 x unit, same Ron C as bit 0
+x_mn_pvt2_down_left pvt2_left pvt2 vss vss sg13_lv_nmos w=2u l=0.5u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u   ; weak, above the plate reactance
+x_mn_pvt2_down_right pvt2_right pvt2 vss vss sg13_lv_nmos w=2u l=0.5u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u   ; weak, above the plate reactance
+x_mp_pvt2_up_left pvt2_left pvt2 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u   ; weak, above the plate reactance
+x_mp_pvt2_up_right pvt2_right pvt2 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u   ; weak, above the plate reactance
+
+x_cpvt1_left tank_p pvt1_left cap_cmim w=20.959u l=10.498u   ; 2 units, area trimmed for linearity
+x_cpvt1_right tank_n pvt1_right cap_cmim w=20.959u l=10.498u
+x_mn_pvt1_switch pvt1_left pvt1 pvt1_right vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u   ; 2 x unit, same Ron C as bit 0
+x_mn_pvt1_down_left pvt1_left pvt1 vss vss sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u   ; weak, above the plate reactance
+x_mn_pvt1_down_right pvt1_right pvt1 vss vss sg13_lv_nmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u   ; weak, above the plate reactance
+x_mp_pvt1_up_left pvt1_left pvt1 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u   ; weak, above the plate reactance
+x_mp_pvt1_up_right pvt1_right pvt1 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u   ; weak, above the plate reactance
+
+x_cpvt0_left tank_p pvt0_left cap_cmim w=10.498u l=10.498u   ; unit cap
+x_cpvt0_right tank_n pvt0_right cap_cmim w=10.498u l=10.498u
+x_mn_pvt0_switch pvt0_left pvt0 pvt0_right vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u   ; unit switch, Ron well below the unit reactance
+x_mn_pvt0_down_left pvt0_left pvt0 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak, above the plate reactance
+x_mn_pvt0_down_right pvt0_right pvt0 vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak, above the plate reactance
+x_mp_pvt0_up_left pvt0_left pvt0 vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak, above the plate reactance
+x_mp_pvt0_up_right pvt0_right pvt0 vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak, above the plate reactance
+
+* acquisition bank, binary, 7.3 fF differential unit
+x_cacq4_left tank_p acq4_left cap_cmim w=51.983u l=3.353u   ; 16 units, area trimmed for linearity
+x_cacq4_right tank_n acq4_right cap_cmim w=51.983u l=3.353u
+x_mn_acq4_switch acq4_left acq4 acq4_right vss sg13_lv_nmos w=51.2u l=0.13u ng=16 as=10.69p ad=9.728p ps=64.28u pd=57.28u   ; 16 x unit, same Ron C as bit 0
+x_mn_acq4_down_left acq4_left acq4 vss vss sg13_lv_nmos w=2.4u l=0.5u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u   ; weak, above the plate reactance
+x_mn_acq4_down_right acq4_right acq4 vss vss sg13_lv_nmos w=2.4u l=0.5u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u   ; weak, above the plate reactance
+x_mp_acq4_up_left acq4_left acq4 vdd vdd sg13_lv_pmos w=2.4u l=0.5u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u   ; weak, above the plate reactance
+x_mp_acq4_up_right acq4_right acq4 vdd vdd sg13_lv_pmos w=2.4u l=0.5u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u   ; weak, above the plate reactance
+
+x_cacq3_left tank_p acq3_left cap_cmim w=26.047u l=3.353u   ; 8 units, area trimmed for linearity
+x_cacq3_right tank_n acq3_right cap_cmim w=26.047u l=3.353u
+x_mn_acq3_switch acq3_left acq3 acq3_right vss sg13_lv_nmos w=25.6u l=0.13u ng=8 as=5.824p ad=4.864p ps=35.64u pd=28.64u   ; 8 x unit, same Ron C as bit 0
+x_mn_acq3_down_left acq3_left acq3 vss vss sg13_lv_nmos w=1.2u l=0.5u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u   ; weak, above the plate reactance
+x_mn_acq3_down_right acq3_right acq3 vss vss sg13_lv_nmos w=1.2u l=0.5u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u   ; weak, above the plate reactance
+x_mp_acq3_up_left acq3_left acq3 vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u   ; weak, above the plate reactance
+x_mp_acq3_up_right acq3_right acq3 vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u   ; weak, above the plate reactance
+
+x_cacq2_left tank_p acq2_left cap_cmim w=13.076u l=3.353u   ; 4 units, area trimmed for linearity
+x_cacq2_right tank_n acq2_right cap_cmim w=13.076u l=3.353u
+x_mn_acq2_switch acq2_left acq2 acq2_right vss sg13_lv_nmos w=12.8u l=0.13u ng=4 as=3.392p ad=2.432p ps=21.32u pd=14.32u   ; 4 x unit, same Ron C as bit 0
+x_mn_acq2_down_left acq2_left acq2 vss vss sg13_lv_nmos w=0.6u l=0.5u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u   ; weak, above the plate reactance
+x_mn_acq2_down_right acq2_right acq2 vss vss sg13_lv_nmos w=0.6u l=0.5u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u   ; weak, above the plate reactance
+x_mp_acq2_up_left acq2_left acq2 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u   ; weak, above the plate reactance
+x_mp_acq2_up_right acq2_right acq2 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u   ; weak, above the plate reactance
+
+x_cacq1_left tank_p acq1_left cap_cmim w=6.590u l=3.353u   ; 2 units, area trimmed for linearity
+x_cacq1_right tank_n acq1_right cap_cmim w=6.590u l=3.353u
+x_mn_acq1_switch acq1_left acq1 acq1_right vss sg13_lv_nmos w=6.4u l=0.13u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u   ; 2 x unit, same Ron C as bit 0
+x_mn_acq1_down_left acq1_left acq1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u   ; weak, above the plate reactance
+x_mn_acq1_down_right acq1_right acq1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u   ; weak, above the plate reactance
+x_mp_acq1_up_left acq1_left acq1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u   ; weak, above the plate reactance
+x_mp_acq1_up_right acq1_right acq1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u   ; weak, above the plate reactance
+
+x_cacq0_left tank_p acq0_left cap_cmim w=3.353u l=3.353u   ; unit cap
+x_cacq0_right tank_n acq0_right cap_cmim w=3.353u l=3.353u
+x_mn_acq0_switch acq0_left acq0 acq0_right vss sg13_lv_nmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u   ; unit switch, Ron well below the unit reactance
+x_mn_acq0_down_left acq0_left acq0 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, above the plate reactance
+x_mn_acq0_down_right acq0_right acq0 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, above the plate reactance
+x_mp_acq0_up_left acq0_left acq0 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, above the plate reactance
+x_mp_acq0_up_right acq0_right acq0 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, above the plate reactance
+
+* tracking clock, wire loads estimated over 16 flops
+x_wire_clk125 clk125 vss cparasitic c=20f
+x_clkbuf clock clk125 vdd vss sg13g2_buf_4
+x_wire_clock clock vss cparasitic c=40f
+
+* tracking cells: TSPC flop, driver and switched pair
+* The flops are dynamic. While clk125 is stopped (divider reset) each code is held by charge
+* on one node, so such stops must stay short.
+x_mp_trk0_in trk0_xs trk0 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mp_trk0_x trk0_x clock trk0_xs vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk0_x trk0_x trk0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk0_y trk0_y clock vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk0_y trk0_y trk0_x trk0_ys vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk0_yclk trk0_ys clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk0_b trk0_b trk0_y vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk0_b trk0_b trk0_y trk0_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk0_bclk trk0_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk0_drive trk0_on trk0_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, light switch gate
+x_mn_trk0_drive trk0_on trk0_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, light switch gate
+x_ctrk0_left tank_p trk0_left cap_cmim w=1.14u l=1.14u   ; minimum cap_cmim
+x_ctrk0_right tank_n trk0_right cap_cmim w=1.14u l=1.14u
+x_mn_trk0_switch trk0_left trk0_on trk0_right vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   ; off-state junction trims the step to 125 kHz
+x_mn_trk0_down_left trk0_left trk0_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mn_trk0_down_right trk0_right trk0_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mp_trk0_up_left trk0_left trk0_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+x_mp_trk0_up_right trk0_right trk0_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+
+x_mp_trk1_in trk1_xs trk1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mp_trk1_x trk1_x clock trk1_xs vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk1_x trk1_x trk1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk1_y trk1_y clock vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk1_y trk1_y trk1_x trk1_ys vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk1_yclk trk1_ys clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk1_b trk1_b trk1_y vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk1_b trk1_b trk1_y trk1_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk1_bclk trk1_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk1_drive trk1_on trk1_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, light switch gate
+x_mn_trk1_drive trk1_on trk1_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, light switch gate
+x_ctrk1_left tank_p trk1_left cap_cmim w=1.14u l=1.14u   ; minimum cap_cmim
+x_ctrk1_right tank_n trk1_right cap_cmim w=1.14u l=1.14u
+x_mn_trk1_switch trk1_left trk1_on trk1_right vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   ; off-state junction trims the step to 125 kHz
+x_mn_trk1_down_left trk1_left trk1_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mn_trk1_down_right trk1_right trk1_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mp_trk1_up_left trk1_left trk1_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+x_mp_trk1_up_right trk1_right trk1_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+
+x_mp_trk2_in trk2_xs trk2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mp_trk2_x trk2_x clock trk2_xs vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk2_x trk2_x trk2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk2_y trk2_y clock vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk2_y trk2_y trk2_x trk2_ys vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk2_yclk trk2_ys clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk2_b trk2_b trk2_y vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk2_b trk2_b trk2_y trk2_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk2_bclk trk2_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk2_drive trk2_on trk2_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, light switch gate
+x_mn_trk2_drive trk2_on trk2_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, light switch gate
+x_ctrk2_left tank_p trk2_left cap_cmim w=1.14u l=1.14u   ; minimum cap_cmim
+x_ctrk2_right tank_n trk2_right cap_cmim w=1.14u l=1.14u
+x_mn_trk2_switch trk2_left trk2_on trk2_right vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   ; off-state junction trims the step to 125 kHz
+x_mn_trk2_down_left trk2_left trk2_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mn_trk2_down_right trk2_right trk2_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mp_trk2_up_left trk2_left trk2_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+x_mp_trk2_up_right trk2_right trk2_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+
+x_mp_trk3_in trk3_xs trk3 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mp_trk3_x trk3_x clock trk3_xs vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk3_x trk3_x trk3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk3_y trk3_y clock vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk3_y trk3_y trk3_x trk3_ys vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk3_yclk trk3_ys clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk3_b trk3_b trk3_y vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk3_b trk3_b trk3_y trk3_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk3_bclk trk3_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk3_drive trk3_on trk3_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, light switch gate
+x_mn_trk3_drive trk3_on trk3_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, light switch gate
+x_ctrk3_left tank_p trk3_left cap_cmim w=1.14u l=1.14u   ; minimum cap_cmim
+x_ctrk3_right tank_n trk3_right cap_cmim w=1.14u l=1.14u
+x_mn_trk3_switch trk3_left trk3_on trk3_right vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   ; off-state junction trims the step to 125 kHz
+x_mn_trk3_down_left trk3_left trk3_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mn_trk3_down_right trk3_right trk3_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mp_trk3_up_left trk3_left trk3_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+x_mp_trk3_up_right trk3_right trk3_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+
+x_mp_trk4_in trk4_xs trk4 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mp_trk4_x trk4_x clock trk4_xs vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk4_x trk4_x trk4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk4_y trk4_y clock vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk4_y trk4_y trk4_x trk4_ys vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk4_yclk trk4_ys clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk4_b trk4_b trk4_y vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk4_b trk4_b trk4_y trk4_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk4_bclk trk4_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk4_drive trk4_on trk4_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, light switch gate
+x_mn_trk4_drive trk4_on trk4_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, light switch gate
+x_ctrk4_left tank_p trk4_left cap_cmim w=1.14u l=1.14u   ; minimum cap_cmim
+x_ctrk4_right tank_n trk4_right cap_cmim w=1.14u l=1.14u
+x_mn_trk4_switch trk4_left trk4_on trk4_right vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   ; off-state junction trims the step to 125 kHz
+x_mn_trk4_down_left trk4_left trk4_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mn_trk4_down_right trk4_right trk4_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mp_trk4_up_left trk4_left trk4_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+x_mp_trk4_up_right trk4_right trk4_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+
+x_mp_trk5_in trk5_xs trk5 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mp_trk5_x trk5_x clock trk5_xs vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk5_x trk5_x trk5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk5_y trk5_y clock vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk5_y trk5_y trk5_x trk5_ys vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk5_yclk trk5_ys clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk5_b trk5_b trk5_y vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk5_b trk5_b trk5_y trk5_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk5_bclk trk5_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk5_drive trk5_on trk5_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, light switch gate
+x_mn_trk5_drive trk5_on trk5_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, light switch gate
+x_ctrk5_left tank_p trk5_left cap_cmim w=1.14u l=1.14u   ; minimum cap_cmim
+x_ctrk5_right tank_n trk5_right cap_cmim w=1.14u l=1.14u
+x_mn_trk5_switch trk5_left trk5_on trk5_right vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   ; off-state junction trims the step to 125 kHz
+x_mn_trk5_down_left trk5_left trk5_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mn_trk5_down_right trk5_right trk5_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mp_trk5_up_left trk5_left trk5_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+x_mp_trk5_up_right trk5_right trk5_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+
+x_mp_trk6_in trk6_xs trk6 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mp_trk6_x trk6_x clock trk6_xs vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk6_x trk6_x trk6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk6_y trk6_y clock vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk6_y trk6_y trk6_x trk6_ys vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk6_yclk trk6_ys clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk6_b trk6_b trk6_y vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk6_b trk6_b trk6_y trk6_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk6_bclk trk6_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk6_drive trk6_on trk6_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, light switch gate
+x_mn_trk6_drive trk6_on trk6_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, light switch gate
+x_ctrk6_left tank_p trk6_left cap_cmim w=1.14u l=1.14u   ; minimum cap_cmim
+x_ctrk6_right tank_n trk6_right cap_cmim w=1.14u l=1.14u
+x_mn_trk6_switch trk6_left trk6_on trk6_right vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   ; off-state junction trims the step to 125 kHz
+x_mn_trk6_down_left trk6_left trk6_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mn_trk6_down_right trk6_right trk6_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mp_trk6_up_left trk6_left trk6_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+x_mp_trk6_up_right trk6_right trk6_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+
+x_mp_trk7_in trk7_xs trk7 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mp_trk7_x trk7_x clock trk7_xs vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk7_x trk7_x trk7 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk7_y trk7_y clock vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk7_y trk7_y trk7_x trk7_ys vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk7_yclk trk7_ys clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk7_b trk7_b trk7_y vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk7_b trk7_b trk7_y trk7_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk7_bclk trk7_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk7_drive trk7_on trk7_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, light switch gate
+x_mn_trk7_drive trk7_on trk7_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, light switch gate
+x_ctrk7_left tank_p trk7_left cap_cmim w=1.14u l=1.14u   ; minimum cap_cmim
+x_ctrk7_right tank_n trk7_right cap_cmim w=1.14u l=1.14u
+x_mn_trk7_switch trk7_left trk7_on trk7_right vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   ; off-state junction trims the step to 125 kHz
+x_mn_trk7_down_left trk7_left trk7_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mn_trk7_down_right trk7_right trk7_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mp_trk7_up_left trk7_left trk7_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+x_mp_trk7_up_right trk7_right trk7_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+
+x_mp_trk8_in trk8_xs trk8 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mp_trk8_x trk8_x clock trk8_xs vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk8_x trk8_x trk8 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk8_y trk8_y clock vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk8_y trk8_y trk8_x trk8_ys vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk8_yclk trk8_ys clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk8_b trk8_b trk8_y vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk8_b trk8_b trk8_y trk8_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk8_bclk trk8_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk8_drive trk8_on trk8_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, light switch gate
+x_mn_trk8_drive trk8_on trk8_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, light switch gate
+x_ctrk8_left tank_p trk8_left cap_cmim w=1.14u l=1.14u   ; minimum cap_cmim
+x_ctrk8_right tank_n trk8_right cap_cmim w=1.14u l=1.14u
+x_mn_trk8_switch trk8_left trk8_on trk8_right vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   ; off-state junction trims the step to 125 kHz
+x_mn_trk8_down_left trk8_left trk8_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mn_trk8_down_right trk8_right trk8_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mp_trk8_up_left trk8_left trk8_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+x_mp_trk8_up_right trk8_right trk8_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+
+x_mp_trk9_in trk9_xs trk9 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mp_trk9_x trk9_x clock trk9_xs vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk9_x trk9_x trk9 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk9_y trk9_y clock vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk9_y trk9_y trk9_x trk9_ys vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk9_yclk trk9_ys clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk9_b trk9_b trk9_y vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk9_b trk9_b trk9_y trk9_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk9_bclk trk9_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk9_drive trk9_on trk9_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, light switch gate
+x_mn_trk9_drive trk9_on trk9_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, light switch gate
+x_ctrk9_left tank_p trk9_left cap_cmim w=1.14u l=1.14u   ; minimum cap_cmim
+x_ctrk9_right tank_n trk9_right cap_cmim w=1.14u l=1.14u
+x_mn_trk9_switch trk9_left trk9_on trk9_right vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   ; off-state junction trims the step to 125 kHz
+x_mn_trk9_down_left trk9_left trk9_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mn_trk9_down_right trk9_right trk9_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mp_trk9_up_left trk9_left trk9_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+x_mp_trk9_up_right trk9_right trk9_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+
+x_mp_trk10_in trk10_xs trk10 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mp_trk10_x trk10_x clock trk10_xs vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk10_x trk10_x trk10 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk10_y trk10_y clock vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk10_y trk10_y trk10_x trk10_ys vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk10_yclk trk10_ys clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk10_b trk10_b trk10_y vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk10_b trk10_b trk10_y trk10_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk10_bclk trk10_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk10_drive trk10_on trk10_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, light switch gate
+x_mn_trk10_drive trk10_on trk10_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, light switch gate
+x_ctrk10_left tank_p trk10_left cap_cmim w=1.14u l=1.14u   ; minimum cap_cmim
+x_ctrk10_right tank_n trk10_right cap_cmim w=1.14u l=1.14u
+x_mn_trk10_switch trk10_left trk10_on trk10_right vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   ; off-state junction trims the step to 125 kHz
+x_mn_trk10_down_left trk10_left trk10_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mn_trk10_down_right trk10_right trk10_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mp_trk10_up_left trk10_left trk10_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+x_mp_trk10_up_right trk10_right trk10_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+
+x_mp_trk11_in trk11_xs trk11 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mp_trk11_x trk11_x clock trk11_xs vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk11_x trk11_x trk11 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk11_y trk11_y clock vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk11_y trk11_y trk11_x trk11_ys vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk11_yclk trk11_ys clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk11_b trk11_b trk11_y vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk11_b trk11_b trk11_y trk11_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk11_bclk trk11_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk11_drive trk11_on trk11_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, light switch gate
+x_mn_trk11_drive trk11_on trk11_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, light switch gate
+x_ctrk11_left tank_p trk11_left cap_cmim w=1.14u l=1.14u   ; minimum cap_cmim
+x_ctrk11_right tank_n trk11_right cap_cmim w=1.14u l=1.14u
+x_mn_trk11_switch trk11_left trk11_on trk11_right vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   ; off-state junction trims the step to 125 kHz
+x_mn_trk11_down_left trk11_left trk11_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mn_trk11_down_right trk11_right trk11_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mp_trk11_up_left trk11_left trk11_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+x_mp_trk11_up_right trk11_right trk11_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+
+x_mp_trk12_in trk12_xs trk12 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mp_trk12_x trk12_x clock trk12_xs vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk12_x trk12_x trk12 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk12_y trk12_y clock vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk12_y trk12_y trk12_x trk12_ys vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk12_yclk trk12_ys clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk12_b trk12_b trk12_y vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk12_b trk12_b trk12_y trk12_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk12_bclk trk12_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk12_drive trk12_on trk12_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, light switch gate
+x_mn_trk12_drive trk12_on trk12_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, light switch gate
+x_ctrk12_left tank_p trk12_left cap_cmim w=1.14u l=1.14u   ; minimum cap_cmim
+x_ctrk12_right tank_n trk12_right cap_cmim w=1.14u l=1.14u
+x_mn_trk12_switch trk12_left trk12_on trk12_right vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   ; off-state junction trims the step to 125 kHz
+x_mn_trk12_down_left trk12_left trk12_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mn_trk12_down_right trk12_right trk12_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mp_trk12_up_left trk12_left trk12_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+x_mp_trk12_up_right trk12_right trk12_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+
+x_mp_trk13_in trk13_xs trk13 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mp_trk13_x trk13_x clock trk13_xs vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk13_x trk13_x trk13 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk13_y trk13_y clock vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk13_y trk13_y trk13_x trk13_ys vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk13_yclk trk13_ys clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk13_b trk13_b trk13_y vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk13_b trk13_b trk13_y trk13_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk13_bclk trk13_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk13_drive trk13_on trk13_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, light switch gate
+x_mn_trk13_drive trk13_on trk13_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, light switch gate
+x_ctrk13_left tank_p trk13_left cap_cmim w=1.14u l=1.14u   ; minimum cap_cmim
+x_ctrk13_right tank_n trk13_right cap_cmim w=1.14u l=1.14u
+x_mn_trk13_switch trk13_left trk13_on trk13_right vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   ; off-state junction trims the step to 125 kHz
+x_mn_trk13_down_left trk13_left trk13_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mn_trk13_down_right trk13_right trk13_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mp_trk13_up_left trk13_left trk13_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+x_mp_trk13_up_right trk13_right trk13_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+
+x_mp_trk14_in trk14_xs trk14 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mp_trk14_x trk14_x clock trk14_xs vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk14_x trk14_x trk14 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk14_y trk14_y clock vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk14_y trk14_y trk14_x trk14_ys vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk14_yclk trk14_ys clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk14_b trk14_b trk14_y vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk14_b trk14_b trk14_y trk14_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk14_bclk trk14_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk14_drive trk14_on trk14_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, light switch gate
+x_mn_trk14_drive trk14_on trk14_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, light switch gate
+x_ctrk14_left tank_p trk14_left cap_cmim w=1.14u l=1.14u   ; minimum cap_cmim
+x_ctrk14_right tank_n trk14_right cap_cmim w=1.14u l=1.14u
+x_mn_trk14_switch trk14_left trk14_on trk14_right vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   ; off-state junction trims the step to 125 kHz
+x_mn_trk14_down_left trk14_left trk14_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mn_trk14_down_right trk14_right trk14_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mp_trk14_up_left trk14_left trk14_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+x_mp_trk14_up_right trk14_right trk14_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+
+x_mp_trk15_in trk15_xs trk15 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mp_trk15_x trk15_x clock trk15_xs vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk15_x trk15_x trk15 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk15_y trk15_y clock vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk15_y trk15_y trk15_x trk15_ys vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk15_yclk trk15_ys clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk15_b trk15_b trk15_y vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, 125 MHz
+x_mn_trk15_b trk15_b trk15_y trk15_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mn_trk15_bclk trk15_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, 125 MHz
+x_mp_trk15_drive trk15_on trk15_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, light switch gate
+x_mn_trk15_drive trk15_on trk15_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; min, light switch gate
+x_ctrk15_left tank_p trk15_left cap_cmim w=1.14u l=1.14u   ; minimum cap_cmim
+x_ctrk15_right tank_n trk15_right cap_cmim w=1.14u l=1.14u
+x_mn_trk15_switch trk15_left trk15_on trk15_right vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   ; off-state junction trims the step to 125 kHz
+x_mn_trk15_down_left trk15_left trk15_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mn_trk15_down_right trk15_right trk15_on vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, plate held at ground when on
+x_mp_trk15_up_left trk15_left trk15_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+x_mp_trk15_up_right trk15_right trk15_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, well above the plate reactance
+
+.ends dco_core

@@ -1,0 +1,1 @@
+"""Thiloq's own measurements on simulated waveforms."""

@@ -1,0 +1,143 @@
+"""Edge times, phase error and supply power from ngspice waveforms.
+
+The loop bench writes its waveforms with wrdata (one time column, named columns);
+`python3 -m thiloq.measure loop FILE` prints the figures that signoff judges.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+REF_PERIOD = 16e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if len(names) < 2:
+        raise MeasureError(f"{path}: no header of column names")
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if len(rows) < 2 or any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} named columns")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: non-finite values or time not increasing")
+    return {name.lower(): table[:, index] for index, name in enumerate(names)}
+
+
+def crossings(time, voltage, level, rising=True):
+    """Times at which voltage crosses level, rising or falling, by linear interpolation."""
+    above = voltage > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    v0, v1 = voltage[index], voltage[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def phase_errors(ref_edges, div_edges, window=REF_PERIOD / 2):
+    """Signed div minus reference time for each reference edge that has a divided edge within half a period.
+
+    Positive means the divided edge is late. Returns (reference edge times, errors).
+    """
+    ref_edges = np.asarray(ref_edges)
+    div_edges = np.asarray(div_edges)
+    if len(ref_edges) == 0 or len(div_edges) == 0:
+        raise MeasureError("no edges to compare")
+    nearest = np.searchsorted(div_edges, ref_edges)
+    times, errors = [], []
+    for ref, index in zip(ref_edges, nearest):
+        candidates = [div_edges[i] for i in (index - 1, index) if 0 <= i < len(div_edges)]
+        best = min(candidates, key=lambda edge: abs(edge - ref))
+        if abs(best - ref) < window:
+            times.append(ref)
+            errors.append(best - ref)
+    if not errors:
+        raise MeasureError("no divided edge lies within half a period of a reference edge")
+    return np.array(times), np.array(errors)
+
+
+def average(time, value, start, stop):
+    """Time average of value over [start, stop] by the trapezoid rule."""
+    if stop <= start or start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise MeasureError(f"averaging window {start:g} to {stop:g} s lies outside the waveform")
+    inside = (time >= start) & (time <= stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def loop_figures(columns, vdd, supplies, settle_cycles=8, power_cycles=16):
+    """start_phase_ps, final_phase_ps and power_mw of a loop run."""
+    for name in ["time", "clk_ref", "div", *supplies]:
+        if name not in columns:
+            raise MeasureError(f"waveform has no column {name}")
+    time = columns["time"]
+    ref_edges = crossings(time, columns["clk_ref"], vdd / 2, True)
+    div_edges = crossings(time, columns["div"], vdd / 2, True)
+    edge_times, errors = phase_errors(ref_edges, div_edges)
+    if len(errors) < settle_cycles + 1:
+        raise MeasureError(f"only {len(errors)} compared edges, fewer than {settle_cycles + 1}")
+    last_ref = ref_edges[-1]
+    if edge_times[-1] < last_ref - REF_PERIOD / 2:
+        raise MeasureError("the divided clock stopped before the end of the run")
+    stop = time[-1]
+    start = stop - power_cycles * REF_PERIOD
+    power = sum(-average(time, columns[name] * vdd, start, stop) for name in supplies)
+    return {
+        "start_phase_ps": abs(errors[0]) * 1e12,
+        "final_phase_ps": float(np.max(np.abs(errors[-settle_cycles:]))) * 1e12,
+        "power_mw": power * 1e3,
+        "cycles": len(errors),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="thiloq.measure")
+    parser.add_argument("what", choices=["loop"])
+    parser.add_argument("file", nargs="?", help="waveform file (default: $SIGNOFF_DIR/loop.txt)")
+    parser.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
+    parser.add_argument("--supplies", default="i_dco,i_div,i_ref,i_bias,i_buf")
+    parser.add_argument("--errors", help="write each cycle's signed phase error here")
+    args = parser.parse_args(argv)
+    try:
+        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+        path = args.file or Path(os.environ["SIGNOFF_DIR"]) / "loop.txt"
+        columns = read_wrdata(path)
+        figures = loop_figures(columns, vdd, args.supplies.split(","))
+        if args.errors:
+            time = columns["time"]
+            edge_times, errors = phase_errors(crossings(time, columns["clk_ref"], vdd / 2),
+                                              crossings(time, columns["div"], vdd / 2))
+            Path(args.errors).write_text("".join(f"{t * 1e9:.3f} {e * 1e12:.2f}\n" for t, e in zip(edge_times, errors)))
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name in ("start_phase_ps", "final_phase_ps", "power_mw"):
+        if not math.isfinite(figures[name]):
+            print(f"measure: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {figures[name]:.4g}")
+    print(f"compared_cycles = {figures['cycles']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

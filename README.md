@@ -1,0 +1,87 @@
+# Thiloq
+
+Thiloq is a 2.000 GHz integer-N bang-bang digital PLL that makes the sampling
+clock of a 2 GS/s ADC on IHP SG13G2, at 1.2 V ±5 % from −40 to 125 °C. A
+62.5 MHz reference is multiplied by 32. The LC DCO has no analog tuning line:
+three cap_cmim banks (PVT, acquisition and tracking) set its frequency, and a
+second-order MASH modulator dithers the tracking bank so that the loop corrects
+in steps of 1/8 of a tracking unit. A sense-amplifier bang-bang detector compares
+the divided clock with the reference, and a controller in SystemVerilog closes the
+loop.
+
+```
+ ref_in ─► refbuf ─► bbpd ─► early ──────────────┐   APB ◄─► ┌────────────────────────────┐
+             │        ▲ div                      └──────────►│ ctrl (SystemVerilog)        │
+             └── clk_ref ───────────────────────────────────►│ ref domain: registers,      │
+                      │                                      │ start, loop filter integral │
+             div32 ◄──┤ div_rst_n ◄──────────────────────────│ clk125 domain: kick,        │
+             5 × TSPC │ clk125 ─────────────────────────────►│ MASH-2, thermometer         │
+                ▲     │                                      └──┬────────┬─────────┬───────┘
+                │     └── clk125 ─────────┐            pvt[4:0]  acq[4:0]  trk[15:0]
+                │                         ▼                     ▼        ▼         ▼
+ bias ─► ib ─► dco_core: cross-coupled pair, tail mirror, PVT, ACQ and TRK banks, TRK flops
+                │  tank_p, tank_n ◄─► coil (pi model)
+                └──────────────► clkbuf ─► clk_p, clk_n (150 fF sampling switch each)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+Two commands do everything on a fresh machine, from the project's root. The first
+runs the main job, the whole transistor loop at the typical corner, and prints its
+figures. The second installs what the project needs, builds everything and passes
+the tests, including the whole sign-off.
+
+```
+make loop
+bash .ci/run
+```
+
+`make check` is the test command that `.ci/run` calls after installing: it runs the
+project's own tests (`pytest`), then `signoff run signoff/thiloq.toml` whole, then
+prints `signoff/pending`.
+
+The project needs `signoff`, the sign-off command installed on this machine. It runs
+every bench at the corners of `signoff/thiloq.limits.toml` and holds each figure to
+the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. A
+run that ends in `SIGNOFF OPEN` has every miss on the pending list, and
+`signoff/pending` says what each one is. The other tools come with the machine:
+ngspice 45 with d_cosim, Icarus Verilog, Yosys, xschem and OpenVAF.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | One SPICE subcircuit a block, and the behavioural DCO, divider and detector |
+| `xschem/` | Block symbols and the analog top level, netlisted by `make` into `build/xschem/` |
+| `rtl/` | The controller in SystemVerilog |
+| `benches/` | ngspice decks of the block benches and of the loop, and the loop's d_cosim wrapper |
+| `thiloq/` | Measurements on simulated waveforms |
+| `tests/` | pytest tests, with cocotb for the RTL |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `doc/` | Control sequence, design review and design failures |
+| `tools/` | Generator of the xschem symbols and top level |
+
+## Blocks
+
+| Block | Ports | Design |
+|---|---|---|
+| `bias` | vdd vss en ib | Constant-gm beta multiplier on an rppd resistor with a start-up branch, sourcing 100 µA into the DCO's tail reference. |
+| `dco_core` | vdd vss tank_p tank_n ib pvt4..0 acq4..0 trk15..0 clk125 | Complementary cross-coupled pair (1600/400 µm at 0.26 µm), NMOS tail mirrored x63 from `ib` through an RC filter, PVT (75 fF unit), acquisition (7.3 fF unit) and 16 tracking cells (0.88 fF), each a cap_cmim pair with a series switch, and 16 true-single-phase flops that retime `trk` on the rising edge of clk125. 312 transistors. |
+| `coil` | tank_p tank_n vss | Pi model of the 1.0 nH coil, Q of 10 at 2 GHz, 60 fF and 400 Ω to vss at each end. It is not drawn. |
+| `div32` | vdd vss tank_p tank_n rst_n clk125 div | AC-coupled self-biased inverters on both tank sides, then five TSPC toggle stages as an up-counter with reset. clk125 is the inverted fourth stage, `div` the fifth. |
+| `refbuf` | vdd vss ref_in clk_ref clk_ref_b | Two kit inverters. |
+| `bbpd` | vdd vss clk_ref clk_ref_b div early | StrongARM sense amplifier clocked by `clk_ref`, a NOR SR latch behind inverters, and a kit flop on the falling reference edge. `early` = 1 when `div` rose first. |
+| `clkbuf` | vdd vss tank_p tank_n clk_p clk_n | AC-coupled self-biased complementary pair, restoring inverters tied by cross-coupled inverters, and a two-stage driver into each 150 fF sampling switch. |
+| `ctrl` | see `doc/control.rst` | Registers, divider release, loop filter integral (reference domain), proportional kick, MASH-2 and thermometer encoder (clk125 domain). |
+
+Each block is one subcircuit in `circuits/`. The behavioural DCO (`dco_va.va`,
+OpenVAF), divider and detector (XSPICE) in `circuits/behavioural/` closed the loop
+first and will serve the settling run once they are fitted at each corner.
+
+## Benches
+
+BENCHES_TABLE
