@@ -29,7 +29,7 @@ $(BUILD)/rtl/loop_ctrl.vvp: $(RTL) benches/loop_ctrl.sv
 # 2.000 GHz, and needs no settling time before the divider release
 $(BUILD)/rtl/loop_ctrl_behav.vvp: $(RTL) benches/loop_ctrl.sv
 	mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -o $@ -s loop_ctrl -Ploop_ctrl.PRESET_PVT=16 -Ploop_ctrl.PRESET_ACQ=10 -Ploop_ctrl.HOLD_CYCLES=1 benches/loop_ctrl.sv $(RTL)
+	iverilog -g2012 -o $@ -s loop_ctrl -Ploop_ctrl.PRESET_PVT=16 -Ploop_ctrl.PRESET_ACQ=10 -Ploop_ctrl.PRESET_INTEGRAL=16384 -Ploop_ctrl.HOLD_CYCLES=1 benches/loop_ctrl.sv $(RTL)
 
 # Synthesis with no latch and no netlist problem
 $(BUILD)/rtl/synth.log: $(RTL)

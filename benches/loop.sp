@@ -13,8 +13,9 @@ vlogic vdd_logic 0 {vdd}
 * The divider is released on a falling reference edge, and its first edge comes
 * 16 DCO cycles after the next DCO edge, so the start phase depends on where the
 * free-running DCO is at the release. ref_delay moves the whole reference
-* against the DCO and sets that start phase.
-.param ref_delay=8n
+* against the DCO and sets that start phase: 8.085, 8.11 and 8.135 ns gave
+* 72, 48 and 522 ps in 188 ns runs of this deck, the last past the wrap.
+.param ref_delay=8.11n
 vxo xo 0 pulse(0 {vdd} {ref_delay} 200p 200p 7.8n 16n)
 xrxo xo ref_in 0 rppd w=4u l=0.8u
 
@@ -81,7 +82,7 @@ xb_pvt0 pvt0 pvt0_l vdd_logic 0 sg13g2_inv_1
 * The d_cosim outputs are still 0 when the operating point is solved, so the
 * controller's reset state (bias on, divider held, preset codes) and the settled
 * bias are given here. Codes are those of benches/loop_ctrl.sv.
-.param pvt_code=16 acq_code=21 trk_units=8
+.param pvt_code=16 acq_code=22 trk_units=4
 .ic v(bias_en)={vdd} v(div_rst_n)=0
 .ic v(pvt4)={vdd*(floor(pvt_code/16)-2*floor(pvt_code/32))} v(pvt3)={vdd*(floor(pvt_code/8)-2*floor(pvt_code/16))}
 .ic v(pvt2)={vdd*(floor(pvt_code/4)-2*floor(pvt_code/8))} v(pvt1)={vdd*(floor(pvt_code/2)-2*floor(pvt_code/4))}

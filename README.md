@@ -84,4 +84,23 @@ first and will serve the settling run once they are fitted at each corner.
 
 ## Benches
 
-BENCHES_TABLE
+| Bench | Deck | What it runs | Corners |
+|---|---|---|---|
+| `dco` | `benches/dco.sp` | Three transients (every bank out, every bank in, 13 tracking units), one with the tail at 80 %, and a single-frequency .ac of each bank bit | tt, ss, ff |
+| `div` | `benches/div.sp` | Ratio with a 2.4 GHz input, and the first edge and clk125 order after a reset released at four phases | tt, ss, ff |
+| `bias` | `benches/bias.sp` | Supply ramp of 100 ns into the tail reference and its filter | tt, ss, ff |
+| `clkbuf` | `benches/clkbuf.sp` | Duty cycle of each output into a 150 fF sampling switch, and 30 mismatch samples | tt, ss, ff |
+| `bbpd` | `benches/bbpd.sp` | Switching point of the detector by bisection, and its decision for div 5 ps early and late | tt, ss, ff |
+| `loop` | `benches/loop.sp` | The whole transistor loop with the controller through d_cosim, from preset codes in the track fast gear, 60 reference cycles | tt |
+| `loop_behav` | `benches/loop_behav.sp` | The same loop on the behavioural DCO, divider and detector, with the real controller | tt, by `make loop-behav` |
+
+The loop bench starts from PVT 16, acquisition 22 and a tracking integral of 4.25
+units, the codes at which the transistor DCO runs at 2.000 GHz at tt in this deck.
+The controller holds the divider for seven reference cycles after its reset, so
+that the DCO has settled from its start, and then releases it on a falling
+reference edge. `ref_delay` places the reference against the free-running DCO so
+that the first divided edge lands about 50 ps late. From there the loop has 60
+reference cycles to settle. `final_phase_ps` is the largest |div − ref| at the
+detector's inputs over the last 8 cycles, and `power_mw` is the mean power of the
+five analog supplies over the last 16 cycles. The controller's output inverters
+sit on their own supply and are not counted.
