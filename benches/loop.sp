@@ -14,7 +14,7 @@ vlogic vdd_logic 0 {vdd}
 * 16 DCO cycles after the next DCO edge, so the start phase depends on where the
 * free-running DCO is at the release. ref_delay moves the whole reference
 * against the DCO and sets that start phase: 8.085, 8.11 and 8.135 ns gave
-* 72, 48 and 522 ps in 188 ns runs of this deck, the last past the wrap.
+* 72, 48 and 1022 ps in 188 ns runs of this deck, the last past the wrap.
 .param ref_delay=8.11n
 vxo xo 0 pulse(0 {vdd} {ref_delay} 200p 200p 7.8n 16n)
 xrxo xo ref_in 0 rppd w=4u l=0.8u

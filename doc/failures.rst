@@ -123,3 +123,11 @@ Start phase of 230 ps
    delay, so the start phase lies anywhere in a 500 ps window. The track fast
    gear settles about 50 ps in 60 cycles, not 230 ps. The deck moves the whole
    reference against the free-running DCO (ref_delay) to set the start phase.
+
+Loop run stopped by its 45-minute time-out
+   The plan counted 450 devices at 18 µs a time point, or 13 minutes for the run.
+   The loop holds about 650 PSP devices (the DCO core alone has 312, with a
+   pull-down and a pull-up on every bank plate), and with the DCO running a
+   simulated nanosecond costs 3 to 4 s of CPU, so 1136 ns take over an hour. The
+   bench's time-out is now 100 minutes. Fewer devices in the banks and a shorter
+   hold before the divider release are the ways to bring it down.

@@ -26,7 +26,54 @@ loop.
 
 ## Results
 
-RESULTS_TABLE
+Every block figure below comes from `signoff run signoff/thiloq.toml` on a clean
+clone of this project, from the schematic (nothing is drawn or extracted yet).
+The loop figures come from shorter runs of the same deck, as the table says,
+because that sign-off run stopped the loop at the bench's old 45-minute time-out. Corners are tt
+(1.2 V, 27 °C), ss (1.14 V, 125 °C, slow passives) and ff (1.26 V, −40 °C, fast
+passives). Rows not met yet stand in `signoff/pending` and are marked so here.
+
+| Row | Limit | tt | ss | ff | Run | State |
+|---|---|---|---|---|---|---|
+| Lock on transistors, final phase error | ≤ 10 ps | not recorded yet | | | loop, schematic | first complete run is the sign-off run on landing |
+| Start phase of that run | ≥ 40 ps | 48.2 ps | | | loop deck cut to 188 ns, schematic | met in that run |
+| Analog power in that run | reported | not recorded yet | | | loop deck cut to 560 ns, schematic | printed |
+| DCO lowest frequency | ≤ 1.950 GHz | 1.828 | 1.817 | 1.823 | dco, schematic | met |
+| DCO highest frequency | ≥ 2.050 GHz | 2.195 | 2.220 | 2.148 | dco, schematic | met |
+| Acquisition span over largest PVT step | ≥ 1 | 2.96 | 2.98 | 2.91 | dco, schematic | met |
+| Usable tracking span over largest acquisition step | ≥ 1 | 1.57 | 1.41 | 1.46 | dco, schematic | met |
+| Tracking step | reported | 125.9 kHz | 125.0 kHz | 105.9 kHz | dco, schematic | printed |
+| Tank amplitude, tail at 80 %, every bank in | ≥ 0.5 V (own row) | 0.730 | 0.664 | 0.772 | dco, schematic | met |
+| Divide ratio at 2.4 GHz | 32 | 32 | 32 | 32 | div, schematic | met |
+| First divided edge after reset | 15 to 17 cycles (own row) | 16.44 | 17.10 | 15.41 | div, schematic | not met at ss, pending |
+| clk125 falls before / after each div edge | 3.5 to 4.5 ns (own rows) | 3.92 / 4.09 | 3.88 / 4.14 | 3.95 / 4.07 | div, schematic | met |
+| Bias settling after the supply ramp | ≤ 1000 ns | 162 | 213 | 117 | bias, schematic | met |
+| Output duty cycle, clk_p and clk_n | 47 to 53 % | 49.80 / 49.80 | 49.99 / 50.00 | 50.21 / 50.21 | clkbuf, schematic | met |
+| Duty cycle, 30 mismatch samples, every sample | 47 to 53 % | 48.31 to 50.88 | 48.08 to 51.24 | 49.02 to 51.20 | clkbuf, schematic | met |
+| Detector decision for div 5 ps early / late | 1 / 0 (own rows) | 1 / 0 | 1 / 0 | 1 / 0 | bbpd, schematic | met |
+| Detector switching point | reported | −1.02 ps | −1.66 ps | −0.43 ps | bbpd, schematic | printed |
+| Jitter, DJ, lock time, bandwidth (both modes), model agreement | specification | | | | model, agree | not built yet, pending |
+| Reference spur | ≤ −40 dBc | | | | spur | not built yet, pending |
+| Settling and in-lock runs at every corner | specification | | | | settle, inlock | not built yet, pending |
+| Logic bench, reset test, flow slack and violations | specification | | | | logic, flow | not built yet, pending |
+| Total power | ≤ 90 mW | | | | loop + flow | not built yet, pending (needs the routed logic) |
+
+The loop run is the whole transistor loop at tt: 60 reference cycles after the
+divider's release, 1136 ns in all, from preset codes in the track fast gear, with
+the controller's RTL in Icarus through d_cosim. The deck is deterministic, so a
+run cut short follows the full run exactly up to its end. A 50 ns slice, timed
+before the full run was planned, took 117 s of CPU with the DCO not yet
+oscillating. With the DCO running, a simulated nanosecond takes 3 to 4 s, so the
+whole run needs over an hour of CPU on one core.
+
+The bring-up loop on the behavioural DCO, divider and detector (`make loop-behav`,
+not part of the sign-off run) settled from 49.6 ps to a final error of 6 ps over
+60 cycles at tt, in about 11 minutes of CPU. No random jitter or phase noise
+figure is given yet: ngspice's devices are silent in transient, and the estimate
+from the ISF and `.noise` comes with the model.
+
+`tools/plot_loop.py` plots the phase error of a loop run, cycle by cycle, from its
+waveform file. No plot is committed until a complete run exists.
 
 ## Running it
 
@@ -104,3 +151,17 @@ reference cycles to settle. `final_phase_ps` is the largest |div − ref| at the
 detector's inputs over the last 8 cycles, and `power_mw` is the mean power of the
 five analog supplies over the last 16 cycles. The controller's output inverters
 sit on their own supply and are not counted.
+
+## Known issues
+
+- The DCO's frequency moves by about 35 MHz for each mA of tail current, through
+  the nonlinear capacitance of its wide pair. After a start, the tail filter
+  settles over about 60 ns and takes the frequency with it, which is why the loop
+  bench holds the divider for seven reference cycles. The same sensitivity will
+  show in the phase noise from the bias and tail.
+- The zero-phase restart lands the first divided edge anywhere in a window of one
+  DCO period (500 ps) after the reference edge, because the divider waits for the
+  next DCO edge after its release and adds its ripple delay. The acquire gear
+  pulls that in; the track fast gear alone cannot in 60 cycles.
+- The first divided edge comes 17.10 DCO cycles after the release at ss, past the
+  planned 16 ± 1.
