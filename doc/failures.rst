@@ -131,3 +131,10 @@ Loop run stopped by its 45-minute time-out
    simulated nanosecond costs 3 to 4 s of CPU, so 1136 ns take over an hour. The
    bench's time-out is now 100 minutes. Fewer devices in the banks and a shorter
    hold before the divider release are the ways to bring it down.
+
+Loop overshot to -36 ps and kept going
+   From a 48.2 ps start the phase crossed zero at cycle 15 and ran on at about
+   -3 ps a cycle. The DCO was still drifting up by about 0.4 MHz (3 tracking
+   units) as the tail filter settled after the seven-cycle hold, and the track
+   fast integral absorbs that only at 1/8 unit a cycle. Not fixed yet. The tail
+   must be settled at the release, or the DCO's pushing reduced.

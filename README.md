@@ -35,9 +35,9 @@ passives). Rows not met yet stand in `signoff/pending` and are marked so here.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
-| Lock on transistors, final phase error | ≤ 10 ps | not recorded yet | | | loop, schematic | first complete run is the sign-off run on landing |
+| Lock on transistors, final phase error | ≤ 10 ps | −35.7 ps at cycle 24, still falling | | | loop deck cut to 560 ns, schematic | not met yet, pending |
 | Start phase of that run | ≥ 40 ps | 48.2 ps | | | loop deck cut to 188 ns, schematic | met in that run |
-| Analog power in that run | reported | not recorded yet | | | loop deck cut to 560 ns, schematic | printed |
+| Analog power in that run | reported | 9.77 mW | | | loop deck cut to 560 ns, last 16 cycles, schematic | printed |
 | DCO lowest frequency | ≤ 1.950 GHz | 1.828 | 1.817 | 1.823 | dco, schematic | met |
 | DCO highest frequency | ≥ 2.050 GHz | 2.195 | 2.220 | 2.148 | dco, schematic | met |
 | Acquisition span over largest PVT step | ≥ 1 | 2.96 | 2.98 | 2.91 | dco, schematic | met |
@@ -65,6 +65,15 @@ run cut short follows the full run exactly up to its end. A 50 ns slice, timed
 before the full run was planned, took 117 s of CPU with the DCO not yet
 oscillating. With the DCO running, a simulated nanosecond takes 3 to 4 s, so the
 whole run needs over an hour of CPU on one core.
+
+A 560 ns run of the deck (24 cycles after the release, 36 minutes of CPU) shows
+why the lock row is not met yet. The phase starts at 48.2 ps, crosses zero at
+cycle 15 and reaches −35.7 ps at cycle 24, still moving by about −3 ps a cycle.
+The DCO is still drifting up by about 0.4 MHz (3 tracking units) when the loop
+starts, as its tail filter settles, and the track fast integral takes about 50
+cycles to absorb that. A cycle model with that drift gives about 60 ps over the
+last 8 of the 60 cycles. The fix is in the DCO (a settled tail at the release, or
+less pushing) rather than in the loop's gains.
 
 The bring-up loop on the behavioural DCO, divider and detector (`make loop-behav`,
 not part of the sign-off run) settled from 49.6 ps to a final error of 6 ps over
