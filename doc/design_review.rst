@@ -62,8 +62,10 @@ First review
      - The loop and agree runs start in the track fast gear and run 60
        reference cycles. The tracking flops are compact true-single-phase
        flops. The settle run lasts 5 µs.
-     - The loop bench's CPU time at tt is recorded in the README from the CI
-       log, after a 50 ns slice was timed first (run). Agree runs are planned.
+     - A 50 ns slice was timed first and the loop bench's CPU time at tt is
+       recorded in the README (run). The whole run takes over an hour, against
+       the 13 minutes planned, so this finding is still open. Agree runs are
+       planned.
    * - 6
      - Clearing every divider stage and clocking each on the previous output's
        rising edge put the first divided edge one DCO cycle after reset, and a
