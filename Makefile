@@ -5,7 +5,7 @@ CONFIG := signoff/thiloq.toml
 BUILD := build
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl behav test loop loop-behav signoff check clean
+.PHONY: all netlist rtl behav test loop loop-behav plot-loop signoff check clean
 
 all: netlist rtl behav
 
@@ -54,6 +54,10 @@ loop-behav: all
 # Main job: the whole transistor loop at the typical corner
 loop: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# Phase error plot from the loop bench of the last whole sign-off run
+plot-loop:
+	PYTHONPATH=. $(PYTHON) tools/plot_loop.py $(BUILD)/signoff/thiloq/spec/loop/tt/loop.txt doc/loop_lock.png
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

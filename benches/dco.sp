@@ -70,8 +70,32 @@ x_drive_trk15 trk15 trk15_b vdd 0 sg13g2_inv_1
 v_clock clock_b 0 pulse({vdd} 0 1n 50p 50p 3.95n 8n)
 x_drive_clock clk125 clock_b vdd 0 sg13g2_inv_2
 
+* tail filter resistor in circuit, as after start-up
+v_fast fast_b 0 dc {vdd}
+x_drive_fast tail_fast fast_b vdd 0 sg13g2_inv_1
+
+* Flop states at the operating point, before the first clock edge. The dynamic nodes
+* otherwise float, and the operating point fails at low temperature.
+.ic v(xdut.trk0_xs)={vdd} v(xdut.trk0_x)={0 < trk_units ? 0 : vdd} v(xdut.trk0_y)={vdd} v(xdut.trk0_ys)=0 v(xdut.trk0_b)={0 < trk_units ? 0 : vdd} v(xdut.trk0_bs)=0
+.ic v(xdut.trk1_xs)={vdd} v(xdut.trk1_x)={1 < trk_units ? 0 : vdd} v(xdut.trk1_y)={vdd} v(xdut.trk1_ys)=0 v(xdut.trk1_b)={1 < trk_units ? 0 : vdd} v(xdut.trk1_bs)=0
+.ic v(xdut.trk2_xs)={vdd} v(xdut.trk2_x)={2 < trk_units ? 0 : vdd} v(xdut.trk2_y)={vdd} v(xdut.trk2_ys)=0 v(xdut.trk2_b)={2 < trk_units ? 0 : vdd} v(xdut.trk2_bs)=0
+.ic v(xdut.trk3_xs)={vdd} v(xdut.trk3_x)={3 < trk_units ? 0 : vdd} v(xdut.trk3_y)={vdd} v(xdut.trk3_ys)=0 v(xdut.trk3_b)={3 < trk_units ? 0 : vdd} v(xdut.trk3_bs)=0
+.ic v(xdut.trk4_xs)={vdd} v(xdut.trk4_x)={4 < trk_units ? 0 : vdd} v(xdut.trk4_y)={vdd} v(xdut.trk4_ys)=0 v(xdut.trk4_b)={4 < trk_units ? 0 : vdd} v(xdut.trk4_bs)=0
+.ic v(xdut.trk5_xs)={vdd} v(xdut.trk5_x)={5 < trk_units ? 0 : vdd} v(xdut.trk5_y)={vdd} v(xdut.trk5_ys)=0 v(xdut.trk5_b)={5 < trk_units ? 0 : vdd} v(xdut.trk5_bs)=0
+.ic v(xdut.trk6_xs)={vdd} v(xdut.trk6_x)={6 < trk_units ? 0 : vdd} v(xdut.trk6_y)={vdd} v(xdut.trk6_ys)=0 v(xdut.trk6_b)={6 < trk_units ? 0 : vdd} v(xdut.trk6_bs)=0
+.ic v(xdut.trk7_xs)={vdd} v(xdut.trk7_x)={7 < trk_units ? 0 : vdd} v(xdut.trk7_y)={vdd} v(xdut.trk7_ys)=0 v(xdut.trk7_b)={7 < trk_units ? 0 : vdd} v(xdut.trk7_bs)=0
+.ic v(xdut.trk8_xs)={vdd} v(xdut.trk8_x)={8 < trk_units ? 0 : vdd} v(xdut.trk8_y)={vdd} v(xdut.trk8_ys)=0 v(xdut.trk8_b)={8 < trk_units ? 0 : vdd} v(xdut.trk8_bs)=0
+.ic v(xdut.trk9_xs)={vdd} v(xdut.trk9_x)={9 < trk_units ? 0 : vdd} v(xdut.trk9_y)={vdd} v(xdut.trk9_ys)=0 v(xdut.trk9_b)={9 < trk_units ? 0 : vdd} v(xdut.trk9_bs)=0
+.ic v(xdut.trk10_xs)={vdd} v(xdut.trk10_x)={10 < trk_units ? 0 : vdd} v(xdut.trk10_y)={vdd} v(xdut.trk10_ys)=0 v(xdut.trk10_b)={10 < trk_units ? 0 : vdd} v(xdut.trk10_bs)=0
+.ic v(xdut.trk11_xs)={vdd} v(xdut.trk11_x)={11 < trk_units ? 0 : vdd} v(xdut.trk11_y)={vdd} v(xdut.trk11_ys)=0 v(xdut.trk11_b)={11 < trk_units ? 0 : vdd} v(xdut.trk11_bs)=0
+.ic v(xdut.trk12_xs)={vdd} v(xdut.trk12_x)={12 < trk_units ? 0 : vdd} v(xdut.trk12_y)={vdd} v(xdut.trk12_ys)=0 v(xdut.trk12_b)={12 < trk_units ? 0 : vdd} v(xdut.trk12_bs)=0
+.ic v(xdut.trk13_xs)={vdd} v(xdut.trk13_x)={13 < trk_units ? 0 : vdd} v(xdut.trk13_y)={vdd} v(xdut.trk13_ys)=0 v(xdut.trk13_b)={13 < trk_units ? 0 : vdd} v(xdut.trk13_bs)=0
+.ic v(xdut.trk14_xs)={vdd} v(xdut.trk14_x)={14 < trk_units ? 0 : vdd} v(xdut.trk14_y)={vdd} v(xdut.trk14_ys)=0 v(xdut.trk14_b)={14 < trk_units ? 0 : vdd} v(xdut.trk14_bs)=0
+.ic v(xdut.trk15_xs)={vdd} v(xdut.trk15_x)={15 < trk_units ? 0 : vdd} v(xdut.trk15_y)={vdd} v(xdut.trk15_ys)=0 v(xdut.trk15_b)={15 < trk_units ? 0 : vdd} v(xdut.trk15_bs)=0
+.options rshunt=1e12
+
 xdut vdd_core 0 tank_p tank_n ib pvt4 pvt3 pvt2 pvt1 pvt0 acq4 acq3 acq2 acq1 acq0
-+ trk15 trk14 trk13 trk12 trk11 trk10 trk9 trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 clk125 dco_core
++ trk15 trk14 trk13 trk12 trk11 trk10 trk9 trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 clk125 tail_fast dco_core
 xcoil tank_p tank_n 0 coil
 
 * next stages
@@ -92,7 +116,7 @@ let cap_pvt_bit = vector(5)
 let cap_acq_bit = vector(5)
 
 * highest frequency, every bank out
-tran 10p 12n 0 10p
+tran 8p 12n 0 8p
 let diff = v(tank_p) - v(tank_n)
 meas tran t_first when diff=0 rise=1 td=7n
 meas tran t_last when diff=0 rise=9 td=7n
@@ -108,7 +132,7 @@ destroy $run
 * settling of the tail filter after start-up drops out of the difference.
 alterparam trk_units=13
 reset
-tran 10p 12n 0 10p
+tran 8p 12n 0 8p
 let diff = v(tank_p) - v(tank_n)
 meas tran t_first when diff=0 rise=1 td=7n
 meas tran t_last when diff=0 rise=9 td=7n
@@ -148,7 +172,7 @@ foreach i 4 3 2 1 0
   alter v_pvt$i dc = 0
   alter v_acq$i dc = 0
 end
-tran 10p 12n 0 10p
+tran 8p 12n 0 8p
 let diff = v(tank_p) - v(tank_n)
 meas tran t_first when diff=0 rise=1 td=7n
 meas tran t_last when diff=0 rise=8 td=7n
@@ -160,7 +184,7 @@ destroy $run
 
 * amplitude with the tail at 80 %, every bank in for the lowest tank Q
 alter ibias dc = 80u
-tran 10p 12n 0 10p
+tran 8p 12n 0 8p
 let diff = v(tank_p) - v(tank_n)
 meas tran swing_high max diff from=9n to=12n
 meas tran swing_low min diff from=9n to=12n

@@ -13,14 +13,15 @@ vlogic vdd_logic 0 {vdd}
 * The divider is released on a falling reference edge, and its first edge comes
 * 16 DCO cycles after the next DCO edge, so the start phase depends on where the
 * free-running DCO is at the release. ref_delay moves the whole reference
-* against the DCO and sets that start phase: 8.085, 8.11 and 8.135 ns gave
-* 72, 48 and 1022 ps in 188 ns runs of this deck, the last past the wrap.
-.param ref_delay=8.11n
+* against the DCO and sets that start phase: 7.98, 8.006 and 8.03 ns gave
+* 81, 56 and 32 ps in 150 ns runs of this deck with the loop open, and a
+* shift of 500 ps (one DCO period) gives the same phase.
+.param ref_delay=8.021n
 vxo xo 0 pulse(0 {vdd} {ref_delay} 200p 200p 7.8n 16n)
 xrxo xo ref_in 0 rppd w=4u l=0.8u
 
 * analog top level
-xtop vdd_dco vdd_div vdd_ref vdd_bias vdd_buf 0 ref_in bias_en div_rst_n
+xtop vdd_dco vdd_div vdd_ref vdd_bias vdd_buf 0 ref_in bias_en tail_fast div_rst_n
 + pvt4 pvt3 pvt2 pvt1 pvt0 acq4 acq3 acq2 acq1 acq0
 + trk15 trk14 trk13 trk12 trk11 trk10 trk9 trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0
 + clk_ref clk125 div early clk_p clk_n thiloq_analog
@@ -42,12 +43,13 @@ ain [clk_ref clk125 early rst] [clk_ref_d clk125_d early_d rst_n_d] to_bits
 
 * controller, built by make rtl with the loop bench's presets
 .model ctl d_cosim delay=100p simulation="ivlng" sim_args=["$ROOT/build/rtl/loop_ctrl.vvp"]
-actl [rst_n_d early_d clk125_d clk_ref_d] [~bias_en_d ~div_rst_n_d ~trk15_d ~trk14_d ~trk13_d ~trk12_d ~trk11_d ~trk10_d ~trk9_d ~trk8_d ~trk7_d ~trk6_d ~trk5_d ~trk4_d ~trk3_d ~trk2_d ~trk1_d ~trk0_d ~acq4_d ~acq3_d ~acq2_d ~acq1_d ~acq0_d ~pvt4_d ~pvt3_d ~pvt2_d ~pvt1_d ~pvt0_d] ctl
+actl [rst_n_d early_d clk125_d clk_ref_d] [~tail_fast_d ~bias_en_d ~div_rst_n_d ~trk15_d ~trk14_d ~trk13_d ~trk12_d ~trk11_d ~trk10_d ~trk9_d ~trk8_d ~trk7_d ~trk6_d ~trk5_d ~trk4_d ~trk3_d ~trk2_d ~trk1_d ~trk0_d ~acq4_d ~acq3_d ~acq2_d ~acq1_d ~acq0_d ~pvt4_d ~pvt3_d ~pvt2_d ~pvt1_d ~pvt0_d] ctl
 
 * Output bridges, each into a kit inverter on the logic supply. The outputs are
 * inverted at the d_cosim pins, which saves two devices a pin against a buffer.
-adac [bias_en_d div_rst_n_d trk15_d trk14_d trk13_d trk12_d trk11_d trk10_d trk9_d trk8_d trk7_d trk6_d trk5_d trk4_d trk3_d trk2_d trk1_d trk0_d acq4_d acq3_d acq2_d acq1_d acq0_d pvt4_d pvt3_d pvt2_d pvt1_d pvt0_d]
-+ [bias_en_l div_rst_n_l trk15_l trk14_l trk13_l trk12_l trk11_l trk10_l trk9_l trk8_l trk7_l trk6_l trk5_l trk4_l trk3_l trk2_l trk1_l trk0_l acq4_l acq3_l acq2_l acq1_l acq0_l pvt4_l pvt3_l pvt2_l pvt1_l pvt0_l] to_volts
+adac [tail_fast_d bias_en_d div_rst_n_d trk15_d trk14_d trk13_d trk12_d trk11_d trk10_d trk9_d trk8_d trk7_d trk6_d trk5_d trk4_d trk3_d trk2_d trk1_d trk0_d acq4_d acq3_d acq2_d acq1_d acq0_d pvt4_d pvt3_d pvt2_d pvt1_d pvt0_d]
++ [tail_fast_l bias_en_l div_rst_n_l trk15_l trk14_l trk13_l trk12_l trk11_l trk10_l trk9_l trk8_l trk7_l trk6_l trk5_l trk4_l trk3_l trk2_l trk1_l trk0_l acq4_l acq3_l acq2_l acq1_l acq0_l pvt4_l pvt3_l pvt2_l pvt1_l pvt0_l] to_volts
+xb_tail_fast tail_fast tail_fast_l vdd_logic 0 sg13g2_inv_1
 xb_bias_en bias_en bias_en_l vdd_logic 0 sg13g2_inv_1
 xb_div_rst_n div_rst_n div_rst_n_l vdd_logic 0 sg13g2_inv_1
 xb_trk15 trk15 trk15_l vdd_logic 0 sg13g2_inv_1
@@ -80,27 +82,44 @@ xb_pvt0 pvt0 pvt0_l vdd_logic 0 sg13g2_inv_1
 
 * Operating point at the presets
 * The d_cosim outputs are still 0 when the operating point is solved, so the
-* controller's reset state (bias on, divider held, preset codes) and the settled
-* bias are given here. Codes are those of benches/loop_ctrl.sv.
-.param pvt_code=16 acq_code=22 trk_units=4
-.ic v(bias_en)={vdd} v(div_rst_n)=0
+* controller's reset state (bias on, tail filter in, divider held, preset codes),
+* the flop states and the bias's working point are given here. Codes are those of
+* benches/loop_ctrl.sv.
+.param pvt_code=16 acq_code=7 trk_units=10
+.ic v(bias_en)={vdd} v(tail_fast)=0 v(div_rst_n)=0
 .ic v(pvt4)={vdd*(floor(pvt_code/16)-2*floor(pvt_code/32))} v(pvt3)={vdd*(floor(pvt_code/8)-2*floor(pvt_code/16))}
 .ic v(pvt2)={vdd*(floor(pvt_code/4)-2*floor(pvt_code/8))} v(pvt1)={vdd*(floor(pvt_code/2)-2*floor(pvt_code/4))}
 .ic v(pvt0)={vdd*(pvt_code-2*floor(pvt_code/2))}
 .ic v(acq4)={vdd*(floor(acq_code/16)-2*floor(acq_code/32))} v(acq3)={vdd*(floor(acq_code/8)-2*floor(acq_code/16))}
 .ic v(acq2)={vdd*(floor(acq_code/4)-2*floor(acq_code/8))} v(acq1)={vdd*(floor(acq_code/2)-2*floor(acq_code/4))}
 .ic v(acq0)={vdd*(acq_code-2*floor(acq_code/2))}
-.ic v(trk0)={vdd*(trk_units>0)} v(trk1)={vdd*(trk_units>1)} v(trk2)={vdd*(trk_units>2)} v(trk3)={vdd*(trk_units>3)}
-.ic v(trk4)={vdd*(trk_units>4)} v(trk5)={vdd*(trk_units>5)} v(trk6)={vdd*(trk_units>6)} v(trk7)={vdd*(trk_units>7)}
-.ic v(trk8)={vdd*(trk_units>8)} v(trk9)={vdd*(trk_units>9)} v(trk10)={vdd*(trk_units>10)} v(trk11)={vdd*(trk_units>11)}
-.ic v(trk12)={vdd*(trk_units>12)} v(trk13)={vdd*(trk_units>13)} v(trk14)={vdd*(trk_units>14)} v(trk15)={vdd*(trk_units>15)}
-.ic v(xtop.xbias.pbias)=0.668 v(xtop.xbias.nbias)=0.357 v(xtop.ib)=0.4794 v(xtop.xdco.tail_gate)=0.4798
+.ic v(trk0)={0 < trk_units ? vdd : 0} v(xtop.xdco.trk0_xs)={vdd} v(xtop.xdco.trk0_x)={0 < trk_units ? 0 : vdd} v(xtop.xdco.trk0_y)={vdd} v(xtop.xdco.trk0_ys)=0 v(xtop.xdco.trk0_b)={0 < trk_units ? 0 : vdd} v(xtop.xdco.trk0_bs)=0
+.ic v(trk1)={1 < trk_units ? vdd : 0} v(xtop.xdco.trk1_xs)={vdd} v(xtop.xdco.trk1_x)={1 < trk_units ? 0 : vdd} v(xtop.xdco.trk1_y)={vdd} v(xtop.xdco.trk1_ys)=0 v(xtop.xdco.trk1_b)={1 < trk_units ? 0 : vdd} v(xtop.xdco.trk1_bs)=0
+.ic v(trk2)={2 < trk_units ? vdd : 0} v(xtop.xdco.trk2_xs)={vdd} v(xtop.xdco.trk2_x)={2 < trk_units ? 0 : vdd} v(xtop.xdco.trk2_y)={vdd} v(xtop.xdco.trk2_ys)=0 v(xtop.xdco.trk2_b)={2 < trk_units ? 0 : vdd} v(xtop.xdco.trk2_bs)=0
+.ic v(trk3)={3 < trk_units ? vdd : 0} v(xtop.xdco.trk3_xs)={vdd} v(xtop.xdco.trk3_x)={3 < trk_units ? 0 : vdd} v(xtop.xdco.trk3_y)={vdd} v(xtop.xdco.trk3_ys)=0 v(xtop.xdco.trk3_b)={3 < trk_units ? 0 : vdd} v(xtop.xdco.trk3_bs)=0
+.ic v(trk4)={4 < trk_units ? vdd : 0} v(xtop.xdco.trk4_xs)={vdd} v(xtop.xdco.trk4_x)={4 < trk_units ? 0 : vdd} v(xtop.xdco.trk4_y)={vdd} v(xtop.xdco.trk4_ys)=0 v(xtop.xdco.trk4_b)={4 < trk_units ? 0 : vdd} v(xtop.xdco.trk4_bs)=0
+.ic v(trk5)={5 < trk_units ? vdd : 0} v(xtop.xdco.trk5_xs)={vdd} v(xtop.xdco.trk5_x)={5 < trk_units ? 0 : vdd} v(xtop.xdco.trk5_y)={vdd} v(xtop.xdco.trk5_ys)=0 v(xtop.xdco.trk5_b)={5 < trk_units ? 0 : vdd} v(xtop.xdco.trk5_bs)=0
+.ic v(trk6)={6 < trk_units ? vdd : 0} v(xtop.xdco.trk6_xs)={vdd} v(xtop.xdco.trk6_x)={6 < trk_units ? 0 : vdd} v(xtop.xdco.trk6_y)={vdd} v(xtop.xdco.trk6_ys)=0 v(xtop.xdco.trk6_b)={6 < trk_units ? 0 : vdd} v(xtop.xdco.trk6_bs)=0
+.ic v(trk7)={7 < trk_units ? vdd : 0} v(xtop.xdco.trk7_xs)={vdd} v(xtop.xdco.trk7_x)={7 < trk_units ? 0 : vdd} v(xtop.xdco.trk7_y)={vdd} v(xtop.xdco.trk7_ys)=0 v(xtop.xdco.trk7_b)={7 < trk_units ? 0 : vdd} v(xtop.xdco.trk7_bs)=0
+.ic v(trk8)={8 < trk_units ? vdd : 0} v(xtop.xdco.trk8_xs)={vdd} v(xtop.xdco.trk8_x)={8 < trk_units ? 0 : vdd} v(xtop.xdco.trk8_y)={vdd} v(xtop.xdco.trk8_ys)=0 v(xtop.xdco.trk8_b)={8 < trk_units ? 0 : vdd} v(xtop.xdco.trk8_bs)=0
+.ic v(trk9)={9 < trk_units ? vdd : 0} v(xtop.xdco.trk9_xs)={vdd} v(xtop.xdco.trk9_x)={9 < trk_units ? 0 : vdd} v(xtop.xdco.trk9_y)={vdd} v(xtop.xdco.trk9_ys)=0 v(xtop.xdco.trk9_b)={9 < trk_units ? 0 : vdd} v(xtop.xdco.trk9_bs)=0
+.ic v(trk10)={10 < trk_units ? vdd : 0} v(xtop.xdco.trk10_xs)={vdd} v(xtop.xdco.trk10_x)={10 < trk_units ? 0 : vdd} v(xtop.xdco.trk10_y)={vdd} v(xtop.xdco.trk10_ys)=0 v(xtop.xdco.trk10_b)={10 < trk_units ? 0 : vdd} v(xtop.xdco.trk10_bs)=0
+.ic v(trk11)={11 < trk_units ? vdd : 0} v(xtop.xdco.trk11_xs)={vdd} v(xtop.xdco.trk11_x)={11 < trk_units ? 0 : vdd} v(xtop.xdco.trk11_y)={vdd} v(xtop.xdco.trk11_ys)=0 v(xtop.xdco.trk11_b)={11 < trk_units ? 0 : vdd} v(xtop.xdco.trk11_bs)=0
+.ic v(trk12)={12 < trk_units ? vdd : 0} v(xtop.xdco.trk12_xs)={vdd} v(xtop.xdco.trk12_x)={12 < trk_units ? 0 : vdd} v(xtop.xdco.trk12_y)={vdd} v(xtop.xdco.trk12_ys)=0 v(xtop.xdco.trk12_b)={12 < trk_units ? 0 : vdd} v(xtop.xdco.trk12_bs)=0
+.ic v(trk13)={13 < trk_units ? vdd : 0} v(xtop.xdco.trk13_xs)={vdd} v(xtop.xdco.trk13_x)={13 < trk_units ? 0 : vdd} v(xtop.xdco.trk13_y)={vdd} v(xtop.xdco.trk13_ys)=0 v(xtop.xdco.trk13_b)={13 < trk_units ? 0 : vdd} v(xtop.xdco.trk13_bs)=0
+.ic v(trk14)={14 < trk_units ? vdd : 0} v(xtop.xdco.trk14_xs)={vdd} v(xtop.xdco.trk14_x)={14 < trk_units ? 0 : vdd} v(xtop.xdco.trk14_y)={vdd} v(xtop.xdco.trk14_ys)=0 v(xtop.xdco.trk14_b)={14 < trk_units ? 0 : vdd} v(xtop.xdco.trk14_bs)=0
+.ic v(trk15)={15 < trk_units ? vdd : 0} v(xtop.xdco.trk15_xs)={vdd} v(xtop.xdco.trk15_x)={15 < trk_units ? 0 : vdd} v(xtop.xdco.trk15_y)={vdd} v(xtop.xdco.trk15_ys)=0 v(xtop.xdco.trk15_b)={15 < trk_units ? 0 : vdd} v(xtop.xdco.trk15_bs)=0
+.ic v(xtop.xbias.pbias)=0.6688 v(xtop.xbias.nbias)=0.3572
 
-* oscillator kick
-.ic v(xtop.tank_p)=0.81 v(xtop.tank_n)=0.79
+* oscillator kick, 10 mV about the tank's common mode
+.ic v(xtop.tank_p)=0.608 v(xtop.tank_n)=0.598
 
+* Every deck that holds the DCO runs with the same 8 ps maximum step, so the
+* trapezoidal rule's frequency offset is the same in the bank tables and here.
+* The bridges would otherwise drop trtol to 1.
+.options xtrtol=7 rshunt=1e12
 .save v(clk_ref) v(div) v(early) v(clk125) i(vdco) i(vdiv) i(vref) i(vbias) i(vbuf)
-.tran 10p 1136n
+.tran 8p 910n 0 8p
 
 .control
 run

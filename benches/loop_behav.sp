@@ -44,10 +44,10 @@ xldiv div 0 cparasitic c=15f
 xlref clk_ref 0 cparasitic c=10f
 
 * ctrl, vectors listed from the top bit down
-* bias_en stays an event node because there is no bias block to enable.
+* bias_en and tail_fast stay event nodes because there is no bias block or tail filter.
 ain [rst_n early clk125 clk_ref] [rst_n_l early_l clk125_l clk_ref_l] logic_in
 actl [rst_n_l early_l clk125_l clk_ref_l]
-+ [bias_en_l div_rst_n_l
++ [tail_fast_l bias_en_l div_rst_n_l
 +  trk15_l trk14_l trk13_l trk12_l trk11_l trk10_l trk9_l trk8_l
 +  trk7_l trk6_l trk5_l trk4_l trk3_l trk2_l trk1_l trk0_l
 +  acq4_l acq3_l acq2_l acq1_l acq0_l pvt4_l pvt3_l pvt2_l pvt1_l pvt0_l] ctl

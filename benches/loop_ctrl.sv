@@ -3,14 +3,15 @@
 
 module loop_ctrl #(
     parameter logic [4:0]  PRESET_PVT      = 5'd16,
-    parameter logic [4:0]  PRESET_ACQ      = 5'd22,
-    parameter logic [14:0] PRESET_INTEGRAL = 15'd8704,
+    parameter logic [4:0]  PRESET_ACQ      = 5'd7,
+    parameter logic [14:0] PRESET_INTEGRAL = 15'd20480,
     parameter logic [1:0]  PRESET_GEAR     = 2'd1,
     parameter bit          DITHER          = 1'b1,
-    parameter int          HOLD_CYCLES     = 7
+    parameter int          HOLD_CYCLES     = 4,
+    parameter logic [6:0]  TAIL_FAST_CYCLES = 7'd0
 ) (
     input  wire [3:0]  din,
-    output wire [27:0] dout
+    output wire [28:0] dout
 );
 
     ctrl #(
@@ -19,7 +20,8 @@ module loop_ctrl #(
         .PRESET_INTEGRAL (PRESET_INTEGRAL),
         .PRESET_GEAR     (PRESET_GEAR),
         .DITHER          (DITHER),
-        .HOLD_CYCLES     (HOLD_CYCLES)
+        .HOLD_CYCLES     (HOLD_CYCLES),
+        .TAIL_FAST_CYCLES (TAIL_FAST_CYCLES)
     ) core (
         .clk_ref   (din[0]),
         .clk125    (din[1]),
@@ -36,6 +38,7 @@ module loop_ctrl #(
         .trk       (dout[25:10]),
         .div_rst_n (dout[26]),
         .bias_en   (dout[27]),
+        .tail_fast (dout[28]),
         .locked    (),
         .no_band   ()
     );

@@ -12,6 +12,9 @@ What is built
 -------------
 
 After reset the banks take their preset codes and the divider is held in reset.
+``tail_fast`` is high for the first 64 reference cycles (about 1 µs), which
+bypasses the DCO's 200 kΩ tail gate resistor while the bias starts; the loop
+bench starts from the settled bias and sets that count to 0.
 ``div_rst_n`` is released on a falling edge of ``clk_ref``, so the first divided
 edge lands near the next reference edge. The loop filter then runs in the preset
 gear from the preset integral. The first decision that counts is the one taken at

@@ -62,10 +62,8 @@ First review
      - The loop and agree runs start in the track fast gear and run 60
        reference cycles. The tracking flops are compact true-single-phase
        flops. The settle run lasts 5 µs.
-     - A 50 ns slice was timed first and the loop bench's CPU time at tt is
-       recorded in the README (run). The whole run takes over an hour, against
-       the 13 minutes planned, so this finding is still open. Agree runs are
-       planned.
+     - A 300 ns slice was timed first and the loop bench's CPU time at tt is
+       recorded in the README (run). Agree runs are planned.
    * - 6
      - Clearing every divider stage and clocking each on the previous output's
        rising edge put the first divided edge one DCO cycle after reset, and a
@@ -143,3 +141,128 @@ control sequence in ``doc/control.rst`` and the case stands in
      - Apply the 0/31 rule in the acquire gear only, and judge loss of lock
        only in the tracking gears.
      - Planned: the no-band cases of the logic bench.
+
+Review of the first loop
+------------------------
+
+The first closed loop and its benches were read as a design review, and the
+revised plan was read once more against it. The F rows are from the first
+reading, the P rows from the second. Figures called hand runs come from decks run
+outside the sign-off; "run" in the last column means a sign-off run covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The 1600/400 µm pair held about two thirds of the tank, which gave
+       −76 MHz/V of supply pushing, 25 MHz/mA of tail pushing and a tail in
+       triode at slow and cold. The tail filter's settling after the start
+       dragged the loop by 3 tracking units.
+     - Serious
+     - A 320/160 µm pair at 0.13 µm, about 0.9 pF of the tank, with 85
+       reference units of tail. Hand runs at 2 GHz gave 4 to 7 MHz/mA of tail
+       pushing at tt, ss, ff and ss at −40 °C, and −12 to −29 MHz/V of supply
+       pushing, over its 25 MHz/V budget at ss at −40 °C.
+     - The dco bench's range and amplitude rows (run). Pushing, tail margin
+       and start-up gain as rows of the dco bench are planned.
+   * - F2
+     - The 21 kΩ tail gate resistor put about −94 dBc/Hz at 1 MHz on the DCO.
+     - Serious
+     - 200 kΩ of rhigh with an 80 pF MOS capacitor, bypassed by ``tail_fast``
+       during start-up.
+     - Planned: the model's phase noise by source from ``.noise``.
+   * - F3
+     - The bias moves from 64 to 163 µA over the crossings, and the dco bench
+       feeds an ideal 100 µA.
+     - Serious
+     - Not built yet: a tail reference within ±15 %, and the dco bench fed from
+       the bias block.
+     - Planned: a bias bench row at both ends of temperature.
+   * - F4
+     - The tracking unit read −438 kHz at ss and −40 °C, and the switch
+       junctions cancelled a fifth of each cell at ff.
+     - Serious
+     - The unit is set by MIM ratios (two 4 fF MIMs and a 3 fF bridge), and
+       every flop node gets an initial condition. The one-run measurement
+       after the tail settles is not built yet.
+     - The dco bench prints the unit at tt, ss and ff (run). The row holding
+       it between 100 and 137.5 kHz is planned.
+   * - F5
+     - The first divided edge came 17.10 DCO cycles after the release at ss.
+     - Serious
+     - Not built yet: retiming on the ÷2 stage (P1).
+     - The div bench's first-edge row, pending at ss.
+   * - F6
+     - The transistor loop cost five times the plan.
+     - Serious
+     - ``xtrtol=7`` and one 8 ps maximum step in the dco and loop decks,
+       tracking plates biased by rhigh resistors, the flop's output inverter
+       driving the switch and the plates (12 PSP devices a cell, 16 before),
+       the tail settled at the release, a four-cycle hold and 50 reference
+       cycles after the release. The loop deck holds 482 PSP devices.
+     - The loop bench's CPU time in the README (run).
+   * - F7
+     - A frozen or first-order MASH, a two-slot integer kick and wrong gains in
+       the mid and final gears all pass the latency test.
+     - Serious
+     - Planned: slot-by-slot comparison with the model's bit-exact port.
+     - Planned: logic bench.
+   * - F8
+     - Status was claimed from cut runs.
+     - Serious
+     - Figures are called met only from a sign-off run, and every part not
+       built stands in ``signoff/pending``.
+     - The README's table and the pending list, read against the last
+       sign-off run.
+   * - F9
+     - The div bench drives the divider harder than the DCO at ss.
+     - Minor
+     - Planned.
+     - Planned.
+   * - F10
+     - The bbpd prints its bisection floor as its resolution and has no
+       mismatch run.
+     - Minor
+     - Planned.
+     - Planned.
+   * - F11
+     - Switched-out plates swing to about vdd + 0.4 V.
+     - Minor
+     - Planned: the check against the devices' rating in the datasheet.
+     - Planned.
+   * - P1
+     - A retiming flop on the 2 GHz input samples inside its aperture between
+       tt and ss.
+     - Serious
+     - Planned: retime on the ÷2 stage.
+     - Planned: div bench rows at every corner and at ss, −40 °C, 1.14 V.
+   * - P2
+     - At ss, −40 °C and 1.14 V a DC-coupled complementary pair needs 1.27 V of
+       gate-source voltage.
+     - Serious
+     - The NMOS gates are AC-coupled by 4 pF MIMs and biased from a replica of
+       one pair device on a resistor. Hand runs gave a start-up gain of 3.2 at
+       that crossing with the tail at 80 %.
+     - Planned: start-up gain and tail margin as dco bench rows.
+   * - P3
+     - Two fixed 64-cycle windows take longer than a 2 µs gear.
+     - Serious
+     - Planned: sliding window in the controller.
+     - Planned: model cold starts.
+   * - P4
+     - At +20 % the tracking unit leaves no DJ margin.
+     - Serious
+     - The unit is 110 to 128 kHz at ff, tt and ss in the dco bench, inside
+       −20 % to +10 % of 125 kHz.
+     - Planned: the unit as a row and the model's DJ sweep at the worst unit.
+   * - P5
+     - 20 kΩ with 80 pF missed the tail noise budget.
+     - Serious
+     - 200 kΩ with 80 pF (10 kHz).
+     - Planned: the model's phase noise by source.

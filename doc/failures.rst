@@ -9,16 +9,50 @@ DCO core
 
 Oscillation died with 1 mA in the core
    The first 48/24 µm pair could not carry 6.3 mA inside the 1.2 V complementary
-   stack, so the tail sat in triode. The pair is now 1600/400 µm at 0.26 µm.
+   stack, so the tail sat in triode. The pair went to 1600/400 µm at 0.26 µm,
+   which later failed for its capacitance (below).
 
 Tail current of 4.6 mA at ss
    With a 2/0.5 µm reference device, ``ib`` sat at 0.74 V and the tail needed too
-   much saturation voltage. The reference is now four 2 µm fingers and ``ib``
-   sits near 0.5 V.
+   much saturation voltage. The reference is now eight 2 µm fingers and ``ib``
+   sits near 0.42 V.
+
+Frequency pushed by 25 to 35 MHz/mA of tail current
+   The 1600/400 µm pair held about two thirds of the tank, and its capacitance
+   moves with the swing. After a start the tail filter settled for about 100 ns
+   and dragged the frequency by 3 tracking units, which the first loop could not
+   follow. The pair is now 320/160 µm at 0.13 µm, about 0.9 pF of the 6.3 pF
+   tank (the core with its fixed capacitors removed and every bank taken out ran
+   at 5.06 GHz in a hand run at tt).
+
+Tail pushing against supply pushing
+   Hand runs at 2 GHz traded the two. With 63 reference units of tail and a
+   480/240 µm pair the tank stays current-limited, and the pushing was 10.5 to
+   12 MHz/mA at tt. More tail current into a smaller pair takes the swing to the
+   supply, which cut the tail pushing to 4 to 7 MHz/mA over tt, ss, ff and ss at
+   −40 °C, but the supply pushing then grew to −12 MHz/V at tt, −25 MHz/V at ff
+   and −29 MHz/V at ss, −40 °C and 1.14 V. The tail is now 85 reference units
+   with the 320/160 µm pair. Supply pushing at ff and at the cold crossing is
+   still at or over its 25 MHz/V budget and is open.
+
+Tail filter noise
+   The 21 kΩ gate resistor with about 2 pF gave a 1.7 MHz pole and put its noise
+   on the tail at 1 MHz. The filter is now 200 kΩ of rhigh with an 80 pF MOS
+   capacitor (10 kHz), bypassed by ``tail_fast`` while the bias starts. The
+   capacitor's gate leakage, about 30 nA, drops 3 to 7 mV across the resistor
+   and trims the tail by about 10 %.
+
+Operating point lost at ss, −40 °C
+   With the tracking plates biased through resistors from the flop's inverted
+   output, nodes between two off transistors float at low temperature and
+   ngspice found no operating point. Every deck now gives initial conditions to
+   every flop node and sets ``rshunt=1e12``.
 
 Start-up margin of 1.89 at ss
    The 800/200 µm pair had too little gm at the current that the headroom allows.
-   The 1600/400 µm pair gives 2.73 (2.41 with the tail at 80 %).
+   With the NMOS gates now AC-coupled and biased from a replica, the tail keeps
+   its headroom, and hand runs gave a small-signal start-up gain of 2.6 at ss
+   with the tail at 80 % and every bank in (3.2 at ss, −40 °C and 1.14 V).
 
 Acquisition bit 4 measured 16.84 units
    A 16-finger switch has less junction capacitance per finger than a 1-finger
@@ -27,7 +61,11 @@ Acquisition bit 4 measured 16.84 units
 
 Tracking unit of 0.12 to 0.6 fF
    Long 0.15/2 µm pull-ups put their channel charge on the plate. The pull-ups
-   are now 0.15/0.5 µm with a 1.4 µm switch, and the unit is 0.88 fF at tt.
+   went to 0.15/0.5 µm with a 1.4 µm switch, which gave 0.88 fF at tt but left
+   the unit set partly by the switch's junctions, 16 to 19 % below tt at ff.
+   The unit is now the step between two 4 fF MIMs with their plates shorted and
+   the same MIMs in series with a 3 fF bridge MIM, so MIM ratios set it. The
+   plates are biased by rhigh resistors instead of four transistors a cell.
 
 Tracking flop states could not be set for an .ac run
    The operating point falls back to gmin stepping, which ignores ``.nodeset``.
@@ -126,15 +164,25 @@ Start phase of 230 ps
 
 Loop run stopped by its 45-minute time-out
    The plan counted 450 devices at 18 µs a time point, or 13 minutes for the run.
-   The loop holds about 650 PSP devices (the DCO core alone has 312, with a
+   The loop held about 650 PSP devices (the DCO core alone had 312, with a
    pull-down and a pull-up on every bank plate), and with the DCO running a
-   simulated nanosecond costs 3 to 4 s of CPU, so 1136 ns take over an hour. The
-   bench's time-out is now 100 minutes. Fewer devices in the banks and a shorter
-   hold before the divider release are the ways to bring it down.
+   simulated nanosecond cost 3 to 4 s of CPU, so 1136 ns took over an hour. The
+   loop deck now holds 482 PSP devices, runs with ``xtrtol=7`` and an 8 ps
+   maximum step, holds the divider for four cycles and stops 50 cycles after the
+   release, and 910 ns take under half an hour.
 
 Loop overshot to -36 ps and kept going
    From a 48.2 ps start the phase crossed zero at cycle 15 and ran on at about
    -3 ps a cycle. The DCO was still drifting up by about 0.4 MHz (3 tracking
    units) as the tail filter settled after the seven-cycle hold, and the track
-   fast integral absorbs that only at 1/8 unit a cycle. Not fixed yet. The tail
-   must be settled at the release, or the DCO's pushing reduced.
+   fast integral absorbs that only at 1/8 unit a cycle. The DCO's tail pushing
+   is now 4 to 7 MHz/mA and its tail gate sits on 80 pF, so the drift left at
+   the release is about 0.5 ps a cycle, and the preset integral matches the
+   free-running DCO at tt to half a unit.
+
+Cycle model more pessimistic than the transistor loop
+   A cycle model of the track fast gear put a 40 ps start at 11 to 14 ps over
+   cycles 42 to 49, with an overshoot near −16 ps. The transistor loop overshot
+   to −8.9 ps only and stayed within 10 ps from cycle 18. The model's loop delay
+   and detector are simpler than the circuit's, so its settling figures serve
+   for planning only.

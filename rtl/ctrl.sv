@@ -14,7 +14,9 @@ module ctrl #(
     parameter logic [1:0]  PRESET_GEAR     = 2'd1,
     parameter bit          DITHER          = 1'b1,
     parameter logic [1:0]  INTEGER_DELAY   = 2'd1,
-    parameter int          HOLD_CYCLES     = 4
+    parameter int          HOLD_CYCLES     = 4,
+    // Tail filter bypass after reset, 64 cycles is about 1 us
+    parameter logic [6:0]  TAIL_FAST_CYCLES = 7'd64
 ) (
     input  logic        clk_ref,
     input  logic        clk125,
@@ -33,6 +35,7 @@ module ctrl #(
     output logic [15:0] trk,
     output logic        div_rst_n,
     output logic        bias_en,
+    output logic        tail_fast,
     output logic        locked,
     output logic        no_band
 );
@@ -106,6 +109,19 @@ module ctrl #(
     // The bias follows the enable register, which resets to 1, so the bias is
     // already on while the rest of the controller is held in reset.
     assign bias_en = enable;
+
+    // The tail filter is bypassed while the bias starts, so the DCO's tail
+    // settles in well under a microsecond instead of tens.
+    logic [6:0] fast_count;
+
+    always_ff @(posedge clk_ref or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            fast_count <= '0;
+        else if (fast_count != TAIL_FAST_CYCLES)
+            fast_count <= fast_count + 1'b1;
+    end
+
+    assign tail_fast = fast_count != TAIL_FAST_CYCLES;
 
     // Codes and modes for this run
     always_ff @(posedge clk_ref or negedge ref_rst_n) begin

@@ -27,7 +27,7 @@ CASES = [
     (0, GEAR_FINE, 2),
 ]
 
-OUTPUTS = ["prdata", "pvt", "acq", "trk", "div_rst_n", "bias_en", "locked", "no_band"]
+OUTPUTS = ["prdata", "pvt", "acq", "trk", "div_rst_n", "bias_en", "tail_fast", "locked", "no_band"]
 
 
 @dataclass
@@ -169,6 +169,25 @@ async def outputs_known_after_reset(dut):
 
 
 @cocotb.test()
+async def tail_filter_bypass(dut):
+    # tail_fast holds the DCO's tail filter bypassed from reset for 64
+    # reference cycles after the synchronised release, then stays low.
+    start_clocks(dut)
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    assert dut.tail_fast.value == 1, "tail filter not bypassed in reset"
+    await reset(dut)
+    trace = []
+    for _ in range(120):
+        await RisingEdge(dut.clk_ref)
+        await Timer(CLOCK_TO_Q_PS, unit="ps")
+        trace.append(int(dut.tail_fast.value))
+    high = sum(trace)
+    assert 64 <= high <= 66, f"tail_fast high for {high} reference cycles after reset, expected 64 to 66"
+    assert trace == [1] * high + [0] * (len(trace) - high), "tail_fast rose again"
+
+
+@cocotb.test()
 async def first_step(dut):
     # From the 8.0 preset, a first decision of 0 gives code 7 exactly D
     # reference cycles after it in every gear, and nothing acts before it
@@ -266,4 +285,4 @@ def test_rtl_latency():
         results_xml=str(build / "results.xml"),
     )
     tests, failures = get_results(results)
-    assert tests == 4 and failures == 0, f"{failures} of {tests} cocotb tests failed"
+    assert tests == 5 and failures == 0, f"{failures} of {tests} cocotb tests failed"

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plot the phase error of a loop run, cycle by cycle, from its waveform file.
 
-Usage: python3 tools/plot_loop.py RUN_FOLDER/loop.txt doc/loop_lock.png
+Usage: make plot-loop, after a whole sign-off run
 """
 
 import sys

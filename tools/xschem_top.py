@@ -16,8 +16,8 @@ acq = [f"acq{bit}" for bit in range(4, -1, -1)]
 # block: (left pins, right pins, port order)
 BLOCKS = {
     "bias": (["vdd", "vss", "en"], ["ib"], ["vdd", "vss", "en", "ib"]),
-    "dco_core": (["vdd", "vss", "ib", *pvt, *acq, *trk, "clk125"], ["tank_p", "tank_n"],
-                 ["vdd", "vss", "tank_p", "tank_n", "ib", *pvt, *acq, *trk, "clk125"]),
+    "dco_core": (["vdd", "vss", "ib", *pvt, *acq, *trk, "clk125", "tail_fast"], ["tank_p", "tank_n"],
+                 ["vdd", "vss", "tank_p", "tank_n", "ib", *pvt, *acq, *trk, "clk125", "tail_fast"]),
     "coil": (["vss"], ["tank_p", "tank_n"], ["tank_p", "tank_n", "vss"]),
     "div32": (["vdd", "vss", "tank_p", "tank_n", "rst_n"], ["clk125", "div"],
               ["vdd", "vss", "tank_p", "tank_n", "rst_n", "clk125", "div"]),
@@ -38,7 +38,7 @@ INSTANCES = {
     "xbuf": ("clkbuf", (1200, 0), {"vdd": "vdd_buf"}),
 }
 
-PORTS = (["vdd_dco", "vdd_div", "vdd_ref", "vdd_bias", "vdd_buf", "vss"], ["ref_in", "bias_en", "div_rst_n", *pvt, *acq, *trk],
+PORTS = (["vdd_dco", "vdd_div", "vdd_ref", "vdd_bias", "vdd_buf", "vss"], ["ref_in", "bias_en", "tail_fast", "div_rst_n", *pvt, *acq, *trk],
          ["clk_ref", "clk125", "div", "early", "clk_p", "clk_n"])
 
 PITCH = 20
