@@ -63,9 +63,11 @@ the controller's RTL in Icarus through d_cosim. The phase starts 41.5 ps late,
 crosses zero at cycle 20, overshoots to −8.9 ps and stays within 10 ps from
 cycle 18 on. A 300 ns slice with the loop open, timed before the full run was
 planned, took 415 s of CPU on a quiet core (1.4 s a simulated nanosecond, 126
-time points a nanosecond at the fixed 8 ps step), and the whole 910 ns run takes
-about 26 minutes of CPU on a quiet core. The loop deck holds 482 PSP devices,
-238 of them in the DCO core.
+time points a nanosecond at the fixed 8 ps step). In the sign-off run the loop
+bench took 30 minutes on one core, and the whole sign-off 31 minutes on the
+machine's eight cores, with every other bench finished inside the loop's time.
+The loop deck holds 482 PSP devices, 238 of them in the DCO core. The plot below
+is made by `make plot-loop` from that run's waveform.
 
 ![Phase error of the transistor loop at tt](doc/loop_lock.png)
 
