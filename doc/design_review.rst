@@ -79,7 +79,8 @@ First review
      - With the banks switched in the tank's Q is near 8, which gave 0.64 V and
        a start-up margin of 2.0 at 5 mA.
      - Minor
-     - Tail current of 6.3 mA.
+     - Tail current of 6.3 mA, now 85 reference units (7.3 to 7.8 mA in the
+       dco bench).
      - The dco bench prints the tank amplitude with the tail at 80 % at every
        corner, ss included (run).
    * - 8
