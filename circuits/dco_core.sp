@@ -14,7 +14,7 @@ x_mn_tail tail tail_gate vss vss sg13_lv_nmos w=1360u l=0.5u ng=680 as=259p ad=2
 * about 10 %, which the mirror ratio allows for.
 x_rfilter ib tail_gate vss rhigh w=0.5u l=61u   ; 200 kohm
 x_mn_cfilter vss tail_gate vss vss sg13_lv_nmos w=700u l=10u ng=70 as=136p ad=133p ps=747.2u pd=726.6u   ; 80 pF MOS capacitor, referred to the tail source
-x_mn_fast ib tail_fast tail_gate vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   ; about 150 ohm, filter settles in about 100 ns when on
+x_mn_fast ib tail_fast tail_gate vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   ; about 150 ohm, with the diode the filter settles in a few hundred ns when on
 
 * replica bias of the NMOS gates
 * A copy of one NMOS pair device at the pair's current density sits on a resistor, so the
@@ -28,7 +28,7 @@ x_cnbias nbias vss cap_cmim w=20u l=20u   ; 0.6 pF, holds the gate bias against 
 
 * cross-coupled pair
 * Sized for a small-signal start-up gain of 2.6 at ss with the tail at 80 % and no larger,
-* because the pair's capacitance sets the frequency pushing. About 1 pF of the 6.3 pF tank.
+* because the pair's capacitance sets the frequency pushing. About 0.9 pF of the 6.3 pF tank.
 x_mp_left tank_p tank_n vdd vdd sg13_lv_pmos w=320u l=0.13u ng=64 as=62.3p ad=60.8p ps=354.92u pd=344.32u   ; 12 uA/um at tt
 x_mp_right tank_n tank_p vdd vdd sg13_lv_pmos w=320u l=0.13u ng=64 as=62.3p ad=60.8p ps=354.92u pd=344.32u
 x_mn_left tank_p gate_left tail vss sg13_lv_nmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.76u pd=172.16u   ; half the PMOS width, same gm
