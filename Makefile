@@ -5,7 +5,7 @@ CONFIG := signoff/thiloq.toml
 BUILD := build
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl behav test loop loop-behav plot-loop signoff check clean
+.PHONY: all netlist rtl behav test loop model settle inlock model-coldstarts model-lossoflock plot-loop signoff check clean
 
 all: netlist rtl behav
 
@@ -18,18 +18,12 @@ $(BUILD)/xschem/thiloq_analog.spice: xschem/thiloq_analog.sch $(wildcard xschem/
 	grep -q '^\.subckt thiloq_analog' $@
 
 # Controller for the loop bench's d_cosim
-rtl: $(BUILD)/rtl/loop_ctrl.vvp $(BUILD)/rtl/loop_ctrl_behav.vvp $(BUILD)/rtl/synth.log
+rtl: $(BUILD)/rtl/loop_ctrl.vvp $(BUILD)/rtl/synth.log
 
 # The wrapper comes first so that the RTL takes its timescale
 $(BUILD)/rtl/loop_ctrl.vvp: $(RTL) benches/loop_ctrl.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ -s loop_ctrl benches/loop_ctrl.sv $(RTL)
-
-# The behavioural loop starts from the codes at which its DCO model runs at
-# 2.000 GHz, and needs no settling time before the divider release
-$(BUILD)/rtl/loop_ctrl_behav.vvp: $(RTL) benches/loop_ctrl.sv
-	mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -o $@ -s loop_ctrl -Ploop_ctrl.PRESET_PVT=16 -Ploop_ctrl.PRESET_ACQ=10 -Ploop_ctrl.PRESET_INTEGRAL=16384 -Ploop_ctrl.HOLD_CYCLES=1 benches/loop_ctrl.sv $(RTL)
 
 # Synthesis with no latch and no netlist problem
 $(BUILD)/rtl/synth.log: $(RTL)
@@ -37,7 +31,7 @@ $(BUILD)/rtl/synth.log: $(RTL)
 	TMPDIR=/tmp yosys -l $@.tmp -q -p "read_slang $(RTL); synth -top ctrl; check -assert; select -assert-none t:\$$*latch* t:\$$_DLATCH*"
 	mv $@.tmp $@
 
-# Behavioural DCO for bring-up and the settling run
+# Behavioural DCO for the settling run
 behav: $(BUILD)/behav/dco_va.osdi
 
 $(BUILD)/behav/dco_va.osdi: circuits/behavioural/dco_va.va
@@ -47,13 +41,32 @@ $(BUILD)/behav/dco_va.osdi: circuits/behavioural/dco_va.va
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# Bring-up loop with the behavioural DCO, divider and detector
-loop-behav: all
-	$(SIGNOFF) sim $(CONFIG) loop_behav --corner tt
-
 # Main job: the whole transistor loop at the typical corner
 loop: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# Main job: the edge-by-edge model at the typical corner, from the blocks' own benches
+model: all
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+# Settling run and in-lock run at the typical corner
+settle: all
+	$(SIGNOFF) sim $(CONFIG) settle --corner tt
+
+inlock: all
+	$(SIGNOFF) sim $(CONFIG) inlock --corner tt
+
+# Model sweeps outside CI, one block parameters file a corner
+MODEL_PARAMS ?= tests/cases/model_params_tt.json
+MODEL_RUN := NUMBA_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m
+
+model-coldstarts:
+	@test -n "$(MODEL_PARAMS)" || { echo "MODEL_PARAMS names no block parameters file"; exit 1; }
+	for file in $(MODEL_PARAMS); do echo "== $$file"; $(MODEL_RUN) model.coldstarts $$file --starts 100 || exit 1; done
+
+model-lossoflock:
+	@test -n "$(MODEL_PARAMS)" || { echo "MODEL_PARAMS names no block parameters file"; exit 1; }
+	for file in $(MODEL_PARAMS); do echo "== $$file"; $(MODEL_RUN) model.lossoflock $$file --seeds 1000 || exit 1; done
 
 # Phase error plot from the loop bench of the last whole sign-off run
 plot-loop:

@@ -5,14 +5,17 @@ vcore vdd_core 0 {vdd}
 vlogic vdd 0 {vdd}
 .csparam supply={vdd}
 
-* 100 uA into ib through a PMOS mirror, standing in for the bias block, so the core sees a real source
-ibias bias_ref 0 dc 100u
-x_mp_bias_ref bias_ref bias_ref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=1.52p ps=10.72u pd=9.52u
-x_mp_bias_out ib bias_ref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=1.52p ps=10.72u pd=9.52u
+* the bias block feeds ib, as in the loop, on its own supply; i_steal trims the reference
+* current for the tail runs (positive steals current from the diode)
+vbias_sup vdd_bias 0 {vdd}
+xtie bias_en vdd_bias 0 sg13g2_tiehi
+xbias vdd_bias 0 bias_en ib_out bias
+vsense_ib ib_out ib dc 0
 x_wire_ib ib 0 cparasitic c=50f
+i_steal ib 0 dc 0
 
 * codes: each bit is driven by a kit inverter, so its source holds the complement
-.param trk_units=0
+.param trk_units=0 step_units=13
 v_pvt4 pvt4_b 0 dc {vdd}
 x_drive_pvt4 pvt4 pvt4_b vdd 0 sg13g2_inv_1
 v_pvt3 pvt3_b 0 dc {vdd}
@@ -33,37 +36,37 @@ v_acq1 acq1_b 0 dc {vdd}
 x_drive_acq1 acq1 acq1_b vdd 0 sg13g2_inv_1
 v_acq0 acq0_b 0 dc {vdd}
 x_drive_acq0 acq0 acq0_b vdd 0 sg13g2_inv_1
-v_trk0 trk0_b 0 dc {0 < trk_units ? 0 : vdd}
+v_trk0 trk0_b 0 pwl(0 {0 < trk_units ? 0 : vdd} 93n {0 < trk_units ? 0 : vdd} 93.05n {0 < max(trk_units, step_units) ? 0 : vdd} 109n {0 < max(trk_units, step_units) ? 0 : vdd} 109.05n {0 < trk_units ? 0 : vdd})
 x_drive_trk0 trk0 trk0_b vdd 0 sg13g2_inv_1
-v_trk1 trk1_b 0 dc {1 < trk_units ? 0 : vdd}
+v_trk1 trk1_b 0 pwl(0 {1 < trk_units ? 0 : vdd} 93n {1 < trk_units ? 0 : vdd} 93.05n {1 < max(trk_units, step_units) ? 0 : vdd} 109n {1 < max(trk_units, step_units) ? 0 : vdd} 109.05n {1 < trk_units ? 0 : vdd})
 x_drive_trk1 trk1 trk1_b vdd 0 sg13g2_inv_1
-v_trk2 trk2_b 0 dc {2 < trk_units ? 0 : vdd}
+v_trk2 trk2_b 0 pwl(0 {2 < trk_units ? 0 : vdd} 93n {2 < trk_units ? 0 : vdd} 93.05n {2 < max(trk_units, step_units) ? 0 : vdd} 109n {2 < max(trk_units, step_units) ? 0 : vdd} 109.05n {2 < trk_units ? 0 : vdd})
 x_drive_trk2 trk2 trk2_b vdd 0 sg13g2_inv_1
-v_trk3 trk3_b 0 dc {3 < trk_units ? 0 : vdd}
+v_trk3 trk3_b 0 pwl(0 {3 < trk_units ? 0 : vdd} 93n {3 < trk_units ? 0 : vdd} 93.05n {3 < max(trk_units, step_units) ? 0 : vdd} 109n {3 < max(trk_units, step_units) ? 0 : vdd} 109.05n {3 < trk_units ? 0 : vdd})
 x_drive_trk3 trk3 trk3_b vdd 0 sg13g2_inv_1
-v_trk4 trk4_b 0 dc {4 < trk_units ? 0 : vdd}
+v_trk4 trk4_b 0 pwl(0 {4 < trk_units ? 0 : vdd} 93n {4 < trk_units ? 0 : vdd} 93.05n {4 < max(trk_units, step_units) ? 0 : vdd} 109n {4 < max(trk_units, step_units) ? 0 : vdd} 109.05n {4 < trk_units ? 0 : vdd})
 x_drive_trk4 trk4 trk4_b vdd 0 sg13g2_inv_1
-v_trk5 trk5_b 0 dc {5 < trk_units ? 0 : vdd}
+v_trk5 trk5_b 0 pwl(0 {5 < trk_units ? 0 : vdd} 93n {5 < trk_units ? 0 : vdd} 93.05n {5 < max(trk_units, step_units) ? 0 : vdd} 109n {5 < max(trk_units, step_units) ? 0 : vdd} 109.05n {5 < trk_units ? 0 : vdd})
 x_drive_trk5 trk5 trk5_b vdd 0 sg13g2_inv_1
-v_trk6 trk6_b 0 dc {6 < trk_units ? 0 : vdd}
+v_trk6 trk6_b 0 pwl(0 {6 < trk_units ? 0 : vdd} 93n {6 < trk_units ? 0 : vdd} 93.05n {6 < max(trk_units, step_units) ? 0 : vdd} 109n {6 < max(trk_units, step_units) ? 0 : vdd} 109.05n {6 < trk_units ? 0 : vdd})
 x_drive_trk6 trk6 trk6_b vdd 0 sg13g2_inv_1
-v_trk7 trk7_b 0 dc {7 < trk_units ? 0 : vdd}
+v_trk7 trk7_b 0 pwl(0 {7 < trk_units ? 0 : vdd} 93n {7 < trk_units ? 0 : vdd} 93.05n {7 < max(trk_units, step_units) ? 0 : vdd} 109n {7 < max(trk_units, step_units) ? 0 : vdd} 109.05n {7 < trk_units ? 0 : vdd})
 x_drive_trk7 trk7 trk7_b vdd 0 sg13g2_inv_1
-v_trk8 trk8_b 0 dc {8 < trk_units ? 0 : vdd}
+v_trk8 trk8_b 0 pwl(0 {8 < trk_units ? 0 : vdd} 93n {8 < trk_units ? 0 : vdd} 93.05n {8 < max(trk_units, step_units) ? 0 : vdd} 109n {8 < max(trk_units, step_units) ? 0 : vdd} 109.05n {8 < trk_units ? 0 : vdd})
 x_drive_trk8 trk8 trk8_b vdd 0 sg13g2_inv_1
-v_trk9 trk9_b 0 dc {9 < trk_units ? 0 : vdd}
+v_trk9 trk9_b 0 pwl(0 {9 < trk_units ? 0 : vdd} 93n {9 < trk_units ? 0 : vdd} 93.05n {9 < max(trk_units, step_units) ? 0 : vdd} 109n {9 < max(trk_units, step_units) ? 0 : vdd} 109.05n {9 < trk_units ? 0 : vdd})
 x_drive_trk9 trk9 trk9_b vdd 0 sg13g2_inv_1
-v_trk10 trk10_b 0 dc {10 < trk_units ? 0 : vdd}
+v_trk10 trk10_b 0 pwl(0 {10 < trk_units ? 0 : vdd} 93n {10 < trk_units ? 0 : vdd} 93.05n {10 < max(trk_units, step_units) ? 0 : vdd} 109n {10 < max(trk_units, step_units) ? 0 : vdd} 109.05n {10 < trk_units ? 0 : vdd})
 x_drive_trk10 trk10 trk10_b vdd 0 sg13g2_inv_1
-v_trk11 trk11_b 0 dc {11 < trk_units ? 0 : vdd}
+v_trk11 trk11_b 0 pwl(0 {11 < trk_units ? 0 : vdd} 93n {11 < trk_units ? 0 : vdd} 93.05n {11 < max(trk_units, step_units) ? 0 : vdd} 109n {11 < max(trk_units, step_units) ? 0 : vdd} 109.05n {11 < trk_units ? 0 : vdd})
 x_drive_trk11 trk11 trk11_b vdd 0 sg13g2_inv_1
-v_trk12 trk12_b 0 dc {12 < trk_units ? 0 : vdd}
+v_trk12 trk12_b 0 pwl(0 {12 < trk_units ? 0 : vdd} 93n {12 < trk_units ? 0 : vdd} 93.05n {12 < max(trk_units, step_units) ? 0 : vdd} 109n {12 < max(trk_units, step_units) ? 0 : vdd} 109.05n {12 < trk_units ? 0 : vdd})
 x_drive_trk12 trk12 trk12_b vdd 0 sg13g2_inv_1
-v_trk13 trk13_b 0 dc {13 < trk_units ? 0 : vdd}
+v_trk13 trk13_b 0 pwl(0 {13 < trk_units ? 0 : vdd} 93n {13 < trk_units ? 0 : vdd} 93.05n {13 < max(trk_units, step_units) ? 0 : vdd} 109n {13 < max(trk_units, step_units) ? 0 : vdd} 109.05n {13 < trk_units ? 0 : vdd})
 x_drive_trk13 trk13 trk13_b vdd 0 sg13g2_inv_1
-v_trk14 trk14_b 0 dc {14 < trk_units ? 0 : vdd}
+v_trk14 trk14_b 0 pwl(0 {14 < trk_units ? 0 : vdd} 93n {14 < trk_units ? 0 : vdd} 93.05n {14 < max(trk_units, step_units) ? 0 : vdd} 109n {14 < max(trk_units, step_units) ? 0 : vdd} 109.05n {14 < trk_units ? 0 : vdd})
 x_drive_trk14 trk14 trk14_b vdd 0 sg13g2_inv_1
-v_trk15 trk15_b 0 dc {15 < trk_units ? 0 : vdd}
+v_trk15 trk15_b 0 pwl(0 {15 < trk_units ? 0 : vdd} 93n {15 < trk_units ? 0 : vdd} 93.05n {15 < max(trk_units, step_units) ? 0 : vdd} 109n {15 < max(trk_units, step_units) ? 0 : vdd} 109.05n {15 < trk_units ? 0 : vdd})
 x_drive_trk15 trk15 trk15_b vdd 0 sg13g2_inv_1
 
 * 125 MHz tracking clock through a kit inverter, first rising edge at 1 ns
@@ -92,7 +95,8 @@ x_drive_fast tail_fast fast_b vdd 0 sg13g2_inv_1
 .ic v(xdut.trk13_xs)={vdd} v(xdut.trk13_x)={13 < trk_units ? 0 : vdd} v(xdut.trk13_y)={vdd} v(xdut.trk13_ys)=0 v(xdut.trk13_b)={13 < trk_units ? 0 : vdd} v(xdut.trk13_bs)=0
 .ic v(xdut.trk14_xs)={vdd} v(xdut.trk14_x)={14 < trk_units ? 0 : vdd} v(xdut.trk14_y)={vdd} v(xdut.trk14_ys)=0 v(xdut.trk14_b)={14 < trk_units ? 0 : vdd} v(xdut.trk14_bs)=0
 .ic v(xdut.trk15_xs)={vdd} v(xdut.trk15_x)={15 < trk_units ? 0 : vdd} v(xdut.trk15_y)={vdd} v(xdut.trk15_ys)=0 v(xdut.trk15_b)={15 < trk_units ? 0 : vdd} v(xdut.trk15_bs)=0
-.options rshunt=1e12
+.options rshunt=1e12 xtrtol=7
+.nodeset v(xbias.pbias)={vdd-0.51} v(xbias.nbias)=0.26
 
 xdut vdd_core 0 tank_p tank_n ib pvt4 pvt3 pvt2 pvt1 pvt0 acq4 acq3 acq2 acq1 acq0
 + trk15 trk14 trk13 trk12 trk11 trk10 trk9 trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 clk125 tail_fast dco_core
@@ -115,33 +119,31 @@ let omega = 2*pi*2e9
 let cap_pvt_bit = vector(5)
 let cap_acq_bit = vector(5)
 
-* highest frequency, every bank out
-tran 8p 12n 0 8p
+* Every bank out, then 13 tracking units in for two clk125 periods and out again, in one
+* run. The NMOS gates' coupling network settles with about 20 ns after the kick and drags the
+* frequency by 2 MHz, so the windows start after 88 ns. Each spans one clk125 period, and the
+* unit comes from the middle window against the mean of the outer two, so the residual drift
+* drops out.
+tran 8p 128n 0 8p
 let diff = v(tank_p) - v(tank_n)
-meas tran t_first when diff=0 rise=1 td=7n
-meas tran t_last when diff=0 rise=9 td=7n
-meas tran i_run avg i(vcore) from=7n to=12n
-let f_run = 8/(t_last - t_first)
+meas tran a_first when diff=0 rise=1 td=88.5n
+meas tran a_last when diff=0 rise=15 td=88.5n
+meas tran b_first when diff=0 rise=1 td=104.5n
+meas tran b_last when diff=0 rise=15 td=104.5n
+meas tran c_first when diff=0 rise=1 td=120.5n
+meas tran c_last when diff=0 rise=15 td=120.5n
+meas tran i_run avg i(vcore) from=88.5n to=96.5n
+let f_before = 14/(a_last - a_first)
+let f_in = 14/(b_last - b_first)
+let f_after = 14/(c_last - c_first)
 set run = $curplot
 setplot const
-let f_high = {$run}.f_run
+let f_high = {$run}.f_before
+let f_thirteen = {$run}.f_in
+let f_back = {$run}.f_after
 let idd_ma = -1e3*{$run}.i_run
 destroy $run
-
-* The same with 13 tracking units in. The run repeats the first one edge for edge, so the slow
-* settling of the tail filter after start-up drops out of the difference.
-alterparam trk_units=13
-reset
-tran 8p 12n 0 8p
-let diff = v(tank_p) - v(tank_n)
-meas tran t_first when diff=0 rise=1 td=7n
-meas tran t_last when diff=0 rise=9 td=7n
-let f_run = 8/(t_last - t_first)
-set run = $curplot
-setplot const
-let f_thirteen = {$run}.f_run
-destroy $run
-alterparam trk_units=0
+alterparam step_units=0
 reset
 
 * .ac susceptance at 2 GHz of every bank bit alone, the coil included
@@ -183,7 +185,14 @@ let f_low = {$run}.f_run
 destroy $run
 
 * amplitude with the tail at 80 %, every bank in for the lowest tank Q
-alter ibias dc = 80u
+op
+let i_run = vsense_ib#branch
+set run = $curplot
+setplot const
+let i_ref = {$run}.i_run
+destroy $run
+let steal = 0.2*i_ref
+alter i_steal dc = $&steal
 tran 8p 12n 0 8p
 let diff = v(tank_p) - v(tank_n)
 meas tran swing_high max diff from=9n to=12n
@@ -194,11 +203,31 @@ setplot const
 let amp_v = {$run}.amp_run
 destroy $run
 
+* Small-signal start-up gain at the lowest frequency, tail at 80 %: the conductance the
+* pair gives against the tank's own loss, which the .ac with the tail off shows.
+ac lin 1 $&f_low $&f_low
+let g_run = real(1/(v(tank_p) - v(tank_n)))
+set run = $curplot
+setplot const
+let g_on = {$run}.g_run
+destroy $run
+let steal = 1.5*i_ref
+alter i_steal dc = $&steal
+ac lin 1 $&f_low $&f_low
+let g_run = real(1/(v(tank_p) - v(tank_n)))
+set run = $curplot
+setplot const
+let g_loss = {$run}.g_run
+destroy $run
+let startup_gain = (g_loss - g_on)/g_loss
+alter i_steal dc = 0
+
 * The tank obeys 1/(2 pi f)^2 = L (c + c_extra), with c the .ac susceptance over omega.
 * The dynamic tracking flops sit in whatever state leakage gives them in the operating point,
-* which c_extra takes in. The 13-unit run gives the tracking unit, so the three transients fix
-* L, c_extra and the unit.
-let k_high = 1/(2*pi*f_high)^2
+* which c_extra takes in. The 13-unit window gives the tracking unit, so the three
+* frequencies fix L, c_extra and the unit.
+let f_zero = (f_high + f_back)/2
+let k_high = 1/(2*pi*f_zero)^2
 let k_thirteen = 1/(2*pi*f_thirteen)^2
 let k_low = 1/(2*pi*f_low)^2
 let l_eff = (k_low - k_high - 16*(k_thirteen - k_high)/13)/(cap_in - cap_out)
@@ -245,12 +274,81 @@ let acq_span = f_centre - 1/(2*pi*sqrt(l_eff*(c_centre + cap_acq[31])))
 let trk_usable = f_centre - 1/(2*pi*sqrt(l_eff*(c_centre + 13*trk_unit)))
 let trk_step = f_centre - 1/(2*pi*sqrt(l_eff*(c_centre + trk_unit)))
 
+* Pushing at the centre codes, tracking 8: the core's supply 30 mV either side, then the
+* reference current 10 % either side, read as the change of the core's mean current. The
+* windows start at 88 ns, as for the tracking unit, because a supply or tail step moves
+* the gate coupling's settling too, and earlier windows read the pushing low.
+alterparam trk_units=8
+reset
+foreach i 4 3 2 1 0
+  let weight = 2^$i
+  let bit = floor(pvt_code/weight) - 2*floor(pvt_code/(2*weight))
+  if bit > 0
+    alter v_pvt$i dc = 0
+  else
+    alter v_pvt$i dc = $&supply
+  end
+  let bit = floor(acq_code/weight) - 2*floor(acq_code/(2*weight))
+  if bit > 0
+    alter v_acq$i dc = 0
+  else
+    alter v_acq$i dc = $&supply
+  end
+end
+let push_f = vector(5)
+let push_i = vector(5)
+let push_steal = 0*vector(5)
+let push_supply = 0*vector(5)
+let push_steal[3] = -0.1*i_ref
+let push_steal[4] = 0.1*i_ref
+let push_supply[1] = 0.03
+let push_supply[2] = -0.03
+let n = 0
+while n < 5
+  let supply_now = supply + push_supply[n]
+  let steal = push_steal[n]
+  alter vcore dc = $&supply_now
+  alter i_steal dc = $&steal
+  tran 8p 98n 0 8p
+  let diff = v(tank_p) - v(tank_n)
+  meas tran t_first when diff=0 rise=1 td=88.5n
+  meas tran t_last when diff=0 rise=15 td=88.5n
+  meas tran i_run avg i(vcore) from=88.5n to=96.5n
+  meas tran v_tail_run avg v(xdut.tail) from=88.5n to=96.5n
+  let f_run = 14/(t_last - t_first)
+  set run = $curplot
+  setplot const
+  let push_f[n] = {$run}.f_run
+  let push_i[n] = -{$run}.i_run
+  if n = 0
+    let v_tail_osc = {$run}.v_tail_run
+  end
+  destroy $run
+  let n = n + 1
+end
+alter vcore dc = $&supply
+alter i_steal dc = 0
+let supply_push = (push_f[1] - push_f[2])/0.06
+let tail_push = (push_f[4] - push_f[3])/(push_i[4] - push_i[3])
+
+* Tail saturation margin at the centre codes, in the operating point and with the tail
+* node's mean while the core oscillates
+op
+let vds_tail = v(xdut.tail)
+let vdsat_tail = @n.xdut.x_mn_tail.nsg13_lv_nmos[vdss]
+set run = $curplot
+setplot const
+let tail_margin_v = {$run}.vds_tail - {$run}.vdsat_tail
+let tail_margin_osc_v = v_tail_osc - {$run}.vdsat_tail
+destroy $run
+
 let fmin_ghz = f_low/1e9
 let fmax_ghz = f_high/1e9
 let acq_span_over_pvt_step = acq_span/pvt_step_max
 let trk_usable_over_acq_step = trk_usable/acq_step_max
 let trk_step_khz = trk_step/1e3
 let fcentre_ghz = f_centre/1e9
+let fcentre_run_ghz = push_f[0]/1e9
 let pvt_step_mhz = pvt_step_max/1e6
 let pvt_min_step_mhz = pvt_step_min/1e6
 let acq_step_mhz = acq_step_max/1e6
@@ -260,6 +358,12 @@ let trk_usable_mhz = trk_usable/1e6
 let trk_unit_ff = trk_unit*1e15
 let pvt_unit_ff = cap_pvt_bit[0]*1e15
 let acq_unit_ff = cap_acq_bit[0]*1e15
+let drift_khz = (f_back - f_high)/1e3
+let supply_push_mhz_per_v = abs(supply_push)/1e6
+let supply_push_signed_mhz_per_v = supply_push/1e6
+let tail_push_mhz_per_ma = abs(tail_push)/1e9
+let tail_push_signed_mhz_per_ma = tail_push/1e9
+let ib_ua = i_ref*1e6
 
 echo fmin_ghz = $&fmin_ghz
 echo fmax_ghz = $&fmax_ghz
@@ -267,16 +371,26 @@ echo acq_span_over_pvt_step = $&acq_span_over_pvt_step
 echo trk_usable_over_acq_step = $&trk_usable_over_acq_step
 echo trk_step_khz = $&trk_step_khz
 echo amp_v = $&amp_v
+echo startup_gain = $&startup_gain
+echo supply_push_mhz_per_v = $&supply_push_mhz_per_v
+echo supply_push_signed_mhz_per_v = $&supply_push_signed_mhz_per_v
+echo tail_push_mhz_per_ma = $&tail_push_mhz_per_ma
+echo tail_push_signed_mhz_per_ma = $&tail_push_signed_mhz_per_ma
+echo tail_margin_v = $&tail_margin_v
+echo tail_margin_osc_v = $&tail_margin_osc_v
 echo pvt_code = $&pvt_code
 echo acq_code = $&acq_code
 echo fcentre_ghz = $&fcentre_ghz
+echo fcentre_run_ghz = $&fcentre_run_ghz
 echo pvt_step_mhz = $&pvt_step_mhz
 echo pvt_min_step_mhz = $&pvt_min_step_mhz
 echo acq_step_mhz = $&acq_step_mhz
 echo acq_min_step_mhz = $&acq_min_step_mhz
 echo acq_span_mhz = $&acq_span_mhz
 echo trk_usable_mhz = $&trk_usable_mhz
+echo drift_khz = $&drift_khz
 echo idd_ma = $&idd_ma
+echo ib_ua = $&ib_ua
 echo pvt_unit_ff = $&pvt_unit_ff
 echo acq_unit_ff = $&acq_unit_ff
 echo trk_unit_ff = $&trk_unit_ff

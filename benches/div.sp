@@ -1,7 +1,7 @@
-Thiloq div32 bench: divide ratio at 2.4 GHz and edge order after reset at 2.0 GHz
+Thiloq div32 bench: divide ratio and edge order at 2.4 and 2.0 GHz, first edge after reset
 
 .param fin=2.4e9
-.param swing=0.4
+.param swing=0.33
 .param trel=8.1n
 
 * supplies
@@ -10,6 +10,7 @@ vdut vdd_div 0 {vdd}
 vhalf half 0 {vdd/2}
 
 * tank drive through 100 ohm each side
+* 0.33 V a side is the DCO's lowest amplitude (ss, every bank in, tail at 80 %).
 vtp src_p 0 sin({vdd/2} {swing} {fin} 0 0 0)
 vtn src_n 0 sin({vdd/2} {swing} {fin} 0 0 180)
 rtp src_p tank_p 100
@@ -30,43 +31,89 @@ xlclk clk125 0 cparasitic c=40f
 
 .control
 set num_threads=1
+set order = 1
 
-* ratio at 2.4 GHz, each of four periods counted on its own
-tran 8p 70n 0 8p
-let f = 2.4e9
-let rst_rise = 0
-meas tran rst_rise when v(rst_n)=v(half) rise=2
-let edges = vector(5)
-let n = 0
-while n < 5
-  let div_rise = 0
-  let k = n + 1
-  meas tran div_rise when v(div)=v(half) rise=$&k td=$&rst_rise
-  let edges[n] = div_rise
-  let n = n + 1
-end
-let worst = 32
-let n = 0
-while n < 4
-  let count = floor((edges[n+1] - edges[n]) * f + 0.5)
-  if abs(count - 32) > abs(worst - 32)
-    let worst = count
+* ratio and edge order at 2.4 and 2.0 GHz
+* Five div edges after the release span four divided periods. Each period must
+* count 32, every rising div edge must have a rising clk125 edge within a fifth
+* of a cycle, clk125 must rise once more in mid-period, and div must be low and
+* clk125 high when reset ends. The 2.0 GHz run stays loaded for the rows below.
+foreach freq 2.4e9 2.0e9
+  alterparam fin = $freq
+  reset
+  let stop = 9n + 150 / $freq
+  tran 8p $&stop 0 8p
+  let f = $freq
+  let vmid = mean(v(half))
+  let slack = 0.2 / f
+  let good = 1
+
+  let rst_rise = 0
+  meas tran rst_rise when v(rst_n)=v(half) rise=2
+  let div_level = vmid
+  let clk_level = vmid
+  meas tran div_level find v(div) at=$&rst_rise
+  meas tran clk_level find v(clk125) at=$&rst_rise
+  if div_level >= vmid
+    let good = 0
   end
-  let n = n + 1
-end
-echo ratio = $&worst
+  if clk_level <= vmid
+    let good = 0
+  end
 
-* edge order at 2.0 GHz
-alterparam fin=2.0e9
-reset
-tran 10p 39n 0 10p
-let f = 2.0e9
-let rst_rise = 0
-let first_rise = 0
-let div_rise = 0
-meas tran rst_rise when v(rst_n)=v(half) rise=2
-meas tran first_rise when v(div)=v(half) rise=1 td=$&rst_rise
-meas tran div_rise when v(div)=v(half) rise=2 td=$&rst_rise
+  let edges = vector(5)
+  let n = 0
+  while n < 5
+    let div_rise = 0
+    let k = n + 1
+    meas tran div_rise when v(div)=v(half) rise=$&k td=$&rst_rise
+    let edges[n] = div_rise
+    let n = n + 1
+  end
+  let count = floor((edges[0] - rst_rise) * f + 0.5)
+  if abs(count - 16) > 1
+    let good = 0
+  end
+
+  let worst = 32
+  let n = 0
+  while n < 5
+    let early = edges[n] - 1n
+    let clk_rise = 0
+    meas tran clk_rise when v(clk125)=v(half) rise=1 td=$&early
+    if abs(clk_rise - edges[n]) > slack
+      let good = 0
+    end
+    if n < 4
+      let count = floor((edges[n+1] - edges[n]) * f + 0.5)
+      if abs(count - 32) > abs(worst - 32)
+        let worst = count
+      end
+      let late = edges[n] + 1n
+      let clk_mid = 0
+      meas tran clk_mid when v(clk125)=v(half) rise=1 td=$&late
+      if abs(clk_mid - edges[n] - 16 / f) > slack
+        let good = 0
+      end
+    end
+    let n = n + 1
+  end
+  if abs(worst - 32) > 0
+    let good = 0
+  end
+  if f > 2.2e9
+    set ratio = $&worst
+  end
+  if good < 1
+    set order = 0
+  end
+end
+echo ratio = $ratio
+echo edge_order = $order
+
+* clk125 phase, power and first edge at 2.0 GHz
+let div_rise = edges[1]
+let first_rise = edges[0]
 let early = div_rise - 2n
 let before = div_rise - 6n
 let clk_rise = 0
@@ -75,18 +122,20 @@ let fall_after = 0
 meas tran clk_rise when v(clk125)=v(half) rise=1 td=$&early
 meas tran fall_before when v(clk125)=v(half) fall=1 td=$&before
 meas tran fall_after when v(clk125)=v(half) fall=1 td=$&div_rise
-let supply_power = -v(vdd_div) * vdut#branch
+let supply_current = -vdut#branch
 let period_end = div_rise + 16n
-meas tran mean_power avg supply_power from=$&div_rise to=$&period_end
+meas tran mean_current avg supply_current from=$&div_rise to=$&period_end
 
 let skew_ps = (clk_rise - div_rise) * 1e12
 let before_ns = (div_rise - fall_before) * 1e9
 let after_ns = (fall_after - div_rise) * 1e9
-let power_mw = mean_power * 1e3
+let supply_ua = mean_current * 1e6
+let power_mw = mean_current * vmid * 2e3
 let first_cycles = (first_rise - rst_rise) * f
 echo clk125_skew_ps = $&skew_ps
 echo clk125_fall_before_ns = $&before_ns
 echo clk125_fall_after_ns = $&after_ns
+echo supply_ua = $&supply_ua
 echo power_mw = $&power_mw
 
 * first edge at three more release phases, a quarter cycle apart
@@ -95,7 +144,7 @@ set worst_first = $&first_cycles
 foreach release 8.225n 8.35n 8.475n
   alterparam trel = $release
   reset
-  tran 10p 19n 0 10p
+  tran 8p 19n 0 8p
   let rst_rise = 0
   let first_rise = 0
   meas tran rst_rise when v(rst_n)=v(half) rise=2

@@ -13,10 +13,10 @@ vlogic vdd_logic 0 {vdd}
 * The divider is released on a falling reference edge, and its first edge comes
 * 16 DCO cycles after the next DCO edge, so the start phase depends on where the
 * free-running DCO is at the release. ref_delay moves the whole reference
-* against the DCO and sets that start phase: 7.98, 8.006 and 8.03 ns gave
-* 81, 56 and 32 ps in 150 ns runs of this deck with the loop open, and a
+* against the DCO and sets that start phase: 7.823 ns gave a divided edge 53 ps
+* late in a 150 ns run of this deck, each picosecond later takes one off, and a
 * shift of 500 ps (one DCO period) gives the same phase.
-.param ref_delay=8.021n
+.param ref_delay=7.833n
 vxo xo 0 pulse(0 {vdd} {ref_delay} 200p 200p 7.8n 16n)
 xrxo xo ref_in 0 rppd w=4u l=0.8u
 
@@ -85,7 +85,7 @@ xb_pvt0 pvt0 pvt0_l vdd_logic 0 sg13g2_inv_1
 * controller's reset state (bias on, tail filter in, divider held, preset codes),
 * the flop states and the bias's working point are given here. Codes are those of
 * benches/loop_ctrl.sv.
-.param pvt_code=16 acq_code=7 trk_units=10
+.param pvt_code=16 acq_code=8 trk_units=8
 .ic v(bias_en)={vdd} v(tail_fast)=0 v(div_rst_n)=0
 .ic v(pvt4)={vdd*(floor(pvt_code/16)-2*floor(pvt_code/32))} v(pvt3)={vdd*(floor(pvt_code/8)-2*floor(pvt_code/16))}
 .ic v(pvt2)={vdd*(floor(pvt_code/4)-2*floor(pvt_code/8))} v(pvt1)={vdd*(floor(pvt_code/2)-2*floor(pvt_code/4))}
@@ -109,7 +109,7 @@ xb_pvt0 pvt0 pvt0_l vdd_logic 0 sg13g2_inv_1
 .ic v(trk13)={13 < trk_units ? vdd : 0} v(xtop.xdco.trk13_xs)={vdd} v(xtop.xdco.trk13_x)={13 < trk_units ? 0 : vdd} v(xtop.xdco.trk13_y)={vdd} v(xtop.xdco.trk13_ys)=0 v(xtop.xdco.trk13_b)={13 < trk_units ? 0 : vdd} v(xtop.xdco.trk13_bs)=0
 .ic v(trk14)={14 < trk_units ? vdd : 0} v(xtop.xdco.trk14_xs)={vdd} v(xtop.xdco.trk14_x)={14 < trk_units ? 0 : vdd} v(xtop.xdco.trk14_y)={vdd} v(xtop.xdco.trk14_ys)=0 v(xtop.xdco.trk14_b)={14 < trk_units ? 0 : vdd} v(xtop.xdco.trk14_bs)=0
 .ic v(trk15)={15 < trk_units ? vdd : 0} v(xtop.xdco.trk15_xs)={vdd} v(xtop.xdco.trk15_x)={15 < trk_units ? 0 : vdd} v(xtop.xdco.trk15_y)={vdd} v(xtop.xdco.trk15_ys)=0 v(xtop.xdco.trk15_b)={15 < trk_units ? 0 : vdd} v(xtop.xdco.trk15_bs)=0
-.ic v(xtop.xbias.pbias)=0.6688 v(xtop.xbias.nbias)=0.3572
+.ic v(xtop.xbias.pbias)=0.6927 v(xtop.xbias.nbias)=0.2570
 
 * oscillator kick, 10 mV about the tank's common mode
 .ic v(xtop.tank_p)=0.608 v(xtop.tank_n)=0.598

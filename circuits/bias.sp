@@ -5,25 +5,44 @@
 * enable
 x_en_inv en_b en vdd vss sg13g2_inv_1   ; static
 
-* beta multiplier core, 25 uA a branch
-x_mn_diode nbias nbias vss vss sg13_lv_nmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u   ; 2 um L for flicker and output resistance
-x_mn_wide pbias nbias rsrc vss sg13_lv_nmos w=64u l=2u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u   ; K = 4
-x_res rsrc vss vss rppd w=1u l=13u   ; sets gm, about 3.4 kohm
-x_mp_diode pbias pbias vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u   ; low Vov, headroom at ss
-x_mp_mirror nbias pbias vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u   ; matches the diode
+* beta multiplier, about 10 uA a branch
+x_mn_diode nbias nbias vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   ; weak inversion, so the current goes as nVt/R
+x_mn_wide pbias nbias rsrc vss sg13_lv_nmos w=160u l=1u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u   ; K = 8
+x_res rsrc vss vss rppd w=1u l=32u   ; about 8.4 kohm, sets the PTAT share
+x_mp_diode pbias pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   ; 2 um L for output resistance and flicker
+x_mp_mirror nbias pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+x_cfilt pbias vdd cap_cmim w=18u l=18u   ; about 0.5 pF
 
-* output mirror
-x_mp_out ib pbias vdd vdd sg13_lv_pmos w=128u l=2u ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u   ; 4x the branch for 100 uA
-x_cfilt pbias vdd cap_cmim w=18u l=18u   ; about 0.5 pF, filters core noise
+* Vgs over rppd
+* A beta multiplier alone follows temperature (the first cut on rppd gave 64 to 163 uA), so
+* about 60 % of the output comes from this CTAT branch. Both resistors are rppd, because at ss
+* the higher Vth then sits over a higher resistance and this branch moves by only 3 %.
+* x_mn_vgs carries the branch current of x_mn_diode, and the loop through x_mn_follow holds
+* its gate-source voltage across x_rvgs.
+x_mp_copy cdrain pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+x_mn_vgs cdrain cgate vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   ; copy of x_mn_diode
+x_mn_follow cmir cdrain cgate vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; wide for headroom at ss, -40 C, 1.14 V
+x_rvgs cgate vss vss rppd w=0.5u l=32u   ; about 17 kohm, sets the CTAT share
+x_mp_cdiode cmir cmir vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+x_ccomp cdrain vss cap_cmim w=10u l=10u   ; about 0.15 pF, dominant pole of the loop
+
+* output, four times each branch
+x_mp_out_ptat ib pbias vdd vdd sg13_lv_pmos w=64u l=2u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+x_mp_out_ctat ib cmir vdd vdd sg13_lv_pmos w=64u l=2u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 
 * start-up
-x_mp_weak kick en_b vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; sub-uA pull-up
-x_mn_sense kick nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; wins over the pull-up once biased
-x_mn_kick pbias kick nbias vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; off in operation, Vgs < 0
+* x_mn_sense copies x_mn_diode, so it can sink the branch current against the 0.7 to 1.5 uA of
+* x_mp_weak. A 2/0.5 um sense device left the kick half on at -40 C, where nbias sits near
+* 0.3 V, and the current then followed the supply.
+x_mp_weak kick en_b vdd vdd sg13_lv_pmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak pull-up
+x_mn_sense kick nbias vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+x_mn_kick pbias kick vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; pulls pbias down at start, off in operation
 
 * shut-off
-x_mn_kickoff kick en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; static switch
-x_mp_off pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; static switch
-x_mn_off nbias en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; static switch
+x_mn_kickoff kick en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+x_mp_off pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+x_mn_off nbias en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+x_mn_coff cdrain en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+x_mp_coff cmir en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends bias

@@ -18,10 +18,10 @@ x_mn_fast ib tail_fast tail_gate vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=
 
 * replica bias of the NMOS gates
 * A copy of one NMOS pair device at the pair's current density sits on a resistor, so the
-* tail node settles near 0.38 V at tt whatever the tank common mode is.
+* tail node settles near 0.4 V at tt whatever the tank common mode is.
 x_mn_rep_sink rep_mirror tail_gate vss vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u   ; copies ib
-x_mp_rep_diode rep_mirror rep_mirror vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   ; long, low supply sensitivity
-x_mp_rep_out nbias rep_mirror vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   ; matches the diode
+x_mp_rep_diode rep_mirror rep_mirror vdd vdd sg13_lv_pmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=87.8u pd=67.04u   ; wide and long, little Vdsat and CLM
+x_mp_rep_out nbias rep_mirror vdd vdd sg13_lv_pmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=87.8u pd=67.04u   ; nbias sits about 0.1 V below vdd at ss
 x_mn_rep nbias nbias rep_tail vss sg13_lv_nmos w=3.76u l=0.13u ng=2 as=1.2784p ad=0.7144p ps=8.88u pd=4.52u   ; pair device at the same current density
 x_rrep rep_tail vss vss rppd w=0.5u l=9.5u   ; about 5 kohm
 x_cnbias nbias vss cap_cmim w=20u l=20u   ; 0.6 pF, holds the gate bias against the tank

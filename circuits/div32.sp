@@ -27,7 +27,7 @@ xsq3 sharp_n amp_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xsq4 sharp_n amp_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ dummy
 
 * clock gate
-* Reset holds clk0 low and every qb high, so stage 0 sits precharged and the first
+* Reset holds clk0 low and qb0 high, so stage 0 sits precharged and the first
 * rising clock after release is counted. Holding clk0 high instead loses that edge.
 xgt1 gated sharp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ nand pull-up
 xgt2 gated rst_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ nand pull-up
@@ -50,6 +50,8 @@ xs0_9 tail0 pre0 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps
 xs0_r qb0 rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak hold, clock is low in reset
 
 * stage 1, clocked by qb0
+* Reset sets this bit alone (qb1 low), so the count starts at 2. Bit 4 then sets
+* on the 14th DCO edge, and the retiming flops put div out on the 16th.
 xs1_1 top1 qb1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ half rate, small
 xs1_2 lat1 qb0 top1 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ small clock load
 xs1_3 lat1 qb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min-ish
@@ -59,7 +61,8 @@ xs1_6 foot1 qb0 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=
 xs1_7 qb1 pre1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ qb rise sets ripple delay
 xs1_8 qb1 qb0 tail1 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ qb fall is off the ripple path
 xs1_9 tail1 pre1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ small, eases qb rise
-xs1_r pre1 rst vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ beats precharge at assertion
+xs1_r lat1 rst vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ beats the lat1 pull-up stack
+xs1_s pre1 rst_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ holds pre1 while qb0 is high
 
 * stage 2, clocked by qb1
 xs2_1 top2 qb2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ half rate, small
@@ -71,7 +74,7 @@ xs2_6 foot2 qb1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=
 xs2_7 qb2 pre2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ qb rise sets ripple delay
 xs2_8 qb2 qb1 tail2 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ qb fall is off the ripple path
 xs2_9 tail2 pre2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ small, eases qb rise
-xs2_r pre2 rst vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ beats precharge at assertion
+xs2_r qb2 rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak hold, qb1 is low in reset
 
 * stage 3, clocked by qb2
 xs3_1 top3 qb3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ half rate, small
@@ -97,15 +100,41 @@ xs4_8 qb4 qb3 tail4 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=
 xs4_9 tail4 pre4 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ same as clk device
 xs4_r pre4 rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ beats precharge at assertion
 
+* retiming flops, clocked by qb0 with stage 1
+* They sample qb3 and qb4 one qb0 period (two DCO cycles) after the edge that
+* starts the ripple, which takes about 0.4 ns at ss. Sampling on the same edge
+* as stage 1 is safe because the ripple reaches qb3 only three stages later.
+xr4_1 topr4 qb4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 500 MHz data, small
+xr4_2 lr4 qb0 topr4 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ small qb0 load
+xr4_3 lr4 qb4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min-ish
+xr4_4 pr4 qb0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge within half a qb0 period
+xr4_5 pr4 lr4 footr4 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ pr4 fall sets the div delay
+xr4_6 footr4 qb0 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ same as data device
+xr4_7 q4 pr4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the buf_2 input
+xr4_8 q4 qb0 tailr4 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ div fall, not timed
+xr4_9 tailr4 pr4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ same as clk device
+xr4_r pr4 rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ div low in reset, qb0 is high
+xr3_1 topr3 qb3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 500 MHz data, small
+xr3_2 lr3 qb0 topr3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ small qb0 load
+xr3_3 lr3 qb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ min-ish
+xr3_4 pr3 qb0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge within half a qb0 period
+xr3_5 pr3 lr3 footr3 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ clk125 fall, not on the div edge
+xr3_6 footr3 qb0 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ same as data device
+xr3_7 q3 pr3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ inv_4 input is about 10 fF
+xr3_8 q3 qb0 tailr3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ q3 fall makes the clk125 rise
+xr3_9 tailr3 pr3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ same as clk device
+xr3_r pr3 rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clk125 high in reset
+
 * outputs
-xdrv_div div qb4 vdd vss sg13g2_inv_2
-xdrv_clk clk125 qb3 vdd vss sg13g2_buf_4
+xdrv_div div q4 vdd vss sg13g2_buf_2
+xdrv_clk clk125 q3 vdd vss sg13g2_inv_4
 
 * wire estimates
 xw_gate_p gate_p vss cparasitic c=2f
 xw_gate_n gate_n vss cparasitic c=2f
 xw_clk0 clk0 vss cparasitic c=3f
-xw_qb0 qb0 vss cparasitic c=2f
+xw_qb0 qb0 vss cparasitic c=3f
 xw_qb3 qb3 vss cparasitic c=2f
+xw_q3 q3 vss cparasitic c=2f
 
 .ends div32

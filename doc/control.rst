@@ -1,24 +1,104 @@
 Control sequence
 ================
 
-The controller runs on two clocks. The reference domain (``clk_ref``, 62.5 MHz)
-holds the registers, the start-up and restart logic and the integral of the loop
-filter. The DCO domain (``clk125``, the inverted ÷16 output of the divider) holds
-the proportional kick, the MASH-2 modulator and the thermometer encoder, and is
-clocked on the falling edge of ``clk125``, 4 ns from either reference edge in
-lock. The DCO core's own flops take ``trk`` on the rising edge of ``clk125``.
+The controller (``rtl/ctrl.sv``) runs on two clocks. The reference domain
+(``clk_ref``, 62.5 MHz) holds the registers, the sequencer, the PVT search, the
+lock window and both integrals of the loop filter. The DCO domain (``clk125``, the
+inverted ÷16 output of the divider) holds the edge counter of the search, the
+proportional kick, the MASH-2 modulator and the thermometer encoder. The tracking
+path is clocked on the falling edge of ``clk125``, 4 ns from either reference
+edge in lock, and the DCO core's own flops take ``trk`` on the rising edge. The
+DCO domain is reset with the divider, because ``clk125`` stops while the divider
+is held.
 
-What is built
--------------
+``model/controller.py`` is a cycle-accurate port of the RTL. Every register is an
+attribute, each method is one clock edge, and the cocotb benches compare every
+output of the two after every edge.
 
-After reset the banks take their preset codes and the divider is held in reset.
-``tail_fast`` is high for the first 64 reference cycles (about 1 µs), which
-bypasses the DCO's 200 kΩ tail gate resistor while the bias starts; the loop
-bench starts from the settled bias and sets that count to 0.
-``div_rst_n`` is released on a falling edge of ``clk_ref``, so the first divided
-edge lands near the next reference edge. The loop filter then runs in the preset
-gear from the preset integral. The first decision that counts is the one taken at
-the first rising reference edge after that release.
+Start-up
+--------
+
+A cold start (parameter ``COLD_START`` = 1, or CONTROL bit 3) runs the whole
+sequence. A preset start (the default) skips the bias wait and the search and
+goes straight to the divider restart with the preset codes and gear. The
+transistor loop benches use the preset start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Code
+     - What happens
+     - Length
+   * - BIAS
+     - 1
+     - ``bias_en`` high, ``tail_fast`` high (tail gate resistor shorted)
+     - ``TAIL_FAST_CYCLES`` (64, 1.0 µs)
+   * - SETTLE
+     - 2
+     - DCO at PVT 16, acquisition at the preset (10) and tracking 8, divider running
+     - ``SETTLE_CYCLES`` (32, 0.5 µs)
+   * - SEARCH
+     - 3
+     - PVT search by edge count, five decisions
+     - 5 × 134 cycles (10.7 µs)
+   * - HOLD
+     - 4
+     - divider held in reset, codes loaded, then released on a falling ``clk_ref``
+     - ``HOLD_CYCLES`` + 1 (5)
+   * - RUN
+     - 5
+     - loop filter in the gear of the STATUS register
+     -
+   * - NO_BAND
+     - 6
+     - ``no_band`` high, codes held, divider running, until a restart
+     -
+   * - IDLE
+     - 0
+     - enable low: bias off, divider held
+     -
+
+``tail_fast`` counts from the release of reset (and from every rise of enable),
+so a restart in cold-start mode passes through BIAS in one cycle.
+
+PVT search
+----------
+
+The search finds the largest PVT code whose DCO still runs at or above
+2.000 GHz, by successive approximation from code 16. More code is more
+capacitance and a lower frequency. Each decision applies the trial code, opens a
+128-cycle window one cycle later and reads the count four cycles after the
+window closes, 134 cycles in all. The counter counts both edges of ``clk125``,
+each half through its own two-flop synchroniser, so a count is good to ±2 edges.
+At 2.000 GHz it is 512, and one edge is 3.9 MHz.
+
+A trial code is kept when its count is at least COUNT_TARGET (512). Two cases
+raise ``no_band``:
+
+- When the search ends at code 0, code 0 is counted once more (another 134
+  cycles), and a count below NO_BAND_LOW (507) means the target lies above the
+  range.
+- When code 31 is tried and counts above NO_BAND_HIGH (520), the target lies
+  below the range.
+
+For example, a DCO that runs at 1.9725 GHz with every PVT unit out counts 505 at
+code 0 and raises ``no_band``, while one at 1.9825 GHz counts 508 and goes on into
+the acquire gear at code 0. The last count can be read back from the register
+table.
+
+Divider restart
+---------------
+
+Entering the acquire gear (after the search, after a loss of lock and after a PVT
+step) and every preset start go through HOLD. The divider is held in reset for
+five reference cycles and released on a falling edge of ``clk_ref``, so its first
+divided edge lands near the next reference edge. The first decision that counts
+is the one taken at that edge. It reaches ``early`` at the next falling edge,
+and the integrals and the kick use it from there on.
+
+Gears
+-----
 
 .. list-table::
    :header-rows: 1
@@ -27,40 +107,111 @@ the first rising reference edge after that release.
      - Bank
      - Kp
      - Ki
-   * - Track fast
+   * - 0, acquire
+     - acquisition, tracking held at 8
+     - 4 acquisition LSB
+     - 1/4 LSB
+   * - 1, track fast
      - tracking, acquisition frozen
      - 1 unit
      - 1/8 unit
-   * - Track mid
+   * - 2, track mid
      - tracking
      - 1/2 unit
      - 1/64 unit
-   * - Track, dither
+   * - 3, track, dither
      - tracking through MASH-2
      - 1/8 unit
      - 1/256 unit
-   * - Track, integer
+   * - 3, track, integer
      - tracking integer part
      - 1 unit for one 8 ns slot
      - 1/64 unit
 
-The integral has 4 integer bits, 3 fractional bits for the modulator and 8 more
-below them, and is limited so that its integer part stays between 1 and 14. With
-dither on, the integer part and the fraction plus the kick go to the MASH-2, whose
-output of -1 to +2 is added to the integer part and coded to ``trk``. In integer
-mode the modulator is off, and a half unit of Kp or of the integral is one unit
-held for the first 8 ns slot of the reference cycle. A register adds one reference
-cycle to the proportional path in integer mode (D = 2).
+The acquisition integral has 5 integer and 6 fractional bits. The acquisition
+code is its integer part plus or minus Kp, limited to 0 to 31, and is applied
+one reference cycle after the decision.
+
+The tracking integral has 4 integer bits, 3 fractional bits for the modulator and
+8 more below them, and is limited so that its integer part stays between 1 and
+14. With dither on, the integer part and the fraction plus the kick go to the
+MASH-2, whose output of -1 to +2 is added to the integer part and coded to
+``trk``. In integer mode the modulator is off, and a half unit of Kp or of the
+integral is one unit held for the first 8 ns slot of the reference cycle. The
+kick reaches the DCO one reference cycle after the decision (D = 1), and
+INT_DELAY adds to that in integer mode (D = 2 at its reset value).
+
+Gear shifts and lock
+--------------------
+
+A sliding window holds the last 64 decisions and is judged at every decision,
+once 65 decisions have been taken since the divider release. The window holds
+the shift rule when it contains at least SHIFT_CHANGES (3) sign changes of
+``early`` and the integral moved by at most SHIFT_DRIFT (3) LSB over it. The
+movement is the number of early decisions less the late ones, times Ki, and the
+LSB is the finest step of the code that the integral drives: one acquisition
+code in the acquire gear, 1/8 unit (the modulator's input step) with dither, and
+half a unit (one slot) in integer mode. In integer mode the limit cycle at D = 2
+has a period of 10 cycles, and its early and late decisions in a 64-cycle window
+differ by up to 4, which a limit of three 1/8 units would reject in track fast.
+
+A window that holds the rule starts a count, and the window 64 decisions later,
+which does not overlap it, is judged again. If that one holds too, the gear
+shifts. If not, the count waits for the next window that holds. A gear
+therefore lasts at least 65 cycles (1.04 µs), and its last window lies entirely
+inside it. On the shift:
+
+- from the acquire gear, the acquisition code is frozen at the rounded mean of
+  the codes applied over the last window, and the tracking integral starts from
+  8.0;
+- from a tracking gear, the next gear starts from the rounded mean of the
+  integral over the last window;
+- the gains and the other settings of the register block are taken over;
+- silent windows are not judged for the next 128 decisions.
+
+In the final gear the same condition asserts ``locked``.
+
+Loss of lock, tracking limits and band limits
+---------------------------------------------
+
+These rules act in the RUN state, one at a time, in the order below.
+
+Tracking limit (tracking gears). When the tracking integral stays within half a
+unit of either limit for 64 decisions, the acquisition code steps by one towards
+that limit, and in the same reference cycle the integral moves the other way by
+RAIL_STEP eighths of a unit (72, 9.0 units, for an acquisition step of about
+1.15 MHz). ``locked`` is cleared and the loop returns to track fast without a
+divider restart. Half a unit is used rather than the limit itself because the
+proportional kick lifts a pinned integral off the limit now and then. Nothing
+happens when the acquisition code is already at 0 or 31.
+
+Loss of lock (tracking gears). A window with fewer than LOSS_CHANGES (2) sign
+changes clears ``locked`` and returns the loop to track fast without a divider
+restart, keeping the integral. If ``early`` then does not change within 256
+further decisions, lock is lost. The loop restarts the divider and enters the
+acquire gear at the same PVT code, from the present acquisition code. A
+62.5 kHz step in lock, for example, keeps ``early`` constant for over 64 cycles
+but changes it again well within 256, so it costs a trip through the tracking
+gears and no divider restart.
+
+Band limit (acquire gear). When the integer part of the acquisition integral
+sits at 0 or 31 for 256 decisions, the PVT code steps by one (up at 31, down at
+0) and the acquire gear starts again from the preset acquisition code after a
+divider restart. The second time, or when the PVT code is already at its end,
+``no_band`` is raised.
 
 Registers
 ---------
 
 The APB port (``paddr[3:0]``, ``pwdata[7:0]``, ``prdata[7:0]``, ``psel``,
-``penable``, ``pwrite``) is in the reference domain. Presets, gear, mode and the
-integer-mode delay are copied only while the divider is held, so a write takes
-effect at the next restart and never leaves a bank half-switched. The reset
-values of the presets are parameters of ``ctrl``, which is how a bench starts a
-run at given codes.
+``penable``, ``pwrite``) is in the reference domain. A write is taken at the
+rising edge where ``psel``, ``penable`` and ``pwrite`` are high, and ``prdata``
+is registered in the setup phase. The loop reads its settings (dither, INT_DELAY,
+FORCE, the gains and the thresholds) from active copies that follow the
+registers outside RUN and at a gear shift, so a write while the loop runs takes
+effect at the next gear shift or restart and never leaves a bank half-switched.
+The presets are read only in HOLD. The reset values of the presets and modes are
+parameters of ``ctrl``, which is how a bench starts a run at given codes.
 
 .. list-table::
    :header-rows: 1
@@ -72,14 +223,14 @@ run at given codes.
      - Reset
    * - 0x0
      - CONTROL
-     - 0 enable, 1 dither (1) or integer (0), 2 restart (self-clearing)
+     - 0 enable, 1 dither (1) or integer (0), 2 restart (self-clearing), 3 cold start
      - RW
-     - enable 1, dither from ``DITHER``
+     - enable 1, ``DITHER``, ``COLD_START``
    * - 0x1
      - INT_DELAY
      - [1:0] extra reference cycles of the kick in integer mode
      - RW
-     - ``INTEGER_DELAY`` (1, so D = 2)
+     - ``INTEGER_DELAY`` (1)
    * - 0x2
      - PRESET_PVT
      - [4:0]
@@ -87,7 +238,7 @@ run at given codes.
      - ``PRESET_PVT``
    * - 0x3
      - PRESET_ACQ
-     - [4:0]
+     - [4:0], also the acquisition start of a cold start
      - RW
      - ``PRESET_ACQ``
    * - 0x4
@@ -102,9 +253,14 @@ run at given codes.
      - ``PRESET_INTEGRAL[7:0]``
    * - 0x6
      - PRESET_GEAR
-     - [1:0] 0 acquire, 1 track fast, 2 track mid, 3 track dither or integer
+     - [1:0] gear of a preset start
      - RW
      - ``PRESET_GEAR``
+   * - 0x7
+     - FORCE
+     - 0 PVT, 1 acquisition, 2 tracking held at the preset value
+     - RW
+     - 0
    * - 0x8
      - STATUS
      - 0 running, 1 locked, 2 no_band, 3 dither active, [5:4] gear
@@ -122,7 +278,7 @@ run at given codes.
      -
    * - 0xB
      - INTEGRAL_HI
-     - [6:0]
+     - [6:0] tracking integral
      - RO
      -
    * - 0xC
@@ -130,34 +286,104 @@ run at given codes.
      - [7:0]
      - RO
      -
+   * - 0xD
+     - STATE
+     - [2:0] sequencer state
+     - RO
+     -
+   * - 0xE
+     - INDEX
+     - [4:0] entry of the table below
+     - RW
+     - 0
+   * - 0xF
+     - DATA
+     - table entry selected by INDEX
+     - see below
+     -
 
-``bias_en`` follows the enable bit, which resets to 1, so the bias is on while the
-rest of the controller is held in reset. Writing enable = 0 turns the bias off and
-holds the divider in reset. Gear 0 (acquire) only holds the integral until the
-acquisition loop exists.
+.. list-table::
+   :header-rows: 1
 
-Not built yet
--------------
+   * - Index
+     - Name
+     - Bits
+     - Reset
+   * - 0 to 4
+     - GAIN of acquire, fast, mid, dither, integer
+     - [7:4] Ki shift, [1:0] Kp shift
+     - 0x42, 0x83, 0x52, 0x30, 0x52
+   * - 5
+     - SHIFT_CHANGES
+     - [6:0]
+     - 3
+   * - 6
+     - SHIFT_DRIFT
+     - [6:0] LSB of the driven code
+     - 3
+   * - 7
+     - LOSS_CHANGES
+     - [6:0]
+     - 2
+   * - 8
+     - RAIL_STEP
+     - [7:0] eighths of a unit
+     - 72
+   * - 9, 10
+     - COUNT_TARGET high, low
+     - [1:0], [7:0]
+     - 512
+   * - 11, 12
+     - NO_BAND_LOW high, low
+     - [1:0], [7:0]
+     - 507
+   * - 13, 14
+     - NO_BAND_HIGH high, low
+     - [1:0], [7:0]
+     - 520
+   * - 15, 16
+     - COUNT high, low (read only)
+     - [1:0], [7:0] last count of the search
+     -
 
-The start-up sequencer, the PVT search by frequency count, the acquire gear and
-gear shifting, lock and loss-of-lock detection and the ``no_band`` flag come next.
-Until then ``locked`` and ``no_band`` are held low. The rules below are part of
-their description and must hold when they are built.
+Kp is 2^n acquisition LSB in the acquire gear and 2^n eighths of a unit in the
+others. Ki is 2^n of the integral's own LSB, which is 1/64 acquisition LSB or
+1/2048 tracking unit. The defaults give the gear table above, so Kp falls by at
+most 4× and Ki by at most 8× at every shift between tracking gears.
 
-- A gear ends when each of two 64-cycle windows holds at least 3 sign changes of
-  ``early`` and the gear's integral has moved by at most 3 of its LSBs. Both
-  thresholds are registers. The next gear starts from the averaged integral, no
-  gain changes by more than 4x, and loss of lock is not judged for 128 cycles
-  after a shift.
-- Loss of lock is judged in the tracking gears only. A 64-cycle window with fewer
-  than 2 sign changes returns the loop to the track fast gear without resetting
-  the divider. Loss of lock is declared, and the acquire gear restarted at the
-  same PVT code, only if ``early`` still does not change within a further 256
-  cycles.
-- When the tracking integral sits at a limit for 64 cycles, the acquisition code
-  steps by one towards it, and in the same reference cycle the tracking integral
-  moves by the equivalent number of tracking units the other way (9.2 units at
-  the typical corner, from the measured bank table). ``locked`` is cleared until
-  the gear's lock condition holds again.
-- The rule for an acquisition code sitting at 0 or 31 for 256 cycles (step the
-  PVT code once, then raise ``no_band``) applies in the acquire gear only.
+``bias_en`` follows the enable bit, which resets to 1, so the bias is on while
+the rest of the controller is held in reset. Writing enable = 0 turns the bias
+off and holds the divider in reset. A forced code shows its preset value on the
+output while the loop runs on behind it, and a forced tracking code also turns
+off the kick.
+
+Verification
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - What it checks
+   * - ``tests/test_rtl_preset_start.py``
+     - the loop bench's controller (``benches/loop_ctrl.sv``) reproduces, edge for
+       edge, the outputs recorded from the RTL before the sequencer was added,
+       over 80 reference cycles of pseudo-random decisions
+   * - ``tests/test_rtl_controller.py``
+     - RTL against the port after every edge: random decisions in every gear and
+       mode, the integer kick's slots, an 18-cycle square wave on ``early`` that
+       locks, register reads, cold starts around a DCO model, both ``no_band``
+       cases, the band limit, a small frequency step, a tracking limit and a
+       stuck detector, in Icarus, and a subset in Verilator
+   * - ``tests/test_rtl_latency.py``
+     - decision-to-step latency in every gear and mode, presets taken at a restart
+   * - ``tests/test_rtl_reset.py``
+     - no unknown output in reset or in 1000 cycles after it, in both start modes
+   * - ``tests/test_controller.py``
+     - the port against the recorded trace, known slot patterns, its CPU time
+   * - ``make rtl``
+     - Yosys synthesis with no latch
+
+Verilator starts every signal at 0, so an asynchronous reset held low from time 0
+never sees a falling edge. Builds of ``ctrl`` in Verilator need
+``--x-initial-edge``.

@@ -29,16 +29,19 @@ First review
        one-slot kick of half a unit.
      - Latency: ``tests/test_rtl_latency.py`` checks in cocotb that the tracking
        code steps one reference cycle after ``early`` in dither mode and two in
-       integer mode (run). The model's DJ sweep over the target fraction with
-       the unit at ±10 % and the (2D + 1) unit test are planned.
+       integer mode (run). The model's (2D + 1) test and its DJ sweep over
+       the target fraction at the nominal and a 10 % larger unit run in
+       pytest, and the model bench prints both DJ figures at every corner
+       (run).
    * - 2
      - With at most 7 sign changes in a 64-cycle window, a lock detector that
        needs 8 can never fire, so lock time was unbounded.
      - Serious
      - A gear ends on 3 or more sign changes in each of two windows with the
        integral moving by at most 3 LSBs. Both thresholds are registers.
-     - Planned: logic bench case with an 18-cycle square wave on ``early``,
-       model cold starts in both modes, 10^5 locked cycles.
+     - The RTL against its port with an 18-cycle square wave on ``early``
+       in pytest (run), and the model bench's cold starts in both modes at
+       every corner (run). The logic bench is planned.
    * - 3
      - Freezing the acquisition code at the last integral left the needed
        tracking code out of reach in 16 to 47 % of cold starts.
@@ -46,14 +49,16 @@ First review
      - Freeze the rounded mean of the applied code over the last window. When
        tracking then sits at a limit, step the acquisition code by one and
        return to the track fast gear.
-     - Planned: 100 model cold starts per corner across the search window.
+     - ``make model-coldstarts`` (100 cold starts a corner, a make target
+       outside CI) and the model bench's 16 cold starts a corner (run).
    * - 4
      - Going from Kp = 1 to Kp = 1/8 with up to 1.6 units of integral error let
        the phase run one way for 100 to 250 cycles and tripped loss of lock.
      - Serious
      - A track mid gear, no gain step above 4x, the averaged integral handed
        over, and no loss-of-lock judgement for 128 cycles after a shift.
-     - Planned: 1000-seed model cold starts in both modes.
+     - ``make model-lossoflock`` (1000 seeds in each mode, a make target
+       outside CI, no loss of lock on the hand-written tt parameters).
    * - 5
      - The planned 12-minute transistor run covered 42 reference cycles, while
        settling 40 ps in the dither gear takes about 280. Kit flops in the DCO
@@ -88,7 +93,8 @@ First review
        sixth count.
      - Minor
      - Count code 0 once more (26.3 µs lock budget).
-     - Planned: logic bench cases for no band below and above the range.
+     - The RTL against its port with counts of 505, 508 and above 520 in
+       pytest (run). The logic bench cases are planned.
    * - 9
      - Duty-cycle mismatch was drawn at one corner only.
      - Minor
@@ -99,10 +105,10 @@ Second review
 -------------
 
 These cases were found by reading the plan. Each held for the plan as written.
-None of the parts they concern (loss-of-lock detection, the tracking-limit rule
-and the acquisition-limit rule) is built yet, so the rule is written into the
-control sequence in ``doc/control.rst`` and the case stands in
-``signoff/pending`` until the logic bench and the model can run it.
+The rules are in the controller and its port, and the RTL is held to the port
+edge for edge in each case below by pytest in CI. The logic bench that closes
+the same cases around the model is not built yet and stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +128,9 @@ control sequence in ``doc/control.rst`` and the case stands in
      - Move the tracking integral by the equivalent units the other way in the
        same reference cycle as the acquisition step, and clear ``locked``
        until the loop has settled again.
-     - Planned: logic bench case with the integral driven to its limit.
+     - RTL against the port with a slow drift: the acquisition code steps by
+       one and the integral by −9 units in the same cycle, then relocks
+       (pytest, run).
    * - R2
      - A 62 kHz frequency step in the dither gear keeps ``early`` constant for
        over 64 cycles while the phase peaks at only 18 ps, so loss of lock is
@@ -132,8 +140,9 @@ control sequence in ``doc/control.rst`` and the case stands in
      - After a silent window, return to the track fast gear without resetting
        the divider. Declare loss of lock only if ``early`` still does not
        change within a further 256 cycles.
-     - Planned: logic bench and model case with a frequency step in lock, and
-       the settle bench with the detector on.
+     - RTL against the port with a half-unit frequency step in lock: back to
+       track fast with no divider restart, then relocks; ``early`` held
+       constant: loss of lock after a further 256 cycles (pytest, run).
    * - R3
      - The rule for acquisition code 0 or 31 either breaks a good lock
        (applied in tracking) or can never act (loss of lock restarts the
@@ -141,7 +150,8 @@ control sequence in ``doc/control.rst`` and the case stands in
      - Serious
      - Apply the 0/31 rule in the acquire gear only, and judge loss of lock
        only in the tracking gears.
-     - Planned: the no-band cases of the logic bench.
+     - RTL against the port with the acquisition code held at its edge: one
+       PVT step, then no_band (pytest, run).
 
 Review of the first loop
 ------------------------
@@ -167,38 +177,44 @@ outside the sign-off; "run" in the last column means a sign-off run covers it.
        dragged the loop by 3 tracking units.
      - Serious
      - A 320/160 µm pair at 0.13 µm, about 0.9 pF of the tank, with 85
-       reference units of tail. Hand runs at 2 GHz gave 4 to 7 MHz/mA of tail
-       pushing at tt, ss, ff and ss at −40 °C, and −12 to −29 MHz/V of supply
-       pushing, over its 25 MHz/V budget at ss at −40 °C.
-     - The dco bench's range and amplitude rows (run). Pushing, tail margin
-       and start-up gain as rows of the dco bench are planned.
+       reference units of tail, and the replica's current source widened to
+       64/1 µm so that it stays out of triode. Supply pushing stays over its
+       25 MHz/V budget at ff (30 MHz/V, voltage-limited tank), and the tail's
+       margin and the start-up gain at ss are short (see the pending list).
+     - Supply and tail pushing, tail margin and start-up gain are rows of the
+       dco bench at tt, ss, ff and at ss, −40 °C, 1.14 V (run).
    * - F2
      - The 21 kΩ tail gate resistor put about −94 dBc/Hz at 1 MHz on the DCO.
      - Serious
      - 200 kΩ of rhigh with an 80 pF MOS capacitor, bypassed by ``tail_fast``
        during start-up.
-     - Planned: the model's phase noise by source from ``.noise``.
+     - The model bench's characterisation estimates the phase noise at 1 MHz
+       by source from the ISF and .noise (run).
    * - F3
      - The bias moves from 64 to 163 µA over the crossings, and the dco bench
        feeds an ideal 100 µA.
      - Serious
-     - Not built yet: a tail reference within ±15 %, and the dco bench fed from
-       the bias block.
-     - Planned: a bias bench row at both ends of temperature.
+     - A weak-inversion beta multiplier summed with an NMOS gate-source
+       voltage over rppd, 95 to 107 µA over the corners and both ends of
+       temperature and supply. The dco bench is fed from the bias block.
+       Passives against transistors (82 to 124 µA) are listed as open.
+     - The bias bench's current, settling, off and power rows at −40 and
+       125 °C and 1.14 and 1.26 V at every corner (run).
    * - F4
      - The tracking unit read −438 kHz at ss and −40 °C, and the switch
        junctions cancelled a fifth of each cell at ff.
      - Serious
-     - The unit is set by MIM ratios (two 4 fF MIMs and a 3 fF bridge), and
-       every flop node gets an initial condition. The one-run measurement
-       after the tail settles is not built yet.
-     - The dco bench prints the unit at tt, ss and ff (run). The row holding
-       it between 100 and 137.5 kHz is planned.
+     - The unit is set by MIM ratios (two 4 fF MIMs and a 3 fF bridge), every
+       flop node gets an initial condition, and the unit is read in one run
+       88 ns after the kick, 13 cells in and out again.
+     - The unit as a row between 100 and 137.5 kHz at tt, ss, ff and at ss,
+       −40 °C, 1.14 V (run).
    * - F5
      - The first divided edge came 17.10 DCO cycles after the release at ss.
      - Serious
-     - Not built yet: retiming on the ÷2 stage (P1).
-     - The div bench's first-edge row, pending at ss.
+     - div and clk125 retimed by two TSPC flops on the ÷2 stage, with the
+       count preset to 2 in reset.
+     - The div bench's first-edge and edge-order rows at every corner (run).
    * - F6
      - The transistor loop cost five times the plan.
      - Serious
@@ -206,14 +222,18 @@ outside the sign-off; "run" in the last column means a sign-off run covers it.
        tracking plates biased by rhigh resistors, the flop's output inverter
        driving the switch and the plates (12 PSP devices a cell, 16 before),
        the tail settled at the release, a four-cycle hold and 50 reference
-       cycles after the release. The loop deck holds 482 PSP devices.
+       cycles after the release. The loop deck holds 510 PSP devices since the
+       divider's retiming and the new bias.
      - The loop bench's CPU time in the README (run).
    * - F7
      - A frozen or first-order MASH, a two-slot integer kick and wrong gains in
        the mid and final gears all pass the latency test.
      - Serious
-     - Planned: slot-by-slot comparison with the model's bit-exact port.
-     - Planned: logic bench.
+     - The RTL is compared with its bit-exact port slot by slot on random
+       decisions in every gear and mode, and the integer kick's slot pattern
+       is asserted. A frozen or first-order MASH, a two-slot kick and wrong
+       gains were each planted by hand and caught.
+     - The comparison in pytest (run).
    * - F8
      - Status was claimed from cut runs.
      - Serious
@@ -224,8 +244,8 @@ outside the sign-off; "run" in the last column means a sign-off run covers it.
    * - F9
      - The div bench drives the divider harder than the DCO at ss.
      - Minor
-     - Planned.
-     - Planned.
+     - The div bench drives 0.33 V a side through 100 Ω.
+     - The div bench at every corner (run).
    * - F10
      - The bbpd prints its bisection floor as its resolution and has no
        mismatch run.
@@ -241,29 +261,33 @@ outside the sign-off; "run" in the last column means a sign-off run covers it.
      - A retiming flop on the 2 GHz input samples inside its aperture between
        tt and ss.
      - Serious
-     - Planned: retime on the ÷2 stage.
-     - Planned: div bench rows at every corner and at ss, −40 °C, 1.14 V.
+     - Retimed on the ÷2 stage, 21 PSP devices more.
+     - The div bench's rows at every corner (run), and by hand at ss, −40 °C,
+       1.14 V with 2.4 GHz (ratio 32, edge order 1, first edge 16.68 cycles).
    * - P2
      - At ss, −40 °C and 1.14 V a DC-coupled complementary pair needs 1.27 V of
        gate-source voltage.
      - Serious
      - The NMOS gates are AC-coupled by 4 pF MIMs and biased from a replica of
-       one pair device on a resistor. Hand runs gave a start-up gain of 3.2 at
-       that crossing with the tail at 80 %.
-     - Planned: start-up gain and tail margin as dco bench rows.
+       one pair device on a resistor.
+     - Start-up gain and tail margin as dco bench rows at that crossing
+       (run). The margin there is short (see the pending list).
    * - P3
      - Two fixed 64-cycle windows take longer than a 2 µs gear.
      - Serious
-     - Planned: sliding window in the controller.
-     - Planned: model cold starts.
+     - A sliding 64-cycle window judged every cycle.
+     - The model bench's cold starts at every corner print the worst lock
+       time and the time in each gear (run).
    * - P4
      - At +20 % the tracking unit leaves no DJ margin.
      - Serious
      - The unit is 110 to 128 kHz at ff, tt and ss in the dco bench, inside
        −20 % to +10 % of 125 kHz.
-     - Planned: the unit as a row and the model's DJ sweep at the worst unit.
+     - The unit as a dco bench row (run) and the model's DJ sweep at the
+       nominal and a 10 % larger unit in pytest (run).
    * - P5
      - 20 kΩ with 80 pF missed the tail noise budget.
      - Serious
      - 200 kΩ with 80 pF (10 kHz).
-     - Planned: the model's phase noise by source.
+     - The model bench's characterisation estimates the phase noise at 1 MHz
+       by source from the ISF and .noise (run).

@@ -35,6 +35,28 @@ Tail pushing against supply pushing
    with the 320/160 µm pair. Supply pushing at ff and at the cold crossing is
    still at or over its 25 MHz/V budget and is open.
 
+Supply pushing read low
+   The first pushing figures came from transients measured 7 to 11 ns after the
+   kick. The NMOS gates' coupling network (5 kΩ and 4 pF) settles over about
+   100 ns and drags the frequency by 2 MHz on the way, and a supply step moves
+   that settling too, so those windows read the pushing at tt as −12 MHz/V and
+   windows at 40 ns as −22 to −25 MHz/V. The dco bench now reads pushing and the
+   tracking unit 88 ns after the kick, with the unit's drift taken out by a
+   window either side, and gives −28.5 MHz/V at tt.
+
+Replica current source in triode
+   The PMOS that feeds the NMOS gate replica (16/0.5 µm) had 0.15 V across it
+   at tt and 0.14 V at ss against a Vdsat of 0.25 to 0.30 V, so ``nbias`` and
+   the tail node followed the supply. It is now 64/1 µm, which in hand runs with
+   40 ns windows took the supply pushing from −25.1 to −21.7 MHz/V at tt, −21.5
+   to −15.0 at ss and −30.5 to −24.8 at ss, −40 °C and 1.14 V. A 4 pF tail
+   capacitor (−31.8 MHz/V at tt) and a 26 % larger replica resistor (−20.3 MHz/V)
+   were tried in the same way and not kept. With the settled windows the pushing
+   is −28.5 (tt), −23.0 (ss), −32.2 (ff) and −26.7 MHz/V (ss, −40 °C), over the
+   25 MHz/V budget except at ss, because the tank is voltage-limited and its
+   swing follows the supply. The tail's margin (0.14 V at tt, 0.06 V at ss,
+   0.10 V at ss and −40 °C) and the start-up gain at ss (2.06) are open too.
+
 Tail filter noise
    The 21 kΩ gate resistor with about 2 pF gave a 1.7 MHz pole and put its noise
    on the tail at 1 MHz. The filter is now 200 kΩ of rhigh with an 80 pF MOS
@@ -74,11 +96,23 @@ Tracking flop states could not be set for an .ac run
 
 Tracking step read between 0.2 and 2.1 fF across corners
    The tail filter settles for about 100 ns after start-up, which corrupted a
-   code change in the middle of a run. Two runs that differ only in the code are
-   now compared over the same window.
+   code change in the middle of a run. Two runs that differ only in the code
+   were then compared over the same window. The unit is now read in one run
+   again, with its windows after 88 ns (see below).
 
 Divider
 -------
+
+First divided edge 17.10 DCO cycles after release at ss
+   div came straight off the fifth stage, so the ripple through all five
+   stages (0.6 ns at ss, 0.2 ns at ff) sat between the 16th DCO edge and div.
+   div and clk125 are now retimed by two TSPC flops clocked by the ÷2 output,
+   whose 1 ns period covers the ripple of the four later stages (about 0.4 ns
+   at ss). Reset sets bit 1, so the count starts at 2 and the flops put div
+   out on the 16th DCO edge. Hand runs of the div bench put the first edge
+   between 15.15 (ff) and 16.64 (ss) cycles over its four release phases.
+   Because the release is asynchronous to the DCO, the edge spreads over one
+   DCO cycle whatever the design, so ±0.7 cycle is the floor.
 
 First divided edge 18.0 DCO cycles after release at ss
    ``clk0`` was held high in reset, so the first clock after release only
@@ -94,6 +128,24 @@ Operating point failed at ff with the divider running at t = 0
 
 Bias, reference buffer and detector
 -----------------------------------
+
+Bias current moved from 64 to 163 µA
+   The beta multiplier on rppd ran in moderate inversion, where its current goes
+   about as 1/(µR²). rppd's temperature coefficient is only 170 ppm/K, so the
+   current followed the mobility and rose 1.9 times from −40 to 125 °C, and the
+   ±10 % rppd corner added about ±20 %. The beta multiplier now runs in weak
+   inversion and gives about 40 % of the output, rising with temperature. The
+   other 60 % is an NMOS gate-source voltage held across rppd, falling with
+   temperature. At ss the higher threshold sits over the higher resistance, so
+   that branch moves by only 3 %. Hand runs gave 94.97 to 107.47 µA at tt, ss
+   and ff, −40 and 125 °C, 1.14 and 1.26 V. With devices and resistors at
+   opposite corners it gives 82 to 124 µA, which is open.
+
+Bias current followed the supply at −40 °C
+   In weak inversion ``nbias`` sits near 0.3 V at −40 °C, and a 2/0.5 µm
+   start-up sense device could not hold the kick node low against its pull-up.
+   The kick then fed the core, and the current rose 19 % over the supply range.
+   The sense device is now a copy of the diode and the pull-up is 16 µm long.
 
 Detector decision depended on the previous one
    It said early at +5 ps after an early cycle and late at -0.6 ps after a late
@@ -126,6 +178,29 @@ Nominal duty at 49.07 % after widening
 
 Controller
 ----------
+
+Final gear never locked in cold starts
+   The shift rule compared the early and late decisions in the window with
+   three steps of Ki. The final gear's limit cycle put 30 to 34 early decisions
+   in a 64-cycle window, a difference of 4. The integral's movement is now
+   measured against the finest step of the code it drives (one acquisition
+   code, 1/8 unit with dither, half a unit in integer mode).
+
+Integer mode stuck in track fast
+   At D = 2 the limit cycle has a period of 10 cycles, and requiring the rule
+   at every judgement between two windows 64 cycles apart always hit a phase
+   where it failed. The second window is now judged once, exactly 64 decisions
+   after the first, and half a unit is the step in integer mode.
+
+Tracking-limit rule never acted
+   The proportional kick lifted a pinned integral off its limit every few tens
+   of cycles, so it never sat there for 64. The rule now counts cycles within
+   half a unit of the limit.
+
+Resets skipped in Verilator
+   Verilator starts every signal at 0, so resets held low from time 0 never
+   had a falling edge and the tracking path started at code 0. Verilator builds
+   use ``--x-initial-edge``.
 
 Tracking path too deep for half a clk125 cycle
    Pre-layout STA at the slow corner gave -1.7 ns on the 4 ns path from the
@@ -186,3 +261,77 @@ Cycle model more pessimistic than the transistor loop
    to −8.9 ps only and stayed within 10 ps from cycle 18. The model's loop delay
    and detector are simpler than the circuit's, so its settling figures serve
    for planning only.
+
+Characterisation
+----------------
+
+DCO frequency drifted 0.2 % over 20 ns
+   Forced tank voltages and the quiescent common mode kicked the AC-coupled
+   gates and bank plates. Every characterisation transient now starts at the
+   measured oscillating common mode with a differential charge kick.
+
+Tracking steps at ss uneven (−83 to −130 kHz)
+   Each switching leaves a slow tail of about a quarter of a unit in the next
+   slot of the staircase. Reference slots at both ends take out the drift, and
+   the last cell's tail is given back to cell 0.
+
+Bank fit through both range ends missed 2 GHz by 0.4 MHz
+   The pair's capacitance moves with amplitude, so the bits' .ac capacitance is
+   not exactly their share in oscillation. L and the fixed capacitance are
+   fitted near the centre and the fixed capacitance is trimmed on a centre run.
+
+Detector threshold moved 0.5 to 4.2 ps with step and high phase
+   The latch resolves over nanoseconds. The offset runs force 4 ps time points
+   at the edge and keep the loop's 8 ns high phase.
+
+.noise output unreadable
+   Kit resistor noise names contain spaces, so ``wrdata all`` broke the columns.
+   Only named device vectors are written.
+
+Model
+-----
+
+Proportional loop cycling in 4D + 4 reference cycles
+   The first proportional-only run started with the divided edge exactly on the
+   detector's threshold and settled into a cycle of 8 reference cycles at D = 1
+   and 12 at D = 2, a second limit cycle of the same loop rather than a latency
+   error. The test now starts half a step off the threshold and gets 6 and 10
+   cycles with 3 and 5 steps peak to peak.
+
+Linearised bandwidth above 6.25 MHz at a quarter fraction
+   In the noiseless sweep the gain sqrt(2/π)/σ gives 7 to 8 MHz with dither at
+   a target fraction near 1/4, where the limit cycle and the MASH-2 leave about
+   0.13 ps rms at the detector. With the reference and DCO noise the loop has
+   0.77 ps rms there and 1.2 MHz. The row is judged on the noiseless sweep, as
+   planned, and is open.
+
+Settling and in-lock runs
+-------------------------
+
+Behavioural divider edges moved by up to 8 ps
+   ``adc_bridge`` sees a crossing only at the next time point, and a steep
+   internal node did not shorten the steps. The Verilog-A DCO now uses
+   ``$bound_step`` to place a time point 0.5 ps after each rising tank crossing.
+
+LC-tank Verilog-A DCO ran slow
+   The trapezoidal rule's offset on an LC tank depends on the steps that the
+   loop takes. The DCO is now integrated as a phase, on which the rule is exact,
+   with its inductance scaled to the characterisation's transients.
+
+XSPICE divider 5 ps late
+   Each digital delay is at least 1 ps and a d_tff stage takes its clock delay
+   plus its rise delay. The delay accounting now counts two stage delays a
+   stage.
+
+In-lock count of 33 at ss
+   The loop deck clamps the bias's ``pbias`` and ``nbias`` at their tt values
+   in its operating point, and the 16 µs tail filter then held the tail current
+   where those values put it, so the DCO ran 18.7 MHz fast at ss. The in-lock
+   bench now settles the bias from a supply ramp at its corner first and clamps
+   those values.
+
+First in-lock sign measure read 0 at tt
+   The DCO's own offset reversed the injected 5 ps after one cycle, so the
+   code's movement over cycles 1 to 3 cancelled. The sign now weights the code
+   movement by the phase error over nine cycles.
+

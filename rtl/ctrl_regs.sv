@@ -1,11 +1,17 @@
-// APB register block, reference domain
+// APB register block, reference domain.
+// Sixteen direct addresses hold control, presets and status, and an index
+// register at 0xE opens a table of gains, thresholds and the last count at
+// 0xF. Settings that steer the running loop reach it through active copies,
+// which follow the registers only while apply is high (outside the run, and
+// at a gear shift), so a write never switches a bank halfway.
 module ctrl_regs #(
     parameter logic [4:0]  PRESET_PVT      = 5'd16,
     parameter logic [4:0]  PRESET_ACQ      = 5'd10,
     parameter logic [14:0] PRESET_INTEGRAL = 15'd16384,
     parameter logic [1:0]  PRESET_GEAR     = 2'd1,
     parameter bit          DITHER          = 1'b1,
-    parameter logic [1:0]  INTEGER_DELAY   = 2'd1
+    parameter logic [1:0]  INTEGER_DELAY   = 2'd1,
+    parameter bit          COLD_START      = 1'b0
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -17,23 +23,38 @@ module ctrl_regs #(
     input  logic        penable,
     input  logic        pwrite,
 
+    // Control and presets
     output logic        enable,
-    output logic        dither,
     output logic        restart,
-    output logic [1:0]  integer_delay,
+    output logic        cold_start,
     output logic [4:0]  preset_pvt,
     output logic [4:0]  preset_acq,
     output logic [14:0] preset_integral,
     output logic [1:0]  preset_gear,
 
-    input  logic        running,
+    // Active copies
+    input  logic        apply,
+    output logic        dither_active,
+    output logic [1:0]  integer_delay_active,
+    output logic [2:0]  force_active,
+    output logic [4:0][5:0] gain_active,
+    output logic [6:0]  shift_changes,
+    output logic [6:0]  shift_drift,
+    output logic [6:0]  loss_changes,
+    output logic [7:0]  rail_step,
+    output logic [9:0]  count_target,
+    output logic [9:0]  no_band_low,
+    output logic [9:0]  no_band_high,
+
+    // Status
+    input  logic [2:0]  state,
     input  logic        locked,
     input  logic        no_band,
-    input  logic        dither_active,
     input  logic [1:0]  gear,
     input  logic [4:0]  pvt,
     input  logic [4:0]  acq,
-    input  logic [14:0] integral
+    input  logic [14:0] integral,
+    input  logic [9:0]  last_count
 );
 
     localparam logic [3:0] ADDR_CONTROL     = 4'h0;
@@ -43,66 +64,193 @@ module ctrl_regs #(
     localparam logic [3:0] ADDR_PRESET_INTH = 4'h4;
     localparam logic [3:0] ADDR_PRESET_INTL = 4'h5;
     localparam logic [3:0] ADDR_PRESET_GEAR = 4'h6;
+    localparam logic [3:0] ADDR_FORCE       = 4'h7;
     localparam logic [3:0] ADDR_STATUS      = 4'h8;
     localparam logic [3:0] ADDR_PVT         = 4'h9;
     localparam logic [3:0] ADDR_ACQ         = 4'hA;
     localparam logic [3:0] ADDR_INTH        = 4'hB;
     localparam logic [3:0] ADDR_INTL        = 4'hC;
+    localparam logic [3:0] ADDR_STATE       = 4'hD;
+    localparam logic [3:0] ADDR_INDEX       = 4'hE;
+    localparam logic [3:0] ADDR_DATA        = 4'hF;
+
+    // Table behind ADDR_DATA, after the gains of the five gears at 0 to 4
+    localparam logic [4:0] INDEX_SHIFT_CHANGES = 5'd5;
+    localparam logic [4:0] INDEX_SHIFT_DRIFT  = 5'd6;
+    localparam logic [4:0] INDEX_LOSS_CHANGES = 5'd7;
+    localparam logic [4:0] INDEX_RAIL_STEP    = 5'd8;
+    localparam logic [4:0] INDEX_TARGET_HIGH  = 5'd9;
+    localparam logic [4:0] INDEX_TARGET_LOW   = 5'd10;
+    localparam logic [4:0] INDEX_LOW_HIGH     = 5'd11;
+    localparam logic [4:0] INDEX_LOW_LOW      = 5'd12;
+    localparam logic [4:0] INDEX_HIGH_HIGH    = 5'd13;
+    localparam logic [4:0] INDEX_HIGH_LOW     = 5'd14;
+    localparam logic [4:0] INDEX_COUNT_HIGH   = 5'd15;
+    localparam logic [4:0] INDEX_COUNT_LOW    = 5'd16;
+
+    // Gains as {Ki shift, Kp shift}: acquire, track fast, track mid, track
+    // dither, track integer. Kp is 2^n acquisition LSB in the acquire gear
+    // and 2^n eighths of a unit in the others. Ki is 2^n in the integral's
+    // own LSB (1/64 acquisition LSB, or 1/2048 unit).
+    localparam logic [29:0] GAIN_RESET = {6'h16, 6'h0C, 6'h16, 6'h23, 6'h12};
 
     logic       write;
-    logic [7:0] read_data;
+    logic [7:0] read_data, table_data;
+    logic [4:0] index;
+    logic       dither;
+    logic [1:0] integer_delay;
+    logic [2:0] force_codes;
+    logic [4:0][5:0] gain;
+    logic [5:0] gain_row;
+    logic [3:0] ki_field;
+    logic [1:0] kp_field;
     logic [6:0] preset_high, integral_high;
-    logic [7:0] preset_low, integral_low;
-
-    assign {preset_high, preset_low}     = preset_integral;
-    assign {integral_high, integral_low} = integral;
+    logic [7:0] preset_low, integral_low, target_low, low_low, high_low, count_low;
+    logic [1:0] target_high, low_high, high_high, count_high;
+    logic [6:0] shift_changes_reg, shift_drift_reg, loss_changes_reg;
+    logic [7:0] rail_step_reg;
+    logic [9:0] count_target_reg, no_band_low_reg, no_band_high_reg;
 
     assign write = psel && penable && pwrite;
 
     // Writes
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            enable          <= 1'b1;
-            dither          <= DITHER;
-            restart         <= 1'b0;
-            integer_delay   <= INTEGER_DELAY;
-            preset_pvt      <= PRESET_PVT;
-            preset_acq      <= PRESET_ACQ;
-            preset_integral <= PRESET_INTEGRAL;
-            preset_gear     <= PRESET_GEAR;
+            enable            <= 1'b1;
+            dither            <= DITHER;
+            restart           <= 1'b0;
+            cold_start        <= COLD_START;
+            integer_delay     <= INTEGER_DELAY;
+            preset_pvt        <= PRESET_PVT;
+            preset_acq        <= PRESET_ACQ;
+            preset_integral   <= PRESET_INTEGRAL;
+            preset_gear       <= PRESET_GEAR;
+            force_codes       <= '0;
+            index             <= '0;
+            gain              <= GAIN_RESET;
+            shift_changes_reg <= 7'd3;
+            shift_drift_reg   <= 7'd3;
+            loss_changes_reg  <= 7'd2;
+            rail_step_reg     <= 8'd72;
+            count_target_reg  <= 10'd512;
+            no_band_low_reg   <= 10'd507;
+            no_band_high_reg  <= 10'd520;
         end else begin
             restart <= write && paddr == ADDR_CONTROL && pwdata[2];
             if (write) begin
                 case (paddr)
-                    ADDR_CONTROL:     {dither, enable} <= pwdata[1:0];
+                    ADDR_CONTROL: begin
+                        {dither, enable} <= pwdata[1:0];
+                        cold_start       <= pwdata[3];
+                    end
                     ADDR_INT_DELAY:   integer_delay <= pwdata[1:0];
                     ADDR_PRESET_PVT:  preset_pvt <= pwdata[4:0];
                     ADDR_PRESET_ACQ:  preset_acq <= pwdata[4:0];
                     ADDR_PRESET_INTH: preset_integral[14:8] <= pwdata[6:0];
                     ADDR_PRESET_INTL: preset_integral[7:0] <= pwdata;
                     ADDR_PRESET_GEAR: preset_gear <= pwdata[1:0];
+                    ADDR_FORCE:       force_codes <= pwdata[2:0];
+                    ADDR_INDEX:       index <= pwdata[4:0];
+                    ADDR_DATA: begin
+                        case (index)
+                            5'd0, 5'd1, 5'd2, 5'd3, 5'd4:
+                                gain[index[2:0]] <= {pwdata[7:4], pwdata[1:0]};
+                            INDEX_SHIFT_CHANGES: shift_changes_reg <= pwdata[6:0];
+                            INDEX_SHIFT_DRIFT:   shift_drift_reg <= pwdata[6:0];
+                            INDEX_LOSS_CHANGES:  loss_changes_reg <= pwdata[6:0];
+                            INDEX_RAIL_STEP:     rail_step_reg <= pwdata;
+                            INDEX_TARGET_HIGH:   count_target_reg[9:8] <= pwdata[1:0];
+                            INDEX_TARGET_LOW:    count_target_reg[7:0] <= pwdata;
+                            INDEX_LOW_HIGH:      no_band_low_reg[9:8] <= pwdata[1:0];
+                            INDEX_LOW_LOW:       no_band_low_reg[7:0] <= pwdata;
+                            INDEX_HIGH_HIGH:     no_band_high_reg[9:8] <= pwdata[1:0];
+                            INDEX_HIGH_LOW:      no_band_high_reg[7:0] <= pwdata;
+                            default: ;
+                        endcase
+                    end
                     default: ;
                 endcase
             end
         end
     end
 
+    // Active copies
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            dither_active        <= DITHER;
+            integer_delay_active <= INTEGER_DELAY;
+            force_active         <= '0;
+            gain_active          <= GAIN_RESET;
+            shift_changes        <= 7'd3;
+            shift_drift          <= 7'd3;
+            loss_changes         <= 7'd2;
+            rail_step            <= 8'd72;
+            count_target         <= 10'd512;
+            no_band_low          <= 10'd507;
+            no_band_high         <= 10'd520;
+        end else if (apply) begin
+            dither_active        <= dither;
+            integer_delay_active <= integer_delay;
+            force_active         <= force_codes;
+            gain_active          <= gain;
+            shift_changes        <= shift_changes_reg;
+            shift_drift          <= shift_drift_reg;
+            loss_changes         <= loss_changes_reg;
+            rail_step            <= rail_step_reg;
+            count_target         <= count_target_reg;
+            no_band_low          <= no_band_low_reg;
+            no_band_high         <= no_band_high_reg;
+        end
+    end
+
     // Reads
+    assign gain_row = gain[index[2:0]];
+    assign {preset_high, preset_low}     = preset_integral;
+    assign {integral_high, integral_low} = integral;
+    assign {target_high, target_low}     = count_target_reg;
+    assign {low_high, low_low}           = no_band_low_reg;
+    assign {high_high, high_low}         = no_band_high_reg;
+    assign {count_high, count_low}       = last_count;
+    assign {ki_field, kp_field}          = gain_row;
+
+    always_comb begin
+        case (index)
+            5'd0, 5'd1, 5'd2, 5'd3, 5'd4:
+                table_data = {ki_field, 2'd0, kp_field};
+            INDEX_SHIFT_CHANGES: table_data = {1'b0, shift_changes_reg};
+            INDEX_SHIFT_DRIFT:   table_data = {1'b0, shift_drift_reg};
+            INDEX_LOSS_CHANGES:  table_data = {1'b0, loss_changes_reg};
+            INDEX_RAIL_STEP:     table_data = rail_step_reg;
+            INDEX_TARGET_HIGH:   table_data = {6'd0, target_high};
+            INDEX_TARGET_LOW:    table_data = target_low;
+            INDEX_LOW_HIGH:      table_data = {6'd0, low_high};
+            INDEX_LOW_LOW:       table_data = low_low;
+            INDEX_HIGH_HIGH:     table_data = {6'd0, high_high};
+            INDEX_HIGH_LOW:      table_data = high_low;
+            INDEX_COUNT_HIGH:    table_data = {6'd0, count_high};
+            INDEX_COUNT_LOW:     table_data = count_low;
+            default:             table_data = 8'd0;
+        endcase
+    end
+
     always_comb begin
         case (paddr)
-            ADDR_CONTROL:     read_data = {6'd0, dither, enable};
+            ADDR_CONTROL:     read_data = {4'd0, cold_start, 1'b0, dither, enable};
             ADDR_INT_DELAY:   read_data = {6'd0, integer_delay};
             ADDR_PRESET_PVT:  read_data = {3'd0, preset_pvt};
             ADDR_PRESET_ACQ:  read_data = {3'd0, preset_acq};
             ADDR_PRESET_INTH: read_data = {1'b0, preset_high};
             ADDR_PRESET_INTL: read_data = preset_low;
             ADDR_PRESET_GEAR: read_data = {6'd0, preset_gear};
-            ADDR_STATUS:      read_data = {2'd0, gear, dither_active, no_band, locked, running};
+            ADDR_FORCE:       read_data = {5'd0, force_codes};
+            ADDR_STATUS:      read_data = {2'd0, gear, dither_active, no_band, locked, state == 3'd5};
             ADDR_PVT:         read_data = {3'd0, pvt};
             ADDR_ACQ:         read_data = {3'd0, acq};
             ADDR_INTH:        read_data = {1'b0, integral_high};
             ADDR_INTL:        read_data = integral_low;
-            default:          read_data = 8'd0;
+            ADDR_STATE:       read_data = {5'd0, state};
+            ADDR_INDEX:       read_data = {3'd0, index};
+            ADDR_DATA:        read_data = table_data;
         endcase
     end
 

@@ -33,7 +33,7 @@ module dco_path #(
     logic [4:0]      code_up, code_down, code_hold;
     logic [2:0]      fraction_up, fraction_down, fraction_hold;
 
-    logic [3:0]        tap;
+    logic [2:0]        tap;
     logic              kick_early, kick_valid;
     logic [4:0]        code;
     logic [2:0]        fraction;
@@ -61,7 +61,7 @@ module dco_path #(
 
     // This cycle
     // Two clk125 cycles make one reference cycle of kick delay.
-    assign tap        = dither_q ? 4'd0 : {1'b0, integer_delay_q, 1'b0};
+    assign tap        = dither_q ? 3'd0 : {integer_delay_q, 1'b0};
     assign kick_early = early_pipe[tap];
     assign kick_valid = valid_pipe[tap] && tracking_q;
 

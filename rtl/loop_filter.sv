@@ -1,76 +1,102 @@
 // Bang-bang loop filter, reference domain.
-// The integral steps by the gear's Ki at every reference edge from the
-// detector's early, once decision_valid shows that early holds a real
-// decision. It is held at the preset while load is high and limited so its
-// integer part stays 1 to 14. The gear and mode also pick the proportional
-// gain, which goes to the dco domain with the top of the integral.
+// The acquire gear steps the acquisition integral and drives the acquisition
+// code with its proportional kick, while the tracking integral is held. The
+// tracking gears step the tracking integral, whose top bits and the gear's Kp
+// go to the dco domain, where the kick is added. Gains come from the gear
+// table as shifts, and a load from the sequencer overrides either integral.
 module loop_filter #(
-    parameter logic [14:0] PRESET_INTEGRAL = 15'd16384
+    parameter logic [14:0] PRESET_INTEGRAL = 15'd16384,
+    parameter logic [4:0]  PRESET_ACQ      = 5'd10
 ) (
-    input  logic        clk_ref,
-    input  logic        rst_n,
-    input  logic        load,
-    input  logic        decision_valid,
-    input  logic        early,
-    input  logic [1:0]  gear,
-    input  logic        dither,
-    input  logic [14:0] preset_integral,
-    output logic [14:0] integral,
-    output logic [3:0]  kp,
-    output logic        tracking
+    input  logic           clk_ref,
+    input  logic           rst_n,
+    input  logic           step,
+    input  logic           early,
+    input  logic [1:0]     gear,
+    input  logic           dither,
+    input  logic [4:0][5:0] gains,
+
+    input  logic           track_load,
+    input  logic signed [17:0] track_value,
+    input  logic           acquire_load,
+    input  logic [10:0]    acquire_value,
+
+    output logic [14:0]    integral,
+    output logic [14:0]    integral_next,
+    output logic [4:0]     acquire_floor,
+    output logic [4:0]     acquire_code,
+    output logic [3:0]     kp,
+    output logic [3:0]     ki_shift
 );
 
     localparam logic [1:0] GEAR_ACQUIRE = 2'd0;
-    localparam logic [1:0] GEAR_FAST    = 2'd1;
-    localparam logic [1:0] GEAR_MID     = 2'd2;
     localparam logic [1:0] GEAR_FINE    = 2'd3;
 
-    // Integral LSB is 1/2048 unit
-    localparam logic [15:0] INTEGRAL_MIN = 16'd2048;
-    localparam logic [15:0] INTEGRAL_MAX = 16'd30719;
+    // Tracking integral LSB is 1/2048 unit, acquisition integral LSB 1/64 code
+    localparam logic signed [17:0] INTEGRAL_MIN = 18'sd2048;
+    localparam logic signed [17:0] INTEGRAL_MAX = 18'sd30719;
+    localparam logic signed [17:0] ACQUIRE_MAX  = 18'sd2047;
 
-    logic [8:0]  ki;
-    logic [15:0] stepped, limited;
+    logic [2:0]         row;
+    logic [5:0]         gain;
+    logic [1:0]         kp_shift;
+    logic [16:0]        ki;
+    logic signed [17:0] stepped, acquire_stepped, acquire_kicked;
+    logic [14:0]        integral_loaded;
+    logic [10:0]        acquire_integral, acquire_next;
+    logic [3:0]         acquire_kp;
 
-    // Gains per gear, kp in eighths of a unit
-    always_comb begin
-        case (gear)
-            GEAR_FAST: begin kp = 4'd8; ki = 9'd256; end
-            GEAR_MID:  begin kp = 4'd4; ki = 9'd32;  end
-            GEAR_FINE: begin
-                kp = dither ? 4'd1 : 4'd4;
-                ki = dither ? 9'd8 : 9'd32;
-            end
-            default:   begin kp = 4'd0; ki = 9'd0;   end
-        endcase
-    end
-
-    // The acquire gear holds the tracking integral and gives no kick until
-    // the acquisition loop is added.
-    assign tracking = gear != GEAR_ACQUIRE;
-
-    // Step and limit
-    always_comb begin
-        if (load)
-            stepped = {1'b0, preset_integral};
-        else if (early)
-            stepped = {1'b0, integral} + {7'd0, ki};
+    function automatic logic [14:0] limit_tracking(input logic signed [17:0] value);
+        if (value < INTEGRAL_MIN)
+            return 15'(INTEGRAL_MIN);
+        else if (value > INTEGRAL_MAX)
+            return 15'(INTEGRAL_MAX);
         else
-            stepped = {1'b0, integral} - {7'd0, ki};
+            return 15'(value);
+    endfunction
 
-        if (stepped < INTEGRAL_MIN)
-            limited = INTEGRAL_MIN;
-        else if (stepped > INTEGRAL_MAX)
-            limited = INTEGRAL_MAX;
-        else
-            limited = stepped;
-    end
+    // Gains of this gear
+    assign row      = gear == GEAR_FINE ? (dither ? 3'd3 : 3'd4) : {1'b0, gear};
+    assign gain     = gains[row];
+    assign kp_shift = gain[1:0];
+    assign ki_shift = gain[5:2];
+    assign ki       = 17'd1 << ki_shift;
+
+    assign kp = gear == GEAR_ACQUIRE ? 4'd0 : 4'd1 << kp_shift;
+
+    // Tracking step
+    assign stepped         = early ? $signed({3'd0, integral}) + $signed({1'b0, ki})
+                                   : $signed({3'd0, integral}) - $signed({1'b0, ki});
+    assign integral_next   = limit_tracking(stepped);
+    assign integral_loaded = limit_tracking(track_value);
+
+    // Acquisition step and kick
+    assign acquire_stepped = early ? $signed({7'd0, acquire_integral}) + $signed({1'b0, ki})
+                                   : $signed({7'd0, acquire_integral}) - $signed({1'b0, ki});
+    assign acquire_next    = acquire_stepped < 0 ? 11'd0
+                           : acquire_stepped > ACQUIRE_MAX ? 11'(ACQUIRE_MAX) : 11'(acquire_stepped);
+    assign acquire_floor   = acquire_next[10:6];
+    assign acquire_kp      = 4'd1 << kp_shift;
+    assign acquire_kicked  = early ? $signed({13'd0, acquire_floor}) + $signed({14'd0, acquire_kp})
+                                   : $signed({13'd0, acquire_floor}) - $signed({14'd0, acquire_kp});
+    assign acquire_code    = acquire_kicked < 0 ? 5'd0
+                           : acquire_kicked > 18'sd31 ? 5'd31 : 5'(acquire_kicked);
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n)
-            integral <= PRESET_INTEGRAL;
-        else if (load || (decision_valid && tracking))
-            integral <= limited[14:0];
+        if (!rst_n) begin
+            integral         <= PRESET_INTEGRAL;
+            acquire_integral <= {PRESET_ACQ, 6'd0};
+        end else begin
+            if (track_load)
+                integral <= integral_loaded;
+            else if (step && gear != GEAR_ACQUIRE)
+                integral <= integral_next;
+
+            if (acquire_load)
+                acquire_integral <= acquire_value;
+            else if (step && gear == GEAR_ACQUIRE)
+                acquire_integral <= acquire_next;
+        end
     end
 
 endmodule

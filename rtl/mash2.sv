@@ -16,7 +16,6 @@ module mash2 (
 );
 
     logic [2:0] accumulator1, accumulator2;
-    logic       carry2_last;
     logic [3:0] sum1, sum2;
     logic [2:0] next1, next2;
     logic       next_carry2;
@@ -46,11 +45,9 @@ module mash2 (
         if (!rst_n) begin
             accumulator1 <= '0;
             accumulator2 <= '0;
-            carry2_last  <= 1'b0;
         end else begin
             accumulator1 <= next1;
             accumulator2 <= next2;
-            carry2_last  <= next_carry2;
         end
     end
 

@@ -6,7 +6,7 @@ module thermometer (
 
     always_comb begin
         for (int k = 0; k < 16; k++)
-            trk[k] = code > k;
+            trk[k] = code > 5'(k);
     end
 
 endmodule

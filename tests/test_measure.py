@@ -112,3 +112,18 @@ def test_garbled_file_fails(tmp_path, text):
 
 def test_missing_file_fails(tmp_path):
     assert measure.main(["loop", str(tmp_path / "none.txt"), "--vdd", "1.2"]) == 1
+
+
+def test_repeated_last_point_is_dropped(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text("time clk_ref div\n0 0 0\n1e-9 0.5 0.25\n2e-9 1 0.5\n2e-9 1.0000000001 0.5\n")
+    columns = measure.read_wrdata(path)
+    assert list(columns["time"]) == [0, 1e-9, 2e-9]
+    assert columns["clk_ref"][-1] == pytest.approx(1.0)
+
+
+def test_repeated_point_with_other_values_fails(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text("time clk_ref div\n0 0 0\n1e-9 0.5 0.25\n1e-9 1 0.5\n2e-9 1 0.5\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)

@@ -1,5 +1,6 @@
 """Decision-to-step latency of the ctrl RTL in Icarus, and its reset state."""
 
+import os
 import random
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,6 +11,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 ROOT = Path(__file__).resolve().parents[1]
+BUILD = Path(os.environ.get("THILOQ_BUILD", ROOT / "build")).resolve()
 
 REF_PS = 16000
 DCO_PS = 8000
@@ -267,7 +269,7 @@ async def presets_wait_for_restart(dut):
 def test_rtl_latency():
     from cocotb_tools.runner import get_runner, get_results
 
-    build = ROOT / "build" / "rtl" / "cocotb"
+    build = BUILD / "rtl" / "cocotb"
     runner = get_runner("icarus")
     runner.build(
         sources=sorted((ROOT / "rtl").glob("*.sv")),

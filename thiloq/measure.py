@@ -35,6 +35,10 @@ def read_wrdata(path):
     if len(rows) < 2 or any(len(row) != len(names) for row in rows):
         raise MeasureError(f"{path}: rows do not match the {len(names)} named columns")
     table = np.array(rows)
+    # ngspice can write the last time point twice when the run stops on a breakpoint.
+    repeated = np.flatnonzero(np.diff(table[:, 0]) == 0) + 1
+    if len(repeated) and np.allclose(table[repeated], table[repeated - 1], rtol=1e-6, atol=1e-9):
+        table = np.delete(table, repeated, axis=0)
     if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
         raise MeasureError(f"{path}: non-finite values or time not increasing")
     return {name.lower(): table[:, index] for index, name in enumerate(names)}

@@ -1,4 +1,4 @@
-// Differential LC tank DCO for the behavioural loop runs
+// Behavioural DCO for the settling run, fitted to the dco bench's bank tables
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -18,93 +18,94 @@ module dco_va(tank_p, tank_n, vdd, vss,
     electrical pvt4, pvt3, pvt2, pvt1, pvt0;
     electrical acq4, acq3, acq2, acq1, acq0;
     electrical trk15, trk14, trk13, trk12, trk11, trk10, trk9, trk8, trk7, trk6, trk5, trk4, trk3, trk2, trk1, trk0;
-    electrical flux, steep;
+    electrical phase;
 
-    // tank
+    // tank, differential
     parameter real l = 1.0e-9 from (0:inf);
-    parameter real c_fixed = 4.917e-12 from (0:inf);
-    parameter real c_end = 60e-15 from [0:inf);
-    parameter real q = 8 from (0:inf);
-    parameter real f_q = 2.0e9 from (0:inf);
+    parameter real c_fixed = 5.2e-12 from (0:inf);
 
-    // banks, differential capacitance of one unit
-    parameter real c_pvt = 75e-15 from [0:inf);
-    parameter real c_acq = 7.3e-15 from [0:inf);
-    parameter real c_trk = 0.79e-15 from [0:inf);
+    // capacitance of each bank bit, differential
+    parameter real c_pvt0 = 75e-15 from [0:inf);
+    parameter real c_pvt1 = 150e-15 from [0:inf);
+    parameter real c_pvt2 = 300e-15 from [0:inf);
+    parameter real c_pvt3 = 600e-15 from [0:inf);
+    parameter real c_pvt4 = 1200e-15 from [0:inf);
+    parameter real c_acq0 = 7.3e-15 from [0:inf);
+    parameter real c_acq1 = 14.6e-15 from [0:inf);
+    parameter real c_acq2 = 29.2e-15 from [0:inf);
+    parameter real c_acq3 = 58.4e-15 from [0:inf);
+    parameter real c_acq4 = 116.8e-15 from [0:inf);
+    parameter real c_trk0 = 0.79e-15 from [0:inf);
+    parameter real c_trk1 = 0.79e-15 from [0:inf);
+    parameter real c_trk2 = 0.79e-15 from [0:inf);
+    parameter real c_trk3 = 0.79e-15 from [0:inf);
+    parameter real c_trk4 = 0.79e-15 from [0:inf);
+    parameter real c_trk5 = 0.79e-15 from [0:inf);
+    parameter real c_trk6 = 0.79e-15 from [0:inf);
+    parameter real c_trk7 = 0.79e-15 from [0:inf);
+    parameter real c_trk8 = 0.79e-15 from [0:inf);
+    parameter real c_trk9 = 0.79e-15 from [0:inf);
+    parameter real c_trk10 = 0.79e-15 from [0:inf);
+    parameter real c_trk11 = 0.79e-15 from [0:inf);
+    parameter real c_trk12 = 0.79e-15 from [0:inf);
+    parameter real c_trk13 = 0.79e-15 from [0:inf);
+    parameter real c_trk14 = 0.79e-15 from [0:inf);
+    parameter real c_trk15 = 0.79e-15 from [0:inf);
 
-    // active core
+    // pushing, as a frequency shift from the nominal supply and tail current
+    parameter real supply_push = 0 from (-inf:inf);
+    parameter real v_nominal = 1.2 from (0:inf);
+    parameter real tail_push = 0 from (-inf:inf);
+    parameter real tail_offset = 0 from (-inf:inf);
+
+    // output
     parameter real amplitude = 0.8 from (0:inf);
-    parameter real margin = 3 from (1:inf);
-    parameter real r_cm = 1e3 from (0:inf);
+    parameter real idd = 0 from [0:inf);
+    parameter real r_out = 10 from (0:inf);
+    parameter real phase_start = 0 from [0:1);
 
     parameter real v_logic = 0.02 from (0:inf);
+    parameter real t_land = 0.5e-12 from (0:inf);
 
-    // Steep copy of the tank voltage, see below
-    parameter real v_steep = 0.01 from (0:inf);
-    parameter real t_steep = 1e-12 from (0:inf);
+    // V(phase) counts cycles, and its node carries a charge of phase times this
+    parameter real t_phase = 1e-9 from (0:inf);
 
-    // The coil current is carried as V(flux) = i * r_flux, which keeps the
-    // internal node near a volt instead of tens of milliamps.
-    parameter real r_flux = 10 from (0:inf);
-
-    real mid, vd, vcm, r_series, r_loss, i_max, v_knee;
-    real ratio, low, high, fundamental;
-    integer step, k;
-    real n_pvt, n_acq, n_trk, c_tank;
+    real mid, c_tank, freq, run, vd, cycle;
 
     analog begin
         mid = 0.5 * V(vdd, vss);
-        vd = V(tank_p, tank_n);
-        vcm = 0.5 * (V(tank_p, vss) + V(tank_n, vss));
-
-        // The tank loss sits in series with the coil, as in the real coil, so
-        // the flux node has a DC path. r_loss is its parallel equivalent at f_q.
-        r_series = 2.0 * `M_PI * f_q * l / q;
-        r_loss = r_series * (1.0 + q * q);
-
-        // Solve the describing function of the tanh for amplitude / v_knee, so
-        // the set amplitude holds whatever the start-up margin is.
-        low = 0.0;
-        high = 4.0 * margin;
-        for (step = 0; step < 40; step = step + 1) begin
-            ratio = 0.5 * (low + high);
-            fundamental = 0.0;
-            for (k = 0; k < 64; k = k + 1)
-                fundamental = fundamental
-                    + tanh(ratio * sin(`M_PI * (k + 0.5) / 64)) * sin(`M_PI * (k + 0.5) / 64);
-            fundamental = 2.0 * margin * fundamental / 64;
-            if (fundamental > ratio)
-                low = ratio;
-            else
-                high = ratio;
-        end
-        v_knee = amplitude / ratio;
-        i_max = margin * v_knee / r_loss;
 
         // codes
-        n_pvt = 16*`BIT(pvt4) + 8*`BIT(pvt3) + 4*`BIT(pvt2) + 2*`BIT(pvt1)
-            + `BIT(pvt0);
-        n_acq = 16*`BIT(acq4) + 8*`BIT(acq3) + 4*`BIT(acq2) + 2*`BIT(acq1)
-            + `BIT(acq0);
-        n_trk = `BIT(trk15) + `BIT(trk14) + `BIT(trk13) + `BIT(trk12)
-            + `BIT(trk11) + `BIT(trk10) + `BIT(trk9) + `BIT(trk8)
-            + `BIT(trk7) + `BIT(trk6) + `BIT(trk5) + `BIT(trk4)
-            + `BIT(trk3) + `BIT(trk2) + `BIT(trk1) + `BIT(trk0);
-        c_tank = c_fixed + c_pvt * n_pvt + c_acq * n_acq + c_trk * n_trk;
+        c_tank = c_fixed
+            + c_pvt4*`BIT(pvt4) + c_pvt3*`BIT(pvt3) + c_pvt2*`BIT(pvt2)
+            + c_pvt1*`BIT(pvt1) + c_pvt0*`BIT(pvt0)
+            + c_acq4*`BIT(acq4) + c_acq3*`BIT(acq3) + c_acq2*`BIT(acq2)
+            + c_acq1*`BIT(acq1) + c_acq0*`BIT(acq0)
+            + c_trk15*`BIT(trk15) + c_trk14*`BIT(trk14) + c_trk13*`BIT(trk13)
+            + c_trk12*`BIT(trk12) + c_trk11*`BIT(trk11) + c_trk10*`BIT(trk10)
+            + c_trk9*`BIT(trk9) + c_trk8*`BIT(trk8) + c_trk7*`BIT(trk7)
+            + c_trk6*`BIT(trk6) + c_trk5*`BIT(trk5) + c_trk4*`BIT(trk4)
+            + c_trk3*`BIT(trk3) + c_trk2*`BIT(trk2) + c_trk1*`BIT(trk1)
+            + c_trk0*`BIT(trk0);
+        freq = 1.0 / (2.0 * `M_PI * sqrt(l * c_tank))
+            + supply_push * (V(vdd, vss) - v_nominal) + tail_push * tail_offset;
 
-        // differential tank
-        I(tank_p, tank_n) <+ ddt(c_tank * vd);
-        I(tank_p, tank_n) <+ -i_max * tanh(vd / v_knee);
-        I(tank_p, tank_n) <+ V(flux) / r_flux;
-        I(flux) <+ (ddt(l * V(flux) / r_flux) + r_series * V(flux) / r_flux - vd) / r_flux;
+        // The oscillator is integrated as a phase rather than as an LC tank. The
+        // trapezoidal rule is exact on a phase ramp, so the model runs at the
+        // table frequency whatever steps the loop takes. The phase is held at
+        // zero in the operating point.
+        run = ($abstime > 0) ? 1.0 : 0.0;
+        I(phase) <+ ddt(t_phase * V(phase)) - run * t_phase * freq + 1e-12 * V(phase);
+
+        vd = 0.5 * amplitude * sin(2.0 * `M_PI * (V(phase) + phase_start));
+        I(tank_p, vss) <+ (V(tank_p, vss) - mid - vd) / r_out;
+        I(tank_n, vss) <+ (V(tank_n, vss) - mid + vd) / r_out;
+        I(vdd, vss) <+ idd;
 
         // The divider's adc_bridge only sees a crossing at the next time point,
-        // so this steep internal copy makes the step control place points
-        // around every zero crossing of the tank.
-        I(steep) <+ ddt(t_steep * V(steep)) + V(steep) - tanh(vd / v_steep);
-
-        // common mode and end capacitance
-        I(tank_p, vss) <+ (vcm - mid) / r_cm + ddt(c_end * V(tank_p, vss));
-        I(tank_n, vss) <+ (vcm - mid) / r_cm + ddt(c_end * V(tank_n, vss));
+        // which with 8 ps steps moves div by up to 8 ps. The step is bounded so
+        // that a time point lands t_land after every rising zero crossing.
+        cycle = V(phase) + phase_start;
+        $bound_step((1.0 - (cycle - floor(cycle))) / freq + t_land);
     end
 endmodule

@@ -1,0 +1,138 @@
+"""Model figures of one corner, both modes, as `name = number` lines: python3 -m model.bench PARAMS.json"""
+
+import argparse
+import sys
+import time
+
+import numpy as np
+
+from model import metrics, noise, params, plant, runs
+
+MODES = ((True, ""), (False, "_int"))
+GEAR_NAMES = ("acquire", "fast", "mid", "fine")
+
+# Cold starts run this long before they count as failed to lock
+COLD_START_CYCLES = 3750
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def cold_start_positions(count):
+    """Target positions across one PVT step, ends first so that a short run still covers them."""
+    if count == 1:
+        return np.array([0.5])
+    return np.linspace(0.0, 1.0, count)
+
+
+def cold_starts(corner, dither, count, cycles=COLD_START_CYCLES, seed_base=1):
+    starts = []
+    for index, position in enumerate(cold_start_positions(count)):
+        summary = runs.cold_start(corner, dither, position, seed_base + index, cycles)
+        summary["position"] = float(position)
+        summary.pop("run")
+        starts.append(summary)
+    return starts
+
+
+def summarise_cold_starts(starts, cycles=COLD_START_CYCLES):
+    failed = [start for start in starts if start["lock_s"] is None]
+    # A start that never locked is the worst, and is given as the length of its run
+    bound = cycles * runs.plant.REF_PERIOD
+    lock_s = [start["lock_s"] if start["lock_s"] is not None else 2.0 * bound
+              for start in starts]
+    worst_lock, worst_index = metrics.worst(lock_s)
+    worst_lock = min(worst_lock, bound) if failed else worst_lock
+    gear_worst = {name: max(start["gear_cycles"][gear] for start in starts) * runs.plant.REF_PERIOD
+                  for gear, name in enumerate(GEAR_NAMES)}
+    return {
+        "lock_s": worst_lock,
+        "startup_s": max(start.get("startup_cycles", 0) for start in starts) * runs.plant.REF_PERIOD,
+        "worst_position": starts[worst_index]["position"],
+        "failed": len(failed),
+        "gear_s": gear_worst,
+        "handover_s": max(start["handover_s"] for start in starts),
+        "reentries": sum(start["reentries"] for start in starts),
+        "losses": sum(start["losses"] for start in starts),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.bench", description=__doc__)
+    parser.add_argument("parameters", help="block parameters file of one corner (JSON)")
+    parser.add_argument("--sweep-points", type=int, default=128, help="target fractions in the DJ sweep")
+    parser.add_argument("--jitter-cycles", type=int, default=32768, help="reference cycles of each jitter run")
+    parser.add_argument("--cold-starts", type=int, default=16, help="cold starts in each mode")
+    parser.add_argument("--seed", type=int, default=1)
+    args = parser.parse_args(argv)
+
+    try:
+        corner = params.load(args.parameters)
+        runs.check_parts(corner)
+        runs.controller_class()
+    except (params.ParameterError, runs.RunError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 2
+
+    started = time.process_time()
+    print(f"Model of corner {corner.corner} from {corner.origin} block parameters, "
+          f"DCO runs at a fixed {corner.max_step_s * 1e12:g} ps step")
+    unit = corner.tracking_step_hz()
+    figure("trk_unit_khz", unit / 1e3)
+    figure("dco_l_1mhz_dbc_hz", float(noise.dco_total_dbc_hz(corner, 1e6)))
+    print("The DCO phase noise above is an estimate from the ISF and .noise, not a simulation of it.")
+
+    failures = 0
+    for dither, suffix in MODES:
+        mode = "dither" if dither else "integer tracking"
+        try:
+            fractions, rows = runs.dj_sweep(corner, dither, points=args.sweep_points, cycles=2048)
+            dj = [row["dj_s"] for row in rows]
+            worst_dj, worst_at = metrics.worst(dj)
+            bandwidth = [row["bandwidth_hz"] for row in rows]
+            print(f"Noiseless model runs in lock, {mode}, {len(fractions)} target fractions of a tracking unit:")
+            figure(f"dj{suffix}_pp_ps", worst_dj * 1e12)
+            figure(f"dj{suffix}_worst_fraction", fractions[worst_at])
+            figure(f"bw{suffix}_mhz", max(bandwidth) / 1e6)
+            figure(f"bw{suffix}_min_mhz", min(bandwidth) / 1e6)
+
+            jitter = [runs.jitter_run(corner, dither, args.jitter_cycles, seed=args.seed + index, fraction=fraction)
+                      for index, fraction in enumerate((0.3125, 0.5625))]
+            print(f"Noisy model runs in lock, {mode}: reference crystal noise and DCO noise, the DCO's "
+                  "random part an estimate from the ISF and .noise")
+            figure(f"jitter{suffix}_rms_ps", max(row["jitter_s"] for row in jitter) * 1e12)
+            figure(f"bw{suffix}_noisy_mhz", max(row["bandwidth_hz"] for row in jitter) / 1e6)
+            figure(f"sigma{suffix}_noisy_ps", max(row["sigma_s"] for row in jitter) * 1e12)
+
+            # Shares of the first run: deterministic part in the band, reference alone, DCO alone
+            shares = {
+                "dj_inband": dict(reference=False, dco=False),
+                "ref_only": dict(reference=True, dco=False),
+                "dco_only": dict(reference=False, dco=True),
+            }
+            for name, setting in shares.items():
+                row = runs.jitter_run(corner, dither, args.jitter_cycles, seed=args.seed, fraction=0.3125, **setting)
+                figure(f"jitter{suffix}_{name}_rms_ps", row["jitter_s"] * 1e12)
+
+            starts = cold_starts(corner, dither, args.cold_starts, seed_base=args.seed)
+            summary = summarise_cold_starts(starts)
+            print(f"Model cold starts, {mode}, {len(starts)} targets across one PVT step, noisy, "
+                  "detector offset drawn from its spread:")
+            figure(f"lock{suffix}_us", summary["lock_s"] * 1e6)
+            figure(f"lock{suffix}_failed", summary["failed"])
+            figure(f"startup{suffix}_us", summary["startup_s"] * 1e6)
+            for name in GEAR_NAMES:
+                figure(f"gear_{name}{suffix}_us", summary["gear_s"][name] * 1e6)
+            figure(f"handover{suffix}_ps", summary["handover_s"] * 1e12)
+            figure(f"reentries{suffix}", summary["reentries"])
+        except (runs.RunError, metrics.MetricError, plant.PlantError) as error:
+            print(f"model bench, {mode}: {error}", file=sys.stderr)
+            failures += 1
+
+    figure("model_cpu_s", time.process_time() - started)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,182 @@
+"""Model runs behind the figures: in-lock runs, the DJ sweep, the jitter run and cold starts."""
+
+import math
+
+import numpy as np
+
+from model import metrics, plant
+from model.params import ParameterError
+
+GEAR_ACQUIRE, GEAR_FAST, GEAR_MID, GEAR_FINE = 0, 1, 2, 3
+INTEGRAL_UNIT = 2048
+TARGET_HZ = 32 * plant.REF_FREQUENCY
+
+# Proportional kick of the final gear in tracking units a reference cycle
+FINE_KP_UNITS = {True: 1 / 8, False: 1 / 2}
+
+
+class RunError(Exception):
+    pass
+
+
+def controller_module():
+    try:
+        from model import controller
+    except ImportError as error:
+        raise RunError(f"the controller port model.controller cannot be imported ({error})") from None
+    for name in ("Controller", "RUN"):
+        if not hasattr(controller, name):
+            raise RunError(f"the controller port model.controller has no {name}")
+    return controller
+
+
+def controller_class():
+    return controller_module().Controller
+
+
+def target_capacitance(params):
+    return 1.0 / (params.dco["l_h"] * (2.0 * math.pi * TARGET_HZ) ** 2)
+
+
+def mean_unit_f(params):
+    return float(np.mean(params.dco["c_trk_unit_f"]))
+
+
+def extra_for_level(params, level, pvt=None, acq=None):
+    """Capacitance to add so that the DCO sits at 2.000 GHz with level tracking units in (level may be fractional)."""
+    centre = params.dco["centre"]
+    pvt = centre["pvt"] if pvt is None else pvt
+    acq = centre["acq"] if acq is None else acq
+    whole = int(math.floor(level))
+    cells = (1 << whole) - 1
+    fraction = level - whole
+    return target_capacitance(params) - params.capacitance(pvt, acq, cells) - fraction * mean_unit_f(params)
+
+
+def locked_run(params, dither, fraction, noise, cycles, settle, level=8, gear=GEAR_FINE, start_error_s=0.0,
+               writes=(), integral_offset=0):
+    """A run that starts in a tracking gear (the final one by default) at the integral that holds 2.000 GHz,
+    with the first divided edge start_error_s after the detector's threshold. Returns the run and the first
+    cycle that counts."""
+    Controller = controller_class()
+    centre = params.dco["centre"]
+    integral = int(round((level + fraction) * INTEGRAL_UNIT)) + integral_offset
+    settings = dict(PRESET_PVT=centre["pvt"], PRESET_ACQ=centre["acq"], PRESET_INTEGRAL=integral,
+                    PRESET_GEAR=gear, DITHER=int(dither), INTEGER_DELAY=1, TAIL_FAST_CYCLES=0)
+    extra = extra_for_level(params, level + fraction)
+
+    # Short noiseless probes find where the first divided edge lands, and the DCO's starting phase and
+    # the divider's count are set so that it lands where asked. Otherwise the final gear
+    # would first have to pull in the divider's delay.
+    alignment = {"start_phase": 0.0, "release_lead_edges": 0}
+    error = None
+    for _ in range(4):
+        probe = plant.Plant(params, Controller(**settings), plant.Noise.none(params, noise.offset_s), 24,
+                            extra_capacitance_f=extra, writes=writes, **alignment).run()
+        errors = probe.phase_error()
+        landed = np.flatnonzero(np.isfinite(errors))
+        if landed.size == 0:
+            raise RunError("the divider never produced an edge in the probe run")
+        first = int(landed[0])
+        error = errors[first] - noise.offset_s - start_error_s
+        if abs(error) < 1e-15:
+            break
+        period = 1.0 / TARGET_HZ
+        lead = alignment["release_lead_edges"] + int(math.floor(error / period))
+        phase = alignment["start_phase"] + (error / period - math.floor(error / period))
+        alignment = {"start_phase": phase - math.floor(phase), "release_lead_edges": lead}
+    if abs(error) > 0.1e-12:
+        raise RunError(f"could not line the first divided edge up with the reference ({error * 1e12:.2f} ps off)")
+
+    loop = plant.Plant(params, Controller(**settings), noise, cycles + settle, extra_capacitance_f=extra,
+                       writes=writes, **alignment)
+    run = loop.run()
+    start = first + settle
+    left = np.flatnonzero(run.log["gear"][start:] != gear)
+    if left.size:
+        raise RunError(f"{left.size} cycles outside gear {gear} in what should be a run in lock "
+                       f"(the first at cycle {start + left[0]}, fraction {fraction:g})")
+    return run, start
+
+
+def lock_figures(params, dither, fraction, cycles=1024, settle=512):
+    """DJ (s pp of the DCO edges), sigma at the detector (s rms) and bandwidth (Hz) of one noiseless run."""
+    noise = plant.Noise.none(params)
+    run, start = locked_run(params, dither, fraction, noise, cycles, settle)
+    error = run.phase_error()[start:]
+    if not np.all(np.isfinite(error)):
+        raise RunError("lost the divided edge during a locked run")
+    sigma = metrics.rms(error)
+    step = metrics.step_per_cycle_s(params.tracking_step_hz(), FINE_KP_UNITS[dither])
+    dj = metrics.peak_to_peak(run.output_time_error(start))
+    return {"dj_s": dj, "sigma_s": sigma, "bandwidth_hz": metrics.bandwidth_hz(sigma, step)}
+
+
+def dj_sweep(params, dither, points=16, cycles=1024, settle=512):
+    fractions = np.arange(points) / points
+    rows = [lock_figures(params, dither, fraction, cycles, settle) for fraction in fractions]
+    return fractions, rows
+
+
+def jitter_run(params, dither, cycles, seed, fraction=0.3125, settle=2048, reference=True, dco=True):
+    """Integrated jitter (s rms, 10 kHz to 31.25 MHz) and sigma at the detector of a run in lock, with the
+    reference's and the DCO's noise each on or off."""
+    noise = plant.Noise(params, seed=seed, reference=reference, dco=dco)
+    run, start = locked_run(params, dither, fraction, noise, cycles, settle)
+    error = run.phase_error()[start:]
+    if not np.all(np.isfinite(error)):
+        raise RunError("lost the divided edge during the jitter run")
+    jitter = metrics.integrated_jitter(run.output_time_error(start))
+    sigma = metrics.rms(error)
+    step = metrics.step_per_cycle_s(params.tracking_step_hz(), FINE_KP_UNITS[dither])
+    return {"jitter_s": jitter, "sigma_s": sigma, "bandwidth_hz": metrics.bandwidth_hz(sigma, step)}
+
+
+# Cold starts
+def cold_start(params, dither, position, seed, cycles, offset_spread=True):
+    """One cold start with the target at position (0 to 1) across a PVT step, with the reference and DCO noise
+    and a detector offset drawn from its spread, all seeded. Returns the summary of summarise_start."""
+    module = controller_module()
+    rng = np.random.default_rng([seed, 99])
+    bbpd = params.bbpd
+    offset = bbpd["offset_s"] + (bbpd["offset_sigma_s"] * rng.standard_normal() if offset_spread else 0.0)
+    centre = params.dco["centre"]
+    pvt_step = params.dco["c_pvt_f"][centre["pvt"] + 1] - params.dco["c_pvt_f"][centre["pvt"]]
+    extra = extra_for_level(params, 8.0) + (position - 0.5) * pvt_step
+    controller = module.Controller(DITHER=int(dither), COLD_START=1)
+    noise = plant.Noise(params, seed=seed, offset_s=offset)
+    run = plant.Plant(params, controller, noise, cycles, extra_capacitance_f=extra).run()
+    return summarise_start(run, run_state=module.RUN)
+
+
+def summarise_start(run, run_state=5):
+    """Lock cycle (None unless locked holds high to the end), reference cycles before lock in each gear while
+    the loop runs and outside it (start-up, search and holds), worst phase error at a gear change, returns
+    to a coarser gear and falls of locked."""
+    log = run.log
+    locked = log["locked"].astype(bool)
+    lock_cycle = None
+    if locked.size and locked[-1]:
+        low = np.flatnonzero(~locked)
+        lock_cycle = int(low[-1] + 1) if low.size else 0
+    end = lock_cycle if lock_cycle is not None else locked.size
+    running = log["state"] == run_state
+    gear = log["gear"]
+    gear_cycles = {g: int(np.count_nonzero((gear[:end] == g) & running[:end])) for g in range(4)}
+    error = run.phase_error()
+    both = running[1:] & running[:-1]
+    changes = np.flatnonzero((np.diff(gear) != 0) & both) + 1
+    handover = [abs(error[c]) for c in changes if np.isfinite(error[c])]
+    reentries = int(np.count_nonzero((np.diff(gear) < 0) & both))
+    losses = int(np.count_nonzero(locked[:-1] & ~locked[1:]))
+    return {"lock_cycle": lock_cycle, "lock_s": None if lock_cycle is None else float(run.t_ref[lock_cycle]),
+            "gear_cycles": gear_cycles, "startup_cycles": int(np.count_nonzero(~running[:end])),
+            "handover_s": float(max(handover)) if handover else 0.0, "reentries": reentries, "losses": losses,
+            "run": run}
+
+
+def check_parts(params):
+    for part in ("dco", "div", "bbpd", "noise"):
+        if not params.has(part):
+            raise ParameterError(f"{params.source}: no '{part}' part, which the model needs")
+        getattr(params, part)

@@ -1,0 +1,165 @@
+"""Known-answer tests of the inlock bench's count and correction sign."""
+
+import numpy as np
+import pytest
+
+from thiloq import inlock, measure
+
+PERIOD = measure.REF_PERIOD
+VDD = 1.2
+
+
+def reference(cycles=12, start=50e-9):
+    return start + PERIOD * np.arange(cycles)
+
+
+def tank(ref_edges, periods, offset=123e-12):
+    """Tank edges from offset before the first reference edge, one period a reference cycle."""
+    edges = [ref_edges[0] - offset - 3 * periods[0]]
+    for index, period in enumerate(periods):
+        stop = ref_edges[index + 1] if index + 1 < len(ref_edges) else ref_edges[-1] + PERIOD
+        while edges[-1] + period < stop - offset:
+            edges.append(edges[-1] + period)
+    return np.array(edges)
+
+
+def test_count_in_lock_is_32():
+    ref = reference()
+    assert inlock.dco_count(ref, tank(ref, [0.5e-9] * 12)) == 32
+
+
+def test_count_catches_half_and_double_rate():
+    ref = reference()
+    assert inlock.dco_count(ref, tank(ref, [1e-9] * 12)) == 16
+    assert inlock.dco_count(ref, tank(ref, [0.25e-9] * 12)) == 64
+
+
+def test_count_holds_when_the_first_edge_sits_near_a_tank_edge():
+    ref = reference()
+    for offset in (0.1e-12, 250e-12, 499.9e-12):
+        assert inlock.dco_count(ref, tank(ref, [0.5e-9] * 12, offset)) == 32
+
+
+def test_count_sees_a_frequency_error_of_one_cycle_in_ten():
+    ref = reference()
+    assert inlock.dco_count(ref, tank(ref, [16e-9 / 32.1] * 12)) == 33
+    assert inlock.dco_count(ref, tank(ref, [16e-9 / 31.9] * 12)) == 31
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_count_picks_the_furthest_from_32_in_either_order(order):
+    ref = reference()
+    periods = [0.5e-9] * 12
+    periods[2], periods[7] = (16e-9 / 33, 16e-9 / 30)[::order]
+    assert inlock.dco_count(ref, tank(ref, periods)) == 30
+
+
+def test_count_fails_on_missing_or_short_input():
+    ref = reference()
+    with pytest.raises(measure.MeasureError):
+        inlock.dco_count(ref[:5], tank(ref, [0.5e-9] * 12))
+    with pytest.raises(measure.MeasureError):
+        inlock.dco_count(ref, np.array([]))
+    with pytest.raises(measure.MeasureError, match="stop"):
+        inlock.dco_count(ref, tank(ref, [0.5e-9] * 12)[:100])
+    with pytest.raises(measure.MeasureError, match="increasing"):
+        inlock.dco_count(ref[::-1], tank(ref, [0.5e-9] * 12))
+
+
+def test_thermometer_counts_and_rejects_gaps():
+    assert inlock.thermometer(np.array([1] * 9 + [0] * 7, dtype=bool)) == 9
+    assert inlock.thermometer(np.zeros(16, dtype=bool)) == 0
+    with pytest.raises(measure.MeasureError, match="not a thermometer"):
+        inlock.thermometer(np.array([1, 1, 0, 1] + [0] * 12, dtype=bool))
+
+
+def test_sample_times_are_the_slot_middles_from_cycle_one():
+    ref = reference()
+    times = inlock.sample_times(ref, cycles=3)
+    assert times == pytest.approx([ref[1], ref[1] + 8e-9, ref[2], ref[2] + 8e-9, ref[3], ref[3] + 8e-9])
+    assert len(inlock.sample_times(ref)) == 18
+    with pytest.raises(measure.MeasureError):
+        inlock.sample_times(ref[:3], cycles=3)
+
+
+def test_correction_known_answer():
+    assert inlock.correction([5e-12, -5e-12], 7.5, [6.5, 8.5]) == pytest.approx(1.0)
+    assert inlock.correction([5e-12, -5e-12], 7.5, [8.5, 6.5]) == pytest.approx(-1.0)
+    assert inlock.correction([6e-12, 2e-12], 7.5, [5.5, 7.5]) == pytest.approx(1.5)
+
+
+def test_correction_follows_a_drifting_dco():
+    # The injected late error gets one kick down, then the DCO's own offset makes div
+    # early and the code climbs.
+    errors = np.array([5, -7, -19, -29, -38, -47, -56, -65, -73]) * 1e-12
+    codes = [5.5, 7.0, 7.5, 7.5, 7.5, 8.0, 8.5, 8.0, 8.5]
+    against = inlock.correction(errors, 6.52, codes)
+    assert against == pytest.approx(513.92 / 339, abs=1e-6)
+    assert inlock.correction_sign(against) == 1
+    assert inlock.correction_sign(inlock.correction(errors, 6.52, [13.04 - code for code in codes])) == -1
+
+
+@pytest.mark.parametrize("against, sign", [(1.0, 1), (0.3, 1), (-0.3, -1), (-2.0, -1), (0.1, 0), (-0.2, 0)])
+def test_correction_sign(against, sign):
+    assert inlock.correction_sign(against) == sign
+
+
+def test_correction_fails_on_missing_or_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        inlock.correction([], 7.5, [])
+    with pytest.raises(measure.MeasureError):
+        inlock.correction([5e-12, 4e-12], 7.5, [6.0])
+    with pytest.raises(measure.MeasureError):
+        inlock.correction([0.0, 0.0], 7.5, [6.0, 6.0])
+    with pytest.raises(measure.MeasureError):
+        inlock.correction([float("nan"), 4e-12], 7.5, [6.0, 6.0])
+    with pytest.raises(measure.MeasureError):
+        inlock.correction_sign(float("nan"))
+
+
+def clock(time, first_edge, rise=20e-12):
+    """A 62.5 MHz clock whose rising edges pass mid-swing at first_edge and every 16 ns after it."""
+    phase = (time - first_edge + rise / 2) % PERIOD
+    wave = np.clip(phase / rise, 0, 1) - np.clip((phase - PERIOD / 2) / rise, 0, 1)
+    return VDD * wave * (time > first_edge - 1e-9)
+
+
+def synthetic_run(first_error, code_after, preset=7.5, periods=None, step=5e-12):
+    """Reference, div and tank waveforms of a run in lock, with the trk lines at code_after from the first decision on."""
+    ref_edges = reference(13, 30e-9)
+    time = np.arange(0, ref_edges[-1] + 2e-9, step)
+    columns = {"time": time}
+    columns["clk_ref"] = clock(time, ref_edges[0])
+    columns["div"] = clock(time, ref_edges[0] + first_error)
+    edges = tank(ref_edges, periods or [0.5e-9] * 13)
+    phase = np.interp(time, edges, np.arange(len(edges)))
+    columns["tank"] = np.sin(2 * np.pi * phase)
+    code = np.where(time < ref_edges[1] - 4e-9, int(preset), code_after)
+    for bit in range(16):
+        columns[f"trk{bit}"] = VDD * (code > bit)
+    return columns
+
+
+def test_figures_of_a_locked_run():
+    result = inlock.figures(synthetic_run(5e-12, 6), VDD, 7.5)
+    assert result["count"] == 32
+    assert result["sign"] == 1
+    assert result["start_error_ps"] == pytest.approx(5, abs=0.5)
+    assert result["against_units"] == pytest.approx(1.5)
+
+
+def test_figures_catch_a_swapped_sign():
+    assert inlock.figures(synthetic_run(5e-12, 9), VDD, 7.5)["sign"] == -1
+    assert inlock.figures(synthetic_run(-5e-12, 9), VDD, 7.5)["sign"] == 1
+
+
+def test_figures_fail_without_trk_lines():
+    columns = synthetic_run(5e-12, 6)
+    del columns["trk7"]
+    with pytest.raises(measure.MeasureError, match="trk7"):
+        inlock.figures(columns, VDD, 7.5)
+
+
+def test_deck_substitution_fails_on_a_changed_template(tmp_path):
+    with pytest.raises(inlock.BenchError, match="expected one"):
+        inlock.substitute("* no such line\n", r"^\.tran .*$", ".tran 8p 1n 0 8p", "transient")

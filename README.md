@@ -10,12 +10,13 @@ the divided clock with the reference, and a controller in SystemVerilog closes t
 loop.
 
 ```
- ref_in ─► refbuf ─► bbpd ─► early ──────────────┐   APB ◄─► ┌────────────────────────────┐
+ ref_in ─► refbuf ─► bbpd ─► early ──────────────┐   APB ◄─► ┌────────────────────────────┐ ─► locked, no_band
              │        ▲ div                      └──────────►│ ctrl (SystemVerilog)        │
-             └── clk_ref ───────────────────────────────────►│ ref domain: registers,      │
-                      │                                      │ start, loop filter integral │
-             div32 ◄──┤ div_rst_n ◄──────────────────────────│ clk125 domain: kick,        │
-             5 × TSPC │ clk125 ─────────────────────────────►│ MASH-2, thermometer         │
+             └── clk_ref ───────────────────────────────────►│ ref domain: sequencer, PVT  │
+                      │                                      │ search, loop filter, lock,  │
+             div32 ◄──┤ div_rst_n ◄──────────────────────────│ registers                   │
+             5 × TSPC │ clk125 ─────────────────────────────►│ clk125 domain: kick, counts,│
+             retimed  │                                      │ MASH-2, thermometer         │
                 ▲     │                                      └──┬────────┬─────────┬───────┘
                 │     └── clk125 ─────────┐            pvt[4:0]  acq[4:0]  trk[15:0]
                 │                         ▼                     ▼        ▼         ▼
@@ -26,56 +27,71 @@ loop.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/thiloq.toml` on a clean clone
-of this project, from the schematic (nothing is drawn or extracted yet). Corners
-are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, slow passives) and ff (1.26 V,
-−40 °C, fast passives). Rows not met yet stand in `signoff/pending` and are marked
-so here.
+Every figure below comes from one whole `signoff run signoff/thiloq.toml` (the CI
+run named under the table) on the schematic; nothing is drawn or extracted yet.
+Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, slow passives) and ff
+(1.26 V, −40 °C, fast passives), and "ss −40 °C" is the slow corner at its cold
+end. Model figures come from the edge-by-edge model on block parameters that
+the same run measured at that corner. Rows not met stand in `signoff/pending`
+and are marked so here.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
-| Lock on transistors, final phase error | ≤ 10 ps | 5.16 ps | | | loop, schematic | met |
-| Start phase of that run | ≥ 40 ps | 41.5 ps | | | loop, schematic | met |
-| Analog power in that run | reported | 11.76 mW | | | loop, last 16 cycles, schematic | printed |
-| DCO lowest frequency | ≤ 1.950 GHz | 1.823 | 1.755 | 1.897 | dco, schematic | met |
-| DCO highest frequency | ≥ 2.050 GHz | 2.229 | 2.163 | 2.299 | dco, schematic | met |
+| Lock on transistors, final phase error | ≤ 10 ps | 6.13 ps | | | loop, schematic | met |
+| Start phase of that run | ≥ 40 ps | 43.7 ps | | | loop, schematic | met |
+| Analog power in that run | reported | 11.81 mW | | | loop, last 16 cycles, schematic | printed |
+| Integrated jitter, 10 kHz to 31.25 MHz, dither | ≤ 1.5 ps (stretch 1.1) | 0.42 | 0.44 | 0.44 | model, random part estimated | met |
+| The same, integer tracking | reported | 1.25 | 1.34 | 1.15 | model, random part estimated | printed |
+| Deterministic jitter, dither | ≤ 2.0 ps | 1.53 | 1.67 | 1.41 | model, noiseless | met |
+| Deterministic jitter, integer tracking | ≤ 6.0 ps | 4.42 | 4.79 | 4.04 | model, noiseless | met |
+| Cold start to lock, dither / integer | ≤ 30 µs | 20.9 / 20.5 | 20.7 / 20.6 | 21.0 / 20.6 | model, worst of 16 | met |
+| Linearised bandwidth, dither | ≤ 6.25 MHz | 7.18 | 9.11 | 6.73 | model, noiseless sweep | not met, pending |
+| Linearised bandwidth, integer tracking | ≤ 6.25 MHz | 5.23 | 5.19 | 5.19 | model, noiseless sweep | met |
+| DCO lowest frequency | ≤ 1.950 GHz | 1.824 | 1.756 | 1.898 | dco, schematic | met |
+| DCO highest frequency | ≥ 2.050 GHz | 2.228 | 2.164 | 2.295 | dco, schematic | met |
 | Acquisition span over largest PVT step | ≥ 1 | 3.02 | 3.01 | 3.02 | dco, schematic | met |
-| Usable tracking span over largest acquisition step | ≥ 1 | 1.20 | 1.16 | 1.19 | dco, schematic | met |
-| Tracking step | reported | 119.6 kHz | 128.1 kHz | 110.2 kHz | dco, schematic | printed |
-| Tank amplitude, tail at 80 %, every bank in | ≥ 0.5 V (own row) | 0.775 | 0.658 | 0.870 | dco, schematic | met |
+| Usable tracking span over largest acquisition step | ≥ 1 | 1.20 | 1.17 | 1.23 | dco, schematic | met |
+| Tracking unit | 100 to 137.5 kHz (own row) | 119.6 | 129.3 | 112.4 | dco, schematic | met (130.8 at ss −40 °C) |
+| Tank amplitude, tail at 80 %, every bank in | ≥ 0.5 V (own row) | 0.753 | 0.616 | 0.869 | dco, schematic | met |
+| Supply pushing at 2 GHz | ≤ 25 MHz/V (own row) | 28.5 | 23.0 | 32.2 | dco, schematic | not met at tt, ff and ss −40 °C (26.7), pending |
+| Tail pushing at 2 GHz | ≤ 8 MHz/mA (own row) | 5.90 | 4.76 | 6.55 | dco, schematic | met (7.29 at ss −40 °C) |
+| Tail saturation margin while oscillating | ≥ 0.15 V (own row) | 0.143 | 0.057 | 0.215 | dco, schematic | not met at tt, ss and ss −40 °C (0.097), pending |
+| Small-signal start-up gain, tail at 80 % | ≥ 2.5 (own row) | 2.80 | 2.06 | 3.51 | dco, schematic | not met at ss, pending (2.53 at ss −40 °C) |
 | Divide ratio at 2.4 GHz | 32 | 32 | 32 | 32 | div, schematic | met |
-| First divided edge after reset | 15 to 17 cycles (own row) | 16.44 | 17.10 | 15.41 | div, schematic | not met at ss, pending |
-| clk125 falls before / after each div edge | 3.5 to 4.5 ns (own rows) | 3.92 / 4.09 | 3.88 / 4.14 | 3.95 / 4.07 | div, schematic | met |
-| Bias settling after the supply ramp | ≤ 1000 ns | 162 | 213 | 117 | bias, schematic | met |
+| First divided edge after reset | 15 to 17 cycles (own row) | 15.61 | 16.64 | 15.15 | div, schematic | met |
+| div and clk125 edge order after reset | 1 (own row) | 1 | 1 | 1 | div, schematic | met |
+| clk125 falls before / after each div edge | 3.5 to 4.5 ns (own rows) | 3.98 / 4.02 | 3.97 / 4.03 | 3.98 / 4.02 | div, schematic | met |
+| Bias settling after the supply ramp | ≤ 1000 ns | 485 | 698 | 387 | bias, schematic | met |
+| Bias current at −40 and 125 °C, 1.14 and 1.26 V | 85 to 115 µA (own row) | 98.97 to 101.73 | 94.97 to 98.94 | 102.53 to 107.47 | bias, schematic | met |
 | Output duty cycle, clk_p and clk_n | 47 to 53 % | 49.80 / 49.80 | 49.99 / 50.00 | 50.21 / 50.21 | clkbuf, schematic | met |
 | Duty cycle, 30 mismatch samples, every sample | 47 to 53 % | 48.31 to 50.88 | 48.08 to 51.24 | 49.02 to 51.20 | clkbuf, schematic | met |
 | Detector decision for div 5 ps early / late | 1 / 0 (own rows) | 1 / 0 | 1 / 0 | 1 / 0 | bbpd, schematic | met |
-| Detector switching point | reported | −1.02 ps | −1.66 ps | −0.43 ps | bbpd, schematic | printed |
-| Jitter, DJ, lock time, bandwidth (both modes), model agreement | specification | | | | model, agree | not built yet, pending |
+| Settling run, final phase error | ≤ 10 ps | 9.10 | 13.79 | 4.74 | settle, Verilog-A DCO and XSPICE divider fitted at the corner, transistor refbuf and bbpd | not met at ss, pending |
+| Start phase of the settling run | ≥ 40 ps | 45.0 | 45.0 | 45.1 | settle | met |
+| DCO cycles per reference cycle, ten cycles in lock | 32 | 32 | 32 | 32 | inlock, every analog block as transistors | met |
+| Tracking code moves against a 5 ps error | 1 | 1 | 1 | 1 | inlock, every analog block as transistors | met |
+| Model against the transistor loop | ≤ 20 % | | | | agree | not built yet, pending |
 | Reference spur | ≤ −40 dBc | | | | spur | not built yet, pending |
-| Settling and in-lock runs at every corner | specification | | | | settle, inlock | not built yet, pending |
-| Logic bench, reset test, flow slack and violations | specification | | | | logic, flow | not built yet, pending |
+| Logic bench, flow slack and violations | specification | | | | logic, flow | not built yet, pending |
 | Total power | ≤ 90 mW | | | | loop + flow | not built yet, pending (needs the routed logic) |
 
 The loop run is the whole transistor loop at tt: 50 reference cycles after the
 divider's release, 910 ns in all, from preset codes in the track fast gear, with
-the controller's RTL in Icarus through d_cosim. The phase starts 41.5 ps late,
-crosses zero at cycle 20, overshoots to −8.9 ps and stays within 10 ps from
-cycle 18 on. A 300 ns slice with the loop open, timed before the full run was
-planned, took 415 s of CPU on a quiet core (1.4 s a simulated nanosecond, 126
-time points a nanosecond at the fixed 8 ps step). In the sign-off run the loop
-bench took 30 minutes on one core, and the whole sign-off 31 minutes on the
-machine's eight cores, with every other bench finished inside the loop's time.
-The loop deck holds 482 PSP devices, 238 of them in the DCO core. The plot below
-is made by `make plot-loop` from that run's waveform.
+the controller's RTL in Icarus through d_cosim. The phase starts 43.7 ps late and
+ends within 6.1 ps over the last eight cycles. The loop deck holds 510 PSP
+devices, 238 of them in the DCO core and 97 in the divider. The plot below is made
+by `make plot-loop` from the sign-off run's waveform.
 
 ![Phase error of the transistor loop at tt](doc/loop_lock.png)
 
-The bring-up loop on the behavioural DCO, divider and detector (`make loop-behav`,
-not part of the sign-off run) settled from 49.6 ps to a final error of 6 ps over
-60 cycles at tt, in about 11 minutes of CPU. No random jitter or phase noise
-figure is given yet: ngspice's devices are silent in transient, and the estimate
-from the ISF and `.noise` comes with the model.
+The model's random jitter is an estimate. ngspice's devices are silent in
+transient, so the characterisation takes the DCO's impulse sensitivity from 20
+charge kicks in one transient and its noise sources from `.noise` at six bias
+points of the cycle, and the model turns them into period jitter. Its estimate of
+the DCO's phase noise at 1 MHz is −115.8 dBc/Hz at tt (−114.8 at ss, −114.2 at
+ff), with the pair's own noise the largest part. The reference is taken as a
+62.5 MHz crystal with −130 dBc/Hz at 1 kHz, −145 dBc/Hz at 10 kHz and a
+−150 dBc/Hz floor, and gives most of the integrated jitter.
 
 ## Running it
 
@@ -89,27 +105,35 @@ make loop
 bash .ci/run
 ```
 
+`make model` is the other main job: it characterises the blocks at tt and runs the
+edge-by-edge model in both modes. `make settle` and `make inlock` run the settling
+and in-lock benches at tt, and `make model-coldstarts` and `make model-lossoflock`
+run the model's long sweeps (100 cold starts, 1000 seeds in each mode) outside CI.
+
 `make check` is the test command that `.ci/run` calls after installing: it runs the
 project's own tests (`pytest`), then `signoff run signoff/thiloq.toml` whole, then
-prints `signoff/pending`.
+prints `signoff/pending`. `.ci/run` stops with a message when a tool that the
+machine provides is missing or at another version: ngspice 45 with d_cosim, Icarus
+Verilog 13, Verilator 5, Yosys, xschem 3 and OpenVAF. It installs the Python
+packages of `requirements.txt`, with cocotb pinned to 2.1.0.
 
 The project needs `signoff`, the sign-off command installed on this machine. It runs
 every bench at the corners of `signoff/thiloq.limits.toml` and holds each figure to
 the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. A
 run that ends in `SIGNOFF OPEN` has every miss on the pending list, and
-`signoff/pending` says what each one is. The other tools come with the machine:
-ngspice 45 with d_cosim, Icarus Verilog, Yosys, xschem and OpenVAF.
+`signoff/pending` says what each one is.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | One SPICE subcircuit a block, and the behavioural DCO, divider and detector |
+| `circuits/` | One SPICE subcircuit a block, and the Verilog-A DCO and XSPICE divider of the settling run |
 | `xschem/` | Block symbols and the analog top level, netlisted by `make` into `build/xschem/` |
 | `rtl/` | The controller in SystemVerilog |
-| `benches/` | ngspice decks of the block benches and of the loop, and the loop's d_cosim wrapper |
-| `thiloq/` | Measurements on simulated waveforms |
-| `tests/` | pytest tests, with cocotb for the RTL |
+| `model/` | The edge-by-edge model and the controller's cycle-accurate port |
+| `benches/` | ngspice decks of the block benches, the loop and the settling run, the characterisation's deck templates, and the loop's d_cosim wrapper |
+| `thiloq/` | Measurements on simulated waveforms, the block characterisation and the settle and inlock benches |
+| `tests/` | pytest tests, with cocotb for the RTL, and their inputs in `tests/cases/` |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Control sequence, design review and design failures |
 | `tools/` | Generator of the xschem symbols and top level, and the loop plot (`make plot-loop` after a sign-off run writes `doc/loop_lock.png`) |
@@ -118,57 +142,60 @@ ngspice 45 with d_cosim, Icarus Verilog, Yosys, xschem and OpenVAF.
 
 | Block | Ports | Design |
 |---|---|---|
-| `bias` | vdd vss en ib | Constant-gm beta multiplier on an rppd resistor with a start-up branch, sourcing 100 µA into the DCO's tail reference. |
+| `bias` | vdd vss en ib | Weak-inversion beta multiplier on rppd (rising with temperature, about 40 %) summed with an NMOS gate-source voltage over rppd (falling, about 60 %), with a start-up branch, sourcing 100 µA into the DCO's tail reference. |
 | `dco_core` | vdd vss tank_p tank_n ib pvt4..0 acq4..0 trk15..0 clk125 tail_fast | Complementary cross-coupled pair (320/160 µm at 0.13 µm, about 0.9 pF of the 6.3 pF tank) with its NMOS gates AC-coupled and biased from a replica, an NMOS tail mirrored 85 times from `ib` through a 200 kΩ, 80 pF gate filter that `tail_fast` bypasses at start-up, PVT (75 fF unit) and acquisition (7.3 fF unit) banks with their plates biased through rhigh resistors, and 16 tracking cells, each a true-single-phase flop retiming `trk` on the rising edge of clk125 whose output inverter drives a switched MIM bridge (4 fF, 4 fF and 3 fF). 238 transistors. |
 | `coil` | tank_p tank_n vss | Pi model of the 1.0 nH coil, Q of 10 at 2 GHz, 60 fF and 400 Ω to vss at each end. It is not drawn. |
-| `div32` | vdd vss tank_p tank_n rst_n clk125 div | AC-coupled self-biased inverters on both tank sides, then five TSPC toggle stages as an up-counter with reset. clk125 is the inverted fourth stage, `div` the fifth. |
+| `div32` | vdd vss tank_p tank_n rst_n clk125 div | AC-coupled self-biased inverters on both tank sides, five TSPC toggle stages as an up-counter preset to 2 in reset, and two TSPC flops on the ÷2 stage that retime `div` (fifth stage) and clk125 (inverted fourth stage). |
 | `refbuf` | vdd vss ref_in clk_ref clk_ref_b | Two kit inverters. |
 | `bbpd` | vdd vss clk_ref clk_ref_b div early | StrongARM sense amplifier clocked by `clk_ref`, a NOR SR latch behind inverters, and a kit flop on the falling reference edge. `early` = 1 when `div` rose first. |
 | `clkbuf` | vdd vss tank_p tank_n clk_p clk_n | AC-coupled self-biased complementary pair, restoring inverters tied by cross-coupled inverters, and a two-stage driver into each 150 fF sampling switch. |
-| `ctrl` | see `doc/control.rst` | Registers, tail filter bypass after reset (`tail_fast`), divider release, loop filter integral (reference domain), proportional kick, MASH-2 and thermometer encoder (clk125 domain). |
-
-Each block is one subcircuit in `circuits/`. The behavioural DCO (`dco_va.va`,
-OpenVAF), divider and detector (XSPICE) in `circuits/behavioural/` closed the loop
-first and will serve the settling run once they are fitted at each corner.
+| `ctrl` | see `doc/control.rst` | Registers with an indexed table, start-up sequencer, PVT search by clk125 edge count, loop filter in four gears with gear shifting, lock, loss-of-lock and band-limit rules, no_band (reference domain); edge counter, proportional kick, MASH-2 and thermometer encoder (clk125 domain). |
 
 ## Benches
 
-| Bench | Deck | What it runs | Corners |
+| Bench | Deck or command | What it runs | Corners |
 |---|---|---|---|
-| `dco` | `benches/dco.sp` | Three transients (every bank out, every bank in, 13 tracking units), one with the tail at 80 %, and a single-frequency .ac of each bank bit | tt, ss, ff |
-| `div` | `benches/div.sp` | Ratio with a 2.4 GHz input, and the first edge and clk125 order after a reset released at four phases | tt, ss, ff |
-| `bias` | `benches/bias.sp` | Supply ramp of 100 ns into the tail reference and its filter | tt, ss, ff |
+| `dco` | `benches/dco.sp` | The bias block feeding the core; one run with every bank out and 13 tracking units switched in and out after 88 ns, every bank in, the tail at 80 %, a single-frequency .ac of each bank bit and of the start-up gain, and supply and tail pushing at the codes nearest 2 GHz | tt, ss, ff, and ss at −40 °C |
+| `div` | `benches/div.sp` | Ratio with a 2.4 GHz input and edge order after a reset released at four phases, driven at 0.33 V a side | tt, ss, ff |
+| `bias` | `benches/bias.sp` | Supply ramp of 100 ns into the DCO's tail reference branch with `tail_fast` high, then the operating point and .noise with `tail_fast` low, and a second bias held off | tt, ss, ff, each at −40 and 125 °C and 1.14 and 1.26 V |
 | `clkbuf` | `benches/clkbuf.sp` | Duty cycle of each output into a 150 fF sampling switch, and 30 mismatch samples | tt, ss, ff |
 | `bbpd` | `benches/bbpd.sp` | Switching point of the detector by bisection, and its decision for div 5 ps early and late | tt, ss, ff |
+| `model` | `thiloq.characterise`, then `model.bench` | Bank tables at the fixed 8 ps step, pushing, divider delays, the detector's offset with 30 mismatch samples, the ISF and noise sources, then the model in both modes | tt, ss, ff |
+| `settle` | `benches/settle.sp`, `thiloq/settle.py` | The DCO and divider characterised, the Verilog-A phase-domain DCO and the XSPICE divider fitted to them, and 5 µs with transistor refbuf and bbpd and the controller in the dither gear, from 45 ps off | tt, ss, ff |
+| `inlock` | `benches/loop.sp` as a template, `thiloq/inlock.py` | The same characterisation, presets and bias point for 2.000 GHz at the corner, then the whole transistor loop in the track fast gear with a 5 ps error for ten reference cycles | tt, ss, ff |
 | `loop` | `benches/loop.sp` | The whole transistor loop with the controller through d_cosim, from preset codes in the track fast gear, 50 reference cycles | tt |
-| `loop_behav` | `benches/loop_behav.sp` | The same loop on the behavioural DCO, divider and detector, with the real controller | tt, by `make loop-behav` |
 
-The loop bench starts from PVT 16, acquisition 7 and a tracking integral of 10.0
-units, the codes at which the transistor DCO runs within half a unit of 2.000 GHz
-at tt in this deck. The bias, the tail filter and every flop node start from
-their settled values, and the tank from a 10 mV kick. The controller holds the
-divider for four reference cycles after its reset and then releases it on a
-falling reference edge. `ref_delay` places the reference against the
-free-running DCO so that the first divided edge lands about 41 ps late. From
-there the loop has 50 reference cycles to settle. `final_phase_ps` is the
-largest |div − ref| at the detector's inputs over the last 8 cycles, and
-`power_mw` is the mean power of the five analog supplies over the last 16
-cycles. The controller's output inverters sit on their own supply and are not
-counted. Every deck that holds the DCO runs with `xtrtol=7` and one fixed 8 ps
-maximum step, so the trapezoidal rule's frequency offset is the same in the
-dco bench and in the loop.
+The loop bench starts from PVT 16, acquisition 8 and a tracking integral of 8.0
+units, where the transistor DCO runs at 2.0002 GHz before the release in this deck
+(a 150 ns run with the loop open). The bias, the tail filter and every flop node
+start from their settled values, and the tank from a 10 mV kick. The controller
+holds the divider for four reference cycles after its reset and then releases it
+on a falling reference edge. `ref_delay` places the reference against the
+free-running DCO so that the first divided edge lands about 44 ps late. From there
+the loop has 50 reference cycles to settle. `final_phase_ps` is the largest
+|div − ref| at the detector's inputs over the last 8 cycles, and `power_mw` is the
+mean power of the five analog supplies over the last 16 cycles. The controller's
+output inverters sit on their own supply and are not counted. Every deck that
+holds the DCO runs with `xtrtol=7` and one fixed 8 ps maximum step, so the
+trapezoidal rule's frequency offset is the same in the dco bench, the
+characterisation and the loop.
 
 ## Known issues
 
-- Supply pushing of the DCO reached −25 MHz/V at ff and −29 MHz/V at ss, −40 °C
-  and 1.14 V in hand runs at 2 GHz, at or over the 25 MHz/V budget (tt −12 and ss
-  −12 MHz/V). The tail pushing is 4 to 7 MHz/mA at the same points. Neither is a
-  row of the dco bench yet.
+- Supply pushing is over its 25 MHz/V budget at tt, ff and ss at −40 °C, because
+  the tank is voltage-limited there and its swing follows the supply. The tail's
+  saturation margin while oscillating is short at tt and ss, and the start-up gain
+  at ss is 2.06 against 2.5. `doc/failures.rst` records what was tried.
+- The model's linearised bandwidth in dither mode is taken from the noiseless
+  sweep, where a target fraction near 1/4 leaves about 0.13 ps rms at the detector
+  and the linearised gain reads 6.7 to 9.1 MHz. With the reference and DCO noise
+  the same loop has 1.1 to 1.3 MHz.
+- At the crossings of passives against transistors the bias gives 120 to 124 µA
+  (ss devices with bcs resistors) and 82 to 84 µA (ff devices with wcs
+  resistors), outside its 85 to 115 µA window (hand runs).
 - The zero-phase restart lands the first divided edge anywhere in a window of one
   DCO period (500 ps) after the reference edge, because the divider waits for the
-  next DCO edge after its release and adds its ripple delay. The acquire gear
-  pulls that in; the track fast gear alone cannot in 50 cycles.
-- The first divided edge comes 17.10 DCO cycles after the release at ss, past the
-  planned 16 ± 1.
-- The bias block gives 64 to 163 µA over the crossings of temperature and
-  supply, and the dco bench still feeds the core an ideal 100 µA.
+  next DCO edge after its release. The first-edge row holds 15 to 17 cycles; the
+  spread over release phases is about ±0.7 cycle at any corner.
+- The agree, spur, logic and flow benches, the DCO layout, the four faults and the
+  crossing runs are not built yet, and stand in `signoff/pending`.
