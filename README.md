@@ -27,8 +27,9 @@ loop.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/thiloq.toml` (the CI
-run named under the table) on the schematic; nothing is drawn or extracted yet.
+Every figure below comes from one whole `signoff run signoff/thiloq.toml`, the one
+that `.ci/run` made on a clean clone of commit 75bba5a with an empty HOME, on the
+schematic; nothing is drawn or extracted yet.
 Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, slow passives) and ff
 (1.26 V, −40 °C, fast passives), and "ss −40 °C" is the slow corner at its cold
 end. Model figures come from the edge-by-edge model on block parameters that
@@ -44,7 +45,7 @@ and are marked so here.
 | The same, integer tracking | reported | 1.25 | 1.34 | 1.15 | model, random part estimated | printed |
 | Deterministic jitter, dither | ≤ 2.0 ps | 1.53 | 1.67 | 1.41 | model, noiseless | met |
 | Deterministic jitter, integer tracking | ≤ 6.0 ps | 4.42 | 4.79 | 4.04 | model, noiseless | met |
-| Cold start to lock, dither / integer | ≤ 30 µs | 20.9 / 20.5 | 20.7 / 20.6 | 21.0 / 20.6 | model, worst of 16 | met |
+| Cold start to lock, dither / integer | ≤ 30 µs | 20.9 / 20.5 | 21.7 / 20.6 | 21.0 / 20.6 | model, worst of 16 | met |
 | Linearised bandwidth, dither | ≤ 6.25 MHz | 7.18 | 9.11 | 6.73 | model, noiseless sweep | not met, pending |
 | Linearised bandwidth, integer tracking | ≤ 6.25 MHz | 5.23 | 5.19 | 5.19 | model, noiseless sweep | met |
 | DCO lowest frequency | ≤ 1.950 GHz | 1.824 | 1.756 | 1.898 | dco, schematic | met |
@@ -77,10 +78,28 @@ and are marked so here.
 
 The loop run is the whole transistor loop at tt: 50 reference cycles after the
 divider's release, 910 ns in all, from preset codes in the track fast gear, with
-the controller's RTL in Icarus through d_cosim. The phase starts 43.7 ps late and
-ends within 6.1 ps over the last eight cycles. The loop deck holds 510 PSP
-devices, 238 of them in the DCO core and 97 in the divider. The plot below is made
-by `make plot-loop` from the sign-off run's waveform.
+the controller's RTL in Icarus through d_cosim. The phase starts 43.7 ps late,
+crosses zero at cycle 26, undershoots to −7.8 ps and ends within 6.1 ps over the
+last eight cycles. The loop deck holds 510 PSP devices, 238 of them in the DCO
+core and 97 in the divider. The plot below is made by `make plot-loop` from that
+waveform.
+
+The sign-off run took 27 minutes on the machine's eight cores (28 minutes for all
+of `.ci/run`), with the loop on the critical path. The table gives each bench's
+minutes of one core, summed over its runs and read from the run folders' file
+times under that run's load.
+
+| Bench | Runs | Minutes, all runs | Longest run |
+|---|---|---|---|
+| loop | 1 | 25.9 | 25.9 |
+| settle | 3 | 53.2 | 18.4 |
+| dco | 4 | 37.2 | 9.6 |
+| inlock | 3 | 35.0 | 12.3 |
+| model | 3 | 23.9 | 8.5 |
+| div | 3 | 2.4 | 0.8 |
+| clkbuf | 93 | 1.6 | under 0.1 |
+| bbpd | 3 | 1.4 | 0.5 |
+| bias | 15 | 0.9 | 0.1 |
 
 ![Phase error of the transistor loop at tt](doc/loop_lock.png)
 
@@ -197,5 +216,7 @@ characterisation and the loop.
   DCO period (500 ps) after the reference edge, because the divider waits for the
   next DCO edge after its release. The first-edge row holds 15 to 17 cycles; the
   spread over release phases is about ±0.7 cycle at any corner.
+- In the dco bench, one operating point converged only through ngspice's
+  transient fallback (a note of the sign-off run), so a node may float there.
 - The agree, spur, logic and flow benches, the DCO layout, the four faults and the
   crossing runs are not built yet, and stand in `signoff/pending`.
