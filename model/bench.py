@@ -68,9 +68,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        corner = params.load(args.parameters)
-        runs.check_parts(corner)
-        runs.controller_class()
+        corner = runs.load_corner(args.parameters)
     except (params.ParameterError, runs.RunError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 2

@@ -19,9 +19,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1001)
     args = parser.parse_args(argv)
     try:
-        corner = params.load(args.parameters)
-        runs.check_parts(corner)
-        runs.controller_class()
+        corner = runs.load_corner(args.parameters)
     except (params.ParameterError, runs.RunError) as error:
         print(f"loss of lock: {error}", file=sys.stderr)
         return 2

@@ -96,12 +96,12 @@ class Plant:
     """Closed loop around a controller object. Times are seconds from the start of the run.
 
     writes holds APB writes as (reference cycle, address, data), one a cycle, each started before that
-    cycle's rising edge. start_phase (cycles of the DCO at time zero) and release_lead_edges (edges the divider counts as
+    cycle's rising edge. start_phase (cycles of the DCO at time zero) and release_counted_edges (edges the divider counts as
     already passed at its release) only serve runs that start in lock. The divider itself has neither.
     """
 
     def __init__(self, params, controller, noise, cycles, extra_capacitance_f=0.0, start_phase=0.0,
-                 release_lead_edges=0, writes=()):
+                 release_counted_edges=0, writes=()):
         self.params = params
         self.controller = controller
         self.noise = noise
@@ -110,7 +110,7 @@ class Plant:
         self.div_delay = params.div["delay_s"]
         self.clk125_delay = params.div["clk125_delay_s"]
         self.offset = noise.offset_s
-        self.release_lead = int(release_lead_edges)
+        self.release_counted = int(release_counted_edges)
         self.writes = {}
         for cycle, address, data in writes:
             if cycle in self.writes:
@@ -197,7 +197,7 @@ class Plant:
         running = bool(self.controller.div_rst_n)
         if running and not self.divider_running:
             self._advance_to(t)
-            self.release_index = max(self.index - self.release_lead, 0)
+            self.release_index = max(self.index - self.release_counted, 0)
             self.next_clk125 = CLK125_HALF
             self.releases.append([self.release_index, None])
         elif not running and self.divider_running:

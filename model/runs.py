@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from model import metrics, plant
-from model.params import ParameterError
+from model.params import ParameterError, load as load_parameters
 
 GEAR_ACQUIRE, GEAR_FAST, GEAR_MID, GEAR_FINE = 0, 1, 2, 3
 INTEGRAL_UNIT = 2048
@@ -68,7 +68,7 @@ def locked_run(params, dither, fraction, noise, cycles, settle, level=8, gear=GE
     # Short noiseless probes find where the first divided edge lands, and the DCO's starting phase and
     # the divider's count are set so that it lands where asked. Otherwise the final gear
     # would first have to pull in the divider's delay.
-    alignment = {"start_phase": 0.0, "release_lead_edges": 0}
+    alignment = {"start_phase": 0.0, "release_counted_edges": 0}
     error = None
     for _ in range(4):
         probe = plant.Plant(params, Controller(**settings), plant.Noise.none(params, noise.offset_s), 24,
@@ -82,9 +82,9 @@ def locked_run(params, dither, fraction, noise, cycles, settle, level=8, gear=GE
         if abs(error) < 1e-15:
             break
         period = 1.0 / TARGET_HZ
-        lead = alignment["release_lead_edges"] + int(math.floor(error / period))
+        counted = alignment["release_counted_edges"] + int(math.floor(error / period))
         phase = alignment["start_phase"] + (error / period - math.floor(error / period))
-        alignment = {"start_phase": phase - math.floor(phase), "release_lead_edges": lead}
+        alignment = {"start_phase": phase - math.floor(phase), "release_counted_edges": counted}
     if abs(error) > 0.1e-12:
         raise RunError(f"could not line the first divided edge up with the reference ({error * 1e12:.2f} ps off)")
 
@@ -180,3 +180,12 @@ def check_parts(params):
         if not params.has(part):
             raise ParameterError(f"{params.source}: no '{part}' part, which the model needs")
         getattr(params, part)
+
+
+def load_corner(path):
+    """One corner's block parameters, checked for every part the model runs on."""
+    corner = load_parameters(path)
+    check_parts(corner)
+    controller_class()
+    return corner
+

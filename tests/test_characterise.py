@@ -333,19 +333,19 @@ def test_phase_noise_formulas():
 # ngspice output
 
 def test_log_with_figures_passes():
-    figures = check_log((CASES / "char_ngspice_ok.log").read_text(), 0)
+    figures = check_log((CASES / "char_ngspice_ok.txt").read_text(), 0)
     assert figures["c_out"] == [6.31e-12]
     assert figures["pin_skew"] == [-1.0e-12, 2.5e-12]
 
 
-@pytest.mark.parametrize("case", ["char_ngspice_error.log", "char_ngspice_cut.log", "char_ngspice_garbled.log"])
+@pytest.mark.parametrize("case", ["char_ngspice_error.txt", "char_ngspice_cut.txt", "char_ngspice_garbled.txt"])
 def test_failed_cut_or_garbled_log_fails(case):
     with pytest.raises(SimulationError):
         check_log((CASES / case).read_text(), 0)
 
 
 def test_nonzero_exit_and_missing_output_fail(tmp_path):
-    text = (CASES / "char_ngspice_ok.log").read_text()
+    text = (CASES / "char_ngspice_ok.txt").read_text()
     with pytest.raises(SimulationError):
         check_log(text, 1)
     with pytest.raises(SimulationError):
