@@ -86,6 +86,7 @@ class Workspace:
         text = (TEMPLATES / template).read_text()
         fields.setdefault("HEADER", str(self.header))
         fields.setdefault("NETLIST", str(self.netlist))
+        fields.setdefault("ROOT", str(ROOT))
         for key, value in fields.items():
             text = text.replace(f"@{key}@", str(value))
         left = sorted(set(re.findall(r"@([A-Z_]+)@", text)))

@@ -25,6 +25,8 @@ BLOCKS = {
     "bbpd": (["vdd", "vss", "clk_ref", "clk_ref_b", "div"], ["early"],
              ["vdd", "vss", "clk_ref", "clk_ref_b", "div", "early"]),
     "clkbuf": (["vdd", "vss", "tank_p", "tank_n"], ["clk_p", "clk_n"], ["vdd", "vss", "tank_p", "tank_n", "clk_p", "clk_n"]),
+    "wires": (["vss", "tank_p", "tank_n", "ib"], ["div", "clk125", "clk_ref", "clk_ref_b", "early"],
+              ["vss", "tank_p", "tank_n", "div", "clk125", "clk_ref", "clk_ref_b", "early", "ib"]),
 }
 
 # instance: (block, origin, {pin: net})
@@ -36,6 +38,7 @@ INSTANCES = {
     "xref": ("refbuf", (0, 800), {"vdd": "vdd_ref"}),
     "xpd": ("bbpd", (400, 800), {"vdd": "vdd_ref"}),
     "xbuf": ("clkbuf", (1200, 0), {"vdd": "vdd_buf"}),
+    "xwires": ("wires", (1200, 400), {}),
 }
 
 PORTS = (["vdd_dco", "vdd_div", "vdd_ref", "vdd_bias", "vdd_buf", "vss"], ["ref_in", "bias_en", "tail_fast", "div_rst_n", *pvt, *acq, *trk],

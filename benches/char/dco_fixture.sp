@@ -27,8 +27,6 @@ xdut vdd_core 0 tank_p tank_n ib pvt4 pvt3 pvt2 pvt1 pvt0 acq4 acq3 acq2 acq1 ac
 + trk15 trk14 trk13 trk12 trk11 trk10 trk9 trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 clk125 tail_fast dco_core
 xcoil tank_p tank_n 0 coil
 
-* next stages
-x_div_p tank_p 0 cparasitic c=10f   ; estimated load of div32
-x_div_n tank_n 0 cparasitic c=10f
-x_buf_p tank_p 0 cparasitic c=20f   ; estimated load of clkbuf
-x_buf_n tank_n 0 cparasitic c=20f
+* the top level's loads on the tank, on the logic supply
+.include @ROOT@/benches/tank_load.sp
+xload vdd 0 tank_p tank_n tank_load
