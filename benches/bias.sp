@@ -13,8 +13,8 @@ xdut vdd 0 en ib bias
 * DCO tail reference branch, copied from dco_core
 vsense ib ib_diode 0
 x_mn_ref ib_diode ib_diode 0 0 sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-x_rfilter ib tail_gate 0 rhigh w=0.5u l=61u
-x_mn_cfilter 0 tail_gate 0 0 sg13_lv_nmos w=700u l=10u ng=70 as=136p ad=133p ps=747.2u pd=726.6u
+x_rfilter ib tail_gate 0 rhigh w=0.5u l=77u
+x_cfilter tail_gate 0 cap_cmim w=206u l=206u
 x_mn_fast ib tail_fast tail_gate 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xtail_gates tail_gate 0 cparasitic c=5p   ; tail and replica gates, from a hand .ac at tt
 

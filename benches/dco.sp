@@ -102,11 +102,9 @@ xdut vdd_core 0 tank_p tank_n ib pvt4 pvt3 pvt2 pvt1 pvt0 acq4 acq3 acq2 acq1 ac
 + trk15 trk14 trk13 trk12 trk11 trk10 trk9 trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 clk125 tail_fast dco_core
 xcoil tank_p tank_n 0 coil
 
-* next stages
-x_div_p tank_p 0 cparasitic c=10f   ; estimated load of div32
-x_div_n tank_n 0 cparasitic c=10f   ; estimated load of div32
-x_buf_p tank_p 0 cparasitic c=20f   ; estimated load of clkbuf
-x_buf_n tank_n 0 cparasitic c=20f   ; estimated load of clkbuf
+* the top level's loads on the tank, on the logic supply
+.include tank_load.sp
+xload vdd 0 tank_p tank_n tank_load
 
 * admittance probe for the .ac runs, open in the transients
 i_probe tank_n tank_p dc 0 ac 1
@@ -275,9 +273,10 @@ let trk_usable = f_centre - 1/(2*pi*sqrt(l_eff*(c_centre + 13*trk_unit)))
 let trk_step = f_centre - 1/(2*pi*sqrt(l_eff*(c_centre + trk_unit)))
 
 * Pushing at the centre codes, tracking 8: the core's supply 30 mV either side, then the
-* reference current 10 % either side, read as the change of the core's mean current. The
-* windows start at 88 ns, as for the tracking unit, because a supply or tail step moves
-* the gate coupling's settling too, and earlier windows read the pushing low.
+* reference current 10 % either side, read as the change of the core's mean current. Each run
+* starts from its own operating point, because part of the answer to a supply step settles
+* slowly (doc/failures.rst), and the windows start at 88 ns, as for the tracking unit,
+* because a supply or tail step moves the gate coupling's settling too.
 alterparam trk_units=8
 reset
 foreach i 4 3 2 1 0
@@ -315,6 +314,7 @@ while n < 5
   meas tran t_last when diff=0 rise=15 td=88.5n
   meas tran i_run avg i(vcore) from=88.5n to=96.5n
   meas tran v_tail_run avg v(xdut.tail) from=88.5n to=96.5n
+  meas tran v_nbias_run avg v(xdut.nbias) from=88.5n to=96.5n
   let f_run = 14/(t_last - t_first)
   set run = $curplot
   setplot const
@@ -322,6 +322,7 @@ while n < 5
   let push_i[n] = -{$run}.i_run
   if n = 0
     let v_tail_osc = {$run}.v_tail_run
+    let v_nbias_osc = {$run}.v_nbias_run
   end
   destroy $run
   let n = n + 1
@@ -331,16 +332,24 @@ alter i_steal dc = 0
 let supply_push = (push_f[1] - push_f[2])/0.06
 let tail_push = (push_f[4] - push_f[3])/(push_i[4] - push_i[3])
 
-* Tail saturation margin at the centre codes, in the operating point and with the tail
-* node's mean while the core oscillates
+* Saturation margins of the tail and of the replica's mirror output at the centre codes, in
+* the operating point and with the drain's mean while the core oscillates
 op
 let vds_tail = v(xdut.tail)
 let vdsat_tail = @n.xdut.x_mn_tail.nsg13_lv_nmos[vdss]
+let vsd_replica = v(vdd_core) - v(xdut.nbias)
+let vsdsat_replica = @n.xdut.x_mp_rep_out.nsg13_lv_pmos[vdss]
 set run = $curplot
 setplot const
 let tail_margin_v = {$run}.vds_tail - {$run}.vdsat_tail
 let tail_margin_osc_v = v_tail_osc - {$run}.vdsat_tail
+let replica_margin_op_v = {$run}.vsd_replica - {$run}.vsdsat_replica
+let replica_margin_osc_v = supply - v_nbias_osc - {$run}.vsdsat_replica
 destroy $run
+let replica_margin_v = replica_margin_op_v
+if replica_margin_osc_v < replica_margin_op_v
+  let replica_margin_v = replica_margin_osc_v
+end
 
 let fmin_ghz = f_low/1e9
 let fmax_ghz = f_high/1e9
@@ -378,6 +387,9 @@ echo tail_push_mhz_per_ma = $&tail_push_mhz_per_ma
 echo tail_push_signed_mhz_per_ma = $&tail_push_signed_mhz_per_ma
 echo tail_margin_v = $&tail_margin_v
 echo tail_margin_osc_v = $&tail_margin_osc_v
+echo replica_margin_v = $&replica_margin_v
+echo replica_margin_op_v = $&replica_margin_op_v
+echo replica_margin_osc_v = $&replica_margin_osc_v
 echo pvt_code = $&pvt_code
 echo acq_code = $&acq_code
 echo fcentre_ghz = $&fcentre_ghz

@@ -14,9 +14,9 @@ x_mp_mirror nbias pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p p
 x_cfilt pbias vdd cap_cmim w=18u l=18u   ; about 0.5 pF
 
 * Vgs over rppd
-* A beta multiplier alone follows temperature (the first cut on rppd gave 64 to 163 uA), so
-* about 60 % of the output comes from this CTAT branch. Both resistors are rppd, because at ss
-* the higher Vth then sits over a higher resistance and this branch moves by only 3 %.
+* About 60 % of the output comes from this branch, which falls with temperature against the
+* beta multiplier's rise. Both resistors are rppd, so at ss the higher Vth sits over a higher
+* resistance and this branch moves by only 3 %.
 * x_mn_vgs carries the branch current of x_mn_diode, and the loop through x_mn_follow holds
 * its gate-source voltage across x_rvgs.
 x_mp_copy cdrain pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
@@ -31,9 +31,8 @@ x_mp_out_ptat ib pbias vdd vdd sg13_lv_pmos w=64u l=2u ng=16 as=13.36p ad=12.16p
 x_mp_out_ctat ib cmir vdd vdd sg13_lv_pmos w=64u l=2u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 
 * start-up
-* x_mn_sense copies x_mn_diode, so it can sink the branch current against the 0.7 to 1.5 uA of
-* x_mp_weak. A 2/0.5 um sense device left the kick half on at -40 C, where nbias sits near
-* 0.3 V, and the current then followed the supply.
+* x_mn_sense copies x_mn_diode, so it sinks the branch current against the 0.7 to 1.5 uA of
+* x_mp_weak even at -40 C, where nbias sits near 0.3 V.
 x_mp_weak kick en_b vdd vdd sg13_lv_pmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak pull-up
 x_mn_sense kick nbias vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 x_mn_kick pbias kick vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; pulls pbias down at start, off in operation

@@ -5,30 +5,34 @@
 
 * tail mirror
 x_mn_ref ib ib vss vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u   ; low current density, Vdsat near 0.2 V at ss
-x_mn_tail tail tail_gate vss vss sg13_lv_nmos w=1360u l=0.5u ng=680 as=259p ad=258.4p ps=1623u pd=1618.4u   ; 85 reference units, about 7.5 mA
+x_mn_tail tail tail_gate vss vss sg13_lv_nmos w=1360u l=0.5u ng=680 as=259p ad=258.4p ps=1623u pd=1618.4u   ; 85 reference units, 8.5 mA
 
 * tail gate filter
-* The 10 kHz pole keeps the bias noise off the tail at 1 MHz. It would settle in tens of
-* microseconds, so tail_fast shorts the resistor while the bias starts. Gate leakage of
-* the capacitor, about 30 nA, drops 3 to 7 mV across the resistor and trims the tail by
-* about 10 %, which the mirror ratio allows for.
-x_rfilter ib tail_gate vss rhigh w=0.5u l=61u   ; 200 kohm
-x_mn_cfilter vss tail_gate vss vss sg13_lv_nmos w=700u l=10u ng=70 as=136p ad=133p ps=747.2u pd=726.6u   ; 80 pF MOS capacitor, referred to the tail source
-x_mn_fast ib tail_fast tail_gate vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   ; about 150 ohm, with the diode the filter settles in a few hundred ns when on
+* The 10 kHz pole keeps the bias noise off the tail at 1 MHz. The capacitor is a MIM, because
+* a thin-oxide MOS capacitor leaks through the resistor and moved the tail by up to 6 % after
+* start-up. Only the gate leakage of the tail and the replica sink (0.3 to 2.3 nA) flows
+* through it now. tail_fast shorts the resistor while the bias starts. At ss the capacitor is
+* within 0.1 % after 64 reference cycles, and a larger one would need longer.
+x_rfilter ib tail_gate vss rhigh w=0.5u l=77u   ; 250 kohm
+x_cfilter tail_gate vss cap_cmim w=206u l=206u   ; 64 pF, a larger one slows the bias start
+x_mn_fast ib tail_fast tail_gate vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   ; about 150 ohm
 
 * replica bias of the NMOS gates
-* A copy of one NMOS pair device at the pair's current density sits on a resistor, so the
-* tail node settles near 0.4 V at tt whatever the tank common mode is.
+* A copy of one NMOS pair device at the pair's current density sits on a resistor. The copy
+* asks for more than the supply gives, so the mirror output runs in triode and nbias follows
+* vdd about 0.1 V below it. We keep it so: a gate bias held off the supply raised the supply
+* pushing from 31 to 47 MHz/V at tt, and one low enough for a saturated mirror left the tail
+* no margin at ss.
 x_mn_rep_sink rep_mirror tail_gate vss vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u   ; copies ib
 x_mp_rep_diode rep_mirror rep_mirror vdd vdd sg13_lv_pmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=87.8u pd=67.04u   ; wide and long, little Vdsat and CLM
-x_mp_rep_out nbias rep_mirror vdd vdd sg13_lv_pmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=87.8u pd=67.04u   ; nbias sits about 0.1 V below vdd at ss
+x_mp_rep_out nbias rep_mirror vdd vdd sg13_lv_pmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=87.8u pd=67.04u   ; in triode, see above
 x_mn_rep nbias nbias rep_tail vss sg13_lv_nmos w=3.76u l=0.13u ng=2 as=1.2784p ad=0.7144p ps=8.88u pd=4.52u   ; pair device at the same current density
 x_rrep rep_tail vss vss rppd w=0.5u l=9.5u   ; about 5 kohm
 x_cnbias nbias vss cap_cmim w=20u l=20u   ; 0.6 pF, holds the gate bias against the tank
 
 * cross-coupled pair
-* Sized for a small-signal start-up gain of 2.6 at ss with the tail at 80 % and no larger,
-* because the pair's capacitance sets the frequency pushing. About 0.9 pF of the 6.3 pF tank.
+* Sized for start-up gain with the tail at 80 % and no wider, because the pair's capacitance
+* sets the frequency pushing. About 0.9 pF of the 6.3 pF tank.
 x_mp_left tank_p tank_n vdd vdd sg13_lv_pmos w=320u l=0.13u ng=64 as=62.3p ad=60.8p ps=354.92u pd=344.32u   ; 12 uA/um at tt
 x_mp_right tank_n tank_p vdd vdd sg13_lv_pmos w=320u l=0.13u ng=64 as=62.3p ad=60.8p ps=354.92u pd=344.32u
 x_mn_left tank_p gate_left tail vss sg13_lv_nmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.76u pd=172.16u   ; half the PMOS width, same gm
@@ -104,19 +108,19 @@ x_inv_acq2 acq2_b acq2 vdd vss sg13g2_inv_1   ; plate bias, vdd when off
 x_racq2_left acq2_left acq2_b vss rhigh w=0.5u l=7u   ; far above the plate reactance
 x_racq2_right acq2_right acq2_b vss rhigh w=0.5u l=7u
 
-x_cacq1_left tank_p acq1_left cap_cmim w=6.590u l=3.353u   ; 2 units, area trimmed for linearity
-x_cacq1_right tank_n acq1_right cap_cmim w=6.590u l=3.353u
+x_cacq1_left tank_p acq1_left cap_cmim w=6.597u l=3.353u   ; 2 units, area trimmed for linearity
+x_cacq1_right tank_n acq1_right cap_cmim w=6.597u l=3.353u
 x_mn_acq1_switch acq1_left acq1 acq1_right vss sg13_lv_nmos w=6.4u l=0.13u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u   ; 2 x unit, same Ron C as bit 0
 x_inv_acq1 acq1_b acq1 vdd vss sg13g2_inv_1   ; plate bias, vdd when off
-x_racq1_left acq1_left acq1_b vss rhigh w=0.5u l=7u   ; far above the plate reactance
-x_racq1_right acq1_right acq1_b vss rhigh w=0.5u l=7u
+x_racq1_left acq1_left acq1_b vss rhigh w=0.5u l=14u   ; about 45 kohm, 20 times the plate reactance
+x_racq1_right acq1_right acq1_b vss rhigh w=0.5u l=14u
 
-x_cacq0_left tank_p acq0_left cap_cmim w=3.353u l=3.353u   ; unit cap
-x_cacq0_right tank_n acq0_right cap_cmim w=3.353u l=3.353u
+x_cacq0_left tank_p acq0_left cap_cmim w=3.383u l=3.383u   ; unit cap, trimmed for its longer plate resistors
+x_cacq0_right tank_n acq0_right cap_cmim w=3.383u l=3.383u
 x_mn_acq0_switch acq0_left acq0 acq0_right vss sg13_lv_nmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u   ; unit switch, Ron well below the unit reactance
 x_inv_acq0 acq0_b acq0 vdd vss sg13g2_inv_1   ; plate bias, vdd when off
-x_racq0_left acq0_left acq0_b vss rhigh w=0.5u l=7u   ; far above the plate reactance
-x_racq0_right acq0_right acq0_b vss rhigh w=0.5u l=7u
+x_racq0_left acq0_left acq0_b vss rhigh w=0.5u l=28u   ; about 90 kohm, 20 times the plate reactance
+x_racq0_right acq0_right acq0_b vss rhigh w=0.5u l=28u
 
 * tracking clock, wire loads estimated over 16 flops
 x_wire_clk125 clk125 vss cparasitic c=20f

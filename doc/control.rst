@@ -33,7 +33,7 @@ transistor loop benches use the preset start.
    * - BIAS
      - 1
      - ``bias_en`` high, ``tail_fast`` high (tail gate resistor shorted)
-     - ``TAIL_FAST_CYCLES`` (64, 1.0 µs)
+     - ``TAIL_FAST_CYCLES`` (127, 2.0 µs)
    * - SETTLE
      - 2
      - DCO at PVT 16, acquisition at the preset (10) and tracking 8, divider running

@@ -14,8 +14,8 @@ module ctrl #(
     parameter bit          DITHER          = 1'b1,
     parameter logic [1:0]  INTEGER_DELAY   = 2'd1,
     parameter int          HOLD_CYCLES     = 4,
-    // Tail filter bypass after reset, 64 cycles is about 1 us
-    parameter logic [6:0]  TAIL_FAST_CYCLES = 7'd64,
+    // Tail filter bypass after reset, 127 cycles is about 2 us
+    parameter logic [6:0]  TAIL_FAST_CYCLES = 7'd127,
     // 1 runs the start-up sequence and search, 0 starts at the presets
     parameter bit          COLD_START      = 1'b0,
     // DCO settling before the search, 32 cycles is 0.5 us

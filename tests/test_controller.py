@@ -147,9 +147,9 @@ def test_cold_start_is_cheap():
 
 
 def test_no_band_both_ends():
-    assert closed_loop(Controller(COLD_START=1), 1.985e9, 920)[-1][:1] == (NO_BAND,)
-    assert closed_loop(Controller(COLD_START=1), 2.43e9, 920)[-1][:1] == (NO_BAND,)
-    assert closed_loop(Controller(COLD_START=1), 1.995e9, 920)[-1][0] == RUN
+    assert closed_loop(Controller(COLD_START=1), 1.985e9, 990)[-1][:1] == (NO_BAND,)
+    assert closed_loop(Controller(COLD_START=1), 2.43e9, 990)[-1][:1] == (NO_BAND,)
+    assert closed_loop(Controller(COLD_START=1), 1.995e9, 990)[-1][0] == RUN
 
 
 def test_writes_wait_for_a_shift_or_restart():

@@ -576,7 +576,7 @@ async def acquisition_edge_moves_pvt_once(dut):
     # acquisition bank too weak to reach it: after 256 cycles at its edge the
     # PVT code moves one step, and after 256 more no_band rises.
     params = scaled_banks(pvt=0.25, acquisition=0.04)
-    bench, rows = await closed_loop(dut, 1500, extra_at(2e9, 17.5, params=params), params=params)
+    bench, rows = await closed_loop(dut, 1600, extra_at(2e9, 17.5, params=params), params=params)
     acquire = first(rows, state=ports.RUN)
     start_pvt = rows[acquire]["pvt"]
     moves = [k for k in range(acquire + 1, len(rows)) if rows[k]["pvt"] != rows[k - 1]["pvt"]]

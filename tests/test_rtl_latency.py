@@ -176,7 +176,7 @@ async def outputs_known_after_reset(dut):
 
 @cocotb.test()
 async def tail_filter_bypass(dut):
-    # tail_fast holds the DCO's tail filter bypassed from reset for 64
+    # tail_fast holds the DCO's tail filter bypassed from reset for 127
     # reference cycles after the synchronised release, then stays low.
     start_clocks(dut)
     dut.rst_n.value = 0
@@ -184,12 +184,12 @@ async def tail_filter_bypass(dut):
     assert dut.tail_fast.value == 1, "tail filter not bypassed in reset"
     await reset(dut)
     trace = []
-    for _ in range(120):
+    for _ in range(200):
         await RisingEdge(dut.clk_ref)
         await Timer(CLOCK_TO_Q_PS, unit="ps")
         trace.append(int(dut.tail_fast.value))
     high = sum(trace)
-    assert 64 <= high <= 66, f"tail_fast high for {high} reference cycles after reset, expected 64 to 66"
+    assert 127 <= high <= 129, f"tail_fast high for {high} reference cycles after reset, expected 127 to 129"
     assert trace == [1] * high + [0] * (len(trace) - high), "tail_fast rose again"
 
 
