@@ -22,7 +22,10 @@ ndco tank_p tank_n vdd 0 pvt4 pvt3 pvt2 pvt1 pvt0 acq4 acq3 acq2 acq1 acq0
 * divider
 xdiv vdd 0 tank_p tank_n div_rst_n clk125 div div32_xspice delay={div_delay} t_out={div_out_delay}
 + clk125_delay={clk125_delay} t_rst={div_t_rst} t_land={t_land} v_high={vdd} v_mid={vdd/2}
-xlclk clk125 0 cparasitic c=40f
+xlclk clk125 0 cparasitic c=25f   ; dco_core's clock buffer and its own clock wire
+
+* the top level's wires, the tank's left out because the fitted DCO holds them
+xwires 0 0 0 div clk125 clk_ref clk_ref_b early 0 wires
 
 * controller reset, released after 2 ns
 vrst rst 0 pwl(0 0 2n 0 2.1n {vdd})
@@ -79,8 +82,8 @@ acodes [pvt4_d pvt3_d pvt2_d pvt1_d pvt0_d acq4_d acq3_d acq2_d acq1_d acq0_d
 + trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 div_rst_n] to_volts
 .model to_volts dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p
 
-* The bridges would otherwise drop trtol to 1.
-.options xtrtol=7
+* The bridges would otherwise drop trtol to 1. The detector sees the loop's options in every deck.
+.options xtrtol=7 rshunt=1e12
 .save v(clk_ref) v(div)
 
 .control

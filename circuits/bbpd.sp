@@ -15,6 +15,11 @@ x_trim_n vss div_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 
 * StrongARM latch
 x_tail tail clk_ref vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; fast turn-on, short aperture
+* The tail is held at three quarters of the supply between decisions. Left floating, it crept
+* up for the whole low phase, and the first decision from the operating point sat 4.7 ps
+* above the later ones at ss.
+x_tail_up vdd tail vss rppd w=0.5u l=30u   ; about 15 kohm, settles in a few ns
+x_tail_down tail vss vss rppd w=0.5u l=90u   ; three times x_tail_up, 20 uA in all
 x_in_p node_p div_p tail vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u   ; mismatch well under 1 ps
 x_in_n node_n div_n tail vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u   ; mismatch well under 1 ps
 x_latch_np out_p out_n node_p vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; regeneration, light output load

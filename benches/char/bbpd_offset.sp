@@ -5,31 +5,30 @@ Thiloq characterisation: detector decision threshold by bisection on the div edg
 @KIT_CELLS@
 
 vsupply vdd 0 {vdd}
+vdiv_supply vdd_div 0 {vdd}
 
-* One reference edge through the refbuf cell, high for as long as in the loop. Near the
-* threshold the latch takes nanoseconds to settle, and a shorter high phase moved the
-* threshold by up to 2.6 ps at tt.
-vref ref_source 0 pwl(0 0 0.3n 0 0.35n {vdd} {0.35n+@HIGH_TIME@} {vdd} {0.4n+@HIGH_TIME@} 0)
-x_ref_source ref_source ref_in 0 rppd w=2u l=0.6u
+* One reference edge as in the loop: 200 ps edges through the loop's source resistor and
+* the refbuf cell, high for the loop's 7.8 ns
+vref ref_source 0 pwl(0 0 0.3n 0 0.5n {vdd} 8.3n {vdd} 8.5n 0)
+x_ref_source ref_source ref_in 0 rppd w=4u l=0.8u
 xrefbuf vdd 0 ref_in clk_ref clk_ref_b refbuf
 
-* div edge through the divider's output stage (estimated), moved by alter in each run
-vdiv div_source 0 pwl(0 0 0.3n 0 0.35n {vdd})
+* div edge through div32's output cell on its own supply, moved by alter in each run
+* The source edge starts 30 ps after the reference's. A zero source skew then put div 18 ps
+* late at the pins at ss, well inside the 40 ps bracket.
+vdiv div_source 0 pwl(0 0 0.33n 0 0.38n {vdd})
 x_div_source div_source div_drive 0 rppd w=2u l=0.6u
-x_div_first div_mid div_drive vdd 0 sg13g2_inv_1
-x_div_second div div_mid vdd 0 sg13g2_inv_2
-x_div_wire div 0 cparasitic c=10f
+x_flop_first flop_mid div_drive vdd_div 0 sg13g2_inv_1
+x_flop_second q4 flop_mid vdd_div 0 sg13g2_inv_1
+x_div_cell div q4 vdd_div 0 sg13g2_buf_2
 
 xdut vdd 0 clk_ref clk_ref_b div early bbpd
 
-* A dummy source whose corners force time points around the decision, where the
-* threshold needs steps far finer than the run's maximum step.
-@GRID@
+* top-level wires on div, clk_ref, clk_ref_b and early
+xwires 0 0 0 div 0 clk_ref clk_ref_b early 0 wires
 
-* ctrl input bridge and wire, estimated
-x_early_load early 0 cparasitic c=5f
-
-.options reltol=@RELTOL@
+* the loop's options and step
+.options xtrtol=7 rshunt=1e12
 
 .control
 set num_threads=1
@@ -50,22 +49,19 @@ repeat @COUNT@
     let middle = ($low + $high)/2
     set skew_now = "$&middle"
   end
-  let edge_start = 0.3e-9 + $skew_now
+  let edge_start = 0.33e-9 + $skew_now
   let edge_stop = edge_start + 50e-12
   alter @vdiv[pwl] = [ 0 0 $&edge_start 0 $&edge_stop @VDD@ ]
-  tran 1p @STOP@ 0 @MAX_STEP@
+  tran @MAX_STEP@ @STOP@ 0 @MAX_STEP@
   let half = v(vdd)[0]/2
   meas tran t_ref when v(clk_ref)=$&half rise=1
   meas tran t_div when v(div)=$&half rise=1
   meas tran early_now find v(early) at=@READ@
   let pin_skew = t_div - t_ref
   let decision = early_now gt half
+  echo source_skew = $skew_now
   echo pin_skew = $&pin_skew
   echo early = $&decision
-  if $step = 0
-    let source_to_pin = pin_skew - $skew_now
-    echo source_to_pin = $&source_to_pin
-  end
   if $step >= @FIRST_MIDDLE@
     if decision
       set low = "$skew_now"
