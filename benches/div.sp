@@ -1,7 +1,7 @@
 Thiloq div32 bench: divide ratio and edge order at 2.4 and 2.0 GHz, first edge after reset
 
 .param fin=2.4e9
-.param swing=0.33
+.param swing=0.25
 .param trel=8.1n
 
 * supplies
@@ -9,12 +9,11 @@ vsup vdd 0 {vdd}
 vdut vdd_div 0 {vdd}
 vhalf half 0 {vdd/2}
 
-* tank drive through 100 ohm each side
-* 0.33 V a side is the DCO's lowest amplitude (ss, every bank in, tail at 80 %).
+* tank at 0.25 V a side, the least that dco_startup allows, through a kit resistor each side
 vtp src_p 0 sin({vdd/2} {swing} {fin} 0 0 0)
 vtn src_n 0 sin({vdd/2} {swing} {fin} 0 0 180)
-rtp src_p tank_p 100
-rtn src_n tank_n 100
+xrtp src_p tank_p 0 rppd w=2u l=0.6u
+xrtn src_n tank_n 0 rppd w=2u l=0.6u
 
 * reset from the logic through a kit buffer
 * The deck starts in reset for a clean operating point, lets the divider run from 0.5 ns
@@ -24,10 +23,23 @@ xrstbuf rst_n rst_src vdd 0 sg13g2_buf_1
 
 xdut vdd_div 0 tank_p tank_n rst_n clk125 div div32
 
-* loads: phase detector input pair about 10 fF plus 5 fF of wire on div,
-* logic input bridge, 16 retiming flops and a clock buffer about 40 fF on clk125
-xldiv div 0 cparasitic c=15f
-xlclk clk125 0 cparasitic c=40f
+* top-level wire estimates
+xwires 0 tank_p tank_n div clk125 clk_ref clk_ref_b early 0 wires
+
+* detector on div, clocked through refbuf from the loop's reference source
+* The reference rises with the divided edges of the 2.0 GHz run at tt, as in lock. At ss
+* div comes 0.65 ns after it.
+vxo xo 0 pulse(0 {vdd} 15.74n 200p 200p 7.8n 16n)
+xrxo xo ref_in 0 rppd w=4u l=0.8u
+xref vdd 0 ref_in clk_ref clk_ref_b refbuf
+xpd vdd 0 clk_ref clk_ref_b div early bbpd
+
+* clk125 into dco_core's tracking clock buffer, with the core's own wires, and
+* into the controller, whose clock input is taken as the same kit buffer
+xwcore clk125 0 cparasitic c=20f
+xtrkbuf trk_clock clk125 vdd 0 sg13g2_buf_4
+xwtrk trk_clock 0 cparasitic c=40f
+xctlbuf ctl_clock clk125 vdd 0 sg13g2_buf_4
 
 .control
 set num_threads=1

@@ -130,9 +130,9 @@ def test_transistor_errors_fail_on_a_short_run_or_a_missing_edge():
 def test_free_running_frequency_of_a_sine():
     time = np.arange(0.0, 60e-9, 8e-12)
     tank = 0.9 * np.sin(2 * math.pi * 2.0003e9 * time + 0.4)
-    assert agree.free_running_hz(time, tank, 24e-9, 57e-9) == pytest.approx(2.0003e9, abs=2e3)
+    assert measure.free_running_hz(time, tank, 24e-9, 57e-9) == pytest.approx(2.0003e9, abs=2e3)
     with pytest.raises(measure.MeasureError, match="too few"):
-        agree.free_running_hz(time, tank, 50e-9, 55e-9)
+        measure.free_running_hz(time, tank, 50e-9, 55e-9)
 
 
 def test_agreeing_cycles_count_whole_cycles_before_the_first_difference():

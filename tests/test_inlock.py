@@ -1,4 +1,4 @@
-"""Known-answer tests of the inlock bench's count and correction sign."""
+"""Known-answer tests of the inlock bench's count, correction sign and duty cycle."""
 
 import numpy as np
 import pytest
@@ -134,6 +134,9 @@ def synthetic_run(first_error, code_after, preset=7.5, periods=None, step=5e-12)
     edges = tank(ref_edges, periods or [0.5e-9] * 13)
     phase = np.interp(time, edges, np.arange(len(edges)))
     columns["tank"] = np.sin(2 * np.pi * phase)
+    for name, shift, duty in (("clk_p", 0.0, 0.47), ("clk_n", 0.5, 0.53)):
+        cycle = (phase + shift) % 1
+        columns[name] = VDD * (np.clip((cycle - 0.02) / 0.06, 0, 1) - np.clip((cycle - 0.03 - duty) / 0.04, 0, 1))
     code = np.where(time < ref_edges[1] - 4e-9, int(preset), code_after)
     for bit in range(16):
         columns[f"trk{bit}"] = VDD * (code > bit)
@@ -146,6 +149,7 @@ def test_figures_of_a_locked_run():
     assert result["sign"] == 1
     assert result["start_error_ps"] == pytest.approx(5, abs=0.5)
     assert result["against_units"] == pytest.approx(1.5)
+    assert result["duty_pct"] == pytest.approx([47.0, 53.0], abs=0.05)
 
 
 def test_figures_catch_a_swapped_sign():

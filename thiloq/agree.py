@@ -85,17 +85,6 @@ def spice_errors(columns, vdd, cycles=CYCLES):
     return ref_edges, errors[picked]
 
 
-def free_running_hz(time, tank, start, stop):
-    """DCO frequency from the rising zero crossings of the tank between start and stop, by a straight-line fit."""
-    edges = measure.crossings(np.asarray(time), np.asarray(tank), 0.0)
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if len(edges) < 16:
-        raise measure.MeasureError(f"{len(edges)} tank edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns, "
-                                   "too few for a frequency")
-    slope = np.polyfit(np.arange(len(edges)), edges, 1)[0]
-    return float(1.0 / slope)
-
-
 def tracking_codes(columns, ref_edges, vdd, cycles=CYCLES):
     """Tracking code that the dco_core flops take at each compared edge and 8 ns after it."""
     times = np.ravel(np.column_stack([ref_edges[:cycles], ref_edges[:cycles] + SLOT]))
@@ -320,7 +309,7 @@ def run(args):
         nonlocal cpu
         cpu += settle.ngspice(deck(name, preset, 0.0, FREQUENCY_PROBE_TIME), folder / f"{name}.log")
         columns = measure.read_wrdata(folder / f"{name}.txt")
-        return free_running_hz(columns["time"], columns["tank"], FREE_RUN_START, FREQUENCY_PROBE_TIME) \
+        return measure.free_running_hz(columns["time"], columns["tank"], FREE_RUN_START, FREQUENCY_PROBE_TIME) \
             - table_hz(preset)
 
     # Presets that hold the loop's DCO at 2.000 GHz. The tables miss the loop's DCO by 1 to 3 MHz,
@@ -356,7 +345,7 @@ def run(args):
     # The model's DCO at the transistor DCO's frequency over the first cycle, from a first guess
     # at its frequency before the release
     release = ref_edges[0] - SLOT
-    start_hz = free_running_hz(columns["time"], columns["tank"], FREE_RUN_START, release - FREE_RUN_GUARD)
+    start_hz = measure.free_running_hz(columns["time"], columns["tank"], FREE_RUN_START, release - FREE_RUN_GUARD)
     held_f = table_capacitance_f(table_hz(preset), inductance)
     model_params = model_parameters(params, inductance)
     model, extra = matched_run(model_params, preset, spice, offset,

@@ -20,7 +20,10 @@ START_ERROR = 5e-12
 # which puts the divider's release near 59 ns and the first compared edge near 67 ns.
 REF_DELAY = 2.5e-9
 PROBE_TIME = 80e-9
+FREE_RUN_START = 12e-9
+FREE_RUN_GUARD = 9e-9
 TRK_BITS = [f"trk{index}" for index in range(16)]
+SWITCH_OUTPUTS = ["clk_p", "clk_n"]
 
 
 # Measurements
@@ -111,6 +114,27 @@ def correction_sign(against, threshold=0.25):
     return 1 if against > 0 else -1
 
 
+def switch_duty(columns, vdd, ref_edges, tank_edges, cycles=CYCLES):
+    """Duty cycle in percent of clk_p and clk_n at the sampling switches over `cycles` reference cycles from ref_edges[0].
+
+    Each output must toggle once for every DCO cycle in the window, so a buffer that
+    drops cycles fails rather than averaging over the ones it kept.
+    """
+    if len(ref_edges) < cycles + 1:
+        raise measure.MeasureError(f"{len(ref_edges)} reference edges, fewer than {cycles + 1}")
+    start, stop = ref_edges[0], ref_edges[cycles]
+    dco_cycles = np.count_nonzero((tank_edges >= start) & (tank_edges <= stop)) - 1
+    duties = []
+    for name in SWITCH_OUTPUTS:
+        if name not in columns:
+            raise measure.MeasureError(f"waveform has no column {name}")
+        duty, whole = measure.duty_cycle(columns["time"], columns[name], vdd / 2, start, stop)
+        if abs(whole - dco_cycles) > 1:
+            raise measure.MeasureError(f"{name} has {whole} whole cycles against {dco_cycles} DCO cycles")
+        duties.append(duty)
+    return duties
+
+
 def figures(columns, vdd, preset_units):
     ref_edges, edge_times, errors = measure.detector_edges(columns, vdd, ["tank"])
     time = columns["time"]
@@ -121,6 +145,7 @@ def figures(columns, vdd, preset_units):
     against = correction(errors[:CYCLES - 1], preset_units, cycle_codes)
     return {
         "count": dco_count(ref_edges, tank_edges),
+        "duty_pct": switch_duty(columns, vdd, ref_edges, tank_edges),
         "sign": correction_sign(against),
         "start_error_ps": errors[0] * 1e12,
         "against_units": against,
@@ -243,19 +268,40 @@ def run(args):
                                       measure.crossings(probe_columns["time"], probe_columns["div"], vdd / 2))[0][0]
     ref_rise = settle.rising_shift(probe_error, START_ERROR)
 
+    # The trapezoidal rule's offset follows the step actually taken, so the loop's DCO is
+    # held against the tables before the divider's release, 16 DCO cycles before its first edge
+    free_hz = measure.free_running_hz(probe_columns["time"], probe_columns["tank"], FREE_RUN_START,
+                                      first_edge - FREE_RUN_GUARD)
+    table_hz = settle.frequency(dco, inductance, pvt, acq, math.floor(units))
+
     run_time = first_edge + ref_rise + CYCLES * REF_PERIOD + 0.5e-9
-    deck = write_deck(folder, "inlock", header, netlist, vvp, (pvt, acq, units), ref_rise, run_time, bias)
+    deck = write_deck(folder, "inlock", header, netlist, vvp, (pvt, acq, units), ref_rise, run_time, bias,
+                      extra_saves=SWITCH_OUTPUTS)
     cpu += settle.ngspice(deck, folder / "inlock.log")
     result = figures(measure.read_wrdata(folder / "inlock.txt"), vdd, preset_units)
-    result.update({"preset_pvt": pvt, "preset_acq": acq, "preset_units": preset_units,
+    result.update({"free_running_ghz": free_hz / 1e9, "free_running_offset_khz": (free_hz - table_hz) / 1e3,
+                   "preset_pvt": pvt, "preset_acq": acq, "preset_units": preset_units,
                    "bias_pbias_v": pbias, "bias_nbias_v": nbias, "spice_cpu_s": cpu})
     return result
+
+
+def print_figures(args):
+    """Run the bench and print its figures, a list as one line for each value under its name."""
+    try:
+        result = run(args)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"inlock: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        for item in np.atleast_1d(value):
+            print(f"{name} = {item:.6g}")
+    return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="thiloq.inlock")
     parser.add_argument("--params", help="block parameters file to use instead of running the characterisation")
-    return settle.print_figures("inlock", run, parser.parse_args(argv))
+    return print_figures(parser.parse_args(argv))
 
 
 if __name__ == "__main__":

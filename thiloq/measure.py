@@ -56,6 +56,46 @@ def crossings(time, voltage, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def duty_cycle(time, voltage, level, start, stop):
+    """Duty cycle in percent over the whole cycles, rising edge to rising edge, that lie in [start, stop].
+
+    Returns (duty, cycles). A cycle more than 20 % off the median length (a glitch
+    or a lost edge) fails.
+    """
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if len(time) < 2 or len(time) != len(voltage):
+        raise MeasureError("time and voltage differ in length or hold fewer than two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise MeasureError("the waveform holds values that are not numbers")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"duty window {start:g} to {stop:g} s lies outside the waveform")
+    rises = crossings(time, voltage, level, True)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) < 2:
+        raise MeasureError(f"{len(rises)} rising edges through {level:g} V in the duty window, no whole cycle")
+    periods = np.diff(rises)
+    odd = np.flatnonzero(np.abs(periods / np.median(periods) - 1) > 0.2)
+    if len(odd):
+        raise MeasureError(f"the cycle from {rises[odd[0]]:g} s lasts {periods[odd[0]]:g} s "
+                           f"against a median of {np.median(periods):g} s")
+    # Rises and falls through one level alternate, so a fall follows each rise within its cycle.
+    falls = crossings(time, voltage, level, False)
+    high = falls[np.searchsorted(falls, rises[:-1])] - rises[:-1]
+    return float(100 * np.sum(high) / (rises[-1] - rises[0])), len(rises) - 1
+
+
+def free_running_hz(time, tank, start, stop):
+    """DCO frequency from the rising zero crossings of the tank between start and stop, by a straight-line fit."""
+    edges = crossings(np.asarray(time), np.asarray(tank), 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 16:
+        raise MeasureError(f"{len(edges)} tank edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns, "
+                           "too few for a frequency")
+    slope = np.polyfit(np.arange(len(edges)), edges, 1)[0]
+    return float(1.0 / slope)
+
+
 def phase_errors(ref_edges, div_edges, window=REF_PERIOD / 2):
     """Signed div minus reference time for each reference edge that has a divided edge within half a period.
 
