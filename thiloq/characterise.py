@@ -4,18 +4,22 @@ Run inside a signoff command bench: `python3 -m thiloq.characterise --parts dco,
 """
 
 import argparse
+import fcntl
+import hashlib
 import json
 import math
 import os
+import re
 import resource
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from thiloq import char_measure as cm
-from thiloq.spice_runs import SimulationError, Workspace, read_columns
+from thiloq.spice_runs import ROOT, SimulationError, Workspace, read_columns
 
 PARTS = ("dco", "div", "bbpd", "noise")
 MAX_STEP = 8e-12
@@ -106,7 +110,7 @@ def static_trk(vdd, cells_in):
 
 
 def dco_kit(space):
-    return space.kit_cells(["sg13g2_inv_1", "sg13g2_inv_2"])
+    return space.kit_cells(["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_tielo"])
 
 
 def bank_capacitance(space):
@@ -321,20 +325,15 @@ BBPD_SPAN = 40e-12
 BBPD_SAMPLE_SPAN = 6e-12
 BBPD_RESOLUTION = 0.1e-12
 BBPD_SAMPLES = 30
-BBPD_HIGH_TIME = "7.6n"
-BBPD_READ = "8.95n"
-BBPD_STOP = "9n"
-# A latch balanced for nanoseconds stopped ngspice on its time step at 100 ps (ff, one
-# mismatch sample), so every detector run takes 25 ps.
-BBPD_MAX_STEP = "25p"
-BBPD_GRID = (0.33e-9, 0.5e-9, 4e-12)
-BBPD_RELTOL = 1e-4
-
-
-def time_grid(start, stop, step):
-    count = int(round((stop - start) / step))
-    corners = " ".join(f"{start + index * step:.6g} {1e-3 * (index % 2)}" for index in range(count + 1))
-    return f"v_grid grid 0 pwl(0 0 {corners})"
+# Mismatch samples run two at a time, beside the DCO part when both are asked for. Each is its
+# own ngspice run and deck files, so the figures do not depend on the order, and a failed
+# sample still fails the part.
+BBPD_WORKERS = 2
+# The reference falls at 8.3 ns and the retiming flop takes the decision then.
+BBPD_READ = "8.9n"
+BBPD_STOP = "8.95n"
+# the loop's fixed maximum step, so the threshold is the one that the loop sees
+BBPD_MAX_STEP = "8p"
 
 
 def mismatch_header(space, seed):
@@ -354,28 +353,42 @@ def mismatch_header(space, seed):
     return path
 
 
-def bbpd_offset(space, name, header, centre, span, ends, max_step=None):
-    """Decision threshold at the detector's pins, by bisection of the div edge's skew at its source."""
+BBPD_KIT_CELLS = ["sg13g2_inv_1", "sg13g2_buf_2"]
+
+
+def bbpd_offset(space, name, header, centre, span, ends, kit_cells=None):
+    """Decision threshold at the detector's pins, by bisection of the div edge's skew at its source.
+
+    kit_cells is the include line of the kit cells, written once when samples run side by side.
+    """
     halvings = math.ceil(math.log2(2 * span / BBPD_RESOLUTION))
     first_middle = 2 if ends else 0
-    deck = space.render("bbpd_offset.sp", HEADER=header, KIT_CELLS=space.kit_cells(["sg13g2_inv_1", "sg13g2_inv_2"]),
+    if kit_cells is None:
+        kit_cells = space.kit_cells(BBPD_KIT_CELLS)
+    deck = space.render("bbpd_offset.sp", HEADER=header, KIT_CELLS=kit_cells,
                         LOW=f"{centre - span:.6g}", HIGH=f"{centre + span:.6g}",
                         COUNT=halvings + first_middle, FIRST_MIDDLE=first_middle,
-                        HIGH_TIME=BBPD_HIGH_TIME, STOP=BBPD_STOP, READ=BBPD_READ, MAX_STEP=max_step or BBPD_MAX_STEP,
-                        GRID=time_grid(*BBPD_GRID), RELTOL=BBPD_RELTOL, VDD=space.vdd)
+                        STOP=BBPD_STOP, READ=BBPD_READ, MAX_STEP=BBPD_MAX_STEP, VDD=space.vdd)
     figures = space.run(name, deck)
     try:
-        skews, decisions = figures["pin_skew"], figures["early"]
-        source_to_pin = figures["source_to_pin"][0]
+        sources, skews, decisions = figures["source_skew"], figures["pin_skew"], figures["early"]
     except KeyError as missing:
         raise CharacteriseError(f"{name}: no figure {missing}") from None
-    if len(skews) != halvings + first_middle or len(decisions) != len(skews):
-        raise CharacteriseError(f"{name}: {len(skews)} decisions, {halvings + first_middle} expected")
-    records = list(zip(skews, [value > 0.5 for value in decisions]))
-    return cm.decision_threshold(records, BBPD_RESOLUTION), source_to_pin
+    count = halvings + first_middle
+    if len(skews) != count or len(decisions) != count or len(sources) != count:
+        raise CharacteriseError(f"{name}: {len(skews)} decisions, {count} expected")
+    # The search is monotonic in the source skew. The latch's kickback moves div's crossing at
+    # the pins by up to a few ps, so the threshold is found at the source and moved to the pins
+    # by the delay of the two runs that bracket it.
+    early = [value > 0.5 for value in decisions]
+    threshold = cm.decision_threshold(list(zip(sources, early)), BBPD_RESOLUTION)
+    last_early = max((index for index in range(count) if early[index]), key=lambda index: sources[index])
+    first_late = min((index for index in range(count) if not early[index]), key=lambda index: sources[index])
+    source_to_pin = float(np.mean([skews[index] - sources[index] for index in (last_early, first_late)]))
+    return threshold + source_to_pin, source_to_pin
 
 
-def bbpd_sample(space, seed, header, centre):
+def bbpd_sample(space, seed, header, centre, kit_cells=None):
     """One mismatch sample's threshold.
 
     A sample whose threshold lies outside the narrow bracket never flips and gets the wide
@@ -384,7 +397,7 @@ def bbpd_sample(space, seed, header, centre):
     for span in (BBPD_SAMPLE_SPAN, BBPD_SPAN):
         try:
             offset, _ = bbpd_offset(space, f"bbpd_seed{seed}", header, centre, span,
-                                    ends=span == BBPD_SPAN)
+                                    ends=span == BBPD_SPAN, kit_cells=kit_cells)
             return offset
         except cm.FitError as error:
             if span == BBPD_SPAN:
@@ -396,12 +409,15 @@ def bbpd_sample(space, seed, header, centre):
 def bbpd_part(space):
     nominal, source_to_pin = bbpd_offset(space, "bbpd_nominal", space.header, 0.0, BBPD_SPAN, ends=True)
     log(f"bbpd nominal offset {nominal * 1e12:.3f} ps")
-    samples = []
-    for seed in range(1, BBPD_SAMPLES + 1):
-        header = mismatch_header(space, seed)
-        offset = bbpd_sample(space, seed, header, nominal - source_to_pin)
-        samples.append(offset)
-    samples = np.array(samples)
+    kit_cells = space.kit_cells(BBPD_KIT_CELLS)
+    seeds = range(1, BBPD_SAMPLES + 1)
+    headers = [mismatch_header(space, seed) for seed in seeds]
+
+    def sample(seed, header):
+        return bbpd_sample(space, seed, header, nominal - source_to_pin, kit_cells)
+
+    with ThreadPoolExecutor(max_workers=BBPD_WORKERS) as pool:
+        samples = np.array(list(pool.map(sample, seeds, headers)))
     log(f"bbpd with mismatch: mean {samples.mean() * 1e12:.3f} ps, sigma {samples.std(ddof=1) * 1e12:.3f} ps, "
         f"from {samples.min() * 1e12:.3f} to {samples.max() * 1e12:.3f} ps")
     return {"offset_s": float(nominal), "offset_mean_s": float(samples.mean()),
@@ -492,7 +508,7 @@ NOISE_GROUPS = {
     "pair": ["n.xdut.x_mp_left.nsg13_lv_pmos", "n.xdut.x_mp_right.nsg13_lv_pmos",
              "n.xdut.x_mn_left.nsg13_lv_nmos", "n.xdut.x_mn_right.nsg13_lv_nmos"],
     "tail": ["n.xdut.x_mn_tail.nsg13_lv_nmos", "n.xdut.x_mn_ref.nsg13_lv_nmos", "n.xdut.x_rfilter.nr1",
-             "n.xdut.x_mn_cfilter.nsg13_lv_nmos", "n.xdut.x_mn_fast.nsg13_lv_nmos",
+             "r.xdut.x_cfilter.r1", "n.xdut.x_mn_fast.nsg13_lv_nmos",
              "n.x_mp_bias_ref.nsg13_lv_pmos", "n.x_mp_bias_out.nsg13_lv_pmos"],
     "coil": ["r.xcoil.r_coil", "r.xcoil.r_sub_p", "r.xcoil.r_sub_n"],
 }
@@ -591,11 +607,87 @@ def corner_fields():
         raise CharacteriseError(f"corner unknown: {error}") from None
 
 
+# Shared parts
+# The settle, inlock, agree and model benches each need the DCO and divider parts at their
+# corner. The first bench to reach a part runs it and leaves the result here; the others
+# take it, waiting while it runs. The key holds everything that the result depends on, so
+# a changed netlist, corner, deck or measure runs the part again.
+CACHE = ROOT / "build" / "char_cache"
+CACHE_SOURCES = ("benches/char", "benches/tank_load.sp", "thiloq/characterise.py",
+                 "thiloq/char_measure.py", "thiloq/spice_runs.py")
+
+
+def subckt_blocks(text):
+    """The netlist's subcircuits, each once, in name order, so that the cells' order does not count."""
+    blocks = re.findall(r"^\.subckt\s.*?^\.ends\b[^\n]*", text, re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not blocks:
+        raise CharacteriseError("the netlist holds no subcircuit")
+    return sorted({"\n".join(" ".join(line.split()) for line in block.splitlines()) for block in blocks})
+
+
+def part_key(space, part, inputs):
+    digest = hashlib.sha256()
+    for item in (part, json.dumps(inputs, sort_keys=True), space.header.read_text(), str(space.vdd),
+                 *subckt_blocks(space.netlist.read_text())):
+        digest.update(item.encode())
+        digest.update(b"\0")
+    for name in CACHE_SOURCES:
+        path = ROOT / name
+        files = sorted(path.rglob("*")) if path.is_dir() else [path]
+        for file in files:
+            if file.is_file():
+                digest.update(str(file.relative_to(ROOT)).encode())
+                digest.update(file.read_bytes())
+    return digest.hexdigest()[:32]
+
+
+def shared_part(space, part, inputs, run, cache=None):
+    """A part's result, run here or taken from a bench that ran it with the same key.
+
+    Both ways return it as read back from JSON, so every bench sees the same values.
+    """
+    cache = CACHE if cache is None else cache
+    cache.mkdir(parents=True, exist_ok=True)
+    key = part_key(space, part, inputs)
+    result_path = cache / f"{part}_{key}.json"
+    with open(cache / f"{part}_{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result_path.is_file():
+            try:
+                record = json.loads(result_path.read_text())
+                result, folder = record["result"], record["folder"]
+            except (ValueError, KeyError, TypeError) as error:
+                raise CharacteriseError(f"{result_path}: unreadable shared {part} part: {error}") from None
+            log(f"{part} part taken from the run in {folder}, with the same netlist, corner, decks and measures")
+            return result
+        result = json.loads(json.dumps(run()))
+        partial = result_path.with_suffix(".partial")
+        partial.write_text(json.dumps({"folder": str(space.folder), "result": result}) + "\n")
+        partial.replace(result_path)
+        return result
+
+
 def characterise(parts, space):
     params = {"schema": 1, **corner_fields(), "source": "schematic", "max_step_s": MAX_STEP}
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        # The detector's part shares nothing with the others, so it runs beside them.
+        bbpd = beside.submit(bbpd_part, space) if "bbpd" in parts else None
+        characterise_tank(parts, space, params)
+        if "noise" in parts:
+            if "dco" not in params:
+                raise CharacteriseError("the noise part needs the dco part in the same run")
+            params["noise"] = noise_part(space, params["dco"])
+        if bbpd is not None:
+            params["bbpd"] = bbpd.result()
+            log(f"bbpd part done at {cpu_seconds():.1f} s of CPU")
+    return params
+
+
+def characterise_tank(parts, space, params):
+    """The DCO and divider parts, into params."""
     dco = None
     if "dco" in parts:
-        dco = dco_part(space)
+        dco = shared_part(space, "dco", {}, lambda: dco_part(space))
         params["dco"] = dco
         log(f"dco part done at {cpu_seconds():.1f} s of CPU")
     if "div" in parts:
@@ -604,16 +696,10 @@ def characterise(parts, space):
             drive = {"amp_v": start["amp_v"], "common_mode_v": start["common_mode_v"]}
         else:
             drive = dco
-        params["div"] = div_part(space, drive["amp_v"], drive["common_mode_v"])
+        amp, common_mode = drive["amp_v"], drive["common_mode_v"]
+        params["div"] = shared_part(space, "div", {"amp_v": amp, "common_mode_v": common_mode},
+                                    lambda: div_part(space, amp, common_mode))
         log(f"div part done at {cpu_seconds():.1f} s of CPU")
-    if "bbpd" in parts:
-        params["bbpd"] = bbpd_part(space)
-        log(f"bbpd part done at {cpu_seconds():.1f} s of CPU")
-    if "noise" in parts:
-        if dco is None:
-            raise CharacteriseError("the noise part needs the dco part in the same run")
-        params["noise"] = noise_part(space, dco)
-    return params
 
 
 def summary(params):
