@@ -66,7 +66,7 @@ logic: all
 
 # Each block's own bench once at the crossings of the specification's ranges, outside CI
 crossings: behav
-	$(SIGNOFF) sim benches/crossings.toml dco div bias clkbuf bbpd --corner ss_cold,ff_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out $(BUILD)/crossings
+	$(SIGNOFF) sim benches/crossings.toml dco div bias clkbuf bbpd tail --corner ss_cold,ff_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out $(BUILD)/crossings
 
 # Model sweeps outside CI, one block parameters file a corner
 MODEL_PARAMS ?= tests/cases/model_params_tt.json

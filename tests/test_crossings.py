@@ -4,7 +4,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCK_BENCHES = ["dco", "div", "bias", "clkbuf", "bbpd"]
+BLOCK_BENCHES = ["dco", "div", "bias", "clkbuf", "bbpd", "tail"]
 
 
 def load(name):
