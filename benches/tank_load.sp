@@ -4,12 +4,12 @@
 * units a side, so every deck that measures the DCO's frequency carries the same loads.
 .subckt tank_load vdd vss tank_p tank_n
 
-* routes, with the divider's outputs loaded as in the top level
-x_wires vss tank_p tank_n div clk125 vss vss vss vss wires
+* routes; only the tank's reach the DCO
+x_wires vss tank_p tank_n vss vss vss vss vss vss wires
 
-* divider held in reset, which leaves its input stage running
-x_reset rst_n vdd vss sg13g2_tielo
-x_div vdd vss tank_p tank_n rst_n clk125 div div32
+* the divider's input stage, the part of div32 that loads the tank; it runs in the loop
+* whether or not the divider counts, and its counter would only cost time here
+x_div_input vdd vss tank_p tank_n div_clock div32_input
 
 * buffer into the ADC's sampling switches, channel at mid-supply
 x_buf vdd vss tank_p tank_n clk_p clk_n clkbuf

@@ -11,8 +11,8 @@ x_mn_tail tail tail_gate vss vss sg13_lv_nmos w=1360u l=0.5u ng=680 as=259p ad=2
 * The 10 kHz pole keeps the bias noise off the tail at 1 MHz. The capacitor is a MIM, because
 * a thin-oxide MOS capacitor leaks through the resistor and moved the tail by up to 6 % after
 * start-up. Only the gate leakage of the tail and the replica sink (0.3 to 2.3 nA) flows
-* through it now. tail_fast shorts the resistor while the bias starts. At ss the capacitor is
-* within 0.1 % after 64 reference cycles, and a larger one would need longer.
+* through it now. tail_fast shorts the resistor while the bias starts and stays high for
+* 127 reference cycles, because at ss the bias settles within 0.1 % only after 1 us.
 x_rfilter ib tail_gate vss rhigh w=0.5u l=77u   ; 250 kohm
 x_cfilter tail_gate vss cap_cmim w=206u l=206u   ; 64 pF, a larger one slows the bias start
 x_mn_fast ib tail_fast tail_gate vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   ; about 150 ohm

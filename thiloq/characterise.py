@@ -110,7 +110,7 @@ def static_trk(vdd, cells_in):
 
 
 def dco_kit(space):
-    return space.kit_cells(["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_tielo"])
+    return space.kit_cells(["sg13g2_inv_1", "sg13g2_inv_2"])
 
 
 def bank_capacitance(space):
