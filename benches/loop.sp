@@ -13,10 +13,10 @@ vlogic vdd_logic 0 {vdd}
 * The divider is released on a falling reference edge, and its first edge comes
 * 16 DCO cycles after the next DCO edge, so the start phase depends on where the
 * free-running DCO is at the release. ref_delay moves the whole reference
-* against the DCO and sets that start phase: 7.823 ns gave a divided edge 53 ps
-* late in a 150 ns run of this deck, each picosecond later takes one off, and a
-* shift of 500 ps (one DCO period) gives the same phase.
-.param ref_delay=7.833n
+* against the DCO and sets that start phase: each picosecond later takes one
+* off, and a shift of 500 ps (one DCO period) gives the same phase. How it was
+* placed is in doc/failures.rst (Start phase of 230 ps).
+.param ref_delay=7.907n
 vxo xo 0 pulse(0 {vdd} {ref_delay} 200p 200p 7.8n 16n)
 xrxo xo ref_in 0 rppd w=4u l=0.8u
 
@@ -85,7 +85,8 @@ xb_pvt0 pvt0 pvt0_l vdd_logic 0 sg13g2_inv_1
 * controller's reset state (bias on, tail filter in, divider held, preset codes),
 * the flop states and the bias's working point are given here. Codes are those of
 * benches/loop_ctrl.sv.
-.param pvt_code=16 acq_code=8 trk_units=4
+* The tracking flops start at 10 units; the controller's preset integral is 9.75 units.
+.param pvt_code=16 acq_code=5 trk_units=10
 .ic v(bias_en)={vdd} v(tail_fast)=0 v(div_rst_n)=0
 .ic v(pvt4)={vdd*(floor(pvt_code/16)-2*floor(pvt_code/32))} v(pvt3)={vdd*(floor(pvt_code/8)-2*floor(pvt_code/16))}
 .ic v(pvt2)={vdd*(floor(pvt_code/4)-2*floor(pvt_code/8))} v(pvt1)={vdd*(floor(pvt_code/2)-2*floor(pvt_code/4))}
@@ -112,17 +113,29 @@ xb_pvt0 pvt0 pvt0_l vdd_logic 0 sg13g2_inv_1
 .ic v(xtop.xbias.pbias)=0.6927 v(xtop.xbias.nbias)=0.2570
 
 * oscillator kick, 10 mV about the tank's common mode
-.ic v(xtop.tank_p)=0.608 v(xtop.tank_n)=0.598
+.ic v(xtop.tank_p)=0.684 v(xtop.tank_n)=0.674
 
 * Every deck that holds the DCO runs with the same 8 ps maximum step, so the
 * trapezoidal rule's frequency offset is the same in the bank tables and here.
 * The bridges would otherwise drop trtol to 1.
 .options xtrtol=7 rshunt=1e12
-.save v(clk_ref) v(div) v(early) v(clk125) i(vdco) i(vdiv) i(vref) i(vbias) i(vbuf)
+.save v(clk_ref) v(div) v(early) v(clk125) v(xtop.tank_p) v(xtop.tank_n) i(vdco) i(vdiv) i(vref) i(vbias) i(vbuf)
 .tran 8p 910n 0 8p
 
 .control
 run
+
+* free-running DCO at the presets, 80 periods before the divider's release
+let tank = v(xtop.tank_p) - v(xtop.tank_n)
+meas tran free_first when tank=0 rise=1 td=12n
+meas tran free_last when tank=0 rise=81 td=12n
+let free_running_ghz = 80/(free_last - free_first)/1e9
+echo free_running_ghz = $&free_running_ghz
+* the bank table of the characterisation at tt at PVT 16, acquisition 5 and 10 units
+let table_ghz = 2.000106
+let free_running_offset_khz = (free_running_ghz - table_ghz)*1e6
+echo table_ghz = $&table_ghz
+echo free_running_offset_khz = $&free_running_offset_khz
 let i_dco = vdco#branch
 let i_div = vdiv#branch
 let i_ref = vref#branch
