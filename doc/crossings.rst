@@ -49,37 +49,41 @@ How the run is made
 -------------------
 
 ``benches/crossings.toml`` defines the four crossings. It includes the locked
-limits and restates the cells, the five block testbenches (dco, div, bias,
-clkbuf, bbpd) and the project's own block rows of the sign-off configuration.
-The coil runs inside the dco testbench and refbuf inside the bbpd testbench, so
-every analog block is covered. ``tests/test_crossings.py`` keeps the two
+limits and restates the cells, the six block testbenches (dco, div, bias,
+clkbuf, bbpd, tail) and the project's own block rows of the sign-off
+configuration. The coil and the tank's loads run inside the dco testbench, refbuf
+inside the bbpd and div testbenches, and the wire cell in all but bias, so every
+analog block is covered. ``tests/test_crossings.py`` keeps the two
 configurations equal. The sign-off configuration also holds five DCO rows to ss
 at −40 °C, and those copies are left out here because ``ss_cold`` is that
 condition. The target is::
 
-   signoff sim benches/crossings.toml dco div bias clkbuf bbpd \
+   signoff sim benches/crossings.toml dco div bias clkbuf bbpd tail \
        --corner ss_cold,ff_hot,ss_bcs,ff_wcs --samples 0 -j 3 --out build/crossings
 
 It prints every figure with each row's verdict, leaves ``spec/table.md`` and
 ``spec/values.csv`` in ``build/crossings``, and exits non-zero while any row
-misses. Four bias rows sweep −40 and 125 °C and 1.14 and 1.26 V at every corner,
-so at ``ss_cold`` and ``ff_hot`` they repeat the sign-off ss and ff corners, and
-only the passive crossings are new to them. Note that two things are left out.
+misses. Four bias rows and the tail row sweep −40 and 125 °C and 1.14 and 1.26 V
+at every corner, so at ``ss_cold`` and ``ff_hot`` they repeat the sign-off ss and
+ff corners, and only the passive crossings are new to them. Note that two things are left out.
 The clock buffer's 30 mismatch samples (``--samples 0``) run at the sign-off
 corners only, and ``dco_area`` is a drawn cell's figure that no corner moves.
 
-A pass takes 47 to 54 minutes of CPU, and 20 to 22 minutes on three cores, in
-two passes with other jobs on the machine. A DCO run took 10 to 13 minutes, a div
-run about 1 minute, a bbpd run under half a minute and a bias or clkbuf run a few
-seconds (file times of the run folders).
+A dco run took 17 to 20 minutes with seven jobs on the machine's eight cores, a
+div run about 3 minutes, a bbpd run 2.5 to 3 minutes, and a bias, clkbuf or tail
+run under a minute (file times of the run folders).
 
 Results
 -------
 
-Every figure below comes from ``make crossings`` on the schematic. The DCO rows
-come from a second run of the dco testbench at the four crossings, made after the
-tracking cells changed (see below). A range gives the lowest and highest figure
-of a swept bias row at that crossing, or of the two clock buffer outputs.
+Every figure below comes from ``make crossings`` on the schematic, in two runs
+of the same sources. The dco, bias, clkbuf and tail testbenches ran together;
+the div and bbpd testbenches ran again after their benches took the loop's
+drive and the detector its held tail. The DCO's tank then carried the whole
+div32 held in reset; its load include now holds div32's input stage alone,
+which moved the characterisation's bank table at tt by 1.7 kHz (0.015
+tracking units). A range gives the lowest and highest figure of a swept row at
+that crossing.
 
 .. list-table::
    :header-rows: 1
@@ -92,70 +96,76 @@ of a swept bias row at that crossing, or of the two clock buffer outputs.
      - ``ff_wcs``
    * - ``dco_fmin``
      - ≤ 1.95 GHz
-     - 1.758, met
-     - 1.902, met
+     - 1.757, met
+     - 1.900, met
      - 1.912, met
-     - 1.748, met
+     - 1.746, met
    * - ``dco_fmax``
      - ≥ 2.05 GHz
-     - 2.162, met
-     - 2.306, met
-     - 2.334, met
-     - 2.143, met
+     - 2.161, met
+     - 2.304, met
+     - 2.333, met
+     - 2.138, met
    * - ``acq_over_pvt``
      - ≥ 1
      - 3.01, met
      - 3.01, met
-     - 3.00, met
+     - 3.01, met
      - 3.02, met
    * - ``trk_over_acq``
      - ≥ 1
-     - 1.21, met
-     - 1.06, met
-     - 1.03, met
+     - 1.19, met
+     - 1.12, met
+     - 1.11, met
      - 1.21, met
    * - ``dco_trk_unit``
      - 100 to 137.5 kHz
-     - 128.8, met
-     - 105.5, met
-     - 104.7, met
-     - 127.1, met
-   * - ``trk_step``
-     - reported (kHz)
-     - 128.8
-     - 105.5
-     - 104.7
-     - 127.1
+     - 129.3, met
+     - 105.4, met
+     - 106.3, met
+     - 129.3, met
    * - ``dco_startup``
      - ≥ 0.5 V
-     - 0.683, met
-     - 0.726, met
-     - 0.825, met
-     - 0.674, met
+     - 0.681, met
+     - 0.729, met
+     - 0.818, met
+     - 0.688, met
    * - ``dco_startup_gain``
      - ≥ 2.5
-     - 2.53, met
-     - 2.77, met
-     - 2.70, met
-     - 2.61, met
+     - 2.51, met
+     - 2.74, met
+     - 2.65, met
+     - 2.66, met
    * - ``dco_supply_push``
      - ≤ 25 MHz/V
+     - 27.1, missed
+     - 35.4, missed
+     - 42.1, missed
      - 26.8, missed
-     - 34.1, missed
-     - 42.3, missed
-     - 22.8, met
    * - ``dco_tail_push``
      - ≤ 8 MHz/mA
-     - 7.28, met
-     - 4.02, met
+     - 7.22, met
+     - 3.49, met
      - 2.81, met
-     - 10.70, missed
+     - 8.61, missed
    * - ``dco_tail_margin``
      - ≥ 0.15 V
-     - 0.097, missed
-     - 0.105, missed
+     - 0.095, missed
+     - 0.095, missed
      - −0.002, missed
-     - 0.289, met
+     - 0.273, met
+   * - ``dco_replica_margin``
+     - ≥ 0.15 V
+     - −0.090, missed
+     - −0.110, missed
+     - −0.150, missed
+     - −0.039, missed
+   * - ``tail_settle``
+     - ±0.5 %
+     - −0.019 to 0.020, met
+     - 0.184 to 0.240, met
+     - −0.053 to −0.031, met
+     - 0.320 to 0.457, met
    * - ``div_ratio``
      - 32
      - 32, met
@@ -170,13 +180,13 @@ of a swept bias row at that crossing, or of the two clock buffer outputs.
      - 1, met
    * - ``div_first_edge``
      - 15 to 17 cycles
-     - 16.68, met
-     - 15.51, met
-     - 16.61, met
-     - 15.18, met
+     - 16.55, met
+     - 15.54, met
+     - 16.67, met
+     - 15.22, met
    * - ``div_clk125_before``
      - 3.5 to 4.5 ns
-     - 3.97, met
+     - 3.96, met
      - 3.98, met
      - 3.97, met
      - 3.98, met
@@ -189,21 +199,21 @@ of a swept bias row at that crossing, or of the two clock buffer outputs.
    * - ``bias_current``
      - 85 to 115 µA
      - 95.0 to 98.9, met
-     - 102.5 to 107.5, met
+     - 102.6 to 107.5, met
      - 120.2 to 123.7, missed
      - 82.2 to 84.4, missed
    * - ``bias_settle``
      - ≤ 1000 ns
-     - 559, met
-     - 514, met
-     - 614, met
-     - 444, met
+     - 688, met
+     - 457, met
+     - 579, met
+     - 551, met
    * - ``bias_start``
      - ≤ 1000 ns
-     - 465 to 698, met
-     - 387 to 514, met
-     - 412 to 614, met
-     - 444 to 601, met
+     - 596 to 784, met
+     - 387 to 457, met
+     - 425 to 579, met
+     - 551 to 650, met
    * - ``bias_off``
      - ≤ 200 nA
      - 0.02 to 19.87, met
@@ -219,15 +229,15 @@ of a swept bias row at that crossing, or of the two clock buffer outputs.
    * - ``bias_noise``
      - reported (pA/√Hz)
      - 16.3
-     - 22.1
+     - 22.2
      - 22.6
      - 16.0
    * - ``duty``
      - 47 to 53 %
-     - 49.92, met
-     - 50.56, met
-     - 50.08 to 50.10, met
-     - 50.21, met
+     - 50.01, met
+     - 50.57, met
+     - 50.04, met
+     - 50.15, met
    * - ``bbpd_early``
      - 1
      - 1, met
@@ -236,15 +246,18 @@ of a swept bias row at that crossing, or of the two clock buffer outputs.
      - 1, met
    * - ``bbpd_late``
      - 0
-     - 0, met
+     - 1, missed
      - 0, met
      - 0, met
      - 0, met
 
-The divider, the detector and the clock buffer meet every row at every crossing.
-The narrowest margins are the divider's first edge at ``ff_wcs`` (15.18 cycles
-against at least 15) and the DCO's start-up gain at ``ss_cold`` (2.53 against at
-least 2.5). The ``ss_cold`` DCO figures equal those of the sign-off
+The detector's bracketed threshold was +8.5 ps at ``ss_cold``, +2.4 ps at
+``ff_hot``, +0.1 ps at ``ss_bcs`` and −0.2 ps at ``ff_wcs``. Besides the DCO's
+headroom rows and the bias current, below, the detector's ``bbpd_late`` misses at
+``ss_cold`` (see Detector). The narrowest margins met are the DCO's start-up gain
+at ``ss_cold`` (2.51 against at least 2.5), the tail's settling at ``ff_wcs``
+(0.46 % against 0.5 %) and the divider's first edge at ``ff_wcs`` (15.22 cycles
+against at least 15). The ``ss_cold`` DCO figures equal those of the sign-off
 configuration's ss rows at −40 °C.
 
 Bias current
@@ -308,13 +321,33 @@ is the DCO's own case below.
 DCO headroom and supply pushing
 -------------------------------
 
-Supply pushing misses at ``ss_cold`` (26.8 MHz/V), ``ff_hot`` (34.1 MHz/V) and
-``ss_bcs`` (42.3 MHz/V), and the tail's margin while oscillating misses at the
-same three crossings (0.097, 0.105 and −0.002 V). These rows already miss at the
-sign-off corners (28.7 MHz/V and 0.143 V at tt), for the same reason. The tank is
+Supply pushing misses at every crossing (27.1, 35.4, 42.1 and 26.8 MHz/V), and
+the tail's margin while oscillating at ``ss_cold``, ``ff_hot`` and ``ss_bcs``
+(0.095, 0.095 and −0.002 V). The replica's mirror is out of saturation at every
+crossing (−0.039 to −0.150 V). These rows already miss at the sign-off corners
+(29.2 MHz/V, 0.139 V and −0.089 V at tt in hand runs), for the same reason. The tank is
 voltage-limited, so its swing and the pair's mean capacitance follow the supply,
 and the swing takes the tail's headroom. Both are open with the DCO rows of the
 sign-off corners.
+
+Detector
+--------
+
+The detector makes the complement of ``div`` from the same net through a
+transmission gate and an inverter, against two inverters on the true side, and
+the two paths answer temperature and the edge rate of ``div`` differently. At
+``ss_cold`` the threshold sits at +8.5 ps, so a ``div`` 5 ps late is called
+early. A matched ``div`` and ``div_b`` from one retiming latch in div32 is the
+fix; it was staged in hand runs and is not built (``doc/failures.rst``). This
+case is open.
+
+Tail settling
+-------------
+
+The tail's error at the PVT search's first count, 35 reference cycles after
+``tail_fast`` falls, is largest at ``ff_wcs`` (0.46 % at −40 °C and 1.14 V), where
+the high rhigh resistance of the gate filter and the slow MIM corner lengthen
+its time constant. It is inside ±0.5 % at every crossing.
 
 Tracking unit
 -------------
@@ -338,47 +371,59 @@ ratio of 1.24.
 The longer resistor adds its own capacitance to the plates, which lowers the
 unit, so a second copy of the core also made every tracking MIM 11.5 % larger in
 area (1.72 µm squares for the plates and 1.49 µm for the bridge). The core now
-carries both changes. Every condition below lies inside the window, and the
-other DCO rows moved by less than 2 %. The units before the change come from
-the sign-off run of the first cells and from the first ``make crossings``. The
-units now come from hand runs of the dco testbench at tt, ss, ff and ss at
-−40 °C and from the second run at the crossings.
+carries both changes. The units before the change come from the sign-off run of
+the first cells and from the first ``make crossings``. The units after it come
+from hand runs of the dco testbench at tt, ss, ff and ss at −40 °C and from the
+second run at the crossings, both before the tank's loads were added. The units
+now, with the wire cell and the real div32 and clkbuf inputs on the tank and
+the acquisition plate resistors raised, come from hand runs of the dco
+testbench and from the run of the table above. Every one lies inside the
+window.
 
 .. list-table::
    :header-rows: 1
 
    * - Condition
-     - Unit before the change (kHz)
+     - Unit before (kHz)
+     - Unit after (kHz)
      - Unit now (kHz)
      - ``trk_over_acq`` now
    * - tt
      - 119.6
      - 115.6
-     - 1.16
+     - 118.6
+     - 1.19
    * - ss
      - 129.3
      - 129.3
-     - 1.17
+     - 127.6
+     - 1.15
    * - ff
      - 112.4
      - 107.0
-     - 1.17
+     - 107.7
+     - 1.19
    * - ``ss_cold``
      - 130.8
      - 128.8
-     - 1.21
+     - 129.3
+     - 1.19
    * - ``ff_hot``
      - 100.6
      - 105.5
-     - 1.06
+     - 105.4
+     - 1.12
    * - ``ss_bcs``
      - 95.1
      - 104.7
-     - 1.03
+     - 106.3
+     - 1.11
    * - ``ff_wcs``
      - 134.0
      - 127.1
+     - 129.3
      - 1.21
 
 The larger MIMs also slowed the DCO by 0.48 MHz at the loop bench's preset
-codes, so the loop bench's preset tracking integral went from 8.0 to 4.0 units.
+codes at the time. The loop bench's presets now come from the bank tables of
+the characterisation with the tank's loads (PVT 16, acquisition 5, 8.0 units).

@@ -301,3 +301,120 @@ outside the sign-off; "run" in the last column means a sign-off run covers it.
      - 200 kΩ with 80 pF (10 kHz).
      - The model bench's characterisation estimates the phase noise at 1 MHz
        by source from the ISF and .noise (run).
+
+Review of the logic, model and corners landing
+----------------------------------------------
+
+The landed design was read again by block family (analog netlists and benches,
+controller RTL, model), with short runs where a case could be shown cheaply, and
+the plan was revised and read once more (the H rows). The rows below are the
+analog ones, with H3 to H5 beside the G rows they refine. G1, G8 to G13, H1
+and H2 concern the controller and the model and are not taken here; the
+controller's wait for ``tail_fast`` (G4) goes with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G2, H4
+     - The detector flipped at +6.7 to 8.7 ps at ss when ``div`` came from
+       div32's own ``buf_2`` and the reference from the loop's source, against
+       +2.0 to 3.1 ps in its bench, so the agree bench's transistor loop
+       decided at 5.1 to 5.8 ps.
+     - Serious
+     - Partly taken. The latch's tail is held at three quarters of the supply
+       between decisions (floating, it put the first decision 4.7 ps high),
+       and the bbpd bench and the offset deck drive ``div`` through a
+       ``buf_2`` and the top level's wire estimate and the reference through
+       refbuf from the loop's 200 ps source and rppd. The front end is
+       unchanged: the complement is still made from one ``div`` net by a
+       different path, so the threshold follows the edge rate of ``div``
+       (-16.5 ps for 40 fF more at ss). The mid-supply latch (eleven
+       variants) failed, and div32's matched ``div`` and ``div_b`` were not
+       built (``doc/failures.rst``); the README lists it.
+     - ``bbpd_early`` and ``bbpd_late`` with that drive at every corner and
+       the threshold printed (run, +0.12, -0.74 and +0.44 ps in hand runs at
+       tt, ss and ff); the crossings (``make crossings``, +8.5 ps and
+       ``bbpd_late`` failed at ``ss_cold``, pending); the agree bench at ss
+       (run; 8.4 % in a hand run, from 40.4 %).
+   * - G3
+     - The characterisation ran the detector at reltol 1e-4 on a forced 4 ps
+       grid, and the loop, settle and agree decks at reltol 1e-3 with 8 ps
+       steps, and the threshold had moved 0.5 to 4.2 ps with the time step.
+     - Serious
+     - Every deck that holds the detector (the offset characterisation, the
+       bbpd bench, loop, settle, inlock and agree) runs with
+       ``.options xtrtol=7 rshunt=1e12`` and an 8 ps maximum step, with no
+       forced grid.
+     - The offset deck at ss by hand: -0.908 ps under the old options,
+       -0.813 ps under the chosen ones, -0.829 ps with a 1 ps step
+       (``doc/failures.rst``).
+   * - G4, H3
+     - The 80 pF thin-oxide filter capacitor leaked about 30 nA through the
+       200 kΩ gate resistor, so the tail moved by 0.24 to 0.56 mA with a 16 µs
+       time constant after ``tail_fast`` fell, through the PVT search and into
+       lock, and 1 µs of ``tail_fast`` did not charge the capacitor.
+     - Serious
+     - A 64 pF MIM with 250 kΩ (9 kHz), so only the gate leakage of the tail and
+       the replica sink flows through the resistor, and ``tail_fast`` held for
+       127 reference cycles (2.0 µs). The controller's HOLD waiting for
+       ``tail_fast`` and the model's cold start with the tail's settling are
+       planned with the logic and model repairs.
+     - The tail bench's ``tail_settle`` row, tail current at the first count
+       within ±0.5 % of its settled value at every corner, both ends of
+       temperature and supply (run), and at the four crossings (``make
+       crossings``, outside CI). The tail-path noise is estimated by the
+       characterisation at every corner (run).
+   * - G5
+     - The NMOS gate replica's PMOS mirror had 76 to 106 mV of V_SD at ss and
+       1.14 V, out of saturation.
+     - Serious
+     - No fix kept. The replica asks for more than the supply, so its mirror
+       runs in triode and ``nbias`` follows vdd about 0.1 V below it. Four
+       attempts that saturate the mirror cost the tail's margin, and a gate
+       bias held off the supply raised the supply pushing from 30.5 to
+       47.4 MHz/V at tt (``doc/failures.rst``). The row stays open.
+     - ``dco_replica_margin`` at every corner and ``dco_replica_margin_cold``
+       at ss and −40 °C, in the dco bench (run, missed, pending).
+   * - G6, H5
+     - The top level had no wire estimate between blocks, and the dco bench
+       loaded the tank with ideal capacitors, about 4 tracking units off the
+       loop.
+     - Serious
+     - ``circuits/wires.sp`` holds a cparasitic estimate on every net between
+       blocks, with its length, and the top level instantiates it. The tank's
+       loads (those wires, div32's input stage and the whole clkbuf with its
+       sampling switches) are one include, ``benches/tank_load.sp``, that the dco bench and
+       the characterisation's fixture use, so the bank tables, the fitted
+       behavioural DCO and the loop see the same tank.
+     - The loop bench and the in-lock bench print the free-running frequency
+       at the presets against the tables (run; in hand runs the loop's DCO ran
+       141 kHz below the table at tt, and the in-lock bench's 36 kHz below,
+       455 kHz above and 1.24 MHz below it at tt, ss and ff, which stays open
+       in ``doc/failures.rst``). With its presets moved to 2.000 GHz the loop
+       bench ended at 17.5 ps against at most 10 (hand run, pending).
+   * - G7
+     - The div and clkbuf benches drove 0.33 and 0.4 V a side, where the
+       start-up row allows 0.25 V.
+     - Serious
+     - Both benches drive 0.25 V a side through rppd, with the ``wires`` loads
+       and their real next stages. The duty is also measured at the sampling
+       switches in the in-lock run on the transistor DCO's own waveform.
+     - The div rows and the duty and duty_mismatch rows (30 samples) at tt, ss
+       and ff, and ``inlock_duty`` at every corner (run).
+   * - G14
+     - One measure vector for every clkbuf edge, ideal 50 Ω resistors in the
+       detector bench, acquisition plate resistors only 4.5 times the plate
+       reactance, and size comments that were off.
+     - Minor
+     - A vector for each measure with a failed one ending the run, rppd
+       sources, plate resistors of bits 0 and 1 at 20 times the reactance with
+       their MIMs retrimmed, and the comments mended. div32 and clkbuf have the
+       house style of dco_core, and the design history moved to
+       ``doc/failures.rst``.
+     - The clkbuf, bbpd and dco benches (run).

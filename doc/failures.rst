@@ -111,12 +111,102 @@ Headroom rows against pushing rows
    example an amplitude loop that sets the tail current after start-up. None of
    these variants is kept.
 
+Supply pushing read in one run came out high
+   To save time, the supply's two 30 mV steps were taken within one run, each
+   read 4.5 ns after its step, where a hand run at tt had shown 97 % of the
+   change at once (29.50 against 29.12 MHz/V from separate runs). At the four
+   crossings the same bench read 30.0, 33.2, 41.9 and 30.5 MHz/V against 27.1,
+   35.4, 42.1 and 26.8 from separate runs, so at the slow and cold end a part of
+   the answer settles more slowly than the window. The bench went back to one
+   run a supply, each from its own operating point.
+
+A dco bench run of over 30 minutes with the whole divider on the tank
+   The tank's load include first held the whole div32 in reset, 105 devices of
+   which only the input stage's 12 load the tank, and a dco bench run took 20 to
+   32 minutes of CPU. The input stage is now a cell of its own, div32_input,
+   which div32 instantiates and the include holds alone. The characterisation at
+   tt put the bank table 1.7 kHz higher with it (0.015 tracking units; hand
+   runs).
+
 Tail filter noise
    The 21 kΩ gate resistor with about 2 pF gave a 1.7 MHz pole and put its noise
-   on the tail at 1 MHz. The filter is now 200 kΩ of rhigh with an 80 pF MOS
-   capacitor (10 kHz), bypassed by ``tail_fast`` while the bias starts. The
-   capacitor's gate leakage, about 30 nA, drops 3 to 7 mV across the resistor
-   and trims the tail by about 10 %.
+   on the tail at 1 MHz. The filter became 200 kΩ of rhigh with an 80 pF MOS
+   capacitor (10 kHz), bypassed by ``tail_fast`` while the bias starts, which
+   then failed for its leakage (below).
+
+Tail 3.0 % high at the first count at tt
+   The 80 pF thin-oxide MOS capacitor leaked 4 to 60 nA through the 200 kΩ
+   resistor (2.2 to 6.9 mV). Once ``tail_fast`` opened the short, the tail fell
+   with a 16 µs time constant through the whole PVT search, and was still
+   0.24 % off 40 µs after the release (hand transient of bias and core with the
+   tank held at vdd/2). The capacitor is now a 64 pF MIM with 250 kΩ (9 kHz),
+   so only the gate leakage of the tail and the replica sink (0.3 to 2.3 nA)
+   flows through the resistor. The tail bench reads −0.02 to +0.24 % at the
+   first count over the corners and both ends of temperature and supply.
+
+Bias start of 944 ns at ss with an 80 pF MIM filter
+   A MIM keeps its whole capacitance from 0 V, where the MOS capacitor it
+   replaced was depleted, so the bias took 944 ns to settle at ss against its
+   1000 ns limit. 64 pF with 250 kΩ gives 784 ns and costs about 0.4 dB of tail
+   noise (hand estimate −129.0 dBc/Hz at 1 MHz at tt, −125.1 at worst with
+   8 MHz/mA of tail pushing).
+
+Tail 0.55 to 0.67 % low at ss after 64 cycles of ``tail_fast``
+   With 80 pF and 150 kΩ the bias had not charged the capacitor by the release,
+   and the filter's time constant kept the shortfall through the search. With
+   64 pF, 64 cycles give −0.088 % at worst, and the controller now holds
+   ``tail_fast`` for 127 reference cycles (2.0 µs), which gives −0.019 %.
+
+No tail current at ff, −40 °C, 1.14 V in the tail bench
+   gmin and source stepping failed and ngspice's transient fallback found a
+   spurious operating point with the tail off. The bench stops on a zero tail
+   current, and a 0.42 V guess for ``ib`` and the tail gate finds the right one.
+
+Replica mirror out of saturation at every corner
+   The replica device on its 5 kΩ rppd asks for an ``nbias`` of 1.16 to 1.2 V at
+   ss, above the supply, so the 64/1 µm mirror runs in triode and ``nbias``
+   sits about 0.1 V below vdd (margin beyond saturation −0.089 V at tt,
+   −0.135 V at ss, −0.044 V at ff and −0.090 V at ss and −40 °C, hand runs of
+   the dco bench). A saturated mirror needs ``nbias`` at or below 0.9 V at
+   1.14 V, and the tail margin needs 1.03 V or more at ss. Four attempts, on
+   the core before the tank loads were added (hand runs):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Mirror margin (V)
+        - Tail margin while oscillating (V)
+        - Other
+      * - ``nbias`` forced to 0.95 V
+        - −0.048 ss, +0.025 ss −40 °C
+        - 0.024 ss, 0.067 ss −40 °C
+        - start-up gain 2.12 ss
+      * - ``nbias`` forced to 0.88 V
+        - +0.022 ss, +0.095 ss −40 °C
+        - 0.001 ss, 0.047 ss −40 °C
+        - start-up gain 2.12 ss
+      * - 256/1 µm mirror in weak inversion, 1.45 kΩ replica resistor
+        - +0.128 ss, +0.139 ss −40 °C
+        - −0.012 ss, 0.050 ss −40 °C
+        - start-up gain 2.07 ss, 2.58 ss −40 °C
+      * - ``nbias`` held at 1.083 V, off the supply, at tt
+        -
+        -
+        - supply pushing −47.4 MHz/V, against −30.5 as built and −24.8 with
+          ``nbias`` at vdd − 0.117 V
+
+   A gate bias that follows the supply lowers the supply pushing, so the
+   mirror in triode is kept and the margin row stays open.
+
+Acquisition plate resistors near the plate reactance
+   The 20 kΩ plate resistors of bits 0 and 1 were only about 4.5 times the
+   plate reactance at 2 GHz, so a switched-out bit still loaded the tank
+   (13 µS on bit 0). They are now about 90 and 45 kΩ, 20 times the reactance,
+   with bit 0's MIM trimmed to 3.383 µm and bit 1's to 6.597 µm so that each
+   step stays where it was (bit 0 7.207, 8.000 and 6.403 fF at tt, ss and ff
+   against 7.209, 8.004 and 6.339 before). The off-state loss of bit 0 fell to
+   1.2 µS.
 
 Operating point lost at ss, −40 °C
    With the tracking plates biased through resistors from the flop's inverted
@@ -225,7 +315,63 @@ Detector switched at +37 ps
 
 Reference edge time scattered by 1.5 ps between runs
    The default reltol is too loose for picosecond timing at 50 ps steps. The
-   detector deck runs with ``reltol=1e-4``.
+   detector deck then ran with ``reltol=1e-4``; it now takes the loop's options
+   and an 8 ps maximum step ("One set of solver options for the detector" below).
+
+Detector flipped at +6.7 to 8.7 ps at ss inside the loop
+   The bench had put the threshold at +2.0 to 3.1 ps at ss. Two causes were
+   found and fixed. The latch's tail floated between decisions and crept up
+   through the whole low phase, so the first decision after the operating point
+   sat 4.7 ps above the later ones, and a decision read after a fresh release
+   is such a first decision. And the bench drove ``div`` from an ideal source,
+   not from div32's ``buf_2``, and left out the top level's wires. The tail is
+   now held at three quarters of the supply by two rppd resistors, and the bbpd
+   bench and the offset deck drive ``div`` through a ``buf_2`` and the wire
+   cell, and the reference through refbuf from the loop's 200 ps source and
+   rppd. The bbpd bench bracketed the threshold at +0.12 ps at tt, -0.74 ps at
+   ss and +0.44 ps at ff (hand runs). A third cause stays: the complement of
+   ``div`` comes from the same net through a transmission gate and an inverter,
+   the true side through two inverters, and the two paths answer the edge rate
+   differently. At ss, 40 fF more on ``div`` moved the threshold by -16.5 ps.
+   It is listed in the README.
+
+The review's two-copy trial did not reproduce in the offset deck
+   A deck with two refbuf and bbpd copies side by side at ss, wcs passives,
+   1.14 V and 125 °C, one driven as in the characterisation and one with ``div``
+   from a freshly released div32, gave 3.26 ps for the div32 copy and 3.14 ps
+   for the other with the floating tail, not the 6.7 to 8.7 ps of the review's
+   deck. Two differences were found that move the threshold by that much. The
+   review's deck read the decision of a freshly released div32, the first after
+   the operating point, which the floating tail put 4.7 ps high. And refbuf's
+   outputs were loaded as the loop loaded them before the reference wires moved
+   into the wire cell, a change that moved the threshold by -3.9 ps in the
+   offset deck. Neither is left in the design: the tail no longer floats and the
+   loads are one cell in every deck.
+
+Detector against a mid-supply reference
+   Eleven variants that compared ``div`` with a mid-supply reference in the
+   latch were simulated, and none was kept. The bare single-ended latch
+   switched at +112 ps. A complementary front end that made its own mid-supply
+   point centred the threshold, but its mismatch failed. A matched ``div`` and
+   ``div_b`` from one retiming latch in div32 was staged and not finished: a
+   second TSPC flop on the complement of bit 4, its output tied to the first by
+   weak cross-coupled inverters so that the two cross together, each output
+   through three inverter stages ending in inv_16, and a PMOS-input StrongARM
+   clocked by ``clk_ref_b``. In hand runs of the bbpd bench it switched at
+   +0.9 ps at ss and -0.39 ps at ff, with one decision at ss that depended on
+   the previous one, and 40 fF more on both pins moved it by 1.4 ps at ss. It
+   changes div32's ports, the top level, the XSPICE divider and the loop's
+   start phase, and was not taken into this design. Without it the detector
+   switches at +8.5 ps at ``ss_cold`` (``make crossings``), where
+   ``bbpd_late`` fails.
+
+One set of solver options for the detector
+   The offset deck, the loop, settle, inlock and agree now share
+   ``.options xtrtol=7 rshunt=1e12`` and an 8 ps maximum step. At ss the offset
+   deck put the nominal threshold at -0.908 ps under the characterisation's old
+   options (a fine grid near the edge and ``reltol=1e-4``), -0.813 ps under the
+   chosen ones and -0.829 ps with a 1 ps step, so the choice moves it by
+   0.10 ps. The offset characterisation takes 619 s at ss instead of 440 s.
 
 Output buffer
 -------------
@@ -239,6 +385,23 @@ Longer devices did not reduce duty mismatch
 Nominal duty at 49.07 % after widening
    The stage-2 output rose more slowly than it fell under the heavier load. The
    stage-2 P/N ratio went from 1.5 to 1.7 with slightly more P in stages 3 and 4.
+
+A failed edge measure went unseen in the buffer bench
+   Every edge measure of the clkbuf bench wrote one vector, and a failed
+   ``.meas`` keeps the vector's old value, so a missing clk_n edge could still
+   give a duty figure. Each edge now has its own vector, preset to −1, and a
+   missing edge ends the run with an error (a copy with a forced failure gave
+   "not measured" in the sign-off).
+
+Duty spread of 47.73 to 51.68 % at the lowest swing
+   Driven at 0.25 V a side, the lowest swing that the DCO's start-up row allows,
+   the buffer's 30 mismatch samples spread to 47.73 % at ss (σ 0.71 %), against
+   48.08 % at 0.4 V. A 50 mV common-mode second harmonic on the tank, which the
+   rail-limited DCO carries (19 to 49 mV in hand runs of the core), moved the
+   nominal duty by 0.56 % at 0.25 V a side and widened the ss spread to 48.26
+   to 52.33 % (hand runs), while at 0.31 V a side it moved it by 0.03 %. The
+   bench keeps a pure sine, and the in-lock run measures the duty at the
+   sampling switches on the transistor DCO's own waveform.
 
 Controller
 ----------
@@ -310,6 +473,11 @@ Start phase of 230 ps
    delay, so the start phase lies anywhere in a 500 ps window. The track fast
    gear settles about 50 ps in 60 cycles, not 230 ps. The deck moves the whole
    reference against the free-running DCO (ref_delay) to set the start phase.
+   Before the tank loads, 7.823 ns gave a divided edge 53 ps late in a 150 ns
+   run of the deck. With the wire cell and the real div32 and clkbuf inputs on
+   the tank, 7.833 ns gave the first divided edge 107 ps late in a 120 ns
+   probe, 7.894 ns gave 47.3 ps in a whole run, and with the presets moved to
+   2.000 GHz (below) 7.907 ns gave 48.4 ps in a 140 ns probe.
 
 Loop run stopped by its 45-minute time-out
    The plan counted 450 devices at 18 µs a time point, or 13 minutes for the run.
@@ -328,6 +496,24 @@ Loop overshot to -36 ps and kept going
    is now 4 to 7 MHz/mA and its tail gate sits on 80 pF, so the drift left at
    the release is about 0.5 ps a cycle, and the preset integral matches the
    free-running DCO at tt to half a unit.
+
+Loop overshot to -37.5 ps with the tank's loads
+   With the presets from the new bank tables (PVT 16, acquisition 5 and
+   8 units, 2.0003 GHz in the table) the loop's DCO ran at 2.0002 GHz before the
+   release, 1.75 units fast, because it runs 135 to 141 kHz below the table at
+   these codes and 8 units was the table's centre, not its 2.000 GHz point. From
+   47.3 ps the phase crossed zero at cycle 14, overshot to -37.5 ps and ended at
+   36.4 ps against at most 10 ps (loop bench at tt, hand run). The preset
+   integral is now 9.75 units with the flops at 10 units, and ref_delay moved
+   to 7.907 ns, which gave a 48.4 ps start in a 140 ns probe. The whole run
+   from there crossed zero at cycle 21, overshot to -19.0 ps and ended at
+   17.5 ps (hand run). With the DCO at frequency the track fast gear's
+   integral climbs 1/8 unit a cycle for as long as the phase keeps its sign,
+   about 2.6 units by the crossing, and takes as long again to unwind; the
+   cycle model had predicted -16 ps and 11 to 14 ps over cycles 42 to 49 from
+   40 ps. The earlier run that ended at 2.96 ps crossed zero at cycle 35; a
+   parabola through its start and that crossing with the same integral step
+   puts its DCO about 0.75 units below 2.000 GHz at the start. The row stays open for the controller's gears.
 
 Cycle model more pessimistic than the transistor loop
    A cycle model of the track fast gear put a 40 ps start at 11 to 14 ps over
@@ -386,13 +572,25 @@ Model and transistor loop part at ss
    5.8 ps, while its characterisation gives 2.8 ps. Driving div through div32's
    own output cell in the characterisation's deck left the threshold at 2.7 ps,
    and the loop's 200 ps reference edge through its source resistor moved it
-   the wrong way, so neither was kept. The cause is open.
+   the wrong way. The cause was the detector's floating tail and its loads
+   ("Detector flipped at +6.7 to 8.7 ps at ss inside the loop"). With the tail
+   held and the benches driving the detector as the loop does, the agree bench
+   at ss gave 8.4 % (hand run), and the transistor loop's detector said
+   early up to -2.4 ps and late from -0.2 ps, around the characterised
+   -0.81 ps.
 
 Model tables 1.2 to 2.5 MHz off the loop's DCO
    The bank tables miss the transistor loop's own DCO by 1.2 MHz at tt and ff
    and 2.5 MHz at ss, ten to twenty tracking units. The agree bench therefore
    sets the model's DCO to the loop's frequency over the first cycle, before
-   any decision acts, and prints the table's miss beside its figure.
+   any decision acts, and prints the table's miss beside its figure. Part of
+   the miss was the tank's loads, which the dco bench and the characterisation
+   left out. With the wire cell and the real div32 and clkbuf inputs on the
+   tank in both, the miss at ss fell to 1.07 MHz in the agree bench (hand run).
+   Before the release the in-lock bench's DCO ran 36 kHz below the table at tt,
+   455 kHz above it at ss and 1.24 MHz below it at ff, and the loop bench's
+   141 kHz below it at tt (hand runs), so the offset is still up to ten
+   tracking units and its cause is open.
 
 Settling and in-lock runs
 -------------------------

@@ -79,9 +79,11 @@ and are marked so here.
 
 The loop run is the whole transistor loop at tt: 50 reference cycles after the
 divider's release, 910 ns in all, from preset codes in the track fast gear, with
-the controller's RTL in Icarus through d_cosim. The phase starts 47.3 ps late,
-crosses zero at cycle 35 and ends within 3.0 ps over the last eight cycles. The loop deck holds 510 PSP
-devices, 238 of them in the DCO core and 97 in the divider. The plot below is drawn
+the controller's RTL in Icarus through d_cosim. The phase starts 48.4 ps late,
+crosses zero at cycle 21, overshoots to −19.0 ps and ends at 17.5 ps over the
+last eight cycles, against at most 10 ps (pending; `doc/failures.rst`, "Loop
+overshot to -37.5 ps with the tank's loads"). The loop deck holds 509 PSP
+devices, 237 of them in the DCO core and 97 in the divider. The plot below is drawn
 by `tools/plot_loop.py` (what `make plot-loop` runs) from that run's waveform.
 
 The sign-off run's spec check took 39 minutes on the machine's eight cores, with
@@ -173,34 +175,47 @@ run that ends in `SIGNOFF OPEN` has every miss on the pending list, and
 | Block | Ports | Design |
 |---|---|---|
 | `bias` | vdd vss en ib | Weak-inversion beta multiplier on rppd (rising with temperature, about 40 %) summed with an NMOS gate-source voltage over rppd (falling, about 60 %), with a start-up branch, sourcing 100 µA into the DCO's tail reference. |
-| `dco_core` | vdd vss tank_p tank_n ib pvt4..0 acq4..0 trk15..0 clk125 tail_fast | Complementary cross-coupled pair (320/160 µm at 0.13 µm, about 0.9 pF of the 6.3 pF tank) with its NMOS gates AC-coupled and biased from a replica, an NMOS tail mirrored 85 times from `ib` through a 200 kΩ, 80 pF gate filter that `tail_fast` bypasses at start-up, PVT (75 fF unit) and acquisition (7.3 fF unit) banks with their plates biased through rhigh resistors, and 16 tracking cells, each a true-single-phase flop retiming `trk` on the rising edge of clk125 whose output inverter drives a switched MIM bridge (4.5 fF, 4.5 fF and 3.3 fF) with its plates biased through 100 kΩ. 238 transistors. |
+| `dco_core` | vdd vss tank_p tank_n ib pvt4..0 acq4..0 trk15..0 clk125 tail_fast | Complementary cross-coupled pair (320/160 µm at 0.13 µm, about 0.9 pF of the 6.3 pF tank) with its NMOS gates AC-coupled and biased from a replica, an NMOS tail mirrored 85 times from `ib` through a 250 kΩ rhigh and 64 pF MIM gate filter that `tail_fast` bypasses at start-up, PVT (75 fF unit) and acquisition (7.3 fF unit) banks with their plates biased through rhigh resistors, and 16 tracking cells, each a true-single-phase flop retiming `trk` on the rising edge of clk125 whose output inverter drives a switched MIM bridge (4.5 fF, 4.5 fF and 3.3 fF) with its plates biased through 100 kΩ. 237 transistors. |
 | `coil` | tank_p tank_n vss | Pi model of the 1.0 nH coil, Q of 10 at 2 GHz, 60 fF and 400 Ω to vss at each end. It is not drawn. |
-| `div32` | vdd vss tank_p tank_n rst_n clk125 div | AC-coupled self-biased inverters on both tank sides, five TSPC toggle stages as an up-counter preset to 2 in reset, and two TSPC flops on the ÷2 stage that retime `div` (fifth stage) and clk125 (inverted fourth stage). |
+| `div32_input` | vdd vss tank_p tank_n sharp | div32's first stage: AC-coupled self-biased inverters on both tank sides with weak cross-coupled keepers and squaring inverters. A cell of its own, so that the tank's load include holds it without the counter. |
+| `div32` | vdd vss tank_p tank_n rst_n clk125 div | The input stage `div32_input`, five TSPC toggle stages as an up-counter preset to 2 in reset, and two TSPC flops on the ÷2 stage that retime `div` (fifth stage) and clk125 (inverted fourth stage). |
 | `refbuf` | vdd vss ref_in clk_ref clk_ref_b | Two kit inverters. |
-| `bbpd` | vdd vss clk_ref clk_ref_b div early | StrongARM sense amplifier clocked by `clk_ref`, a NOR SR latch behind inverters, and a kit flop on the falling reference edge. `early` = 1 when `div` rose first. |
+| `bbpd` | vdd vss clk_ref clk_ref_b div early | A two-stage front end on each side (two inverters for `div`, a transmission gate and an inverter for its complement), a StrongARM sense amplifier clocked by `clk_ref` whose tail is held at three quarters of the supply between decisions, a NOR SR latch behind inverters, and a kit flop on the falling reference edge. `early` = 1 when `div` rose first. |
 | `clkbuf` | vdd vss tank_p tank_n clk_p clk_n | AC-coupled self-biased complementary pair, restoring inverters tied by cross-coupled inverters, and a two-stage driver into each 150 fF sampling switch. |
+| `wires` | vss tank_p tank_n div clk125 clk_ref clk_ref_b early ib | Wire estimates between blocks as kit cparasitic, each with its length in a comment: 10 fF a tank net to div32 and to clkbuf, 15 fF on `div`, 30 fF on clk125, 25 and 5 fF on the reference pair, 20 fF on `early`, 50 fF on `ib`. |
 | `ctrl` | see `doc/control.rst` | Registers with an indexed table, start-up sequencer, PVT search by clk125 edge count, loop filter in four gears with gear shifting, lock, loss-of-lock and band-limit rules, no_band (reference domain); edge counter, proportional kick, MASH-2 and thermometer encoder (clk125 domain). |
 
 ## Benches
 
 | Bench | Deck or command | What it runs | Corners |
 |---|---|---|---|
-| `dco` | `benches/dco.sp` | The bias block feeding the core; one run with every bank out and 13 tracking units switched in and out after 88 ns, every bank in, the tail at 80 %, a single-frequency .ac of each bank bit and of the start-up gain, and supply and tail pushing at the codes nearest 2 GHz | tt, ss, ff, and ss at −40 °C |
-| `div` | `benches/div.sp` | Ratio with a 2.4 GHz input and edge order after a reset released at four phases, driven at 0.33 V a side | tt, ss, ff |
+| `dco` | `benches/dco.sp` | The bias block feeding the core, the tank loaded by `benches/tank_load.sp` (the wire cell, div32's input stage and clkbuf with its sampling switches, the same include as the characterisation's fixture); one run with every bank out and 13 tracking units switched in and out after 88 ns, every bank in, the tail at 80 %, a single-frequency .ac of each bank bit and of the start-up gain, supply and tail pushing at the codes nearest 2 GHz, each from its own operating point, and the replica mirror's saturation margin | tt, ss, ff, and ss at −40 °C |
+| `div` | `benches/div.sp` | Ratio with a 2.4 GHz input and edge order after a reset released at four phases, driven at 0.25 V a side through rppd, with the wire cell and the detector, refbuf and tracking clock buffer as loads | tt, ss, ff |
 | `bias` | `benches/bias.sp` | Supply ramp of 100 ns into the DCO's tail reference branch with `tail_fast` high, then the operating point and .noise with `tail_fast` low, and a second bias held off | tt, ss, ff, each at −40 and 125 °C and 1.14 and 1.26 V |
-| `clkbuf` | `benches/clkbuf.sp` | Duty cycle of each output into a 150 fF sampling switch, and 30 mismatch samples | tt, ss, ff |
-| `bbpd` | `benches/bbpd.sp` | Switching point of the detector by bisection, and its decision for div 5 ps early and late | tt, ss, ff |
+| `clkbuf` | `benches/clkbuf.sp` | Duty cycle of each output into a 150 fF sampling switch at 0.25 V a side through rppd, each edge in its own vector, and 30 mismatch samples | tt, ss, ff |
+| `bbpd` | `benches/bbpd.sp` | `div` through div32's output cell (`buf_2`) and the wire cell, the reference through refbuf from the loop's 200 ps source and rppd, with the loop's options; the switching point by bisection, printed, and the decision for div 5 ps early and late | tt, ss, ff |
+| `tail` | `benches/tail.sp` | Bias and core from the enable, with the tank held at its common mode by sources: an operating point with `tail_fast` low for the settled tail, then the transient through the release of `tail_fast` after 127 reference cycles; the tail current against time, and its error when the PVT search's first count begins | tt, ss, ff, each at −40 and 125 °C and 1.14 and 1.26 V |
 | `model` | `thiloq.characterise`, then `model.bench` | Bank tables at the fixed 8 ps step, pushing, divider delays, the detector's offset with 30 mismatch samples, the ISF and noise sources, then the model in both modes | tt, ss, ff |
 | `settle` | `benches/settle.sp`, `thiloq/settle.py` | The DCO and divider characterised, the Verilog-A phase-domain DCO and the XSPICE divider fitted to them, and 5 µs with transistor refbuf and bbpd and the controller in the dither gear, from 45 ps off | tt, ss, ff |
-| `inlock` | `benches/loop.sp` as a template, `thiloq/inlock.py` | The same characterisation, presets and bias point for 2.000 GHz at the corner, then the whole transistor loop in the track fast gear with a 5 ps error for ten reference cycles | tt, ss, ff |
+| `inlock` | `benches/loop.sp` as a template, `thiloq/inlock.py` | The same characterisation, presets and bias point for 2.000 GHz at the corner, then the whole transistor loop in the track fast gear with a 5 ps error for ten reference cycles; the duty cycle at the sampling switches from the transistor DCO's own waveform, and the free-running frequency before the release against the bank tables | tt, ss, ff |
 | `agree` | `benches/loop.sp` as a template, `thiloq/agree.py` | The DCO, divider and detector characterised, then the whole transistor loop and the model from the same preset codes in the track fast gear, 16 ps off, for 24 reference cycles; `error_pct` is the largest gap between the two phase-error sequences as a share of the start error | tt, ss, ff |
 | `logic` | `thiloq/logic.py` | The controller's RTL in Icarus and in Verilator under cocotb, closed around the model's DCO, divider and detector: cold starts in both modes, the three no_band cases, loss of lock and relock, a half-unit step, a tracking limit, an 18-cycle square wave on `early`, gear shifts, register writes while running, the slot-by-slot comparison with the port, the integer kick's slots, and the reset test in Icarus | none (RTL) |
 | `loop` | `benches/loop.sp` | The whole transistor loop with the controller through d_cosim, from preset codes in the track fast gear, 50 reference cycles | tt |
 
-The loop bench starts from PVT 16, acquisition 8 and a tracking integral of 4.0
-units. The integral was 8.0 units, where the transistor DCO ran at 2.0002 GHz
-before the release (a 150 ns run with the loop open), and the larger tracking
-MIMs slowed the DCO by 4.2 units there in the dco characterisation at tt. The bias, the tail filter and every flop node
+The settle, inlock, agree and model benches of one corner share the
+characterisation's DCO and divider parts: the first bench to reach a part runs it
+and leaves the result under `build/char_cache`, keyed by the netlist's cells, the
+corner, the decks and the measuring code, and the others wait for it and take it.
+The model bench's detector samples run two at a time beside the DCO part.
+
+The loop bench starts from PVT 16, acquisition 5 and a tracking integral of
+9.75 units, with the tracking flops at 10 units. The codes come from the bank
+tables of the characterisation at tt, which loads the tank as the top level
+does, and the integral puts the DCO at 2.000 GHz from its free-running frequency
+in this deck. The deck prints that frequency over 80 periods before the release
+against the table, because the trapezoidal rule's offset follows the step
+actually taken: in a 140 ns probe of the deck at tt the DCO ran at 1.99997 GHz,
+141 kHz below the table's 2.00011 GHz at those codes. The bias, the tail filter and every flop node
 start from their settled values, and the tank from a 10 mV kick. The controller
 holds the divider for four reference cycles after its reset and then releases it
 on a falling reference edge. `ref_delay` places the reference against the
@@ -218,7 +233,26 @@ characterisation and the loop.
 - Supply pushing is over its 25 MHz/V budget at tt, ff and ss at −40 °C, because
   the tank is voltage-limited there and its swing follows the supply. The tail's
   saturation margin while oscillating is short at tt and ss, and the start-up gain
-  at ss is 2.06 against 2.5. `doc/failures.rst` records what was tried.
+  at ss is 2.04 against 2.5 (hand runs of the dco bench with the tank loads).
+  `doc/failures.rst` records what was tried.
+- The NMOS gate replica's PMOS mirror runs in triode at every corner (−0.044 to
+  −0.135 V of margin beyond saturation against 0.15 V), because the replica asks
+  for a gate bias above the supply at ss. The four attempts that saturate it cost
+  the tail margin or the supply pushing (`doc/failures.rst`, "Replica mirror out
+  of saturation at every corner").
+- The detector still makes the complement of `div` from the one `div` net, by a
+  transmission gate and an inverter against two inverters, so its threshold
+  follows the edge rate of `div` (−16.5 ps for 40 fF more on `div` at ss). The
+  benches drive it through div32's own output cell and the top level's 15 fF
+  estimate, where it switches at −0.74 to +0.44 ps at tt, ss and ff (hand
+  runs), so a wire well off that estimate in the layout moves it. At
+  `ss_cold` it switches at +8.5 ps and `bbpd_late` fails (`make crossings`).
+  A matched `div` and `div_b` from one retiming latch in div32 is the route not
+  yet built.
+- The characterisation reads the tail path's noise low: it gives −130.8 dBc/Hz
+  at 1 MHz at tt and −134.0 at ss, where a hand estimate from the gate-referred
+  sources of the same `.noise` runs gives −129.0 dBc/Hz at tt and −125.1 dBc/Hz
+  at its worst corner, at the edge of the −125 dBc/Hz budget.
 - Supply pushing, tail margin and start-up gain conflict. Ten sizing variants of
   the core (`doc/failures.rst`, "Headroom rows against pushing rows") met the
   headroom rows only by doubling both pushing figures.
@@ -226,21 +260,18 @@ characterisation and the loop.
   sweep, where a target fraction near 1/4 leaves about 0.13 ps rms at the detector
   and the linearised gain reads 6.9 to 7.6 MHz. With the reference and DCO noise
   the same loop has 1.1 to 1.3 MHz, and with the DCO's noise alone 3.4 to 4.2 MHz.
-- At ss the agree bench's transistor loop and model part at the tenth cycle. The
-  detector decides at 5.1 to 5.8 ps inside the transistor loop against the
-  2.8 ps of its characterisation, whose reference and div drives differ from the
-  loop's. A div drive through div32's own output cell and the loop's reference
-  edge were tried in the characterisation's deck and did not reproduce it.
+- The agree bench meets its 20 % limit at ff by a hair (19.9 % in a hand run;
+  14.7 % at tt and 8.4 % at ss), where the bank tables miss the transistor loop's
+  DCO by 2.0 MHz and the model's DCO is trimmed to the loop's frequency over the
+  first cycle.
 - The model's DCO noise weights flicker by the ISF's DC part, 10.7 dB below the
   characterisation's own estimate at 1 MHz (see above). The integrated jitter is
   set mostly by the reference.
-- The loop bench took 41 minutes in the sign-off run with every core busy, over
-  the 35 minutes that a bench run may take (26 minutes in the previous run, with
-  fewer benches beside it).
 - `make crossings` (`doc/crossings.rst`): the bias gives 120 to 124 µA (ss devices
   with bcs passives) and 82 to 84 µA (ff devices with wcs passives), outside its
-  85 to 115 µA window, and supply pushing and tail margin miss at three of the
-  four crossings.
+  85 to 115 µA window; supply pushing and the replica margin miss at all four
+  crossings, the tail margin at three and the tail pushing at `ff_wcs`; and the
+  detector's `bbpd_late` misses at `ss_cold`.
 - The zero-phase restart lands the first divided edge anywhere in a window of one
   DCO period (500 ps) after the reference edge, because the divider waits for the
   next DCO edge after its release. The first-edge row holds 15 to 17 cycles; the
