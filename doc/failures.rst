@@ -590,7 +590,11 @@ Model tables 1.2 to 2.5 MHz off the loop's DCO
    Before the release the in-lock bench's DCO ran 36 kHz below the table at tt,
    455 kHz above it at ss and 1.24 MHz below it at ff, and the loop bench's
    141 kHz below it at tt (hand runs), so the offset is still up to ten
-   tracking units and its cause is open.
+   tracking units and its cause is open. In the sign-off run of fc4be0c the
+   agree bench's tables missed its DCO by 2.0 MHz at ff, where the model and
+   the transistor loop parted from cycle 19 and the agreement read 20.04 %
+   against at most 20 (19.94 % in a hand run before div32's input stage
+   became the tank's load on its own).
 
 Settling and in-lock runs
 -------------------------
