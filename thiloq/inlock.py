@@ -286,16 +286,8 @@ def run(args):
 
 
 def print_figures(args):
-    """Run the bench and print its figures, a list as one line for each value under its name."""
-    try:
-        result = run(args)
-    except (BenchError, measure.MeasureError) as error:
-        print(f"inlock: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        for item in np.atleast_1d(value):
-            print(f"{name} = {item:.6g}")
-    return 0
+    """Run the bench and print its figures, the duty cycle once for each output."""
+    return settle.print_figures("inlock", run, args)
 
 
 def main(argv=None):

@@ -366,14 +366,16 @@ def run(args):
 
 
 def print_figures(name, run_bench, args):
-    """Run a command bench and print its figures, or say why it stopped and return 1."""
+    """Run a command bench and print its figures, a list as one line for each value under its
+    name, or say why it stopped and return 1."""
     try:
         figures = run_bench(args)
     except (BenchError, measure.MeasureError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
     for figure, value in figures.items():
-        print(f"{figure} = {value:.6g}")
+        for item in np.atleast_1d(value):
+            print(f"{figure} = {item:.6g}")
     return 0
 
 
