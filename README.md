@@ -96,8 +96,10 @@ the three planted faults 18 minutes after it, 82 minutes for all of `.ci/run`
 signoff started the loop 12 minutes into the spec check, behind the dco, agree
 and model runs, and started the dco run at ss and −40 °C last of all, 42 minutes
 in; that run ended the spec check, 7 minutes after the loop. The DCO rows at
-ss and −40 °C now come first among the own rows, which should start that run
-with the other dco runs; no whole run has measured the effect yet. Each fault
+ss and −40 °C now come first among the own rows, but in a second `.ci/run` on a
+clean clone of 3b4f5a7 that run still started 45 minutes into the spec check,
+after every run of the specification's own rows, so the order of the own rows
+does not bring it forward. Each fault
 was caught: the tracking bridge MIMs at a quarter of their area took the
 model's dj to 2.13 to 2.65 ps, the detector's retiming flop on the SR latch's
 complement failed bbpd_early, and a first-order MASH gave 22 logic failures.
@@ -292,7 +294,8 @@ characterisation and the loop.
   take: 61 for the spec check, whose loop started 12 minutes in and whose dco
   run at ss and −40 °C started last and ended it, and 18 for the faults, where
   the tracking-bridge fault runs the model bench with its DCO characterisation at
-  three corners. The cold DCO rows now come first among the own rows; the
+  three corners. Moving the cold DCO rows first among the own rows did not
+  start their run earlier (second run, 3b4f5a7). The
   DCO part's independent runs (the staircase and the two PVT points, the four
   pushing points) could run side by side, and the detector's part could be
   shared with the fault's copy, which changes only the DCO. None of that is
