@@ -1,7 +1,8 @@
 Thiloq DCO range, bank steps and amplitude
 
 * supplies, the core on its own source to read its current
-vcore vdd_core 0 {vdd}
+.param vcore_v={vdd} steal_a=0
+vcore vdd_core 0 {vcore_v}
 vlogic vdd 0 {vdd}
 .csparam supply={vdd}
 
@@ -12,61 +13,61 @@ xtie bias_en vdd_bias 0 sg13g2_tiehi
 xbias vdd_bias 0 bias_en ib_out bias
 vsense_ib ib_out ib dc 0
 x_wire_ib ib 0 cparasitic c=50f
-i_steal ib 0 dc 0
+i_steal ib 0 dc {steal_a}
 
 * codes: each bit is driven by a kit inverter, so its source holds the complement
-.param trk_units=0 step_units=13
-v_pvt4 pvt4_b 0 dc {vdd}
+.param trk_units=0 step_units=13 pvt_set=0 acq_set=0
+v_pvt4 pvt4_b 0 dc {vdd*(1 - floor(pvt_set/16) + 2*floor(pvt_set/32))}
 x_drive_pvt4 pvt4 pvt4_b vdd 0 sg13g2_inv_1
-v_pvt3 pvt3_b 0 dc {vdd}
+v_pvt3 pvt3_b 0 dc {vdd*(1 - floor(pvt_set/8) + 2*floor(pvt_set/16))}
 x_drive_pvt3 pvt3 pvt3_b vdd 0 sg13g2_inv_1
-v_pvt2 pvt2_b 0 dc {vdd}
+v_pvt2 pvt2_b 0 dc {vdd*(1 - floor(pvt_set/4) + 2*floor(pvt_set/8))}
 x_drive_pvt2 pvt2 pvt2_b vdd 0 sg13g2_inv_1
-v_pvt1 pvt1_b 0 dc {vdd}
+v_pvt1 pvt1_b 0 dc {vdd*(1 - floor(pvt_set/2) + 2*floor(pvt_set/4))}
 x_drive_pvt1 pvt1 pvt1_b vdd 0 sg13g2_inv_1
-v_pvt0 pvt0_b 0 dc {vdd}
+v_pvt0 pvt0_b 0 dc {vdd*(1 - floor(pvt_set/1) + 2*floor(pvt_set/2))}
 x_drive_pvt0 pvt0 pvt0_b vdd 0 sg13g2_inv_1
-v_acq4 acq4_b 0 dc {vdd}
+v_acq4 acq4_b 0 dc {vdd*(1 - floor(acq_set/16) + 2*floor(acq_set/32))}
 x_drive_acq4 acq4 acq4_b vdd 0 sg13g2_inv_1
-v_acq3 acq3_b 0 dc {vdd}
+v_acq3 acq3_b 0 dc {vdd*(1 - floor(acq_set/8) + 2*floor(acq_set/16))}
 x_drive_acq3 acq3 acq3_b vdd 0 sg13g2_inv_1
-v_acq2 acq2_b 0 dc {vdd}
+v_acq2 acq2_b 0 dc {vdd*(1 - floor(acq_set/4) + 2*floor(acq_set/8))}
 x_drive_acq2 acq2 acq2_b vdd 0 sg13g2_inv_1
-v_acq1 acq1_b 0 dc {vdd}
+v_acq1 acq1_b 0 dc {vdd*(1 - floor(acq_set/2) + 2*floor(acq_set/4))}
 x_drive_acq1 acq1 acq1_b vdd 0 sg13g2_inv_1
-v_acq0 acq0_b 0 dc {vdd}
+v_acq0 acq0_b 0 dc {vdd*(1 - floor(acq_set/1) + 2*floor(acq_set/2))}
 x_drive_acq0 acq0 acq0_b vdd 0 sg13g2_inv_1
-v_trk0 trk0_b 0 pwl(0 {0 < trk_units ? 0 : vdd} 93n {0 < trk_units ? 0 : vdd} 93.05n {0 < max(trk_units, step_units) ? 0 : vdd} 109n {0 < max(trk_units, step_units) ? 0 : vdd} 109.05n {0 < trk_units ? 0 : vdd})
+v_trk0 trk0_b 0 pwl(0 {0 < trk_units ? 0 : vdd} 21n {0 < trk_units ? 0 : vdd} 21.05n {0 < max(trk_units, step_units) ? 0 : vdd} 37n {0 < max(trk_units, step_units) ? 0 : vdd} 37.05n {0 < trk_units ? 0 : vdd})
 x_drive_trk0 trk0 trk0_b vdd 0 sg13g2_inv_1
-v_trk1 trk1_b 0 pwl(0 {1 < trk_units ? 0 : vdd} 93n {1 < trk_units ? 0 : vdd} 93.05n {1 < max(trk_units, step_units) ? 0 : vdd} 109n {1 < max(trk_units, step_units) ? 0 : vdd} 109.05n {1 < trk_units ? 0 : vdd})
+v_trk1 trk1_b 0 pwl(0 {1 < trk_units ? 0 : vdd} 21n {1 < trk_units ? 0 : vdd} 21.05n {1 < max(trk_units, step_units) ? 0 : vdd} 37n {1 < max(trk_units, step_units) ? 0 : vdd} 37.05n {1 < trk_units ? 0 : vdd})
 x_drive_trk1 trk1 trk1_b vdd 0 sg13g2_inv_1
-v_trk2 trk2_b 0 pwl(0 {2 < trk_units ? 0 : vdd} 93n {2 < trk_units ? 0 : vdd} 93.05n {2 < max(trk_units, step_units) ? 0 : vdd} 109n {2 < max(trk_units, step_units) ? 0 : vdd} 109.05n {2 < trk_units ? 0 : vdd})
+v_trk2 trk2_b 0 pwl(0 {2 < trk_units ? 0 : vdd} 21n {2 < trk_units ? 0 : vdd} 21.05n {2 < max(trk_units, step_units) ? 0 : vdd} 37n {2 < max(trk_units, step_units) ? 0 : vdd} 37.05n {2 < trk_units ? 0 : vdd})
 x_drive_trk2 trk2 trk2_b vdd 0 sg13g2_inv_1
-v_trk3 trk3_b 0 pwl(0 {3 < trk_units ? 0 : vdd} 93n {3 < trk_units ? 0 : vdd} 93.05n {3 < max(trk_units, step_units) ? 0 : vdd} 109n {3 < max(trk_units, step_units) ? 0 : vdd} 109.05n {3 < trk_units ? 0 : vdd})
+v_trk3 trk3_b 0 pwl(0 {3 < trk_units ? 0 : vdd} 21n {3 < trk_units ? 0 : vdd} 21.05n {3 < max(trk_units, step_units) ? 0 : vdd} 37n {3 < max(trk_units, step_units) ? 0 : vdd} 37.05n {3 < trk_units ? 0 : vdd})
 x_drive_trk3 trk3 trk3_b vdd 0 sg13g2_inv_1
-v_trk4 trk4_b 0 pwl(0 {4 < trk_units ? 0 : vdd} 93n {4 < trk_units ? 0 : vdd} 93.05n {4 < max(trk_units, step_units) ? 0 : vdd} 109n {4 < max(trk_units, step_units) ? 0 : vdd} 109.05n {4 < trk_units ? 0 : vdd})
+v_trk4 trk4_b 0 pwl(0 {4 < trk_units ? 0 : vdd} 21n {4 < trk_units ? 0 : vdd} 21.05n {4 < max(trk_units, step_units) ? 0 : vdd} 37n {4 < max(trk_units, step_units) ? 0 : vdd} 37.05n {4 < trk_units ? 0 : vdd})
 x_drive_trk4 trk4 trk4_b vdd 0 sg13g2_inv_1
-v_trk5 trk5_b 0 pwl(0 {5 < trk_units ? 0 : vdd} 93n {5 < trk_units ? 0 : vdd} 93.05n {5 < max(trk_units, step_units) ? 0 : vdd} 109n {5 < max(trk_units, step_units) ? 0 : vdd} 109.05n {5 < trk_units ? 0 : vdd})
+v_trk5 trk5_b 0 pwl(0 {5 < trk_units ? 0 : vdd} 21n {5 < trk_units ? 0 : vdd} 21.05n {5 < max(trk_units, step_units) ? 0 : vdd} 37n {5 < max(trk_units, step_units) ? 0 : vdd} 37.05n {5 < trk_units ? 0 : vdd})
 x_drive_trk5 trk5 trk5_b vdd 0 sg13g2_inv_1
-v_trk6 trk6_b 0 pwl(0 {6 < trk_units ? 0 : vdd} 93n {6 < trk_units ? 0 : vdd} 93.05n {6 < max(trk_units, step_units) ? 0 : vdd} 109n {6 < max(trk_units, step_units) ? 0 : vdd} 109.05n {6 < trk_units ? 0 : vdd})
+v_trk6 trk6_b 0 pwl(0 {6 < trk_units ? 0 : vdd} 21n {6 < trk_units ? 0 : vdd} 21.05n {6 < max(trk_units, step_units) ? 0 : vdd} 37n {6 < max(trk_units, step_units) ? 0 : vdd} 37.05n {6 < trk_units ? 0 : vdd})
 x_drive_trk6 trk6 trk6_b vdd 0 sg13g2_inv_1
-v_trk7 trk7_b 0 pwl(0 {7 < trk_units ? 0 : vdd} 93n {7 < trk_units ? 0 : vdd} 93.05n {7 < max(trk_units, step_units) ? 0 : vdd} 109n {7 < max(trk_units, step_units) ? 0 : vdd} 109.05n {7 < trk_units ? 0 : vdd})
+v_trk7 trk7_b 0 pwl(0 {7 < trk_units ? 0 : vdd} 21n {7 < trk_units ? 0 : vdd} 21.05n {7 < max(trk_units, step_units) ? 0 : vdd} 37n {7 < max(trk_units, step_units) ? 0 : vdd} 37.05n {7 < trk_units ? 0 : vdd})
 x_drive_trk7 trk7 trk7_b vdd 0 sg13g2_inv_1
-v_trk8 trk8_b 0 pwl(0 {8 < trk_units ? 0 : vdd} 93n {8 < trk_units ? 0 : vdd} 93.05n {8 < max(trk_units, step_units) ? 0 : vdd} 109n {8 < max(trk_units, step_units) ? 0 : vdd} 109.05n {8 < trk_units ? 0 : vdd})
+v_trk8 trk8_b 0 pwl(0 {8 < trk_units ? 0 : vdd} 21n {8 < trk_units ? 0 : vdd} 21.05n {8 < max(trk_units, step_units) ? 0 : vdd} 37n {8 < max(trk_units, step_units) ? 0 : vdd} 37.05n {8 < trk_units ? 0 : vdd})
 x_drive_trk8 trk8 trk8_b vdd 0 sg13g2_inv_1
-v_trk9 trk9_b 0 pwl(0 {9 < trk_units ? 0 : vdd} 93n {9 < trk_units ? 0 : vdd} 93.05n {9 < max(trk_units, step_units) ? 0 : vdd} 109n {9 < max(trk_units, step_units) ? 0 : vdd} 109.05n {9 < trk_units ? 0 : vdd})
+v_trk9 trk9_b 0 pwl(0 {9 < trk_units ? 0 : vdd} 21n {9 < trk_units ? 0 : vdd} 21.05n {9 < max(trk_units, step_units) ? 0 : vdd} 37n {9 < max(trk_units, step_units) ? 0 : vdd} 37.05n {9 < trk_units ? 0 : vdd})
 x_drive_trk9 trk9 trk9_b vdd 0 sg13g2_inv_1
-v_trk10 trk10_b 0 pwl(0 {10 < trk_units ? 0 : vdd} 93n {10 < trk_units ? 0 : vdd} 93.05n {10 < max(trk_units, step_units) ? 0 : vdd} 109n {10 < max(trk_units, step_units) ? 0 : vdd} 109.05n {10 < trk_units ? 0 : vdd})
+v_trk10 trk10_b 0 pwl(0 {10 < trk_units ? 0 : vdd} 21n {10 < trk_units ? 0 : vdd} 21.05n {10 < max(trk_units, step_units) ? 0 : vdd} 37n {10 < max(trk_units, step_units) ? 0 : vdd} 37.05n {10 < trk_units ? 0 : vdd})
 x_drive_trk10 trk10 trk10_b vdd 0 sg13g2_inv_1
-v_trk11 trk11_b 0 pwl(0 {11 < trk_units ? 0 : vdd} 93n {11 < trk_units ? 0 : vdd} 93.05n {11 < max(trk_units, step_units) ? 0 : vdd} 109n {11 < max(trk_units, step_units) ? 0 : vdd} 109.05n {11 < trk_units ? 0 : vdd})
+v_trk11 trk11_b 0 pwl(0 {11 < trk_units ? 0 : vdd} 21n {11 < trk_units ? 0 : vdd} 21.05n {11 < max(trk_units, step_units) ? 0 : vdd} 37n {11 < max(trk_units, step_units) ? 0 : vdd} 37.05n {11 < trk_units ? 0 : vdd})
 x_drive_trk11 trk11 trk11_b vdd 0 sg13g2_inv_1
-v_trk12 trk12_b 0 pwl(0 {12 < trk_units ? 0 : vdd} 93n {12 < trk_units ? 0 : vdd} 93.05n {12 < max(trk_units, step_units) ? 0 : vdd} 109n {12 < max(trk_units, step_units) ? 0 : vdd} 109.05n {12 < trk_units ? 0 : vdd})
+v_trk12 trk12_b 0 pwl(0 {12 < trk_units ? 0 : vdd} 21n {12 < trk_units ? 0 : vdd} 21.05n {12 < max(trk_units, step_units) ? 0 : vdd} 37n {12 < max(trk_units, step_units) ? 0 : vdd} 37.05n {12 < trk_units ? 0 : vdd})
 x_drive_trk12 trk12 trk12_b vdd 0 sg13g2_inv_1
-v_trk13 trk13_b 0 pwl(0 {13 < trk_units ? 0 : vdd} 93n {13 < trk_units ? 0 : vdd} 93.05n {13 < max(trk_units, step_units) ? 0 : vdd} 109n {13 < max(trk_units, step_units) ? 0 : vdd} 109.05n {13 < trk_units ? 0 : vdd})
+v_trk13 trk13_b 0 pwl(0 {13 < trk_units ? 0 : vdd} 21n {13 < trk_units ? 0 : vdd} 21.05n {13 < max(trk_units, step_units) ? 0 : vdd} 37n {13 < max(trk_units, step_units) ? 0 : vdd} 37.05n {13 < trk_units ? 0 : vdd})
 x_drive_trk13 trk13 trk13_b vdd 0 sg13g2_inv_1
-v_trk14 trk14_b 0 pwl(0 {14 < trk_units ? 0 : vdd} 93n {14 < trk_units ? 0 : vdd} 93.05n {14 < max(trk_units, step_units) ? 0 : vdd} 109n {14 < max(trk_units, step_units) ? 0 : vdd} 109.05n {14 < trk_units ? 0 : vdd})
+v_trk14 trk14_b 0 pwl(0 {14 < trk_units ? 0 : vdd} 21n {14 < trk_units ? 0 : vdd} 21.05n {14 < max(trk_units, step_units) ? 0 : vdd} 37n {14 < max(trk_units, step_units) ? 0 : vdd} 37.05n {14 < trk_units ? 0 : vdd})
 x_drive_trk14 trk14 trk14_b vdd 0 sg13g2_inv_1
-v_trk15 trk15_b 0 pwl(0 {15 < trk_units ? 0 : vdd} 93n {15 < trk_units ? 0 : vdd} 93.05n {15 < max(trk_units, step_units) ? 0 : vdd} 109n {15 < max(trk_units, step_units) ? 0 : vdd} 109.05n {15 < trk_units ? 0 : vdd})
+v_trk15 trk15_b 0 pwl(0 {15 < trk_units ? 0 : vdd} 21n {15 < trk_units ? 0 : vdd} 21.05n {15 < max(trk_units, step_units) ? 0 : vdd} 37n {15 < max(trk_units, step_units) ? 0 : vdd} 37.05n {15 < trk_units ? 0 : vdd})
 x_drive_trk15 trk15 trk15_b vdd 0 sg13g2_inv_1
 
 * 125 MHz tracking clock through a kit inverter, first rising edge at 1 ns
@@ -109,8 +110,17 @@ xload vdd 0 tank_p tank_n tank_load
 * admittance probe for the .ac runs, open in the transients
 i_probe tank_n tank_p dc 0 ac 1
 
-* start-up kick
-.ic v(tank_p)={vdd/2+0.002} v(tank_n)={vdd/2-0.002}
+* Start. The runs that read a frequency start with the tank at its common mode in
+* oscillation, found by a 6 ns run from 0.57 vdd at the same codes and supply, and a 20 mA,
+* 120 ps kick across it, as the characterisation does: the AC-coupled gates and plates then
+* start near their working point. In 100 ns hand runs of the characterisation's deck at tt,
+* 16 ns after such a start the frequency was 0.07 MHz below its value at 85 ns and the supply
+* pushing read -30.9 MHz/V (-30.7 at 85 ns), where a start from the quiescent common mode was
+* still 1.9 MHz high and read -5.4 MHz/V (-28.8 at 85 ns). The start-up runs (lowest
+* frequency, amplitude at 80 % tail) start at rest with 2 mV.
+.param cm_start={0.57*vdd} cm_split=0 kick_a=20m
+.ic v(tank_p)={cm_start+cm_split} v(tank_n)={cm_start-cm_split}
+i_start tank_n tank_p pulse(0 {kick_a} 20p 10p 10p 120p 1)
 
 .control
 let omega = 2*pi*2e9
@@ -118,19 +128,27 @@ let cap_pvt_bit = vector(5)
 let cap_acq_bit = vector(5)
 
 * Every bank out, then 13 tracking units in for two clk125 periods and out again, in one
-* run. The NMOS gates' coupling network settles with about 20 ns after the kick and drags the
-* frequency by 2 MHz, so the windows start after 88 ns. Each spans one clk125 period, and the
-* unit comes from the middle window against the mean of the outer two, so the residual drift
-* drops out.
-tran 8p 128n 0 8p
+* run from the common mode in oscillation. Each window spans one clk125 period from 16.5 ns,
+* and the unit comes from the middle window against the mean of the outer two, so the
+* residual drift drops out.
+tran 8p 6n 0 8p
+let cm_now = (v(tank_p) + v(tank_n))/2
+meas tran cm_run avg cm_now from=3.8n to=5.95n
+set run = $curplot
+setplot const
+let cm_osc = {$run}.cm_run
+destroy $run
+alterparam cm_start=$&cm_osc
+reset
+tran 8p 56n 0 8p
 let diff = v(tank_p) - v(tank_n)
-meas tran a_first when diff=0 rise=1 td=88.5n
-meas tran a_last when diff=0 rise=15 td=88.5n
-meas tran b_first when diff=0 rise=1 td=104.5n
-meas tran b_last when diff=0 rise=15 td=104.5n
-meas tran c_first when diff=0 rise=1 td=120.5n
-meas tran c_last when diff=0 rise=15 td=120.5n
-meas tran i_run avg i(vcore) from=88.5n to=96.5n
+meas tran a_first when diff=0 rise=1 td=16.5n
+meas tran a_last when diff=0 rise=15 td=16.5n
+meas tran b_first when diff=0 rise=1 td=32.5n
+meas tran b_last when diff=0 rise=15 td=32.5n
+meas tran c_first when diff=0 rise=1 td=48.5n
+meas tran c_last when diff=0 rise=15 td=48.5n
+meas tran i_run avg i(vcore) from=16.5n to=24.5n
 let f_before = 14/(a_last - a_first)
 let f_in = 14/(b_last - b_first)
 let f_after = 14/(c_last - c_first)
@@ -165,8 +183,12 @@ foreach bank pvt acq
 end
 let cap_in = cap_out + 5*mean(cap_pvt_bit) + 5*mean(cap_acq_bit)
 
-* lowest frequency, every bank in
+* lowest frequency, every bank in, from rest
 alterparam trk_units=16
+let cm_rest = supply/2
+alterparam cm_start=$&cm_rest
+alterparam cm_split=0.002
+alterparam kick_a=0
 reset
 foreach i 4 3 2 1 0
   alter v_pvt$i dc = 0
@@ -274,26 +296,8 @@ let trk_step = f_centre - 1/(2*pi*sqrt(l_eff*(c_centre + trk_unit)))
 
 * Pushing at the centre codes, tracking 8: the core's supply 30 mV either side, then the
 * reference current 10 % either side, read as the change of the core's mean current. Each run
-* starts from its own operating point, because part of the answer to a supply step settles
-* slowly (doc/failures.rst), and the windows start at 88 ns, as for the tracking unit,
-* because a supply or tail step moves the gate coupling's settling too.
-alterparam trk_units=8
-reset
-foreach i 4 3 2 1 0
-  let weight = 2^$i
-  let bit = floor(pvt_code/weight) - 2*floor(pvt_code/(2*weight))
-  if bit > 0
-    alter v_pvt$i dc = 0
-  else
-    alter v_pvt$i dc = $&supply
-  end
-  let bit = floor(acq_code/weight) - 2*floor(acq_code/(2*weight))
-  if bit > 0
-    alter v_acq$i dc = 0
-  else
-    alter v_acq$i dc = $&supply
-  end
-end
+* has its own start run for its common mode in oscillation and its own operating point,
+* because a supply or tail step moves the gates' and plates' working point too.
 let push_f = vector(5)
 let push_i = vector(5)
 let push_steal = 0*vector(5)
@@ -302,19 +306,36 @@ let push_steal[3] = -0.1*i_ref
 let push_steal[4] = 0.1*i_ref
 let push_supply[1] = 0.03
 let push_supply[2] = -0.03
+alterparam trk_units=8
+alterparam pvt_set=$&pvt_code
+alterparam acq_set=$&acq_code
+alterparam cm_split=0
+alterparam kick_a=20m
 let n = 0
 while n < 5
   let supply_now = supply + push_supply[n]
   let steal = push_steal[n]
-  alter vcore dc = $&supply_now
-  alter i_steal dc = $&steal
-  tran 8p 98n 0 8p
+  let cm_guess = 0.57*supply_now
+  alterparam vcore_v=$&supply_now
+  alterparam steal_a=$&steal
+  alterparam cm_start=$&cm_guess
+  reset
+  tran 8p 6n 0 8p
+  let cm_now = (v(tank_p) + v(tank_n))/2
+  meas tran cm_run avg cm_now from=3.8n to=5.95n
+  set run = $curplot
+  setplot const
+  let cm_osc = {$run}.cm_run
+  destroy $run
+  alterparam cm_start=$&cm_osc
+  reset
+  tran 8p 25n 0 8p
   let diff = v(tank_p) - v(tank_n)
-  meas tran t_first when diff=0 rise=1 td=88.5n
-  meas tran t_last when diff=0 rise=15 td=88.5n
-  meas tran i_run avg i(vcore) from=88.5n to=96.5n
-  meas tran v_tail_run avg v(xdut.tail) from=88.5n to=96.5n
-  meas tran v_nbias_run avg v(xdut.nbias) from=88.5n to=96.5n
+  meas tran t_first when diff=0 rise=1 td=16.5n
+  meas tran t_last when diff=0 rise=15 td=16.5n
+  meas tran i_run avg i(vcore) from=16.5n to=24.5n
+  meas tran v_tail_run avg v(xdut.tail) from=16.5n to=24.5n
+  meas tran v_nbias_run avg v(xdut.nbias) from=16.5n to=24.5n
   let f_run = 14/(t_last - t_first)
   set run = $curplot
   setplot const
@@ -327,8 +348,9 @@ while n < 5
   destroy $run
   let n = n + 1
 end
-alter vcore dc = $&supply
-alter i_steal dc = 0
+alterparam vcore_v=$&supply
+alterparam steal_a=0
+reset
 let supply_push = (push_f[1] - push_f[2])/0.06
 let tail_push = (push_f[4] - push_f[3])/(push_i[4] - push_i[3])
 

@@ -66,7 +66,9 @@ First review
      - Serious
      - The loop and agree runs start in the track fast gear and run 60
        reference cycles. The tracking flops are compact true-single-phase
-       flops. The settle run lasts 5 µs.
+       flops. The settle run lasts 3.2 µs: in the 5 µs runs of the sign-off
+       run of 3b4f5a7 every corner stayed within 2.5 ps of zero from 1.8 µs
+       on.
      - A 300 ns slice was timed first and the loop bench's CPU time at tt is
        recorded in the README (run). The agree bench starts the whole loop in
        the track fast gear 16 ps off and runs 24 cycles at every corner (run).
@@ -210,7 +212,8 @@ outside the sign-off; "run" in the last column means a sign-off run covers it.
      - The unit is set by MIM ratios (two 4.5 fF MIMs and a 3.3 fF bridge, the
        plates biased through 100 kΩ so that the resistor corner barely moves
        it), every flop node gets an initial condition, and the unit is read in
-       one run 88 ns after the kick, 13 cells in and out again.
+       one run that starts at the tank's common mode in oscillation, from
+       16.5 ns on, 13 cells in and out again.
      - The unit as a row between 100 and 137.5 kHz at tt, ss, ff and at ss,
        −40 °C, 1.14 V (run), and at the four crossings of ``make crossings``
        (outside CI).

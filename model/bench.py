@@ -1,6 +1,9 @@
 """Model figures of one corner, both modes, as `name = number` lines: python3 -m model.bench PARAMS.json"""
 
 import argparse
+import contextlib
+import io
+import multiprocessing
 import sys
 import time
 
@@ -58,6 +61,85 @@ def summarise_cold_starts(starts, cycles=COLD_START_CYCLES):
     }
 
 
+def run_mode(corner, args, dither, suffix):
+    """The figures of one mode, printed; returns 1 if a run failed."""
+    mode = "dither" if dither else "integer tracking"
+    try:
+        fractions, rows = runs.dj_sweep(corner, dither, points=args.sweep_points, cycles=2048)
+        dj = [row["dj_s"] for row in rows]
+        worst_dj, worst_at = metrics.worst(dj)
+        bandwidth = [row["bandwidth_hz"] for row in rows]
+        print(f"Noiseless model runs in lock, {mode}, {len(fractions)} target fractions of a tracking unit:")
+        figure(f"dj{suffix}_pp_ps", worst_dj * 1e12)
+        figure(f"dj{suffix}_worst_fraction", fractions[worst_at])
+        figure(f"bw{suffix}_mhz", max(bandwidth) / 1e6)
+        figure(f"bw{suffix}_min_mhz", min(bandwidth) / 1e6)
+
+        jitter = [runs.jitter_run(corner, dither, args.jitter_cycles, seed=args.seed + index, fraction=fraction)
+                  for index, fraction in enumerate((0.3125, 0.5625))]
+        print(f"Noisy model runs in lock, {mode}: reference crystal noise and DCO noise, the DCO's "
+              "random part an estimate from the ISF and .noise")
+        figure(f"jitter{suffix}_rms_ps", max(row["jitter_s"] for row in jitter) * 1e12)
+        figure(f"bw{suffix}_noisy_mhz", max(row["bandwidth_hz"] for row in jitter) / 1e6)
+        figure(f"sigma{suffix}_noisy_ps", max(row["sigma_s"] for row in jitter) * 1e12)
+
+        # Shares of the first run: deterministic part in the band, reference alone, DCO alone
+        shares = {
+            "dj_inband": dict(reference=False, dco=False),
+            "ref_only": dict(reference=True, dco=False),
+            "dco_only": dict(reference=False, dco=True),
+        }
+        for name, setting in shares.items():
+            row = runs.jitter_run(corner, dither, args.jitter_cycles, seed=args.seed, fraction=0.3125, **setting)
+            figure(f"jitter{suffix}_{name}_rms_ps", row["jitter_s"] * 1e12)
+            if name == "dco_only":
+                figure(f"bw{suffix}_dco_only_mhz", row["bandwidth_hz"] / 1e6)
+
+        starts = cold_starts(corner, dither, args.cold_starts, seed_base=args.seed)
+        summary = summarise_cold_starts(starts)
+        print(f"Model cold starts, {mode}, {len(starts)} targets across one PVT step, noisy, "
+              "detector offset drawn from its spread:")
+        figure(f"lock{suffix}_us", summary["lock_s"] * 1e6)
+        figure(f"lock{suffix}_failed", summary["failed"])
+        figure(f"startup{suffix}_us", summary["startup_s"] * 1e6)
+        for name in GEAR_NAMES:
+            figure(f"gear_{name}{suffix}_us", summary["gear_s"][name] * 1e6)
+        figure(f"handover{suffix}_ps", summary["handover_s"] * 1e12)
+        figure(f"reentries{suffix}", summary["reentries"])
+    except (runs.RunError, metrics.MetricError, plant.PlantError) as error:
+        print(f"model bench, {mode}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+# The two modes share nothing, so they run in two processes and print in order.
+_JOB = {}
+
+
+def _mode_report(index):
+    started = time.process_time()
+    dither, suffix = MODES[index]
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        failed = run_mode(_JOB["corner"], _JOB["args"], dither, suffix)
+    return out.getvalue(), err.getvalue(), failed, time.process_time() - started
+
+
+def run_modes(corner, args):
+    """Both modes' printed figures, in order; returns the number of modes that failed and their CPU time."""
+    _JOB.update(corner=corner, args=args)
+    with multiprocessing.get_context("fork").Pool(len(MODES)) as pool:
+        reports = pool.map(_mode_report, range(len(MODES)))
+    failures, cpu = 0, 0.0
+    for out, err, failed, seconds in reports:
+        sys.stdout.write(out)
+        sys.stderr.write(err)
+        sys.stdout.flush()
+        failures += failed
+        cpu += seconds
+    return failures, cpu
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.bench", description=__doc__)
     parser.add_argument("parameters", help="block parameters file of one corner (JSON)")
@@ -81,56 +163,9 @@ def main(argv=None):
     figure("dco_l_1mhz_dbc_hz", float(noise.dco_total_dbc_hz(corner, 1e6)))
     print("The DCO phase noise above is an estimate from the ISF and .noise, not a simulation of it.")
 
-    failures = 0
-    for dither, suffix in MODES:
-        mode = "dither" if dither else "integer tracking"
-        try:
-            fractions, rows = runs.dj_sweep(corner, dither, points=args.sweep_points, cycles=2048)
-            dj = [row["dj_s"] for row in rows]
-            worst_dj, worst_at = metrics.worst(dj)
-            bandwidth = [row["bandwidth_hz"] for row in rows]
-            print(f"Noiseless model runs in lock, {mode}, {len(fractions)} target fractions of a tracking unit:")
-            figure(f"dj{suffix}_pp_ps", worst_dj * 1e12)
-            figure(f"dj{suffix}_worst_fraction", fractions[worst_at])
-            figure(f"bw{suffix}_mhz", max(bandwidth) / 1e6)
-            figure(f"bw{suffix}_min_mhz", min(bandwidth) / 1e6)
+    failures, mode_cpu = run_modes(corner, args)
 
-            jitter = [runs.jitter_run(corner, dither, args.jitter_cycles, seed=args.seed + index, fraction=fraction)
-                      for index, fraction in enumerate((0.3125, 0.5625))]
-            print(f"Noisy model runs in lock, {mode}: reference crystal noise and DCO noise, the DCO's "
-                  "random part an estimate from the ISF and .noise")
-            figure(f"jitter{suffix}_rms_ps", max(row["jitter_s"] for row in jitter) * 1e12)
-            figure(f"bw{suffix}_noisy_mhz", max(row["bandwidth_hz"] for row in jitter) / 1e6)
-            figure(f"sigma{suffix}_noisy_ps", max(row["sigma_s"] for row in jitter) * 1e12)
-
-            # Shares of the first run: deterministic part in the band, reference alone, DCO alone
-            shares = {
-                "dj_inband": dict(reference=False, dco=False),
-                "ref_only": dict(reference=True, dco=False),
-                "dco_only": dict(reference=False, dco=True),
-            }
-            for name, setting in shares.items():
-                row = runs.jitter_run(corner, dither, args.jitter_cycles, seed=args.seed, fraction=0.3125, **setting)
-                figure(f"jitter{suffix}_{name}_rms_ps", row["jitter_s"] * 1e12)
-                if name == "dco_only":
-                    figure(f"bw{suffix}_dco_only_mhz", row["bandwidth_hz"] / 1e6)
-
-            starts = cold_starts(corner, dither, args.cold_starts, seed_base=args.seed)
-            summary = summarise_cold_starts(starts)
-            print(f"Model cold starts, {mode}, {len(starts)} targets across one PVT step, noisy, "
-                  "detector offset drawn from its spread:")
-            figure(f"lock{suffix}_us", summary["lock_s"] * 1e6)
-            figure(f"lock{suffix}_failed", summary["failed"])
-            figure(f"startup{suffix}_us", summary["startup_s"] * 1e6)
-            for name in GEAR_NAMES:
-                figure(f"gear_{name}{suffix}_us", summary["gear_s"][name] * 1e6)
-            figure(f"handover{suffix}_ps", summary["handover_s"] * 1e12)
-            figure(f"reentries{suffix}", summary["reentries"])
-        except (runs.RunError, metrics.MetricError, plant.PlantError) as error:
-            print(f"model bench, {mode}: {error}", file=sys.stderr)
-            failures += 1
-
-    figure("model_cpu_s", time.process_time() - started)
+    figure("model_cpu_s", time.process_time() - started + mode_cpu)
     return 1 if failures else 0
 
 

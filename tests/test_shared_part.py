@@ -131,3 +131,42 @@ def test_noise_without_the_dco_part_fails(tmp_path, monkeypatch):
         monkeypatch.setenv(name, value)
     with pytest.raises(characterise.CharacteriseError):
         characterise.characterise(["noise"], space_with(tmp_path / "a"))
+
+
+USING = """* cells
+.subckt top a b
+x1 a mid 0 rppd w=1u l=1u
+x2 mid
++ b leaf w=1u
+r1 a b 1k
+.ends top
+.subckt leaf a b
+c1 a b 1p
+.ends leaf
+.subckt other a b
+c1 a b 3p
+.ends other
+"""
+
+
+def test_a_part_keyed_on_its_cells_ignores_the_others(tmp_path):
+    cache = tmp_path / "cache"
+    run = Counter({"x": 1})
+    characterise.shared_part(space_with(tmp_path / "a", netlist_text=USING), "bbpd", {}, run, cache, cells=["top"])
+    characterise.shared_part(space_with(tmp_path / "b", netlist_text=USING.replace("3p", "4p")), "bbpd", {}, run,
+                             cache, cells=["top"])
+    assert run.calls == 1
+    # a cell that top reaches through an instance whose name is on a continuation line
+    characterise.shared_part(space_with(tmp_path / "c", netlist_text=USING.replace("1p", "2p")), "bbpd", {}, run,
+                             cache, cells=["top"])
+    assert run.calls == 2
+
+
+def test_used_blocks_follow_instances_and_fail_on_a_missing_cell():
+    blocks = characterise.subckt_blocks(USING)
+    names = [characterise.block_name(block) for block in characterise.used_blocks(blocks, ["top"])]
+    assert names == ["leaf", "top"]
+    kit = [characterise.block_name(block) for block in characterise.used_blocks(blocks, ["leaf"], ["other", "absent"])]
+    assert kit == ["leaf", "other"]
+    with pytest.raises(characterise.CharacteriseError, match="no subcircuit refbuf"):
+        characterise.used_blocks(blocks, ["top", "refbuf"])

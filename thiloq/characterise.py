@@ -236,8 +236,13 @@ def dco_part(space):
     base = cm.estimated_pvt(first["f_hz"], START_CODES["pvt"], c_pvt, COIL_H)
     acq = START_CODES["acq"]
     log(f"staircase and fit runs at pvt {base} and {FIT_SPAN} codes either side")
-    stair = staircase(space, base, acq, common_mode)
-    near = {pvt: fixed_point(space, f"dco_pvt{pvt}", pvt, acq, 0, common_mode) for pvt in (base - FIT_SPAN, base + FIT_SPAN)}
+    # The staircase and the two fit runs share nothing, so they run side by side.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        stair_run = pool.submit(staircase, space, base, acq, common_mode)
+        near_runs = {pvt: pool.submit(fixed_point, space, f"dco_pvt{pvt}", pvt, acq, 0, common_mode)
+                     for pvt in (base - FIT_SPAN, base + FIT_SPAN)}
+        stair = stair_run.result()
+        near = {pvt: run.result() for pvt, run in near_runs.items()}
     points = [(c_pvt[base] + c_acq[acq], 0, stair[0])]
     points += [(c_pvt[pvt] + c_acq[acq], 0, run["f_hz"]) for pvt, run in near.items()]
     tank = cm.tank_fit(points, stair)
@@ -277,12 +282,17 @@ def dco_part(space):
             f"{(measured - table) / 1e3:+.0f} kHz")
 
     codes = (centre["pvt"], centre["acq"], centre["trk"])
-    supply = [fixed_point(space, f"dco_supply_{label}", *codes, common_mode + SUPPLY_COMMON_MODE * step,
-                          vcore=vdd + step, stop=PUSH_STOP, window=PUSH_WINDOW)
-              for label, step in (("low", -SUPPLY_STEP), ("high", SUPPLY_STEP))]
-    tail = [fixed_point(space, f"dco_tail_{label}", *codes, common_mode + TAIL_COMMON_MODE * step,
-                        ibias=IBIAS * (1 + step), stop=PUSH_STOP, window=PUSH_WINDOW)
-            for label, step in (("low", -TAIL_STEP), ("high", TAIL_STEP))]
+    # the four pushing runs, side by side
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        supply = [pool.submit(fixed_point, space, f"dco_supply_{label}", *codes,
+                              common_mode + SUPPLY_COMMON_MODE * step, vcore=vdd + step, stop=PUSH_STOP,
+                              window=PUSH_WINDOW)
+                  for label, step in (("low", -SUPPLY_STEP), ("high", SUPPLY_STEP))]
+        tail = [pool.submit(fixed_point, space, f"dco_tail_{label}", *codes, common_mode + TAIL_COMMON_MODE * step,
+                            ibias=IBIAS * (1 + step), stop=PUSH_STOP, window=PUSH_WINDOW)
+                for label, step in (("low", -TAIL_STEP), ("high", TAIL_STEP))]
+        supply = [run.result() for run in supply]
+        tail = [run.result() for run in tail]
     dco.update({
         "fit": fit,
         "centre": centre,
@@ -354,6 +364,8 @@ def mismatch_header(space, seed):
 
 
 BBPD_KIT_CELLS = ["sg13g2_inv_1", "sg13g2_buf_2"]
+# every subcircuit that the detector's deck instantiates, for the shared part's key
+BBPD_CELLS = ["refbuf", "bbpd", "wires"]
 
 
 def bbpd_offset(space, name, header, centre, span, ends, kit_cells=None):
@@ -611,7 +623,9 @@ def corner_fields():
 # The settle, inlock, agree and model benches each need the DCO and divider parts at their
 # corner. The first bench to reach a part runs it and leaves the result here; the others
 # take it, waiting while it runs. The key holds everything that the result depends on, so
-# a changed netlist, corner, deck or measure runs the part again.
+# a changed netlist, corner, deck or measure runs the part again. The detector's part is
+# keyed on the cells that its deck uses alone, so a copy of the build whose DCO core alone
+# differs takes it too.
 CACHE = ROOT / "build" / "char_cache"
 CACHE_SOURCES = ("benches/char", "benches/tank_load.sp", "thiloq/characterise.py",
                  "thiloq/char_measure.py", "thiloq/spice_runs.py")
@@ -625,10 +639,48 @@ def subckt_blocks(text):
     return sorted({"\n".join(" ".join(line.split()) for line in block.splitlines()) for block in blocks})
 
 
-def part_key(space, part, inputs):
+def block_name(block):
+    return block.split(None, 2)[1].lower()
+
+
+def used_blocks(blocks, cells, kit_cells=()):
+    """The subcircuits that cells instantiate, directly or through others, cells included.
+
+    A name that no block defines (a kit device or model) adds nothing. A cell that the
+    netlist lacks fails, so that a renamed cell cannot leave a stale part in use; kit cells
+    count when the netlist holds them and otherwise come from the kit's own library.
+    """
+    by_name = {block_name(block): block for block in blocks}
+    missing = sorted({cell.lower() for cell in cells} - set(by_name))
+    if missing:
+        raise CharacteriseError(f"the netlist defines no subcircuit {', '.join(missing)}")
+    used = set()
+    queue = [cell.lower() for cell in cells] + [cell.lower() for cell in kit_cells if cell.lower() in by_name]
+    while queue:
+        name = queue.pop()
+        if name in used:
+            continue
+        used.add(name)
+        lines = []
+        for line in by_name[name].splitlines()[1:]:
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line.split(";")[0])
+        for line in lines:
+            words = [word for word in line.split() if "=" not in word]
+            if words and words[0][0] in "xX" and words[-1].lower() in by_name:
+                queue.append(words[-1].lower())
+    return [block for block in blocks if block_name(block) in used]
+
+
+def part_key(space, part, inputs, cells=None, kit_cells=()):
+    """Key of a part: every subcircuit of the netlist, or those that cells and kit_cells use."""
+    blocks = subckt_blocks(space.netlist.read_text())
+    if cells is not None:
+        blocks = used_blocks(blocks, cells, kit_cells)
     digest = hashlib.sha256()
-    for item in (part, json.dumps(inputs, sort_keys=True), space.header.read_text(), str(space.vdd),
-                 *subckt_blocks(space.netlist.read_text())):
+    for item in (part, json.dumps(inputs, sort_keys=True), space.header.read_text(), str(space.vdd), *blocks):
         digest.update(item.encode())
         digest.update(b"\0")
     for name in CACHE_SOURCES:
@@ -641,14 +693,16 @@ def part_key(space, part, inputs):
     return digest.hexdigest()[:32]
 
 
-def shared_part(space, part, inputs, run, cache=None):
+def shared_part(space, part, inputs, run, cache=None, cells=None, kit_cells=()):
     """A part's result, run here or taken from a bench that ran it with the same key.
 
-    Both ways return it as read back from JSON, so every bench sees the same values.
+    Both ways return it as read back from JSON, so every bench sees the same values. cells
+    names the subcircuits that the part's decks instantiate, when it uses only some, and
+    kit_cells the standard cells that they take from the netlist or else from the kit.
     """
     cache = CACHE if cache is None else cache
     cache.mkdir(parents=True, exist_ok=True)
-    key = part_key(space, part, inputs)
+    key = part_key(space, part, inputs, cells, kit_cells)
     result_path = cache / f"{part}_{key}.json"
     with open(cache / f"{part}_{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
@@ -671,7 +725,8 @@ def characterise(parts, space):
     params = {"schema": 1, **corner_fields(), "source": "schematic", "max_step_s": MAX_STEP}
     with ThreadPoolExecutor(max_workers=1) as beside:
         # The detector's part shares nothing with the others, so it runs beside them.
-        bbpd = beside.submit(bbpd_part, space) if "bbpd" in parts else None
+        bbpd = beside.submit(shared_part, space, "bbpd", {}, lambda: bbpd_part(space),
+                             cells=BBPD_CELLS, kit_cells=BBPD_KIT_CELLS) if "bbpd" in parts else None
         characterise_tank(parts, space, params)
         if "noise" in parts:
             if "dco" not in params:

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -78,7 +79,11 @@ class Workspace:
                 raise SimulationError(f"standard cell {name} is neither in the netlist nor in {library}")
             blocks.append(match.group(0))
         path = self.folder / ("kit_" + "_".join(wanted) + ".spice")
-        path.write_text("\n\n".join(blocks) + "\n")
+        # Decks run side by side ask for the same file: each writes its own copy and moves it
+        # into place, so that no run reads a file half written.
+        partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+        partial.write_text("\n\n".join(blocks) + "\n")
+        os.replace(partial, path)
         return f".include {path}"
 
     def render(self, template, **fields):

@@ -203,24 +203,29 @@ run that ends in `SIGNOFF OPEN` has every miss on the pending list, and
 
 | Bench | Deck or command | What it runs | Corners |
 |---|---|---|---|
-| `dco` | `benches/dco.sp` | The bias block feeding the core, the tank loaded by `benches/tank_load.sp` (the wire cell, div32's input stage and clkbuf with its sampling switches, the same include as the characterisation's fixture); one run with every bank out and 13 tracking units switched in and out after 88 ns, every bank in, the tail at 80 %, a single-frequency .ac of each bank bit and of the start-up gain, supply and tail pushing at the codes nearest 2 GHz, each from its own operating point, and the replica mirror's saturation margin | tt, ss, ff, and ss at −40 °C |
+| `dco` | `benches/dco.sp` | The bias block feeding the core, the tank loaded by `benches/tank_load.sp` (the wire cell, div32's input stage and clkbuf with its sampling switches, the same include as the characterisation's fixture); one run with every bank out and 13 tracking units switched in and out, read from 16.5 ns, every bank in, the tail at 80 %, a single-frequency .ac of each bank bit and of the start-up gain, supply and tail pushing at the codes nearest 2 GHz, each from its own operating point; the frequency runs start at the tank's common mode in oscillation, found by a 6 ns start run, with a 20 mA kick, and the replica mirror's saturation margin | tt, ss, ff, and ss at −40 °C |
 | `div` | `benches/div.sp` | Ratio with a 2.4 GHz input and edge order after a reset released at four phases, driven at 0.25 V a side through rppd, with the wire cell and the detector, refbuf and tracking clock buffer as loads | tt, ss, ff |
 | `bias` | `benches/bias.sp` | Supply ramp of 100 ns into the DCO's tail reference branch with `tail_fast` high, then the operating point and .noise with `tail_fast` low, and a second bias held off | tt, ss, ff, each at −40 and 125 °C and 1.14 and 1.26 V |
 | `clkbuf` | `benches/clkbuf.sp` | Duty cycle of each output into a 150 fF sampling switch at 0.25 V a side through rppd, each edge in its own vector, and 30 mismatch samples | tt, ss, ff |
 | `bbpd` | `benches/bbpd.sp` | `div` through div32's output cell (`buf_2`) and the wire cell, the reference through refbuf from the loop's 200 ps source and rppd, with the loop's options; the switching point by bisection, printed, and the decision for div 5 ps early and late | tt, ss, ff |
 | `tail` | `benches/tail.sp` | Bias and core from the enable, with the tank held at its common mode by sources: an operating point with `tail_fast` low for the settled tail, then the transient through the release of `tail_fast` after 127 reference cycles; the tail current against time, and its error when the PVT search's first count begins | tt, ss, ff, each at −40 and 125 °C and 1.14 and 1.26 V |
 | `model` | `thiloq.characterise`, then `model.bench` | Bank tables at the fixed 8 ps step, pushing, divider delays, the detector's offset with 30 mismatch samples, the ISF and noise sources, then the model in both modes | tt, ss, ff |
-| `settle` | `benches/settle.sp`, `thiloq/settle.py` | The DCO and divider characterised, the Verilog-A phase-domain DCO and the XSPICE divider fitted to them, and 5 µs with transistor refbuf and bbpd and the controller in the dither gear, from 45 ps off | tt, ss, ff |
+| `settle` | `benches/settle.sp`, `thiloq/settle.py` | The DCO and divider characterised, the Verilog-A phase-domain DCO and the XSPICE divider fitted to them, and 3.2 µs with transistor refbuf and bbpd and the controller in the dither gear, from 45 ps off | tt, ss, ff |
 | `inlock` | `benches/loop.sp` as a template, `thiloq/inlock.py` | The same characterisation, presets and bias point for 2.000 GHz at the corner, then the whole transistor loop in the track fast gear with a 5 ps error for ten reference cycles; the duty cycle at the sampling switches from the transistor DCO's own waveform, and the free-running frequency before the release against the bank tables | tt, ss, ff |
 | `agree` | `benches/loop.sp` as a template, `thiloq/agree.py` | The DCO, divider and detector characterised, then the whole transistor loop and the model from the same preset codes in the track fast gear, 16 ps off, for 24 reference cycles; `error_pct` is the largest gap between the two phase-error sequences as a share of the start error | tt, ss, ff |
 | `logic` | `thiloq/logic.py` | The controller's RTL in Icarus and in Verilator under cocotb, closed around the model's DCO, divider and detector: cold starts in both modes, the three no_band cases, loss of lock and relock, a half-unit step, a tracking limit, an 18-cycle square wave on `early`, gear shifts, register writes while running, the slot-by-slot comparison with the port, the integer kick's slots, and the reset test in Icarus | none (RTL) |
-| `loop` | `benches/loop.sp` | The whole transistor loop with the controller through d_cosim, from preset codes in the track fast gear, 50 reference cycles | tt |
+| `loop` | `benches/loop.sp` | The whole transistor loop with the controller through d_cosim, from preset codes in the track fast gear, 40 reference cycles | tt |
 
 The settle, inlock, agree and model benches of one corner share the
 characterisation's DCO and divider parts: the first bench to reach a part runs it
 and leaves the result under `build/char_cache`, keyed by the netlist's cells, the
 corner, the decks and the measuring code, and the others wait for it and take it.
-The model bench's detector samples run two at a time beside the DCO part.
+The model bench's detector samples run two at a time beside the DCO part, whose
+staircase and two fit runs run side by side, as do its four pushing runs, and
+the model's two modes run in two processes. The detector's part is keyed on the
+cells that its deck uses alone (refbuf, bbpd, the wire cell and the standard
+cells they hold), so a copy of the build whose DCO core alone differs, as in the
+tracking-bridge fault, takes it from there.
 
 The loop bench starts from PVT 16, acquisition 5 and a tracking integral of
 9.75 units, with the tracking flops at 10 units. The codes come from the bank
@@ -234,7 +239,7 @@ start from their settled values, and the tank from a 10 mV kick. The controller
 holds the divider for four reference cycles after its reset and then releases it
 on a falling reference edge. `ref_delay` places the reference against the
 free-running DCO so that the first divided edge lands about 44 ps late. From there
-the loop has 50 reference cycles to settle. `final_phase_ps` is the largest
+the loop has 40 reference cycles to settle. `final_phase_ps` is the largest
 |div − ref| at the detector's inputs over the last 8 cycles, and `power_mw` is the
 mean power of the five analog supplies over the last 16 cycles. The controller's
 output inverters sit on their own supply and are not counted. Every deck that
