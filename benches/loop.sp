@@ -120,10 +120,10 @@ xb_pvt0 pvt0 pvt0_l vdd_logic 0 sg13g2_inv_1
 * The bridges would otherwise drop trtol to 1.
 .options xtrtol=7 rshunt=1e12
 .save v(clk_ref) v(div) v(early) v(clk125) v(xtop.tank_p) v(xtop.tank_n) i(vdco) i(vdiv) i(vref) i(vbias) i(vbuf)
-* 40 reference cycles after the release. A 910 ns run (50 cycles) took 42 to 46 minutes in CI,
+* 34 reference cycles after the release. A 910 ns run (50 cycles) took 42 to 46 minutes in CI,
 * the longest single run, and with the present gears the phase is still in its overshoot at
-* cycle 40 (doc/failures.rst, Loop run cut to 750 ns).
-.tran 8p 750n 0 8p
+* cycle 34 (doc/failures.rst, Loop run cut to 650 ns).
+.tran 8p 650n 0 8p
 
 .control
 run

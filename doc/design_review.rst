@@ -66,7 +66,7 @@ First review
      - Serious
      - The loop and agree runs start in the track fast gear and run 60
        reference cycles. The tracking flops are compact true-single-phase
-       flops. The settle run lasts 3.2 µs: in the 5 µs runs of the sign-off
+       flops. The settle run lasts 2.6 µs: in the 5 µs runs of the sign-off
        run of 3b4f5a7 every corner stayed within 2.5 ps of zero from 1.8 µs
        on.
      - A 300 ns slice was timed first and the loop bench's CPU time at tt is

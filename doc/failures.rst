@@ -128,7 +128,7 @@ A dco bench run of over 30 minutes with the whole divider on the tank
    tt put the bank table 1.7 kHz higher with it (0.015 tracking units; hand
    runs).
 
-Supply pushing read 7 % low 88 ns after a quiescent start
+Supply pushing read up to 12 % low 88 ns after a quiescent start
    The dco bench started each transient from the quiescent common mode with a
    2 mV kick and read its windows 88 ns later. In 100 ns hand runs of the
    characterisation's deck at tt, a start at the common mode in oscillation
@@ -138,15 +138,15 @@ Supply pushing read 7 % low 88 ns after a quiescent start
    bench's pushing read low, and its five 98 ns pushing runs made it the
    longest block run (21 to 25 minutes a corner in CI). Each frequency run now
    starts at its own common mode in oscillation, found by a 6 ns start run at
-   the same codes and supply, and reads from 16.5 ns. Hand runs of the new
-   bench gave −26.6 MHz/V at ss (was −23.3 in the sign-off run of fc4be0c, so
-   the row is missed there too) and −28.4 at ss, −40 °C, 1.14 V (was −27.1).
-   Against that sign-off run, hand runs at tt (windows from 24.5 ns), ss and
-   ss, −40 °C moved the tracking unit by −0.5 to −1.1 %, the range ends by
-   less than 0.1 %, the tail pushing by +1 to +3 % and the oscillating tail
-   margin by −2 to −4 mV; the start-up gain and the amplitude, whose runs
-   start at rest as before, did not move, and the replica margin moved by
-   1.3 mV at most. A run takes about 9 minutes of CPU.
+   the same codes and supply, and reads from 16.5 ns. In the sign-off run of
+   fa74727 the supply pushing read 30.96 MHz/V at tt, 26.64 at ss, 33.75 at ff
+   and 28.37 at ss, −40 °C, 1.14 V, against 29.17, 23.31, 33.99 and 27.09 in
+   that of fc4be0c, so the row is missed at ss too. The tracking unit moved by
+   −0.4 to −3.2 % (107.7 to 104.3 kHz at ff), the tail pushing by +1 to +7 %,
+   the oscillating tail margin by −1.5 to −4.7 mV and the range ends by less
+   than 0.05 %; the start-up gain and the amplitude, whose runs start at rest
+   as before, did not move, and the replica margin moved by 1.3 mV at most. A
+   run takes about 9 minutes of CPU.
 
 Tail filter noise
    The 21 kΩ gate resistor with about 2 pF gave a 1.7 MHz pole and put its noise
@@ -508,16 +508,18 @@ Loop run stopped by its 45-minute time-out
    maximum step, holds the divider for four cycles and stops 50 cycles after the
    release, and 910 ns take under half an hour.
 
-Loop run cut to 750 ns
+Loop run cut to 650 ns
    The 910 ns run, 50 reference cycles after the release, took 42 to 46
    minutes of the spec check in CI, the longest single run, and signoff
    started it 12 to 15 minutes in, so with the planted faults after the spec
-   check `.ci/run` took 82 and 87 minutes against 70. The run now stops 40
-   cycles after the release, at 750 ns. With the present track fast gear the
-   phase crosses zero at cycle 21 and reaches the bottom of its overshoot
-   (-19.0 ps) at cycle 38, so the shorter run reads that overshoot where the
-   longer one read the start of its recovery (17.5 ps); lock_tt stays pending
-   either way, and the run's length goes with the controller's gears.
+   check `.ci/run` took 82 and 87 minutes against 70. Cut to 750 ns (40 cycles)
+   it took 38 minutes from 13 minutes in, ended the spec check, and `.ci/run`
+   took 69.5 minutes. The run now stops 34 cycles after the release, at
+   650 ns. With the present track fast gear the phase crosses zero at cycle 21
+   and reaches the bottom of its overshoot (-19.0 ps) at cycle 38, so the
+   shorter run reads that overshoot where the 910 ns run read the start of its
+   recovery (17.5 ps); lock_tt stays pending either way, and the run's length
+   goes with the controller's gears.
 
 Loop overshot to -36 ps and kept going
    From a 48.2 ps start the phase crossed zero at cycle 15 and ran on at about

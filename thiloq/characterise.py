@@ -335,10 +335,11 @@ BBPD_SPAN = 40e-12
 BBPD_SAMPLE_SPAN = 6e-12
 BBPD_RESOLUTION = 0.1e-12
 BBPD_SAMPLES = 30
-# Mismatch samples run two at a time, beside the DCO part when both are asked for. Each is its
-# own ngspice run and deck files, so the figures do not depend on the order, and a failed
-# sample still fails the part.
-BBPD_WORKERS = 2
+# Mismatch samples run one at a time, beside the DCO part when both are asked for: in the
+# sign-off run every core is busy while the three corners' parts run, and more at a time only
+# slowed the block benches beside them. Each is its own ngspice run and deck files, so the
+# figures do not depend on the order, and a failed sample still fails the part.
+BBPD_WORKERS = 1
 # The reference falls at 8.3 ns and the retiming flop takes the decision then.
 BBPD_READ = "8.9n"
 BBPD_STOP = "8.95n"
@@ -489,10 +490,15 @@ def noise_part(space, dco):
     gamma = cm.isf_at(isf["coefficients"], phases)
 
     groups = {}
-    for index, point in enumerate(bias):
-        densities = tank_noise(space, f"noise_bias{index}", codes, point, OFFSET_HZ, 1 / period)
-        for group, value in densities.items():
-            groups.setdefault(group, []).append(value)
+    # the bias points' .noise runs and the tail's share nothing, so they run side by side
+    with ThreadPoolExecutor(max_workers=len(bias) + 1) as pool:
+        points = [pool.submit(tank_noise, space, f"noise_bias{index}", codes, point, OFFSET_HZ, 1 / period)
+                  for index, point in enumerate(bias)]
+        tail_run = pool.submit(tail_noise, space, codes, tail_voltage)
+        for run in points:
+            for group, value in run.result().items():
+                groups.setdefault(group, []).append(value)
+        tail_density = tail_run.result()
     sources = []
     l_by_source = {}
     total = 0.0
@@ -504,7 +510,6 @@ def noise_part(space, dco):
         l_by_source[group] = cm.dbc(ratio)
         total += ratio
 
-    tail_density = tail_noise(space, codes, tail_voltage)
     tail_ratio = cm.tail_phase_noise(dco["tail_push_hz_per_a"], tail_density, OFFSET_HZ)
     l_by_source["tail_pushing"] = cm.dbc(tail_ratio)
     total += tail_ratio
@@ -723,28 +728,36 @@ def shared_part(space, part, inputs, run, cache=None, cells=None, kit_cells=()):
 
 def characterise(parts, space):
     params = {"schema": 1, **corner_fields(), "source": "schematic", "max_step_s": MAX_STEP}
-    with ThreadPoolExecutor(max_workers=1) as beside:
-        # The detector's part shares nothing with the others, so it runs beside them.
+    with ThreadPoolExecutor(max_workers=2) as beside:
+        # The detector's part shares nothing with the others, so it runs beside them, and the
+        # noise part, which needs the DCO part alone, runs beside the divider's.
         bbpd = beside.submit(shared_part, space, "bbpd", {}, lambda: bbpd_part(space),
                              cells=BBPD_CELLS, kit_cells=BBPD_KIT_CELLS) if "bbpd" in parts else None
-        characterise_tank(parts, space, params)
+        noise = []
+
+        def start_noise(dco):
+            noise.append(beside.submit(noise_part, space, dco))
+
+        characterise_tank(parts, space, params, start_noise if "noise" in parts else None)
         if "noise" in parts:
-            if "dco" not in params:
+            if not noise:
                 raise CharacteriseError("the noise part needs the dco part in the same run")
-            params["noise"] = noise_part(space, params["dco"])
+            params["noise"] = noise[0].result()
         if bbpd is not None:
             params["bbpd"] = bbpd.result()
             log(f"bbpd part done at {cpu_seconds():.1f} s of CPU")
     return params
 
 
-def characterise_tank(parts, space, params):
-    """The DCO and divider parts, into params."""
+def characterise_tank(parts, space, params, after_dco=None):
+    """The DCO and divider parts, into params; after_dco, when given, gets the DCO part first."""
     dco = None
     if "dco" in parts:
         dco = shared_part(space, "dco", {}, lambda: dco_part(space))
         params["dco"] = dco
         log(f"dco part done at {cpu_seconds():.1f} s of CPU")
+        if after_dco is not None:
+            after_dco(dco)
     if "div" in parts:
         if dco is None:
             start = start_run(space)

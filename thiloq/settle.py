@@ -21,8 +21,8 @@ TARGET_HZ = 2.0e9
 INTEGRAL_PER_UNIT = 2048
 START_PHASE = 45e-12
 # In 5 us runs (sign-off run of 3b4f5a7) every corner stayed within 2.5 ps of zero from 1.8 us
-# on, so 3.2 us leaves about 80 locked cycles before the last 8, which the row judges.
-RUN_TIME = 3.2e-6
+# on, so 2.6 us leaves about 50 locked cycles before the last 8, which the row judges.
+RUN_TIME = 2.6e-6
 PROBE_TIME = 80e-9
 T_LAND = 0.5e-12
 
@@ -384,7 +384,7 @@ def print_figures(name, run_bench, args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="thiloq.settle")
     parser.add_argument("--params", help="block parameters file to use instead of running the characterisation")
-    parser.add_argument("--run-time", type=float, default=RUN_TIME, help="simulated time in seconds (default 3.2 us)")
+    parser.add_argument("--run-time", type=float, default=RUN_TIME, help="simulated time in seconds (default 2.6 us)")
     return print_figures("settle", run, parser.parse_args(argv))
 
 

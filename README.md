@@ -210,18 +210,19 @@ run that ends in `SIGNOFF OPEN` has every miss on the pending list, and
 | `bbpd` | `benches/bbpd.sp` | `div` through div32's output cell (`buf_2`) and the wire cell, the reference through refbuf from the loop's 200 ps source and rppd, with the loop's options; the switching point by bisection, printed, and the decision for div 5 ps early and late | tt, ss, ff |
 | `tail` | `benches/tail.sp` | Bias and core from the enable, with the tank held at its common mode by sources: an operating point with `tail_fast` low for the settled tail, then the transient through the release of `tail_fast` after 127 reference cycles; the tail current against time, and its error when the PVT search's first count begins | tt, ss, ff, each at −40 and 125 °C and 1.14 and 1.26 V |
 | `model` | `thiloq.characterise`, then `model.bench` | Bank tables at the fixed 8 ps step, pushing, divider delays, the detector's offset with 30 mismatch samples, the ISF and noise sources, then the model in both modes | tt, ss, ff |
-| `settle` | `benches/settle.sp`, `thiloq/settle.py` | The DCO and divider characterised, the Verilog-A phase-domain DCO and the XSPICE divider fitted to them, and 3.2 µs with transistor refbuf and bbpd and the controller in the dither gear, from 45 ps off | tt, ss, ff |
+| `settle` | `benches/settle.sp`, `thiloq/settle.py` | The DCO and divider characterised, the Verilog-A phase-domain DCO and the XSPICE divider fitted to them, and 2.6 µs with transistor refbuf and bbpd and the controller in the dither gear, from 45 ps off | tt, ss, ff |
 | `inlock` | `benches/loop.sp` as a template, `thiloq/inlock.py` | The same characterisation, presets and bias point for 2.000 GHz at the corner, then the whole transistor loop in the track fast gear with a 5 ps error for ten reference cycles; the duty cycle at the sampling switches from the transistor DCO's own waveform, and the free-running frequency before the release against the bank tables | tt, ss, ff |
 | `agree` | `benches/loop.sp` as a template, `thiloq/agree.py` | The DCO, divider and detector characterised, then the whole transistor loop and the model from the same preset codes in the track fast gear, 16 ps off, for 24 reference cycles; `error_pct` is the largest gap between the two phase-error sequences as a share of the start error | tt, ss, ff |
 | `logic` | `thiloq/logic.py` | The controller's RTL in Icarus and in Verilator under cocotb, closed around the model's DCO, divider and detector: cold starts in both modes, the three no_band cases, loss of lock and relock, a half-unit step, a tracking limit, an 18-cycle square wave on `early`, gear shifts, register writes while running, the slot-by-slot comparison with the port, the integer kick's slots, and the reset test in Icarus | none (RTL) |
-| `loop` | `benches/loop.sp` | The whole transistor loop with the controller through d_cosim, from preset codes in the track fast gear, 40 reference cycles | tt |
+| `loop` | `benches/loop.sp` | The whole transistor loop with the controller through d_cosim, from preset codes in the track fast gear, 34 reference cycles | tt |
 
 The settle, inlock, agree and model benches of one corner share the
 characterisation's DCO and divider parts: the first bench to reach a part runs it
 and leaves the result under `build/char_cache`, keyed by the netlist's cells, the
 corner, the decks and the measuring code, and the others wait for it and take it.
-The model bench's detector samples run two at a time beside the DCO part, whose
-staircase and two fit runs run side by side, as do its four pushing runs, and
+The model bench's detector samples run one at a time beside the DCO part, whose
+staircase and two fit runs run side by side, as do its four pushing runs; the
+noise part runs beside the divider's, its seven `.noise` runs side by side, and
 the model's two modes run in two processes. The detector's part is keyed on the
 cells that its deck uses alone (refbuf, bbpd, the wire cell and the standard
 cells they hold), so a copy of the build whose DCO core alone differs, as in the
@@ -239,7 +240,7 @@ start from their settled values, and the tank from a 10 mV kick. The controller
 holds the divider for four reference cycles after its reset and then releases it
 on a falling reference edge. `ref_delay` places the reference against the
 free-running DCO so that the first divided edge lands about 44 ps late. From there
-the loop has 40 reference cycles to settle. `final_phase_ps` is the largest
+the loop has 34 reference cycles to settle. `final_phase_ps` is the largest
 |div − ref| at the detector's inputs over the last 8 cycles, and `power_mw` is the
 mean power of the five analog supplies over the last 16 cycles. The controller's
 output inverters sit on their own supply and are not counted. Every deck that
