@@ -79,8 +79,13 @@ Results
 Every figure below comes from ``make crossings`` on the schematic, in two runs
 of the same sources. The dco, bias, clkbuf and tail testbenches ran together;
 the div and bbpd testbenches ran again after their benches took the loop's
-drive and the detector its held tail. The DCO's tank then carried the whole
-div32 held in reset; its load include now holds div32's input stage alone,
+drive and the detector its held tail, and the dco testbench ran a third time
+(``-j 4``, 7.7 minutes) after its frequency runs came to start at the tank's
+common mode in oscillation (``doc/failures.rst``, "Supply pushing read up to
+12 % low 88 ns after a quiescent start"), which moved the supply pushing at the
+crossings from 27.1, 35.4, 42.1 and 26.8 MHz/V to the figures below. In the
+first two runs the DCO's tank carried the whole div32 held in reset; its load
+include now holds div32's input stage alone,
 which moved the characterisation's bank table at tt by 1.7 kHz (0.015
 tracking units). A range gives the lowest and highest figure of a swept row at
 that crossing.
@@ -103,7 +108,7 @@ that crossing.
    * - ``dco_fmax``
      - ≥ 2.05 GHz
      - 2.161, met
-     - 2.304, met
+     - 2.303, met
      - 2.333, met
      - 2.138, met
    * - ``acq_over_pvt``
@@ -114,16 +119,16 @@ that crossing.
      - 3.02, met
    * - ``trk_over_acq``
      - ≥ 1
+     - 1.18, met
+     - 1.10, met
+     - 1.08, met
      - 1.19, met
-     - 1.12, met
-     - 1.11, met
-     - 1.21, met
    * - ``dco_trk_unit``
      - 100 to 137.5 kHz
-     - 129.3, met
-     - 105.4, met
-     - 106.3, met
-     - 129.3, met
+     - 127.7, met
+     - 103.1, met
+     - 103.9, met
+     - 127.9, met
    * - ``dco_startup``
      - ≥ 0.5 V
      - 0.681, met
@@ -133,33 +138,33 @@ that crossing.
    * - ``dco_startup_gain``
      - ≥ 2.5
      - 2.51, met
-     - 2.74, met
+     - 2.75, met
      - 2.65, met
-     - 2.66, met
+     - 2.68, met
    * - ``dco_supply_push``
      - ≤ 25 MHz/V
-     - 27.1, missed
-     - 35.4, missed
-     - 42.1, missed
-     - 26.8, missed
+     - 28.4, missed
+     - 37.9, missed
+     - 43.2, missed
+     - 20.4, met
    * - ``dco_tail_push``
      - ≤ 8 MHz/mA
-     - 7.22, met
-     - 3.49, met
-     - 2.81, met
-     - 8.61, missed
+     - 7.36, met
+     - 3.57, met
+     - 2.83, met
+     - 10.11, missed
    * - ``dco_tail_margin``
      - ≥ 0.15 V
-     - 0.095, missed
-     - 0.095, missed
-     - −0.002, missed
-     - 0.273, met
+     - 0.093, missed
+     - 0.090, missed
+     - −0.004, missed
+     - 0.264, met
    * - ``dco_replica_margin``
      - ≥ 0.15 V
      - −0.090, missed
      - −0.110, missed
      - −0.150, missed
-     - −0.039, missed
+     - −0.030, missed
    * - ``tail_settle``
      - ±0.5 %
      - −0.019 to 0.020, met
@@ -321,11 +326,12 @@ is the DCO's own case below.
 DCO headroom and supply pushing
 -------------------------------
 
-Supply pushing misses at every crossing (27.1, 35.4, 42.1 and 26.8 MHz/V), and
-the tail's margin while oscillating at ``ss_cold``, ``ff_hot`` and ``ss_bcs``
-(0.095, 0.095 and −0.002 V). The replica's mirror is out of saturation at every
-crossing (−0.039 to −0.150 V). These rows already miss at the sign-off corners
-(29.2 MHz/V, 0.139 V and −0.089 V at tt in hand runs), for the same reason. The tank is
+Supply pushing misses at three crossings (28.4, 37.9 and 43.2 MHz/V at
+``ss_cold``, ``ff_hot`` and ``ss_bcs``; 20.4 at ``ff_wcs``), and the tail's
+margin while oscillating at the same three (0.093, 0.090 and −0.004 V). The
+replica's mirror is out of saturation at every crossing (−0.030 to −0.150 V).
+These rows already miss at the sign-off corners (31.0 MHz/V, 0.135 V and
+−0.088 V at tt in the sign-off run of e5c4383), for the same reason. The tank is
 voltage-limited, so its swing and the pair's mean capacitance follow the supply,
 and the swing takes the tail's headroom. Both are open with the DCO rows of the
 sign-off corners.
@@ -375,10 +381,11 @@ carries both changes. The units before the change come from the sign-off run of
 the first cells and from the first ``make crossings``. The units after it come
 from hand runs of the dco testbench at tt, ss, ff and ss at −40 °C and from the
 second run at the crossings, both before the tank's loads were added. The units
-now, with the wire cell and the real div32 and clkbuf inputs on the tank and
-the acquisition plate resistors raised, come from hand runs of the dco
-testbench and from the run of the table above. Every one lies inside the
-window.
+now, with the wire cell and the real div32 and clkbuf inputs on the tank, the
+acquisition plate resistors raised and the frequency runs started at the tank's
+common mode in oscillation, come from the sign-off run of e5c4383 (tt, ss, ff)
+and from the dco testbench's third run at the crossings. Every one lies inside
+the window.
 
 .. list-table::
    :header-rows: 1
@@ -391,38 +398,38 @@ window.
    * - tt
      - 119.6
      - 115.6
-     - 118.6
-     - 1.19
+     - 116.5
+     - 1.16
    * - ss
      - 129.3
      - 129.3
-     - 127.6
-     - 1.15
+     - 127.9
+     - 1.16
    * - ff
      - 112.4
      - 107.0
-     - 107.7
-     - 1.19
+     - 104.3
+     - 1.15
    * - ``ss_cold``
      - 130.8
      - 128.8
-     - 129.3
-     - 1.19
+     - 127.7
+     - 1.18
    * - ``ff_hot``
      - 100.6
      - 105.5
-     - 105.4
-     - 1.12
+     - 103.1
+     - 1.10
    * - ``ss_bcs``
      - 95.1
      - 104.7
-     - 106.3
-     - 1.11
+     - 103.9
+     - 1.08
    * - ``ff_wcs``
      - 134.0
      - 127.1
-     - 129.3
-     - 1.21
+     - 127.9
+     - 1.19
 
 The larger MIMs also slowed the DCO by 0.48 MHz at the loop bench's preset
 codes at the time. The loop bench's presets now come from the bank tables of

@@ -677,3 +677,24 @@ Controller missing when the project's path has capitals
    with no ports ("mismatched XSPICE/co-simulator input counts: 4/0") and the
    divider never ran. The decks now name the controller by its file name, which
    lies in the deck's own folder.
+
+Sign-off run
+------------
+
+``.ci/run`` over 70 minutes
+   The clean-clone runs of fc4be0c and 3b4f5a7 took 82 and 87 minutes: the
+   spec check ran 61 to 66 minutes, the three planted faults 18 after it.
+   signoff starts runs in the order of the specification's rows, so the loop,
+   queued behind the dco, model and agree runs, started 12 to 15 minutes in and
+   ran 42 to 46, and the tracking-bridge fault ran the model bench at tt and ss
+   and then at ff, 9 minutes each, with the detector's 30 samples again in each.
+   Moving the cold DCO rows first among the own rows did not start their run
+   earlier. The run of fa74727 (dco frequency runs from the common mode in
+   oscillation, settle 3.2 µs, loop 750 ns, the characterisation's independent
+   runs side by side, the model's two modes in two processes, the detector part
+   keyed on its own cells) took 69.5 minutes: the dco runs took 12 to 14 minutes
+   among up to 24 ngspice processes on eight cores, because each model run then
+   ran its detector samples two at a time beside three or four DCO runs. With
+   the samples one at a time, the noise part beside the divider's, settle at
+   2.6 µs and the loop at 650 ns, the run of e5c4383 took 58.6 minutes (spec
+   check 44.1, faults 10.6).

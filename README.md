@@ -28,9 +28,9 @@ loop.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/thiloq.toml`, the one
-that `.ci/run` made on a clean clone of commit fc4be0c with an empty HOME, on the
-schematic; nothing is drawn or extracted yet. That run ended in SIGNOFF FAIL,
-because the agreement row at ff (20.04 %) was not on the pending list; it is now.
+that `.ci/run` made on a clean clone of commit e5c4383 with an empty HOME, on the
+schematic; nothing is drawn or extracted yet. That run ended in SIGNOFF OPEN:
+every item that failed stands in `signoff/pending`.
 Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, slow passives) and ff
 (1.26 V, −40 °C, fast passives), and "ss −40 °C" is the slow corner at its cold
 end. Model figures come from the edge-by-edge model on block parameters that
@@ -39,9 +39,9 @@ and are marked so here.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
-| Lock on transistors, final phase error | ≤ 10 ps | 17.48 ps | | | loop, schematic | not met, pending |
+| Lock on transistors, final phase error | ≤ 10 ps | 17.66 ps | | | loop, schematic | not met, pending |
 | Start phase of that run | ≥ 40 ps | 48.39 ps | | | loop, schematic | met |
-| Analog power in that run | reported | 12.09 mW | | | loop, last 16 cycles, schematic | printed |
+| Analog power in that run | reported | 12.10 mW | | | loop, last 16 cycles, schematic | printed |
 | Integrated jitter, 10 kHz to 31.25 MHz, dither | ≤ 1.5 ps (stretch 1.1) | 0.42 | 0.42 | 0.41 | model, random part estimated | met |
 | The same, integer tracking | reported | 1.19 | 1.26 | 1.12 | model, random part estimated | printed |
 | Deterministic jitter, dither | ≤ 2.0 ps | 1.50 | 1.59 | 1.33 | model, noiseless | met |
@@ -51,15 +51,15 @@ and are marked so here.
 | Linearised bandwidth, integer tracking | ≤ 6.25 MHz | 5.19 | 5.24 | 5.21 | model, noiseless sweep | met |
 | Model against the transistor loop, 16 ps step | ≤ 20 % | 14.7 | 8.4 | 20.04 | agree, schematic and model | not met at ff, pending |
 | DCO lowest frequency | ≤ 1.950 GHz | 1.823 | 1.755 | 1.896 | dco, schematic | met (1.757 at ss −40 °C) |
-| DCO highest frequency | ≥ 2.050 GHz | 2.226 | 2.163 | 2.292 | dco, schematic | met (2.161 at ss −40 °C) |
+| DCO highest frequency | ≥ 2.050 GHz | 2.225 | 2.162 | 2.292 | dco, schematic | met (2.161 at ss −40 °C) |
 | Acquisition span over largest PVT step | ≥ 1 | 3.02 | 3.01 | 3.02 | dco, schematic | met |
-| Usable tracking span over largest acquisition step | ≥ 1 | 1.18 | 1.16 | 1.19 | dco, schematic | met |
-| Tracking unit | 100 to 137.5 kHz (own row) | 117.8 | 128.8 | 107.7 | dco, schematic | met (128.3 at ss −40 °C) |
+| Usable tracking span over largest acquisition step | ≥ 1 | 1.16 | 1.16 | 1.15 | dco, schematic | met |
+| Tracking unit | 100 to 137.5 kHz (own row) | 116.5 | 127.9 | 104.3 | dco, schematic | met (127.7 at ss −40 °C) |
 | Tank amplitude, tail at 80 %, every bank in | ≥ 0.5 V (own row) | 0.752 | 0.611 | 0.873 | dco, schematic | met (0.681 at ss −40 °C) |
-| Supply pushing at 2 GHz | ≤ 25 MHz/V (own row) | 29.2 | 23.3 | 34.0 | dco, schematic | not met at tt, ff and ss −40 °C (27.1), pending |
-| Tail pushing at 2 GHz | ≤ 8 MHz/mA (own row) | 5.56 | 4.70 | 5.68 | dco, schematic | met (7.22 at ss −40 °C) |
-| Tail saturation margin while oscillating | ≥ 0.15 V (own row) | 0.139 | 0.056 | 0.206 | dco, schematic | not met at tt, ss and ss −40 °C (0.095), pending |
-| Replica mirror margin beyond saturation | ≥ 0.15 V (own row) | −0.089 | −0.135 | −0.044 | dco, schematic | not met, pending (−0.090 at ss −40 °C) |
+| Supply pushing at 2 GHz | ≤ 25 MHz/V (own row) | 31.0 | 26.6 | 33.8 | dco, schematic | not met, pending (28.4 at ss −40 °C) |
+| Tail pushing at 2 GHz | ≤ 8 MHz/mA (own row) | 5.75 | 4.74 | 6.09 | dco, schematic | met (7.36 at ss −40 °C) |
+| Tail saturation margin while oscillating | ≥ 0.15 V (own row) | 0.135 | 0.052 | 0.201 | dco, schematic | not met at tt, ss and ss −40 °C (0.093), pending |
+| Replica mirror margin beyond saturation | ≥ 0.15 V (own row) | −0.088 | −0.134 | −0.044 | dco, schematic | not met, pending (−0.090 at ss −40 °C) |
 | Small-signal start-up gain, tail at 80 % | ≥ 2.5 (own row) | 2.78 | 2.04 | 3.50 | dco, schematic | not met at ss, pending (2.51 at ss −40 °C) |
 | Tail current at the PVT search's first count | ±0.5 % of settled (own row) | 0.04 to 0.11 | −0.02 to 0.02 | 0.18 to 0.24 | tail, −40 and 125 °C, 1.14 and 1.26 V, schematic | met |
 | Divide ratio at 2.4 GHz | 32 | 32 | 32 | 32 | div, schematic, 0.25 V a side | met |
@@ -71,7 +71,7 @@ and are marked so here.
 | Output duty cycle, worse of clk_p and clk_n | 47 to 53 % | 49.77 | 49.97 | 50.16 | clkbuf, schematic, 0.25 V a side | met |
 | Duty cycle, 30 mismatch samples, every sample | 47 to 53 % | 48.16 to 50.95 | 47.73 to 51.68 | 48.91 to 51.20 | clkbuf, schematic, 0.25 V a side | met |
 | Detector decision for div 5 ps early / late | 1 / 0 (own rows) | 1 / 0 | 1 / 0 | 1 / 0 | bbpd, div through div32's output cell, schematic | met |
-| Settling run, final phase error | ≤ 10 ps | 0.56 | 0.90 | 0.82 | settle, Verilog-A DCO and XSPICE divider fitted at the corner, transistor refbuf and bbpd | met |
+| Settling run, final phase error | ≤ 10 ps | 1.71 | 2.31 | 1.64 | settle, Verilog-A DCO and XSPICE divider fitted at the corner, transistor refbuf and bbpd | met |
 | Start phase of the settling run | ≥ 40 ps | 45.8 | 46.2 | 45.5 | settle | met |
 | DCO cycles per reference cycle, ten cycles in lock | 32 | 32 | 32 | 32 | inlock, every analog block as transistors | met |
 | Tracking code moves against a 5 ps error | 1 | 1 | 1 | 1 | inlock, every analog block as transistors | met |
@@ -81,47 +81,49 @@ and are marked so here.
 | Flow slack and violations | specification | | | | flow | not built yet, pending |
 | Total power | ≤ 90 mW | | | | loop + flow | not built yet, pending (needs the routed logic) |
 
-The loop run is the whole transistor loop at tt: 50 reference cycles after the
-divider's release, 910 ns in all, from preset codes in the track fast gear, with
+The loop run is the whole transistor loop at tt: 34 reference cycles after the
+divider's release, 650 ns in all, from preset codes in the track fast gear, with
 the controller's RTL in Icarus through d_cosim. The phase starts 48.4 ps late,
-crosses zero at cycle 21, overshoots to −19.0 ps and ends at 17.5 ps over the
-last eight cycles, against at most 10 ps (pending; `doc/failures.rst`, "Loop
-overshot to -37.5 ps with the tank's loads"). The loop deck holds 509 PSP
+crosses zero at cycle 21 and is still in its overshoot at the end, 17.7 ps over
+the last eight cycles, against at most 10 ps (pending; `doc/failures.rst`, "Loop
+overshot to -37.5 ps with the tank's loads" and "Loop run cut to 650 ns"). The
+910 ns run of fc4be0c's sign-off run reached −19.0 ps at cycle 38 and ended at
+17.5 ps. The loop deck holds 509 PSP
 devices, 237 of them in the DCO core and 97 in the divider. The plot below is drawn
 by `tools/plot_loop.py` (what `make plot-loop` runs) from that run's waveform.
 
-The sign-off run's spec check took 61 minutes on the machine's eight cores and
-the three planted faults 18 minutes after it, 82 minutes for all of `.ci/run`
-(pytest passed 278 tests in 2.4 minutes), over the 70 minutes that CI may take.
-signoff started the loop 12 minutes into the spec check, behind the dco, agree
-and model runs, and started the dco run at ss and −40 °C last of all, 42 minutes
-in; that run ended the spec check, 7 minutes after the loop. The DCO rows at
-ss and −40 °C now come first among the own rows, but in a second `.ci/run` on a
-clean clone of 3b4f5a7 that run still started 45 minutes into the spec check,
-after every run of the specification's own rows, so the order of the own rows
-does not bring it forward. Each fault
-was caught: the tracking bridge MIMs at a quarter of their area took the
-model's dj to 2.13 to 2.65 ps, the detector's retiming flop on the SR latch's
-complement failed bbpd_early, and a first-order MASH gave 22 logic failures.
-The table gives each bench's minutes, summed over its runs and read from the run
-folders' file times under that run's load, where every core was busy. The
-settle, inlock, agree and model runs of a corner share the characterisation's
-DCO and divider parts, so a run that waited for another's shows its wait.
+`.ci/run` on the clean clone of e5c4383 took 58.6 minutes against the 70 that CI
+may take: 3.6 for the set-up and pytest (280 tests passed), 44.1 for the spec
+check on the machine's eight cores and 10.6 for the three planted faults after
+it. The loop ran 31.7 minutes from 11.5 minutes into the spec check and ended
+it. Each fault was caught: the tracking bridge MIMs at a quarter of their area
+took the model's dj to 2.13 to 2.65 ps against at most 2, the detector's
+retiming flop on the SR latch's complement failed bbpd_early at every corner,
+and a first-order MASH gave 22 logic failures. The tracking-bridge fault took
+its detector part from the build's cache and ran its model bench at tt and ss
+side by side and then at ff. The two runs before it took 82 minutes (fc4be0c) and 69.5 minutes
+(fa74727); what was cut between them is in `doc/failures.rst` ("Supply pushing
+read up to 12 % low 88 ns after a quiescent start", "Loop run cut to 650 ns")
+and below. The table gives each bench's minutes in the e5c4383 run, summed over
+its runs and read from the run folders' file times under that run's load, where
+every core was busy for most of it. The settle, inlock, agree and model runs of
+a corner share the characterisation's DCO and divider parts, so a run that
+waited for another's shows its wait.
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| agree | 3 | 88.4 | 32.0 |
-| dco | 4 | 82.4 | 21.8 |
-| settle | 3 | 73.0 | 25.5 |
-| inlock | 3 | 41.4 | 15.0 |
-| loop | 1 | 41.4 | 41.4 |
-| model | 3 | 30.8 | 10.7 |
-| div | 3 | 10.5 | 3.8 |
-| bbpd | 3 | 8.2 | 3.0 |
-| tail | 12 | 4.6 | 0.4 |
-| clkbuf | 93 | 3.0 | under 0.1 |
-| logic | 1 | 2.7 | 2.7 |
-| bias | 15 | 1.4 | 0.1 |
+| agree | 3 | 96.9 | 34.2 |
+| settle | 3 | 43.7 | 14.9 |
+| inlock | 3 | 43.7 | 15.2 |
+| dco | 4 | 41.9 | 12.1 |
+| model | 3 | 38.6 | 13.9 |
+| loop | 1 | 31.7 | 31.7 |
+| div | 3 | 11.6 | 4.1 |
+| bbpd | 3 | 7.8 | 2.8 |
+| tail | 12 | 4.7 | 0.5 |
+| clkbuf | 93 | 3.6 | under 0.1 |
+| logic | 1 | 2.8 | 2.8 |
+| bias | 15 | 1.5 | 0.1 |
 
 ![Phase error of the transistor loop at tt](doc/loop_lock.png)
 
@@ -250,13 +252,15 @@ characterisation and the loop.
 
 ## Known issues
 
-- Supply pushing is over its 25 MHz/V budget at tt, ff and ss at −40 °C, because
-  the tank is voltage-limited there and its swing follows the supply. The tail's
-  saturation margin while oscillating is short at tt and ss, and the start-up gain
-  at ss is 2.04 against 2.5 (hand runs of the dco bench with the tank loads).
+- Supply pushing is over its 25 MHz/V budget at every corner (26.6 to 33.8 MHz/V,
+  28.4 at ss and −40 °C), because the tank is voltage-limited and its swing
+  follows the supply; the dco bench read it up to 12 % low before its frequency
+  runs started at the tank's common mode in oscillation. The tail's saturation
+  margin while oscillating is short at tt and ss, and the start-up gain at ss is
+  2.04 against 2.5 (sign-off run of e5c4383).
   `doc/failures.rst` records what was tried.
 - The NMOS gate replica's PMOS mirror runs in triode at every corner (−0.044 to
-  −0.135 V of margin beyond saturation against 0.15 V), because the replica asks
+  −0.134 V of margin beyond saturation against 0.15 V), because the replica asks
   for a gate bias above the supply at ss. The four attempts that saturate it cost
   the tail margin or the supply pushing (`doc/failures.rst`, "Replica mirror out
   of saturation at every corner").
@@ -289,22 +293,12 @@ characterisation and the loop.
   set mostly by the reference.
 - `make crossings` (`doc/crossings.rst`): the bias gives 120 to 124 µA (ss devices
   with bcs passives) and 82 to 84 µA (ff devices with wcs passives), outside its
-  85 to 115 µA window; supply pushing and the replica margin miss at all four
-  crossings, the tail margin at three and the tail pushing at `ff_wcs`; and the
+  85 to 115 µA window; the replica margin misses at all four crossings, supply
+  pushing and the tail margin at three and the tail pushing at `ff_wcs`; and the
   detector's `bbpd_late` misses at `ss_cold`.
 - The zero-phase restart lands the first divided edge anywhere in a window of one
   DCO period (500 ps) after the reference edge, because the divider waits for the
   next DCO edge after its release. The first-edge row holds 15 to 17 cycles; the
   spread over release phases is about ±0.7 cycle at any corner.
-- `.ci/run` took 82 minutes in the run of fc4be0c, over the 70 minutes it may
-  take: 61 for the spec check, whose loop started 12 minutes in and whose dco
-  run at ss and −40 °C started last and ended it, and 18 for the faults, where
-  the tracking-bridge fault runs the model bench with its DCO characterisation at
-  three corners. Moving the cold DCO rows first among the own rows did not
-  start their run earlier (second run, 3b4f5a7). The
-  DCO part's independent runs (the staircase and the two PVT points, the four
-  pushing points) could run side by side, and the detector's part could be
-  shared with the fault's copy, which changes only the DCO. None of that is
-  measured yet.
 - The spur and flow benches, the DCO layout and the layout fault are not built
   yet, and stand in `signoff/pending`.
