@@ -137,7 +137,7 @@ USING = """* cells
 .subckt top a b
 x1 a mid 0 rppd w=1u l=1u
 x2 mid
-+ b leaf w=1u
++ b leaf w=1u ; a comment after the cell's name
 r1 a b 1k
 .ends top
 .subckt leaf a b

@@ -668,10 +668,11 @@ def used_blocks(blocks, cells, kit_cells=()):
         used.add(name)
         lines = []
         for line in by_name[name].splitlines()[1:]:
+            line = line.split(";")[0]
             if line.startswith("+") and lines:
                 lines[-1] += " " + line[1:]
             else:
-                lines.append(line.split(";")[0])
+                lines.append(line)
         for line in lines:
             words = [word for word in line.split() if "=" not in word]
             if words and words[0][0] in "xX" and words[-1].lower() in by_name:

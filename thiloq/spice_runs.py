@@ -40,6 +40,7 @@ class Workspace:
                 raise SimulationError(f"{path}: no such file")
         self.folder.mkdir(parents=True, exist_ok=True)
         self.runs = 0
+        self._count = threading.Lock()
         self._write_spiceinit()
         self._kit_cells = None
 
@@ -101,7 +102,8 @@ class Workspace:
 
     def run(self, name, deck, outputs=()):
         """Run one deck in batch mode; returns the figures it echoed as `name = value`."""
-        self.runs += 1
+        with self._count:
+            self.runs += 1
         deck_path = self.folder / f"{name}.sp"
         log_path = self.folder / f"{name}.log"
         for output in outputs:
