@@ -1,13 +1,26 @@
 # Thiloq build, tests and sign-off
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/thiloq.toml
 BUILD := build
+
+# Python packages live in a virtual environment under build/, so that a distribution's own
+# Python, which refuses installs into itself, serves too. Benches find it first on PATH.
+VENV := $(BUILD)/venv
+BASE_PYTHON ?= python3
+PYTHON := $(abspath $(VENV))/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl behav test loop model settle inlock agree logic crossings model-coldstarts model-lossoflock plot-loop signoff check clean
+.PHONY: all venv netlist rtl behav test loop model settle inlock agree logic crossings model-coldstarts model-lossoflock plot-loop signoff check clean
 
-all: netlist rtl behav
+all: venv netlist rtl behav
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q -r requirements.txt
+	touch $@
 
 # Top-level schematic, netlisted by xschem
 netlist: $(BUILD)/xschem/thiloq_analog.spice

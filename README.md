@@ -162,8 +162,11 @@ all outside CI.
 project's own tests (`pytest`), then `signoff run signoff/thiloq.toml` whole, then
 prints `signoff/pending`. `.ci/run` stops with a message when a tool that the
 machine provides is missing or at another version: ngspice 45 with d_cosim, Icarus
-Verilog 13, Verilator 5, Yosys, xschem 3 and OpenVAF. It installs the Python
-packages of `requirements.txt`, with cocotb pinned to 2.1.0.
+Verilog 13, Verilator 5, Yosys, xschem 3 and OpenVAF. The Python packages of
+`requirements.txt` (cocotb pinned to 2.1.0) go into a virtual environment in
+`build/venv`, which every make target builds first and puts first on PATH for the
+benches, so a distribution's own Python, which refuses installs into itself,
+serves as well as a user's.
 
 The project needs `signoff`, the sign-off command installed on this machine. It runs
 every bench at the corners of `signoff/thiloq.limits.toml` and holds each figure to
