@@ -30,6 +30,20 @@ GAIN_RESET = [0x12, 0x23, 0x16, 0x0C, 0x16]
 FORCE_PVT, FORCE_ACQ, FORCE_TRK = 1, 2, 4
 
 
+def gain_shifts(gain):
+    """Kp and Ki shifts of one GAIN entry as the port holds it."""
+    return gain & 3, gain >> 2
+
+
+def tracking_gains(gain):
+    """Kp and Ki of a tracking gear's GAIN entry in tracking units a reference cycle.
+
+    In integer mode Kp is the kick averaged over the cycle: half a unit is one unit for one slot.
+    """
+    kp_shift, ki_shift = gain_shifts(gain)
+    return (1 << kp_shift) / 8, (1 << ki_shift) / 2048
+
+
 def thermometer(code):
     return (1 << code) - 1
 
@@ -165,8 +179,7 @@ class Controller:
     def _gain(self):
         gear = self.gear
         row = (3 if self.active.dither else 4) if gear == FINE else gear
-        gain = self.active.gain[row]
-        return gain & 3, gain >> 2
+        return gain_shifts(self.active.gain[row])
 
     def _kp(self):
         return 0 if self.gear == ACQUIRE else 1 << self._gain()[0]
