@@ -45,7 +45,8 @@ transistor loop benches use the preset start.
    * - HOLD
      - 4
      - divider held in reset, codes loaded, then released on a falling ``clk_ref``
-     - ``HOLD_CYCLES`` + 1 (5)
+       once ``tail_fast`` is low
+     - ``HOLD_CYCLES`` + 1 (5), or until ``tail_fast`` falls
    * - RUN
      - 5
      - loop filter in the gear of the STATUS register
@@ -60,7 +61,10 @@ transistor loop benches use the preset start.
      -
 
 ``tail_fast`` counts from the release of reset (and from every rise of enable),
-so a restart in cold-start mode passes through BIAS in one cycle.
+so a restart in cold-start mode passes through BIAS in one cycle. HOLD never
+releases the divider while ``tail_fast`` is high, so a preset start from reset or
+after enable rises again waits the 127 cycles too, and the DCO always starts on
+a settled tail.
 
 PVT search
 ----------
@@ -92,7 +96,8 @@ Divider restart
 
 Entering the acquire gear (after the search, after a loss of lock and after a PVT
 step) and every preset start go through HOLD. The divider is held in reset for
-five reference cycles and released on a falling edge of ``clk_ref``, so its first
+five reference cycles (longer while ``tail_fast`` is high) and released on a
+falling edge of ``clk_ref``, so its first
 divided edge lands near the next reference edge. The first decision that counts
 is the one taken at that edge. It reaches ``early`` at the next falling edge,
 and the integrals and the kick use it from there on.
@@ -112,9 +117,9 @@ Gears
      - 4 acquisition LSB
      - 1/4 LSB
    * - 1, track fast
-     - tracking, acquisition frozen
-     - 1 unit
-     - 1/8 unit
+     - tracking, acquisition frozen, integral preset at the hand-over
+     - 2 units
+     - 1/16 unit
    * - 2, track mid
      - tracking
      - 1/2 unit
@@ -125,8 +130,14 @@ Gears
      - 1/256 unit
    * - 3, track, integer
      - tracking integer part
-     - 1 unit for one 8 ns slot
+     - 1 unit for one 8 ns slot of every second cycle
      - 1/64 unit
+
+Track fast is led by its kick. A phase error slewed at Kp a cycle is crossed
+after about Δφ/Kp cycles, in which the integral adds about (Δφ/Kp)² Ki / 2 of
+phase, so its Ki must stay well below 2 Kp²/Δφ. At Kp = 1 unit and Ki = 1/8 a
+48 ps start overshot to −19 ps. Ki is the largest that the model sweep of
+``doc/track_fast.rst`` keeps within 10 ps at the end of the loop bench's run.
 
 The acquisition integral has 5 integer and 6 fractional bits. The acquisition
 code is its integer part plus or minus Kp, limited to 0 to 31, and is applied
@@ -136,8 +147,13 @@ The tracking integral has 4 integer bits, 3 fractional bits for the modulator an
 8 more below them, and is limited so that its integer part stays between 1 and
 14. With dither on, the integer part and the fraction plus the kick go to the
 MASH-2, whose output of -1 to +2 is added to the integer part and coded to
-``trk``. In integer mode the modulator is off, and a half unit of Kp or of the
-integral is one unit held for the first 8 ns slot of the reference cycle. The
+``trk``. The sum of integral, kick and modulator output spans −3 to 19 units in
+track fast, so it is signed, one bit wider than the integral, and saturated to 0
+to 16 units after the carry. In integer mode the modulator is off, a half unit of
+Kp or of the integral is one unit held for the first 8 ns slot of the reference
+cycle, and a quarter unit of Kp is that slot in every second cycle. The
+integer mode's kick is a quarter unit because a half unit at D = 2 leaves about
+38° of phase margin and a peaked jitter transfer above the bandwidth limit. The
 kick reaches the DCO one reference cycle after the decision (D = 1), and
 INT_DELAY adds to that in integer mode (D = 2 at its reset value).
 
@@ -163,11 +179,15 @@ inside it. On the shift:
 
 - from the acquire gear, the acquisition code is frozen at the rounded mean of
   the codes applied over the last window, and the tracking integral starts from
-  8.0;
+  8.0 plus what the rounding left, in codes, times RAIL_STEP (the bank ratio in
+  eighths of a unit). A mean of 10.3 codes at 72 eighths a code freezes code 10
+  and starts the integral at 8 + 0.3 × 9 = 10.7 units, so track fast starts near
+  the right frequency and has only the averaging error to take out;
 - from a tracking gear, the next gear starts from the rounded mean of the
   integral over the last window;
 - the gains and the other settings of the register block are taken over;
-- silent windows are not judged for the next 128 decisions.
+- silent windows are not judged for the next 128 decisions, as after a start
+  from preset codes.
 
 In the final gear the same condition asserts ``locked``.
 
@@ -315,8 +335,8 @@ parameters of ``ctrl``, which is how a bench starts a run at given codes.
      - Reset
    * - 0 to 4
      - GAIN of acquire, fast, mid, dither, integer
-     - [7:4] Ki shift, [1:0] Kp shift
-     - 0x42, 0x83, 0x52, 0x30, 0x52
+     - [7:4] Ki shift, [2:0] Kp shift
+     - 0x42, 0x74, 0x52, 0x30, 0x51
    * - 5
      - SHIFT_CHANGES
      - [6:0]

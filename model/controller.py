@@ -25,20 +25,21 @@ SHIFT_CHANGES, SHIFT_DRIFT, LOSS_CHANGES, RAIL_STEP = 5, 6, 7, 8
 TARGET_HI, TARGET_LO, LOW_HI, LOW_LO, HIGH_HI, HIGH_LO = 9, 10, 11, 12, 13, 14
 COUNT_HI, COUNT_LO = 15, 16
 
-# Gains as (Ki shift << 2) | Kp shift
-GAIN_RESET = [0x12, 0x23, 0x16, 0x0C, 0x16]
+# Gains as (Ki shift << 3) | Kp shift
+GAIN_RESET = [0x22, 0x3C, 0x2A, 0x18, 0x29]
 FORCE_PVT, FORCE_ACQ, FORCE_TRK = 1, 2, 4
 
 
 def gain_shifts(gain):
     """Kp and Ki shifts of one GAIN entry as the port holds it."""
-    return gain & 3, gain >> 2
+    return gain & 7, gain >> 3
 
 
 def tracking_gains(gain):
     """Kp and Ki of a tracking gear's GAIN entry in tracking units a reference cycle.
 
-    In integer mode Kp is the kick averaged over the cycle: half a unit is one unit for one slot.
+    In integer mode Kp is the kick averaged over the cycle: half a unit is one unit for one slot,
+    and a quarter unit is one unit for one slot every second cycle.
     """
     kp_shift, ki_shift = gain_shifts(gain)
     return (1 << kp_shift) / 8, (1 << ki_shift) / 2048
@@ -162,6 +163,7 @@ class Controller:
     def _reset_dco(self):
         preset_level = self.p["PRESET_INTEGRAL"] >> 8
         self.first_next = 1
+        self.alternate = 1
         self.level_q = preset_level
         self.kp_q = 0
         self.tracking_q = 0
@@ -231,7 +233,7 @@ class Controller:
         registers = self.registers
         if index < 5:
             gain = registers.gain[index]
-            return ((gain >> 2) << 4) | (gain & 3)
+            return ((gain >> 3) << 4) | (gain & 7)
         values = {
             SHIFT_CHANGES: registers.shift_changes, SHIFT_DRIFT: registers.shift_drift,
             LOSS_CHANGES: registers.loss_changes, RAIL_STEP: registers.rail_step,
@@ -267,7 +269,7 @@ class Controller:
         elif address == DATA:
             index = self.index
             if index < 5:
-                registers.gain[index] = ((data >> 4) << 2) | (data & 3)
+                registers.gain[index] = ((data >> 4) << 3) | (data & 7)
             elif index == SHIFT_CHANGES:
                 registers.shift_changes = data & 0x7F
             elif index == SHIFT_DRIFT:
@@ -362,7 +364,9 @@ class Controller:
         lock_event = judged and gear == FINE
 
         value = integral_next if tracking_gear else acquire_code
-        mean = (self.sum + value + 32) >> 6
+        total = self.sum + value + 32
+        mean = total >> 6
+        handover = START_INTEGRAL + ((total & 63) - 32) * settings.rail_step * 4
         rail_units = settings.rail_step << 8
         apply = state != RUN or shift_event or silent_event or rail_event
         window_clear = state != RUN
@@ -385,9 +389,9 @@ class Controller:
         elif rail_event:
             track_load = True
             track_value = integral_next - rail_units if near_top else integral_next + rail_units
-        elif shift_event and tracking_gear:
+        elif shift_event:
             track_load = True
-            track_value = mean
+            track_value = mean if tracking_gear else handover
 
         # Filter registers
         if track_load:
@@ -511,13 +515,14 @@ class Controller:
                 self.loop_acq = self.acquire_start
                 self.gear = ACQUIRE
             self.locked = 0
-            self.held = self.blank = 0
+            self.held = 0
+            self.blank = 128 if self.preset_entry else 0
             self.quiet_active = self.quiet_timer = 0
             self.limit_run = self.edge_run = self.acquire_run = 0
             self.sum = 0
             if self.timer != p["HOLD_CYCLES"]:
                 self.timer = (self.timer + 1) & 0xFF
-            else:
+            elif not tail_fast:
                 self.release_divider = 1
                 self.state = RUN
 
@@ -641,8 +646,9 @@ class Controller:
             dither = self.dither_q
             integer_delay = self.integer_delay_q
 
-        sum_up = (level + kp) & 0xFF
-        sum_down = (level - kp) & 0xFF
+        # Signed sums, saturated after the carry
+        sum_up = level + kp
+        sum_down = level - kp
         fraction_up = sum_up & 7
         fraction_down = sum_down & 7
         fraction_hold = level & 7
@@ -656,19 +662,22 @@ class Controller:
             next1 = next2 = next_carry2 = 0
 
         if dither:
-            code_up = limit_code(((sum_up >> 3) & 15) + mash_carry(next1, next2, next_carry2, fraction_up))
-            code_down = limit_code(((sum_down >> 3) & 15) + mash_carry(next1, next2, next_carry2, fraction_down))
+            code_up = limit_code((sum_up >> 3) + mash_carry(next1, next2, next_carry2, fraction_up))
+            code_down = limit_code((sum_down >> 3) + mash_carry(next1, next2, next_carry2, fraction_down))
             code_hold = limit_code((level >> 3) + mash_carry(next1, next2, next_carry2, fraction_hold))
         else:
             units = level >> 3
             half_unit = self.first_next and (level >> 2) & 1
-            kick = (kp >> 3) + (self.first_next and (kp >> 2) & 1)
+            kick = ((kp >> 3) + (self.first_next and (kp >> 2) & 1)
+                    + (self.first_next and (kp >> 1) & 1 and self.alternate))
             code_up = limit_code(units + half_unit + kick)
             code_down = limit_code(units + half_unit - kick)
             code_hold = limit_code(units + half_unit)
 
         # Registers
         self.accumulator1, self.accumulator2 = next1, next2
+        if self.first_next:
+            self.alternate ^= 1
         self.first_next = self.clk_ref
         self.level_q, self.kp_q, self.tracking_q = level, kp, tracking
         self.dither_q, self.integer_delay_q = dither, integer_delay

@@ -55,7 +55,7 @@ module ctrl #(
     logic           apply, dither_active;
     logic [1:0]     integer_delay_active;
     logic [2:0]     force_active;
-    logic [4:0][5:0] gains;
+    logic [4:0][6:0] gains;
     logic [6:0]     shift_changes, shift_drift, loss_changes;
     logic [7:0]     rail_step;
     logic [9:0]     count_target, no_band_low, no_band_high, count, last_count;
@@ -70,7 +70,8 @@ module ctrl #(
     logic [10:0]    acquire_value;
     logic [14:0]    integral, integral_next;
     logic [4:0]     acquire_floor, acquire_code;
-    logic [3:0]     kp, ki_shift;
+    logic [7:0]     kp;
+    logic [3:0]     ki_shift;
     logic [6:0]     level;
     logic           tracking;
 

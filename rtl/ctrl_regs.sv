@@ -37,7 +37,7 @@ module ctrl_regs #(
     output logic        dither_active,
     output logic [1:0]  integer_delay_active,
     output logic [2:0]  force_active,
-    output logic [4:0][5:0] gain_active,
+    output logic [4:0][6:0] gain_active,
     output logic [6:0]  shift_changes,
     output logic [6:0]  shift_drift,
     output logic [6:0]  loss_changes,
@@ -92,7 +92,7 @@ module ctrl_regs #(
     // dither, track integer. Kp is 2^n acquisition LSB in the acquire gear
     // and 2^n eighths of a unit in the others. Ki is 2^n in the integral's
     // own LSB (1/64 acquisition LSB, or 1/2048 unit).
-    localparam logic [29:0] GAIN_RESET = {6'h16, 6'h0C, 6'h16, 6'h23, 6'h12};
+    localparam logic [34:0] GAIN_RESET = {7'h29, 7'h18, 7'h2A, 7'h3C, 7'h22};
 
     logic       write;
     logic [7:0] read_data, table_data;
@@ -100,10 +100,10 @@ module ctrl_regs #(
     logic       dither;
     logic [1:0] integer_delay;
     logic [2:0] force_codes;
-    logic [4:0][5:0] gain;
-    logic [5:0] gain_row;
+    logic [4:0][6:0] gain;
+    logic [6:0] gain_row;
     logic [3:0] ki_field;
-    logic [1:0] kp_field;
+    logic [2:0] kp_field;
     logic [6:0] preset_high, integral_high;
     logic [7:0] preset_low, integral_low, target_low, low_low, high_low, count_low;
     logic [1:0] target_high, low_high, high_high, count_high;
@@ -154,7 +154,7 @@ module ctrl_regs #(
                     ADDR_DATA: begin
                         case (index)
                             5'd0, 5'd1, 5'd2, 5'd3, 5'd4:
-                                gain[index[2:0]] <= {pwdata[7:4], pwdata[1:0]};
+                                gain[index[2:0]] <= {pwdata[7:4], pwdata[2:0]};
                             INDEX_SHIFT_CHANGES: shift_changes_reg <= pwdata[6:0];
                             INDEX_SHIFT_DRIFT:   shift_drift_reg <= pwdata[6:0];
                             INDEX_LOSS_CHANGES:  loss_changes_reg <= pwdata[6:0];
@@ -216,7 +216,7 @@ module ctrl_regs #(
     always_comb begin
         case (index)
             5'd0, 5'd1, 5'd2, 5'd3, 5'd4:
-                table_data = {ki_field, 2'd0, kp_field};
+                table_data = {ki_field, 1'b0, kp_field};
             INDEX_SHIFT_CHANGES: table_data = {1'b0, shift_changes_reg};
             INDEX_SHIFT_DRIFT:   table_data = {1'b0, shift_drift_reg};
             INDEX_LOSS_CHANGES:  table_data = {1'b0, loss_changes_reg};

@@ -108,6 +108,9 @@ module ctrl_sequencer #(
     logic [20:0] total;
     logic [14:0] mean;
     logic [16:0] rail_units;
+    logic signed [6:0]  residual;
+    logic signed [15:0] residual_eighths;
+    logic signed [17:0] handover;
 
     // Run events, at most one a decision
     assign active        = enable && !restart;
@@ -143,6 +146,14 @@ module ctrl_sequencer #(
     // An acquisition step in tracking units, held as eighths
     assign rail_units = {1'b0, rail_step, 8'd0};
 
+    // Hand-over to track fast
+    // The acquisition code freezes at the rounded mean, and the tracking
+    // integral takes up what the rounding left, in 1/64 of a code times the
+    // bank ratio, so that track fast starts near the right frequency.
+    assign residual         = $signed({1'b0, total[5:0]}) - 7'sd32;
+    assign residual_eighths = residual * $signed({1'b0, rail_step});
+    assign handover         = $signed({3'd0, START_INTEGRAL}) + $signed({residual_eighths, 2'b00});
+
     assign apply = state != RUN || shift_event || silent_event || rail_event;
     assign window_clear = state != RUN;
 
@@ -175,9 +186,9 @@ module ctrl_sequencer #(
                     track_load  = 1'b1;
                     track_value = near_top ? $signed({3'd0, integral_next}) - $signed({1'b0, rail_units})
                                          : $signed({3'd0, integral_next}) + $signed({1'b0, rail_units});
-                end else if (shift_event && tracking_gear) begin
+                end else if (shift_event) begin
                     track_load  = 1'b1;
-                    track_value = $signed({3'd0, mean});
+                    track_value = tracking_gear ? $signed({3'd0, mean}) : handover;
                 end
             end
         endcase
@@ -306,16 +317,18 @@ module ctrl_sequencer #(
                     end
                     locked       <= 1'b0;
                     held         <= '0;
-                    blank        <= '0;
+                    blank        <= preset_entry ? 8'd128 : 8'd0;
                     quiet_active <= 1'b0;
                     quiet_timer  <= '0;
                     limit_run    <= '0;
                     edge_run     <= '0;
                     acquire_run  <= '0;
                     sum          <= '0;
+                    // The divider waits for the tail filter, so the DCO
+                    // starts on a settled tail on every path.
                     if (timer != 8'(HOLD_CYCLES)) begin
                         timer <= timer + 1'b1;
-                    end else begin
+                    end else if (!tail_fast) begin
                         release_divider <= 1'b1;
                         state           <= RUN;
                     end

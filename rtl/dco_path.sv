@@ -4,7 +4,8 @@
 // flops take trk, only picks one, so the kick steps the DCO one reference
 // cycle after the decision. In dither mode the integral fraction plus the
 // kick drives the MASH-2, and in integer mode the kick waits whole reference
-// cycles and half units fill the first 8 ns slot.
+// cycles, half units fill the first 8 ns slot and a quarter unit fills it
+// every second cycle.
 module dco_path #(
     parameter logic [6:0] PRESET_LEVEL = 7'd64,
     parameter bit         DITHER       = 1'b1
@@ -15,7 +16,7 @@ module dco_path #(
     input  logic        early,
     input  logic        decision_valid,
     input  logic [6:0]  level,
-    input  logic [3:0]  kp,
+    input  logic [7:0]  kp,
     input  logic        tracking,
     input  logic        dither,
     input  logic [1:0]  integer_delay,
@@ -26,7 +27,7 @@ module dco_path #(
 
     logic            first_next;
     logic [6:0]      level_q;
-    logic [3:0]      kp_q;
+    logic [7:0]      kp_q;
     logic            tracking_q, dither_q;
     logic [1:0]      integer_delay_q;
     logic [PIPE-1:0] early_pipe, valid_pipe;
@@ -39,15 +40,16 @@ module dco_path #(
     logic [2:0]        fraction;
 
     logic [6:0]        level_next;
-    logic [3:0]        kp_next;
+    logic [7:0]        kp_next;
     logic              tracking_next, dither_next;
     logic [1:0]        integer_delay_next;
-    logic [7:0]        sum_up, sum_down;
+    logic signed [9:0] sum_up, sum_down;
     logic [2:0]        fraction_up_next, fraction_down_next, fraction_hold_next;
     logic signed [2:0] carry_up, carry_down, carry_hold;
-    logic [3:0]        base_up, base_down, units;
-    logic              half_unit;
-    logic [1:0]        integer_kick;
+    logic signed [6:0] base_up, base_down;
+    logic [3:0]        units;
+    logic              half_unit, alternate;
+    logic [4:0]        integer_kick;
     logic [4:0]        code_up_next, code_down_next, code_hold_next;
 
     function automatic logic [4:0] limit(input logic signed [6:0] value);
@@ -105,11 +107,13 @@ module dco_path #(
     end
 
     // Dither candidates
-    assign sum_up   = {1'b0, level_next} + {4'd0, kp_next};
-    assign sum_down = {1'b0, level_next} - {4'd0, kp_next};
+    // The kick of up to 16 units can take the sum below 0 or above 16 units,
+    // so it is signed and saturated after the carry, never wrapped.
+    assign sum_up   = $signed({3'b000, level_next}) + $signed({2'b00, kp_next});
+    assign sum_down = $signed({3'b000, level_next}) - $signed({2'b00, kp_next});
 
-    assign base_up            = sum_up[6:3];
-    assign base_down          = sum_down[6:3];
+    assign base_up            = sum_up[9:3];
+    assign base_down          = sum_down[9:3];
     assign fraction_up_next   = sum_up[2:0];
     assign fraction_down_next = sum_down[2:0];
     assign fraction_hold_next = level_next[2:0];
@@ -128,21 +132,23 @@ module dco_path #(
     );
 
     // Integer candidates
-    // An odd number of half units puts the extra unit in the first slot.
+    // An odd number of half units puts the extra unit in the first slot, and
+    // a quarter unit of kick does so in every second reference cycle.
     assign units        = level_next[6:3];
     assign half_unit    = first_next && level_next[2];
-    assign integer_kick = {1'b0, kp_next[3]} + {1'b0, first_next && kp_next[2]};
+    assign integer_kick = kp_next[7:3] + {4'd0, first_next && kp_next[2]}
+                        + {4'd0, first_next && kp_next[1] && alternate};
 
     always_comb begin
         if (dither_next) begin
-            code_up_next   = limit($signed({3'd0, base_up}) + 7'(carry_up));
-            code_down_next = limit($signed({3'd0, base_down}) + 7'(carry_down));
+            code_up_next   = limit(base_up + 7'(carry_up));
+            code_down_next = limit(base_down + 7'(carry_down));
             code_hold_next = limit($signed({3'd0, units}) + 7'(carry_hold));
         end else begin
             code_up_next   = limit($signed({3'd0, units}) + $signed({6'd0, half_unit})
-                                   + $signed({5'd0, integer_kick}));
+                                   + $signed({2'd0, integer_kick}));
             code_down_next = limit($signed({3'd0, units}) + $signed({6'd0, half_unit})
-                                   - $signed({5'd0, integer_kick}));
+                                   - $signed({2'd0, integer_kick}));
             code_hold_next = limit($signed({3'd0, units}) + $signed({6'd0, half_unit}));
         end
     end
@@ -155,6 +161,7 @@ module dco_path #(
     always_ff @(negedge clk125 or negedge rst_n) begin
         if (!rst_n) begin
             first_next      <= 1'b1;
+            alternate       <= 1'b1;
             level_q         <= PRESET_LEVEL;
             kp_q            <= '0;
             tracking_q      <= 1'b0;
@@ -170,6 +177,8 @@ module dco_path #(
             fraction_hold   <= '0;
         end else begin
             first_next      <= clk_ref;
+            if (first_next)
+                alternate <= !alternate;
             level_q         <= level_next;
             kp_q            <= kp_next;
             tracking_q      <= tracking_next;

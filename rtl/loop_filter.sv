@@ -14,7 +14,7 @@ module loop_filter #(
     input  logic           early,
     input  logic [1:0]     gear,
     input  logic           dither,
-    input  logic [4:0][5:0] gains,
+    input  logic [4:0][6:0] gains,
 
     input  logic           track_load,
     input  logic signed [17:0] track_value,
@@ -25,7 +25,7 @@ module loop_filter #(
     output logic [14:0]    integral_next,
     output logic [4:0]     acquire_floor,
     output logic [4:0]     acquire_code,
-    output logic [3:0]     kp,
+    output logic [7:0]     kp,
     output logic [3:0]     ki_shift
 );
 
@@ -38,13 +38,13 @@ module loop_filter #(
     localparam logic signed [17:0] ACQUIRE_MAX  = 18'sd2047;
 
     logic [2:0]         row;
-    logic [5:0]         gain;
-    logic [1:0]         kp_shift;
+    logic [6:0]         gain;
+    logic [2:0]         kp_shift;
     logic [16:0]        ki;
     logic signed [17:0] stepped, acquire_stepped, acquire_kicked;
     logic [14:0]        integral_loaded;
     logic [10:0]        acquire_integral, acquire_next;
-    logic [3:0]         acquire_kp;
+    logic [7:0]         acquire_kp;
 
     function automatic logic [14:0] limit_tracking(input logic signed [17:0] value);
         if (value < INTEGRAL_MIN)
@@ -58,11 +58,11 @@ module loop_filter #(
     // Gains of this gear
     assign row      = gear == GEAR_FINE ? (dither ? 3'd3 : 3'd4) : {1'b0, gear};
     assign gain     = gains[row];
-    assign kp_shift = gain[1:0];
-    assign ki_shift = gain[5:2];
+    assign kp_shift = gain[2:0];
+    assign ki_shift = gain[6:3];
     assign ki       = 17'd1 << ki_shift;
 
-    assign kp = gear == GEAR_ACQUIRE ? 4'd0 : 4'd1 << kp_shift;
+    assign kp = gear == GEAR_ACQUIRE ? 8'd0 : 8'd1 << kp_shift;
 
     // Tracking step
     assign stepped         = early ? $signed({3'd0, integral}) + $signed({1'b0, ki})
@@ -76,9 +76,9 @@ module loop_filter #(
     assign acquire_next    = acquire_stepped < 0 ? 11'd0
                            : acquire_stepped > ACQUIRE_MAX ? 11'(ACQUIRE_MAX) : 11'(acquire_stepped);
     assign acquire_floor   = acquire_next[10:6];
-    assign acquire_kp      = 4'd1 << kp_shift;
-    assign acquire_kicked  = early ? $signed({13'd0, acquire_floor}) + $signed({14'd0, acquire_kp})
-                                   : $signed({13'd0, acquire_floor}) - $signed({14'd0, acquire_kp});
+    assign acquire_kp      = 8'd1 << kp_shift;
+    assign acquire_kicked  = early ? $signed({13'd0, acquire_floor}) + $signed({10'd0, acquire_kp})
+                                   : $signed({13'd0, acquire_floor}) - $signed({10'd0, acquire_kp});
     assign acquire_code    = acquire_kicked < 0 ? 5'd0
                            : acquire_kicked > 18'sd31 ? 5'd31 : 5'(acquire_kicked);
 

@@ -72,21 +72,51 @@ def run_locked(port, decisions, before=1):
     return codes
 
 
+def integer_port(integral, kp_shift):
+    """Final gear in integer mode, with the integer gear's Kp set in the registers and their active copy."""
+    port = Controller(PRESET_INTEGRAL=integral, PRESET_GEAR=3, DITHER=0, TAIL_FAST_CYCLES=0)
+    gain = (5 << 3) | kp_shift
+    port.registers.gain[4] = port.active.gain[4] = gain
+    return port
+
+
 def test_integer_kick_slots():
-    # Integer mode at D = 2 from a little over 8.5 units in the final gear:
-    # the odd half unit fills the first slot of every cycle, and the half-unit
-    # kick lands in that slot only, two reference cycles after its decision.
-    port = Controller(PRESET_INTEGRAL=8 * 2048 + 1024 + 128, PRESET_GEAR=3, DITHER=0,
-                      TAIL_FAST_CYCLES=0)
-    codes = run_locked(port, [1] * 6 + [0] + [1] * 10)
+    # Integer mode at D = 2 from a little over 8.5 units in the final gear with
+    # a half-unit kick: the odd half unit fills the first slot of every cycle,
+    # and the kick lands in that slot only, two reference cycles after its
+    # decision.
+    codes = run_locked(integer_port(8 * 2048 + 1024 + 128, 2), [1] * 6 + [0] + [1] * 10)
     assert codes[:34] == [9, 8, 9, 8] + [10, 8] * 6 + [8, 8] + [10, 8] * 8
 
 
+def test_integer_quarter_kick_every_second_cycle():
+    # The reset gain's quarter-unit kick fills the first slot of every second
+    # cycle only, so a run of late decisions alternates 8 and 7 in the first
+    # slot while the second slot holds 8.
+    port = Controller(PRESET_INTEGRAL=8 * 2048 + 512, PRESET_GEAR=3, DITHER=0, TAIL_FAST_CYCLES=0)
+    codes = run_locked(port, [0] * 12)
+    first_slots, second_slots = codes[4:24:2], codes[5:24:2]
+    assert set(second_slots) == {8}, f"second slots {second_slots}"
+    assert first_slots in ([7, 8] * 5, [8, 7] * 5), f"first slots {first_slots}"
+
+
 def test_dither_kick_lands_one_cycle_later():
-    # Track fast with dither from 8.0: a whole-unit kick, D = 1
+    # Track fast with dither from 8.0: a kick of two units, D = 1
     port = Controller(PRESET_INTEGRAL=8 * 2048, PRESET_GEAR=1, DITHER=1, TAIL_FAST_CYCLES=0)
     codes = run_locked(port, [0] * 4)
-    assert codes[:2] == [8, 8] and codes[2:4] == [7, 7]
+    assert codes[:2] == [8, 8] and codes[2:4] == [6, 6]
+
+
+@pytest.mark.parametrize("integral, early, end", [(1.5, 0, 0), (14.5, 1, 16)])
+def test_track_fast_kick_saturates(integral, early, end):
+    # Track fast's two-unit kick takes the sum past either end of the tracking
+    # bank; the code must stay at that end, where an 8-bit sum wrapped to the
+    # other one (0 for 16.5 units, 15 for -0.5).
+    port = Controller(PRESET_INTEGRAL=int(integral * 2048), PRESET_GEAR=1, DITHER=1, TAIL_FAST_CYCLES=0)
+    codes = run_locked(port, [early] * 12, before=early)
+    kicked = codes[2:24]
+    assert all(abs(code - end) <= 1 for code in kicked), f"codes {kicked}"
+    assert kicked.count(end) >= len(kicked) // 2, f"codes {kicked}"
 
 
 @pytest.mark.parametrize("name", ["PRESET_GEAR", "DITHER"])
@@ -162,7 +192,7 @@ def test_writes_wait_for_a_shift_or_restart():
     port.write(0xF, 0x42)
     port.ref_rise(1)
     port.ref_fall(1)
-    assert port.registers.gain[2] == (4 << 2) | 2 and port.active.gain[2] == 0x16
+    assert port.registers.gain[2] == (4 << 3) | 2 and port.active.gain[2] == 0x2A
 
     # A forced code shows at the restart, with the preset value
     port.write(0x2, 9)
@@ -173,4 +203,4 @@ def test_writes_wait_for_a_shift_or_restart():
     port.write(0x0, 0b111)
     for _ in range(3):
         port.ref_rise(1)
-    assert port.state == HOLD and port.pvt == 9 and port.active.gain[2] == (4 << 2) | 2
+    assert port.state == HOLD and port.pvt == 9 and port.active.gain[2] == (4 << 3) | 2

@@ -314,6 +314,9 @@ async def steady_bench(dut, rng, **divider):
     """A bench on the steady divider, just out of reset."""
     bench = Bench(dut, Controller(), Divider(rng, **divider))
     await bench.reset()
+    # The divider waits for tail_fast to fall after reset
+    while bench.port.tail_fast:
+        await bench.cycles(1, detector)
     return bench
 
 
@@ -351,10 +354,11 @@ async def integer_kick_slots(dut):
     # Integer mode, final gear, D = 2, from 8.5 units plus a little: the odd
     # half unit fills the first 8 ns slot of every cycle, the half-unit kick
     # lands in that slot only, two reference cycles after its decision.
+    # The gain is written to a half-unit kick, where the reset value has a quarter unit.
     rng = random.Random(3)
     integral = 8 * 2048 + 1024 + 128
     bench = await steady_bench(dut, rng)
-    await bench.write_each(preset_start(integral, ports.FINE, dither=0))
+    await bench.write_each([(ports.INDEX, 4), (ports.DATA, 0x52)] + preset_start(integral, ports.FINE, dither=0))
     codes = []
     decisions = [1] * 6 + [0] + [1] * 10
     first = {}
@@ -379,6 +383,48 @@ async def integer_kick_slots(dut):
     trace = [code for cycle, code in codes if cycle >= start][: 2 * 20]
     expected = [9, 8, 9, 8] + [10, 8] * 6 + [8, 8] + [10, 8] * 10
     assert trace[:34] == expected[:34], f"slots {trace[:34]}"
+
+
+async def slot_codes(dut, bench, writes, decide, cycles):
+    """Tracking code at every rising clk125 edge from the divider's release, as (cycle, code)."""
+    await bench.write_each(writes)
+    codes = []
+
+    async def watch():
+        while True:
+            await RisingEdge(dut.clk125)
+            codes.append((bench.cycle, bin(int(dut.trk.value)).count("1")))
+
+    watcher = cocotb.start_soon(watch())
+    await bench.cycles(cycles, decide)
+    watcher.cancel()
+    return codes
+
+
+@cocotb.test()
+async def integer_quarter_kick(dut):
+    # The integer gear's reset Kp of a quarter unit is one unit in the first
+    # slot of every second reference cycle: late decisions alternate 8 and 7
+    # in the first slot and hold 8 in the second.
+    bench = await steady_bench(dut, random.Random(5))
+    codes = await slot_codes(dut, bench, preset_start(8 * 2048 + 512, ports.FINE, dither=0),
+                             lambda b: 0 if b.port.div_rst_n else 1, 30)
+    trace = [code for _, code in codes][8:28]
+    assert set(trace[1::2]) == {8} and trace[0::2] in ([7, 8] * 5, [8, 7] * 5), f"slots {trace}"
+
+
+@cocotb.test()
+async def track_fast_kick_saturates(dut):
+    # Track fast's two-unit kick at integrals of 1.5 and 14.5 units takes the
+    # sum past the ends of the tracking bank, and the code must stay at that
+    # end, where a sum without its sign or wider bit wraps to the other end.
+    for integral, early, end in ((1.5, 0, 0), (14.5, 1, 16)):
+        bench = await steady_bench(dut, random.Random(6))
+        codes = await slot_codes(dut, bench, preset_start(int(integral * 2048), ports.FAST),
+                                 lambda b, e=early: e, 24)
+        kicked = [code for _, code in codes][6:30]
+        assert all(abs(code - end) <= 1 for code in kicked), f"integral {integral}: codes {kicked}"
+        assert kicked.count(end) >= len(kicked) // 2, f"integral {integral}: codes {kicked}"
 
 
 @cocotb.test()
@@ -452,6 +498,7 @@ async def closed_loop(dut, cycles, extra_f=0.0, writes=(), hook=None, params=Non
         await bench.cycles(1, detector)
         rows.append(dict(state=port.state, gear=port.gear, pvt=port.pvt, acq=port.acq,
                          locked=port.locked, no_band=port.no_band, div_rst_n=port.div_rst_n,
+                         tail_fast=port.tail_fast, bias_en=port.bias_en,
                          count=port.last_count, integral=port.integral, dither=port.active.dither,
                          time=bench.rise - bench.release, phase=loop.phase_ps))
     dut._log.info(f"{bench.edges} edges and {bench.reads} reads agree; {history(rows)}")
@@ -634,10 +681,10 @@ async def register_writes_while_running(dut):
         if cycle == seen.get("write", -2) + 1:
             bench.write(ports.DATA, 0x42)
         if cycle > seen.get("write", cycle) + 2 and port.gear == ports.FAST and "mid" not in seen:
-            assert port.active.gain[2] == 0x16, "mid gain taken before the shift"
+            assert port.active.gain[2] == ports.GAIN_RESET[2], "mid gain taken before the shift"
         if port.gear == ports.MID and "mid" not in seen:
             seen["mid"] = cycle
-            assert port.active.gain[2] == (4 << 2) | 2
+            assert port.active.gain[2] == (4 << 3) | 2
         if port.locked and "lock" not in seen:
             seen["lock"] = cycle
         lock = seen.get("lock")
@@ -755,6 +802,35 @@ async def loss_of_lock_and_relock(dut):
     again = rows[relock]["time"] - rows[restart]["time"]
     assert again <= RELOCK_PS, f"locked again {again / 1e6:.2f} us after the restart"
     dut._log.info(f"locked again {again / 1e6:.2f} us after the restart")
+
+
+@cocotb.test()
+async def enable_waits_for_tail_fast(dut):
+    # On the default power-up path and after enable goes low and high again,
+    # the divider leaves reset only after tail_fast has fallen, so the DCO runs
+    # on a settled tail. The loop then locks again.
+    off_cycle, on_cycle = 500, 520
+
+    def hook(cycle, bench, loop):
+        if cycle == off_cycle:
+            bench.write(ports.CONTROL, 0b0010)
+        if cycle == on_cycle:
+            bench.write(ports.CONTROL, 0b0011)
+
+    bench, rows = await closed_loop(dut, 1100, lock_point(8.0), hook=hook)
+    releases = [k for k in range(1, len(rows)) if rows[k]["div_rst_n"] and not rows[k - 1]["div_rst_n"]]
+    early = [k for k in releases if rows[k - 1]["tail_fast"] or rows[k]["tail_fast"]]
+    assert not early, f"divider released while tail_fast was high at cycles {early} (releases {releases})"
+    # The sequencer sees the enable register one cycle after bias_en follows it
+    off = [k for k in range(off_cycle, len(rows)) if not rows[k]["bias_en"]]
+    running = [k for k in range(off[0] + 1, off[-1] + 1) if rows[k]["div_rst_n"]] if off else []
+    assert off and not running, f"divider ran with the bias off (cycles {off[0]} to {off[-1]}) at {running}"
+    again = [k for k in releases if k > off[-1]]
+    assert again, "no release after enable rose again"
+    fast = [k for k in range(off[-1], again[0]) if rows[k]["tail_fast"]]
+    assert len(fast) >= 120, f"tail_fast high for {len(fast)} cycles before the release"
+    assert rows[-1]["locked"], "no lock after enable rose again"
+    dut._log.info(f"releases at cycles {releases}, tail_fast high for {len(fast)} cycles before the second")
 
 
 # Cases that the logic bench lists as misses

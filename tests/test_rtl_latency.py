@@ -107,6 +107,13 @@ async def reset(dut):
     dut.rst_n.value = 1
 
 
+async def reset_settled(dut):
+    """Reset, then wait until tail_fast has fallen and the divider runs."""
+    await reset(dut)
+    await FallingEdge(dut.tail_fast)
+    await Timer(8 * REF_PS, unit="ps")
+
+
 async def drive_early(dut, run):
     # The detector decides at a rising clk_ref edge and its retiming flop
     # shows the decision after the next falling edge. Decision k belongs to
@@ -137,7 +144,7 @@ async def sample_trk(dut, run):
 
 async def loop_run(dut, decisions, dither=1, gear=GEAR_FAST, before=1):
     """Restart in the given mode and gear, then feed decisions from t0."""
-    await reset(dut)
+    await reset_settled(dut)
     await apb_write(dut, 0x6, gear)
     await apb_write(dut, 0x0, 0b100 | (dither << 1) | 1)
     await Timer(3 * REF_PS, unit="ps")
@@ -169,6 +176,9 @@ async def outputs_known_after_reset(dut):
         await RisingEdge(dut.clk125)
         assert not unknown_outputs(dut), f"unknown after reset: {unknown_outputs(dut)}"
     assert dut.bias_en.value == 1
+    assert dut.tail_fast.value == 1 and dut.div_rst_n.value == 0, "divider released before tail_fast fell"
+    await FallingEdge(dut.tail_fast)
+    await Timer(8 * REF_PS, unit="ps")
     assert dut.div_rst_n.value == 1
     assert int(dut.pvt.value) == 16 and int(dut.acq.value) == 10
     assert dut.locked.value == 0 and dut.no_band.value == 0
@@ -193,20 +203,43 @@ async def tail_filter_bypass(dut):
     assert trace == [1] * high + [0] * (len(trace) - high), "tail_fast rose again"
 
 
+# Kick of each gear in units, as the reset gains give it: two units in track
+# fast, half a unit in track mid, and in the final gear an eighth through the
+# modulator or, in integer mode, one unit for one slot every second cycle
+FIRST_STEP = {GEAR_FAST: 2, GEAR_MID: 1, GEAR_FINE: 1}
+
+
 @cocotb.test()
 async def first_step(dut):
-    # From the 8.0 preset, a first decision of 0 gives code 7 exactly D
+    # From the 8.0 preset, a first decision of 0 lowers the code exactly D
     # reference cycles after it in every gear, and nothing acts before it
-    # although early was 1 all along.
+    # although early was 1 all along. The integer mode's quarter-unit kick
+    # acts in every second cycle, so its first step lands D or D + 1 cycles
+    # after the first decision.
     start_clocks(dut)
     for dither, gear, delay in CASES:
         run = await loop_run(dut, [0] * 8, dither, gear)
         step = 2 * delay
+        expected = PRESET_CODE - FIRST_STEP[gear]
+        label = f"dither {dither} gear {gear}"
         for j in range(-4, step):
-            assert run.samples[j] == PRESET_CODE, (
-                f"dither {dither} gear {gear}: code {run.samples[j]} at slot {j}, before the step")
-        assert run.samples[step] == PRESET_CODE - 1, (
-            f"dither {dither} gear {gear}: code {run.samples[step]} at slot {step}, expected 7")
+            assert run.samples[j] == PRESET_CODE, f"{label}: code {run.samples[j]} at slot {j}, before the step"
+        if not dither and gear == GEAR_FINE and run.samples[step] == PRESET_CODE:
+            step += 2
+            assert run.samples[step - 1] == PRESET_CODE, f"{label}: code {run.samples[step - 1]} before the step"
+        assert run.samples[step] == expected, (
+            f"{label}: code {run.samples[step]} at slot {step}, expected {expected}")
+
+
+async def flipped_pair(dut, decisions, k, dither, gear):
+    """Two runs that differ only in decision k, the one with early 0 first."""
+    decisions = decisions.copy()
+    decisions[k] = 0
+    flipped = decisions.copy()
+    flipped[k] = 1
+    low = await loop_run(dut, decisions, dither, gear)
+    high = await loop_run(dut, flipped, dither, gear)
+    return low, high
 
 
 @cocotb.test()
@@ -217,34 +250,39 @@ async def flipped_decision(dut):
     rng = random.Random(7)
     decisions = [rng.randint(0, 1) for _ in range(40)]
     k = 14
-    decisions[k] = 0
-    flipped = decisions.copy()
-    flipped[k] = 1
     start_clocks(dut)
     for dither, gear, delay in CASES:
-        low = await loop_run(dut, decisions, dither, gear)
-        high = await loop_run(dut, flipped, dither, gear)
+        low, high = await flipped_pair(dut, decisions, k, dither, gear)
         step = 2 * (k + delay)
         label = f"dither {dither} gear {gear}"
         for j in range(-4, step):
             assert low.samples[j] == high.samples[j], f"{label}: codes differ at slot {j}, before the step"
         difference = [high.samples[j] - low.samples[j] for j in (step, step + 1)]
         if dither and gear == GEAR_FAST:
-            assert difference == [2, 2], f"{label}: kick {difference}, expected [2, 2]"
+            assert difference == [4, 4], f"{label}: kick {difference}, expected [4, 4]"
         elif dither and gear == GEAR_MID:
             assert difference == [1, 1], f"{label}: kick {difference}, expected [1, 1]"
         elif dither:
             assert difference[0] in (0, 1), f"{label}: first difference {difference[0]}"
         elif gear == GEAR_FAST:
-            assert min(difference) >= 2, f"{label}: kick {difference}, expected 2 or more"
-        else:
+            assert min(difference) >= 4, f"{label}: kick {difference}, expected 4 or more"
+        elif gear == GEAR_MID:
             assert difference[0] >= 2 and difference[1] >= 0, f"{label}: kick {difference}"
+        else:
+            # The quarter-unit kick acts in every second cycle: of two
+            # neighbouring decisions exactly one moves the first slot by two
+            # units (one up against one down), and the other moves nothing then.
+            other_low, other_high = await flipped_pair(dut, decisions, k + 1, dither, gear)
+            other = [other_high.samples[j] - other_low.samples[j] for j in (step + 2, step + 3)]
+            assert sorted([difference, other]) == [[0, 0], [2, 0]], f"{label}: kicks {difference} and {other}"
+            if difference == [0, 0]:
+                low, high, step = other_low, other_high, step + 2
         if dither and gear == GEAR_FAST:
-            # The integral differs by 2 Ki = 1/4 unit from slot 2k + 4 on. Over
-            # 32 slots that is 8 units of code, and the modulator can move the
+            # The integral differs by 2 Ki = 1/8 unit from slot 2k + 4 on. Over
+            # 32 slots that is 4 units of code, and the modulator can move the
             # sum by at most 3.5 units either way.
             total = sum(high.samples[j] - low.samples[j] for j in range(step + 2, step + 34))
-            assert 4 <= total <= 12, f"{label}: integral adds {total} units over 32 slots, expected 8"
+            assert 1 <= total <= 7, f"{label}: integral adds {total} units over 32 slots, expected 4"
         later = [high.samples[j] - low.samples[j] for j in range(step, step + 16)]
         first = next((d for d in later if d != 0), None)
         assert first is not None and first > 0, f"{label}: differences {later}"
@@ -253,7 +291,7 @@ async def flipped_decision(dut):
 @cocotb.test()
 async def presets_wait_for_restart(dut):
     start_clocks(dut)
-    await reset(dut)
+    await reset_settled(dut)
     await Timer(20 * REF_PS, unit="ps")
     await apb_write(dut, 0x2, 5)
     await apb_write(dut, 0x3, 27)

@@ -37,6 +37,8 @@ CASES = [
     # Set decisions, compared with the port slot by slot
     Case("random_decisions_every_gear", CONTROLLER, "preset"),
     Case("integer_kick_slots", CONTROLLER, "preset"),
+    Case("integer_quarter_kick", CONTROLLER, "preset"),
+    Case("track_fast_kick_saturates", CONTROLLER, "preset"),
     Case("square_wave_locks", CONTROLLER, "preset"),
     Case("registers_read_back", CONTROLLER, "preset"),
 
@@ -46,6 +48,7 @@ CASES = [
     Case("small_step_keeps_divider", CONTROLLER, "preset"),
     Case("tracking_limit_steps_acquisition", CONTROLLER, "preset"),
     Case("loss_of_lock_and_relock", CONTROLLER, "preset"),
+    Case("enable_waits_for_tail_fast", CONTROLLER, "preset"),
     Case("cold_start_dither", CONTROLLER, "cold"),
     Case("cold_start_integer", CONTROLLER, "cold"),
     Case("no_band_above_range", CONTROLLER, "cold"),
