@@ -515,11 +515,11 @@ Loop run cut to 650 ns
    check `.ci/run` took 82 and 87 minutes against 70. Cut to 750 ns (40 cycles)
    it took 38 minutes from 13 minutes in, ended the spec check, and `.ci/run`
    took 69.5 minutes. The run now stops 34 cycles after the release, at
-   650 ns. With the present track fast gear the phase crosses zero at cycle 21
-   and reaches the bottom of its overshoot (-19.0 ps) at cycle 38, so the
-   shorter run reads that overshoot where the 910 ns run read the start of its
-   recovery (17.5 ps); lock_tt stays pending either way, and the run's length
-   goes with the controller's gears.
+   650 ns. With the track fast gear of that time the phase crossed zero at
+   cycle 21 and reached the bottom of its overshoot (-19.0 ps) at cycle 38, so
+   the shorter run read that overshoot where the 910 ns run read the start of
+   its recovery (17.5 ps). Neither length settled, the gear did not, and the
+   run's length was not the cause.
 
 Loop overshot to -36 ps and kept going
    From a 48.2 ps start the phase crossed zero at cycle 15 and ran on at about
@@ -542,18 +542,42 @@ Loop overshot to -37.5 ps with the tank's loads
    from there crossed zero at cycle 21, overshot to -19.0 ps and ended at
    17.5 ps (hand run). With the DCO at frequency the track fast gear's
    integral climbs 1/8 unit a cycle for as long as the phase keeps its sign,
-   about 2.6 units by the crossing, and takes as long again to unwind; the
-   cycle model had predicted -16 ps and 11 to 14 ps over cycles 42 to 49 from
-   40 ps. The earlier run that ended at 2.96 ps crossed zero at cycle 35; a
-   parabola through its start and that crossing with the same integral step
-   puts its DCO about 0.75 units below 2.000 GHz at the start. The row stays open for the controller's gears.
+   about 2.6 units by the crossing, and takes as long again to unwind. The
+   earlier run that ended at 2.96 ps crossed zero at cycle 35; a parabola
+   through its start and that crossing with the same integral step puts its DCO
+   about 0.75 units below 2.000 GHz at the start. The gear was the cause, and it
+   was changed ("Track fast gear could not settle a 40 to 48 ps start").
 
-Cycle model more pessimistic than the transistor loop
-   A cycle model of the track fast gear put a 40 ps start at 11 to 14 ps over
-   cycles 42 to 49, with an overshoot near −16 ps. The transistor loop overshot
-   to −8.9 ps only and stayed within 10 ps from cycle 18. The model's loop delay
-   and detector are simpler than the circuit's, so its settling figures serve
-   for planning only.
+Cycle model more pessimistic than the transistor loop (withdrawn)
+   This entry once said that a cycle model of the track fast gear put a 40 ps
+   start at 11 to 14 ps over cycles 42 to 49, while the transistor loop stayed
+   within 10 ps from cycle 18, and that the model's settling figures therefore
+   served for planning only. That was wrong. The transistor run it leaned on
+   started with its DCO about 0.75 unit slow, and the later runs with the DCO at
+   2.000 GHz overshot just as the model did. The project's own model with the old
+   gear (Kp 1 unit, Ki 1/8 unit, ``model.trackfast`` with those gains on the
+   typical corner's test parameters) crosses zero at cycle 23 from 48.4 ps,
+   bottoms at −18.5 ps at cycle 39 and reads 16.3 ps over cycles 27 to 34,
+   against the transistor loop's crossing at cycle 21, −19.0 ps at cycle 38 and
+   17.66 ps. From 40.5 ps it gives −15.8 ps and 13.2 ps over cycles 42 to 49, and
+   with the preset 0.75 unit slow 13.0 ps over cycles 27 to 34 from 48.4 ps, so
+   neither the run's length nor a slow preset explains the earlier pass. The
+   model reproduces the loop, and the gear itself was the fault (below).
+
+Track fast gear could not settle a 40 to 48 ps start
+   With Kp = 1 unit and Ki = 1/8 unit the integral climbed to about 3 units by
+   the zero crossing, three times the kick, and took about 20 cycles to unwind,
+   so lock_tt read 17.66 ps in the sign-off run of e5c4383 and went back to the
+   pending list, where a met row must never go. A phase error slewed at Kp a
+   cycle is crossed after Δφ/Kp cycles, in which the integral adds about
+   (Δφ/Kp)² Ki / 2 of phase, so Ki must stay well below 2 Kp²/Δφ. The Kp field
+   is now one bit wider and track fast runs at Kp = 2 units, with Ki = 1/16 unit
+   from the model sweep of ``doc/track_fast.rst`` (5.6 ps at worst over the
+   loop bench's starts and presets, where 1/8 gives 11.2 ps and 1/32 15.2 ps).
+   Widening the field alone wrapped the 8-bit kick sum past 16 units, so the sum
+   is now signed and saturated. Such a small Ki cannot take out the acquire
+   gear's leftover frequency error in its budget, so the hand-over presets the
+   tracking integral from the acquisition code's rounding residual.
 
 Characterisation
 ----------------

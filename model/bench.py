@@ -17,6 +17,12 @@ GEAR_NAMES = ("acquire", "fast", "mid", "fine")
 # Cold starts run this long before they count as failed to lock
 COLD_START_CYCLES = 3750
 
+# Jitter transfer: target fractions and the modulation's log grid. Dither is widest at odd sixteenths of a
+# unit and integer tracking at whole and half units, so the set holds both kinds.
+TRANSFER_FRACTIONS = (0.0, 0.0625, 0.25, 0.3125, 0.5, 0.5625)
+TRANSFER_LOW_HZ = 0.1e6
+TRANSFER_HIGH_HZ = 20e6
+
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
@@ -72,8 +78,10 @@ def run_mode(corner, args, dither, suffix):
         print(f"Noiseless model runs in lock, {mode}, {len(fractions)} target fractions of a tracking unit:")
         figure(f"dj{suffix}_pp_ps", worst_dj * 1e12)
         figure(f"dj{suffix}_worst_fraction", fractions[worst_at])
-        figure(f"bw{suffix}_mhz", max(bandwidth) / 1e6)
-        figure(f"bw{suffix}_min_mhz", min(bandwidth) / 1e6)
+        print("The linearised bandwidth of the noiseless runs measures their limit cycle and gates nothing.")
+        figure(f"bw{suffix}_noiseless_mhz", max(bandwidth) / 1e6)
+
+        transfer_bandwidth(corner, args, dither, suffix, mode)
 
         jitter = [runs.jitter_run(corner, dither, args.jitter_cycles, seed=args.seed + index, fraction=fraction)
                   for index, fraction in enumerate((0.3125, 0.5625))]
@@ -112,6 +120,37 @@ def run_mode(corner, args, dither, suffix):
     return 0
 
 
+def transfer_bandwidth(corner, args, dither, suffix, mode):
+    frequencies = metrics.modulation_frequencies(TRANSFER_LOW_HZ, TRANSFER_HIGH_HZ, args.transfer_points,
+                                                 args.transfer_cycles)
+    responses, rows = [], []
+    for fraction in TRANSFER_FRACTIONS:
+        response = runs.transfer_run(corner, dither, fraction, frequencies, args.transfer_cycles, args.seed)
+        responses.append(response)
+        rows.append(runs.transfer_figures(frequencies, response))
+    worst = runs.worst_transfer(TRANSFER_FRACTIONS, rows)
+
+    (low, low_dbc), (high, high_dbc) = noise.CRYSTAL_POINTS
+    print(f"Jitter transfer of the model in lock, {mode}: the reference edges moved by a "
+          f"{runs.TRANSFER_AMPLITUDE_S * 1e12:g} ps sine, {len(frequencies)} frequencies from "
+          f"{frequencies[0] / 1e6:.3g} to {frequencies[-1] / 1e6:.3g} MHz, {len(TRANSFER_FRACTIONS)} target "
+          f"fractions, {args.transfer_cycles} cycles each. The bandwidth holds for a reference crystal with "
+          f"{low_dbc:g} dBc/Hz at {low / 1e3:g} kHz, {high_dbc:g} dBc/Hz at {high / 1e3:g} kHz and a "
+          f"{noise.CRYSTAL_FLOOR_DBC_HZ:g} dBc/Hz floor, and for the DCO noise that the characterisation "
+          "estimates at this corner.")
+    figure(f"bw{suffix}_mhz", worst["bandwidth_hz"] / 1e6)
+    figure(f"bw{suffix}_peaking_db", worst["peaking_db"])
+    figure(f"bw{suffix}_worst_fraction", worst["fraction"])
+    figure(f"bw{suffix}_largest_peaking_db", worst["largest_peaking_db"])
+    print("Bandwidth and peaking at each fraction: " + ", ".join(
+        f"{fraction:g} {row['bandwidth_hz'] / 1e6:.2f} MHz {row['peaking_db']:.1f} dB"
+        for fraction, row in zip(TRANSFER_FRACTIONS, rows)))
+    print(f"Transfer at fraction {worst['fraction']:g}: f_m (MHz), |H| and its phase")
+    response = responses[worst["position"]]
+    for frequency, value in zip(frequencies, response):
+        print(f"  {frequency / 1e6:7.3f}  {abs(value):6.3f}  {np.degrees(np.angle(value)):7.1f} deg")
+
+
 # The two modes share nothing, so they run in two processes and print in order.
 _JOB = {}
 
@@ -145,6 +184,10 @@ def main(argv=None):
     parser.add_argument("parameters", help="block parameters file of one corner (JSON)")
     parser.add_argument("--sweep-points", type=int, default=128, help="target fractions in the DJ sweep")
     parser.add_argument("--jitter-cycles", type=int, default=32768, help="reference cycles of each jitter run")
+    parser.add_argument("--transfer-points", type=int, default=32,
+                        help="modulation frequencies of each transfer sweep")
+    parser.add_argument("--transfer-cycles", type=int, default=16384,
+                        help="reference cycles that count in each transfer run")
     parser.add_argument("--cold-starts", type=int, default=16, help="cold starts in each mode")
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)

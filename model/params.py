@@ -72,7 +72,7 @@ class Parameters:
                                   positive=True, allow_zero=False)
         self.description = str(data.get("description", ""))
         self._parts = {}
-        for name in ("dco", "div", "bbpd", "noise"):
+        for name in ("dco", "div", "bbpd", "noise", "tail"):
             if name in data:
                 getattr(self, name)
 
@@ -116,6 +116,12 @@ class Parameters:
             self._parts["noise"] = _read_noise(_section(self._data, "noise", self.source),
                                                f"{self.source}: noise")
         return self._parts["noise"]
+
+    @property
+    def tail(self):
+        if "tail" not in self._parts:
+            self._parts["tail"] = _read_tail(_section(self._data, "tail", self.source), f"{self.source}: tail")
+        return self._parts["tail"]
 
     # Bank tables
     def capacitance(self, pvt, acq, trk):
@@ -175,6 +181,25 @@ def _read_dco(part, name):
                                   positive=True, allow_zero=False),
         })
     return dco
+
+
+def _read_tail(part, name):
+    times = _key(part, name, "after_release_s")
+    currents = _key(part, name, "current_a")
+    if not isinstance(times, list) or not isinstance(currents, list) or len(times) != len(currents) or len(times) < 2:
+        raise ParameterError(f"{name}: after_release_s and current_a must be lists of one length, at least 2")
+    tail = {
+        "after_release_s": [_number(f"{name}.after_release_s[{index}]", value, positive=True)
+                            for index, value in enumerate(times)],
+        "current_a": [_number(f"{name}.current_a[{index}]", value, positive=True, allow_zero=False)
+                      for index, value in enumerate(currents)],
+        "settled_a": _number(f"{name}.settled_a", _key(part, name, "settled_a"), positive=True, allow_zero=False),
+        "fast_cycles": _integer(f"{name}.fast_cycles", _key(part, name, "fast_cycles"), 0, 127),
+    }
+    steps = [later - earlier for earlier, later in zip(tail["after_release_s"], tail["after_release_s"][1:])]
+    if tail["after_release_s"][0] != 0.0 or min(steps) <= 0:
+        raise ParameterError(f"{name}.after_release_s: must start at 0 and increase")
+    return tail
 
 
 def _read_noise(part, name):

@@ -98,10 +98,13 @@ class Plant:
     writes holds APB writes as (reference cycle, address, data), one a cycle, each started before that
     cycle's rising edge. start_phase (cycles of the DCO at time zero) and release_counted_edges (edges the divider counts as
     already passed at its release) only serve runs that start in lock. The divider itself has neither.
+    reference_shift_s (one value a cycle) moves each reference edge, both rising and falling, by that time.
+    tail_drift_hz, when given, maps the time since the controller's tail_fast fell to the DCO's frequency
+    offset, as the tail filter settles after a cold start.
     """
 
     def __init__(self, params, controller, noise, cycles, extra_capacitance_f=0.0, start_phase=0.0,
-                 release_counted_edges=0, writes=()):
+                 release_counted_edges=0, writes=(), reference_shift_s=None, tail_drift_hz=None):
         self.params = params
         self.controller = controller
         self.noise = noise
@@ -121,6 +124,11 @@ class Plant:
         self.t_ref = (np.arange(1, self.cycles + 1) * REF_PERIOD)
         if noise.reference:
             self.t_ref = self.t_ref + noise_model.reference_time_error(self.cycles, rng_reference)
+        if reference_shift_s is not None:
+            shift = np.asarray(reference_shift_s, dtype=float)
+            if shift.shape != (self.cycles,) or not np.all(np.isfinite(shift)):
+                raise PlantError(f"the reference shift must hold {self.cycles} finite values, one a cycle")
+            self.t_ref = self.t_ref + shift
         edges = int((self.cycles + 2) * DIVIDE * 1.25) + 64
         self.white = np.zeros(edges + 2)
         if noise.dco and noise.white_diffusion > 0.0:
@@ -136,7 +144,9 @@ class Plant:
 
         self.trk_applied = controller.trk
         self.codes = (controller.pvt, controller.acq, self.trk_applied)
-        self.frequency_offset = self.flicker_hz[0]
+        self.tail_drift_hz = tail_drift_hz
+        self.tail_fall = None
+        self.frequency_offset = self.flicker_hz[0] + self._tail_offset(0.0)
         self.nominal = self._nominal()
         self.state[PERIOD] = self.nominal + self.white[1]
         self.state[PHASE] = start_phase
@@ -232,8 +242,10 @@ class Plant:
                     self._apply_codes(t_ref)
                     self._divider_reset(t_ref)
                     self.cycle += 1
-                    if self.cycle < self.cycles and self.flicker_hz[self.cycle] != self.frequency_offset:
-                        self.frequency_offset = self.flicker_hz[self.cycle]
+                    offset = self.flicker_hz[self.cycle] + self._tail_offset(t_ref) if self.cycle < self.cycles \
+                        else self.frequency_offset
+                    if offset != self.frequency_offset:
+                        self.frequency_offset = offset
                         self._change_period(t_ref)
                 rising = not rising
             else:
@@ -251,6 +263,17 @@ class Plant:
         if self.releases and self.releases[-1][1] is None:
             self.releases[-1][1] = self.index
         return Run(self)
+
+    def _tail_offset(self, t):
+        """Frequency offset of the settling tail at time t, held at its value at the release until then."""
+        if self.tail_drift_hz is None:
+            return 0.0
+        if getattr(self.controller, "tail_fast", 0):
+            self.tail_fall = None
+            return float(self.tail_drift_hz(0.0))
+        if self.tail_fall is None:
+            self.tail_fall = t
+        return float(self.tail_drift_hz(t - self.tail_fall))
 
     def _log(self):
         controller = self.controller

@@ -11,8 +11,8 @@ GEAR_ACQUIRE, GEAR_FAST, GEAR_MID, GEAR_FINE = 0, 1, 2, 3
 INTEGRAL_UNIT = 2048
 TARGET_HZ = 32 * plant.REF_FREQUENCY
 
-# Proportional kick of the final gear in tracking units a reference cycle
-FINE_KP_UNITS = {True: 1 / 8, False: 1 / 2}
+# Row of the GAIN table that the final gear runs on
+FINE_GAIN_ROW = {True: 3, False: 4}
 
 
 class RunError(Exception):
@@ -73,9 +73,11 @@ def aligned_start(params, make_controller, offset_s, start_error_s, extra_capaci
         error = errors[first] - offset_s - start_error_s
         if abs(error) < 1e-15:
             break
+        # The whole periods go to the count and the rest to the phase, and a phase that wraps past a
+        # whole period takes one more edge, so that a small negative error cannot swing a period.
         period = 1.0 / TARGET_HZ
-        counted = alignment["release_counted_edges"] + int(math.floor(error / period))
-        phase = alignment["start_phase"] + (error / period - math.floor(error / period))
+        phase = alignment["start_phase"] + error / period
+        counted = alignment["release_counted_edges"] + int(math.floor(phase))
         alignment = {"start_phase": phase - math.floor(phase), "release_counted_edges": counted}
     if abs(error) > 0.1e-12:
         raise RunError(f"could not line the first divided edge up with the reference ({error * 1e12:.2f} ps off)")
@@ -87,6 +89,14 @@ def locked_run(params, dither, fraction, noise, cycles, settle, level=8, gear=GE
     """A run that starts in a tracking gear (the final one by default) at the integral that holds 2.000 GHz,
     with the first divided edge start_error_s after the detector's threshold. Returns the run and the first
     cycle that counts."""
+    _, run, start = locked_loop(params, dither, fraction, noise, cycles, settle, level, gear, start_error_s,
+                                writes, integral_offset)
+    return run, start
+
+
+def locked_loop(params, dither, fraction, noise, cycles, settle, level=8, gear=GEAR_FINE, start_error_s=0.0,
+                writes=(), integral_offset=0, reference_shift_s=None):
+    """locked_run that also returns the plant, whose controller holds the gains the run used."""
     Controller = controller_class()
     centre = params.dco["centre"]
     integral = int(round((level + fraction) * INTEGRAL_UNIT)) + integral_offset
@@ -100,25 +110,32 @@ def locked_run(params, dither, fraction, noise, cycles, settle, level=8, gear=GE
                                      extra, writes)
 
     loop = plant.Plant(params, Controller(**settings), noise, cycles + settle, extra_capacitance_f=extra,
-                       writes=writes, **alignment)
+                       writes=writes, reference_shift_s=reference_shift_s, **alignment)
     run = loop.run()
     start = first + settle
     left = np.flatnonzero(run.log["gear"][start:] != gear)
     if left.size:
         raise RunError(f"{left.size} cycles outside gear {gear} in what should be a run in lock "
                        f"(the first at cycle {start + left[0]}, fraction {fraction:g})")
-    return run, start
+    return loop, run, start
+
+
+def final_gear_step_s(params, controller, dither):
+    """Phase moved in one reference cycle by the final gear's kick, from the controller's active gain entry."""
+    kp_units, _ = controller_module().tracking_gains(controller.active.gain[FINE_GAIN_ROW[dither]])
+    return metrics.step_per_cycle_s(params.tracking_step_hz(), kp_units)
 
 
 def lock_figures(params, dither, fraction, cycles=1024, settle=512):
-    """DJ (s pp of the DCO edges), sigma at the detector (s rms) and bandwidth (Hz) of one noiseless run."""
+    """DJ (s pp of the DCO edges), sigma at the detector (s rms) and linearised bandwidth (Hz) of one
+    noiseless run."""
     noise = plant.Noise.none(params)
-    run, start = locked_run(params, dither, fraction, noise, cycles, settle)
+    loop, run, start = locked_loop(params, dither, fraction, noise, cycles, settle)
     error = run.phase_error()[start:]
     if not np.all(np.isfinite(error)):
         raise RunError("lost the divided edge during a locked run")
     sigma = metrics.rms(error)
-    step = metrics.step_per_cycle_s(params.tracking_step_hz(), FINE_KP_UNITS[dither])
+    step = final_gear_step_s(params, loop.controller, dither)
     dj = metrics.peak_to_peak(run.output_time_error(start))
     return {"dj_s": dj, "sigma_s": sigma, "bandwidth_hz": metrics.bandwidth_hz(sigma, step)}
 
@@ -133,20 +150,86 @@ def jitter_run(params, dither, cycles, seed, fraction=0.3125, settle=2048, refer
     """Integrated jitter (s rms, 10 kHz to 31.25 MHz) and sigma at the detector of a run in lock, with the
     reference's and the DCO's noise each on or off."""
     noise = plant.Noise(params, seed=seed, reference=reference, dco=dco)
-    run, start = locked_run(params, dither, fraction, noise, cycles, settle)
+    loop, run, start = locked_loop(params, dither, fraction, noise, cycles, settle)
     error = run.phase_error()[start:]
     if not np.all(np.isfinite(error)):
         raise RunError("lost the divided edge during the jitter run")
     jitter = metrics.integrated_jitter(run.output_time_error(start))
     sigma = metrics.rms(error)
-    step = metrics.step_per_cycle_s(params.tracking_step_hz(), FINE_KP_UNITS[dither])
+    step = final_gear_step_s(params, loop.controller, dither)
     return {"jitter_s": jitter, "sigma_s": sigma, "bandwidth_hz": metrics.bandwidth_hz(sigma, step)}
 
 
+# Jitter transfer. The sine adds to the error that the detector sees and so lowers its gain: at tt, 0.5 ps
+# read the bandwidth 7 to 9 % below 0.2 ps, while 0.3 ps stays within 1 % of 0.2 ps with 1.5 times the signal.
+TRANSFER_AMPLITUDE_S = 0.3e-12
+
+
+def transfer_run(params, dither, fraction, frequencies_hz, cycles, seed, settle=2048,
+                 amplitude_s=TRANSFER_AMPLITUDE_S):
+    """H from the reference's time error to the divided output's at each frequency, in lock with every noise
+    source on. Each frequency is one run of settle cycles and then cycles that count, with the same seed."""
+    # A few spare cycles cover where the first divided edge lands, so that exactly cycles of them count
+    spare = 32
+
+    def respond(modulation):
+        noise = plant.Noise(params, seed=seed)
+        _, run, start = locked_loop(params, dither, fraction, noise, cycles + spare, settle,
+                                    reference_shift_s=modulation)
+        window = slice(start, start + cycles)
+        if start + cycles > run.t_ref.size:
+            raise RunError(f"the first divided edge landed at cycle {start - settle}, past the {spare} spare cycles")
+        error = run.phase_error()[window]
+        if not np.all(np.isfinite(error)):
+            raise RunError(f"lost the divided edge during a transfer run (fraction {fraction:g})")
+        reference = run.t_ref[window] - (np.arange(start, start + cycles) + 1) * plant.REF_PERIOD
+        return reference, reference + error
+
+    return metrics.transfer_sweep(respond, frequencies_hz, amplitude_s, cycles + spare + settle)
+
+
+def transfer_figures(frequencies_hz, response):
+    """-3 dB bandwidth (Hz) and peaking (dB) of one transfer sweep."""
+    magnitudes = np.abs(np.asarray(response))
+    return {"bandwidth_hz": metrics.crossing_hz(frequencies_hz, magnitudes),
+            "peaking_db": metrics.peaking_db(frequencies_hz, magnitudes)}
+
+
+def worst_transfer(fractions, rows):
+    """The row with the largest bandwidth, its fraction, and the largest peaking of any row."""
+    if len(fractions) != len(rows) or not rows:
+        raise RunError(f"{len(rows)} transfer sweeps for {len(fractions)} target fractions")
+    bandwidth, position = metrics.worst([row["bandwidth_hz"] for row in rows])
+    peaking, _ = metrics.worst([row["peaking_db"] for row in rows])
+    return {"bandwidth_hz": bandwidth, "peaking_db": rows[position]["peaking_db"], "fraction": fractions[position],
+            "position": position, "largest_peaking_db": peaking}
+
+
 # Cold starts
+def bank_ratio_eighths(params):
+    """Acquisition LSB in eighths of a tracking unit at the centre codes, as RAIL_STEP holds it."""
+    centre = params.dco["centre"]
+    levels = (1 << 8) - 1
+    lsb = (params.frequency(centre["pvt"], 0, levels) - params.frequency(centre["pvt"], 31, levels)) / 31
+    ratio = int(round(8 * lsb / params.tracking_step_hz()))
+    if not 1 <= ratio <= 255:
+        raise RunError(f"a bank ratio of {ratio} eighths does not fit RAIL_STEP")
+    return ratio
+
+
+def tail_drift(params):
+    """DCO frequency offset against the time since tail_fast fell, from the tail bench and the tail pushing."""
+    tail = params.tail
+    times = np.asarray(tail["after_release_s"])
+    offsets = params.dco["tail_push_hz_per_a"] * (np.asarray(tail["current_a"]) - tail["settled_a"])
+    return lambda after: float(np.interp(after, times, offsets))
+
+
 def cold_start(params, dither, position, seed, cycles, offset_spread=True):
     """One cold start with the target at position (0 to 1) across a PVT step, with the reference and DCO noise
-    and a detector offset drawn from its spread, all seeded. Returns the summary of summarise_start."""
+    and a detector offset drawn from its spread, all seeded. RAIL_STEP is written with the corner's bank
+    ratio, and the tail settles as the tail bench measured it when the parameters hold that part. Returns the
+    summary of summarise_start."""
     module = controller_module()
     rng = np.random.default_rng([seed, 99])
     bbpd = params.bbpd
@@ -154,9 +237,13 @@ def cold_start(params, dither, position, seed, cycles, offset_spread=True):
     centre = params.dco["centre"]
     pvt_step = params.dco["c_pvt_f"][centre["pvt"] + 1] - params.dco["c_pvt_f"][centre["pvt"]]
     extra = extra_for_level(params, 8.0) + (position - 0.5) * pvt_step
+    # Writes wait for the reset synchroniser, two cycles
+    writes = [(2, module.INDEX, module.RAIL_STEP), (3, module.DATA, bank_ratio_eighths(params))]
+    drift = tail_drift(params) if params.has("tail") else None
     controller = module.Controller(DITHER=int(dither), COLD_START=1)
     noise = plant.Noise(params, seed=seed, offset_s=offset)
-    run = plant.Plant(params, controller, noise, cycles, extra_capacitance_f=extra).run()
+    run = plant.Plant(params, controller, noise, cycles, extra_capacitance_f=extra, writes=writes,
+                      tail_drift_hz=drift).run()
     return summarise_start(run, run_state=module.RUN)
 
 

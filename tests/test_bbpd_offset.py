@@ -129,7 +129,7 @@ def test_samples_side_by_side_keep_each_seed_and_the_statistics(tmp_path):
     expected = np.array([thresholds[seed] for seed in sorted(thresholds)])
     assert part["offset_samples"] == characterise.BBPD_SAMPLES
     assert part["offset_mean_s"] == pytest.approx(expected.mean(), abs=characterise.BBPD_RESOLUTION / 2)
-    assert part["offset_sigma_s"] == pytest.approx(expected.std(ddof=1), rel=0.05)
+    assert part["offset_sigma_s"] == pytest.approx(expected.std(ddof=1), rel=0.05, abs=0)
     assert sorted(name for name in space.names if name.startswith("bbpd_seed")) == \
         sorted(f"bbpd_seed{seed}" for seed in thresholds)
 

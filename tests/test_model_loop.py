@@ -14,6 +14,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "model_params_tt.json"
 
 
+def near(value, rel=1e-6):
+    # pytest.approx alone also accepts anything within 1e-12, a whole picosecond, so that part is off
+    return pytest.approx(value, rel=rel, abs=0)
+
+
 @pytest.fixture(scope="module")
 def corner():
     return params.load(CASE)
@@ -44,7 +49,7 @@ def test_proportional_limit_cycle(corner, dither, delay):
     assert np.array_equal(early[period:], early[:-period])
     for shorter in range(1, period):
         assert not np.array_equal(early[shorter:], early[:-shorter])
-    assert metrics.peak_to_peak(error) == pytest.approx((2 * delay + 1) * step, rel=0.02)
+    assert metrics.peak_to_peak(error) == near((2 * delay + 1) * step, 0.02)
 
 
 # A noiseless cycle model of the same filter gave 1.65 and 1.82 ps with dither and 4.2 to 5.1 ps in integer
@@ -64,7 +69,7 @@ def test_dj_sweep_matches_the_cycle_model(corner, unit_hz, dither, low_ps, high_
 def test_dj_grows_with_the_unit(corner):
     small = runs.lock_figures(at_unit(corner, 125e3), True, 0.5625)["dj_s"]
     large = runs.lock_figures(at_unit(corner, 137.5e3), True, 0.5625)["dj_s"]
-    assert large == pytest.approx(1.1 * small, rel=0.03)
+    assert large == near(1.1 * small, 0.03)
 
 
 @pytest.mark.parametrize("arguments, message", [

@@ -125,4 +125,4 @@ def test_free_running_dco_noise_matches_its_estimate(corner):
     low, high = 1e6, 10e6
     level = 10 ** (noise.dco_total_dbc_hz(corner, 1e6) / 10) * 1e12
     expected = math.sqrt(2 * level * (1 / low - 1 / high)) / (2 * math.pi * 2e9)
-    assert metrics.integrated_jitter(error, 2e9, low, high) == pytest.approx(expected, rel=0.1)
+    assert metrics.integrated_jitter(error, 2e9, low, high) == pytest.approx(expected, rel=0.1, abs=0)
