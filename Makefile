@@ -11,7 +11,7 @@ PYTHON := $(abspath $(VENV))/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv netlist rtl behav test loop model settle inlock agree logic crossings model-coldstarts model-lossoflock plot-loop signoff check clean
+.PHONY: all venv netlist rtl behav test loop model settle inlock agree logic crossings model-coldstarts model-lossoflock trackfast-sweep plot-loop signoff check clean
 
 all: venv netlist rtl behav
 
@@ -30,13 +30,8 @@ $(BUILD)/xschem/thiloq_analog.spice: xschem/thiloq_analog.sch $(wildcard xschem/
 	cd xschem && xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory' -o ../$(BUILD)/xschem thiloq_analog.sch
 	grep -q '^\.subckt thiloq_analog' $@
 
-# Controller for the loop bench's d_cosim
-rtl: $(BUILD)/rtl/loop_ctrl.vvp $(BUILD)/rtl/synth.log
-
-# The wrapper comes first so that the RTL takes its timescale
-$(BUILD)/rtl/loop_ctrl.vvp: $(RTL) benches/loop_ctrl.sv
-	mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -o $@ -s loop_ctrl benches/loop_ctrl.sv $(RTL)
+# Controller synthesis; the loop benches compile their own d_cosim controller with their presets
+rtl: $(BUILD)/rtl/synth.log
 
 # Synthesis with no latch and no netlist problem
 $(BUILD)/rtl/synth.log: $(RTL)
@@ -93,9 +88,13 @@ model-lossoflock:
 	@test -n "$(MODEL_PARAMS)" || { echo "MODEL_PARAMS names no block parameters file"; exit 1; }
 	for file in $(MODEL_PARAMS); do echo "== $$file"; $(MODEL_RUN) model.lossoflock $$file --seeds 1000 || exit 1; done
 
+# Track fast gear's Ki against the loop bench's starts and the hand-over, written to doc/
+trackfast-sweep: venv
+	$(MODEL_RUN) model.trackfast tests/cases/model_params_tt.json --out doc/track_fast.rst
+
 # Phase error plot from the loop bench of the last whole sign-off run
 plot-loop:
-	PYTHONPATH=. $(PYTHON) tools/plot_loop.py $(BUILD)/signoff/thiloq/spec/loop/tt/loop.txt doc/loop_lock.png
+	PYTHONPATH=. $(PYTHON) tools/plot_loop.py $(BUILD)/signoff/thiloq/spec/loop/tt/loop/loop.txt doc/loop_lock.png
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -1,4 +1,6 @@
 * Thiloq closed loop: every analog block as transistors, the controller through d_cosim
+* Template of the loop, inlock and agree benches, which set the reference, the presets, the
+* operating point, the saves and the run from their own characterisation and probes.
 .include build/xschem/thiloq_analog.spice
 
 * supplies, one a block group so that each one's power is seen
@@ -12,12 +14,11 @@ vlogic vdd_logic 0 {vdd}
 * 62.5 MHz crystal oscillator output, 200 ps edges through 50 ohm
 * The divider is released on a falling reference edge, and its first edge comes
 * 16 DCO cycles after the next DCO edge, so the start phase depends on where the
-* free-running DCO is at the release. ref_delay moves the whole reference
-* against the DCO and sets that start phase: each picosecond later takes one
-* off, and a shift of 500 ps (one DCO period) gives the same phase. How it was
-* placed is in doc/failures.rst (Start phase of 230 ps).
-.param ref_delay=7.907n
-vxo xo 0 pulse(0 {vdd} {ref_delay} 200p 200p 7.8n 16n)
+* free-running DCO is at the release. ref_rise moves the rising edges alone, which
+* leaves the release and the DCO before it as they were: each picosecond later
+* takes one off the first compared edge's error. The benches set both from a probe.
+.param ref_delay=0 ref_rise=0
+vxo xo 0 pulse(0 {vdd} {ref_delay+ref_rise} 200p 200p {7.8n-ref_rise} 16n)
 xrxo xo ref_in 0 rppd w=4u l=0.8u
 
 * analog top level
@@ -41,8 +42,8 @@ vrst rst 0 pwl(0 0 2n 0 2.1n {vdd})
 ain [clk_ref clk125 early rst] [clk_ref_d clk125_d early_d rst_n_d] to_bits
 .model to_bits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
-* controller, built by make rtl with the loop bench's presets
-.model ctl d_cosim delay=100p simulation="ivlng" sim_args=["$ROOT/build/rtl/loop_ctrl.vvp"]
+* controller, compiled by the bench with its presets into the deck's folder
+.model ctl d_cosim delay=100p simulation="ivlng" sim_args=["loop_ctrl.vvp"]
 actl [rst_n_d early_d clk125_d clk_ref_d] [~tail_fast_d ~bias_en_d ~div_rst_n_d ~trk15_d ~trk14_d ~trk13_d ~trk12_d ~trk11_d ~trk10_d ~trk9_d ~trk8_d ~trk7_d ~trk6_d ~trk5_d ~trk4_d ~trk3_d ~trk2_d ~trk1_d ~trk0_d ~acq4_d ~acq3_d ~acq2_d ~acq1_d ~acq0_d ~pvt4_d ~pvt3_d ~pvt2_d ~pvt1_d ~pvt0_d] ctl
 
 * Output bridges, each into a kit inverter on the logic supply. The outputs are
@@ -83,10 +84,9 @@ xb_pvt0 pvt0 pvt0_l vdd_logic 0 sg13g2_inv_1
 * Operating point at the presets
 * The d_cosim outputs are still 0 when the operating point is solved, so the
 * controller's reset state (bias on, tail filter in, divider held, preset codes),
-* the flop states and the bias's working point are given here. Codes are those of
-* benches/loop_ctrl.sv.
-* The tracking flops start at 10 units; the controller's preset integral is 9.75 units.
-.param pvt_code=16 acq_code=5 trk_units=10
+* the flop states and the bias's working point are given here. The tracking flops
+* hold the preset integral's whole units until the first clk125 edge.
+.param pvt_code=16 acq_code=10 trk_units=8
 .ic v(bias_en)={vdd} v(tail_fast)=0 v(div_rst_n)=0
 .ic v(pvt4)={vdd*(floor(pvt_code/16)-2*floor(pvt_code/32))} v(pvt3)={vdd*(floor(pvt_code/8)-2*floor(pvt_code/16))}
 .ic v(pvt2)={vdd*(floor(pvt_code/4)-2*floor(pvt_code/8))} v(pvt1)={vdd*(floor(pvt_code/2)-2*floor(pvt_code/4))}
@@ -110,41 +110,24 @@ xb_pvt0 pvt0 pvt0_l vdd_logic 0 sg13g2_inv_1
 .ic v(trk13)={13 < trk_units ? vdd : 0} v(xtop.xdco.trk13_xs)={vdd} v(xtop.xdco.trk13_x)={13 < trk_units ? 0 : vdd} v(xtop.xdco.trk13_y)={vdd} v(xtop.xdco.trk13_ys)=0 v(xtop.xdco.trk13_b)={13 < trk_units ? 0 : vdd} v(xtop.xdco.trk13_bs)=0
 .ic v(trk14)={14 < trk_units ? vdd : 0} v(xtop.xdco.trk14_xs)={vdd} v(xtop.xdco.trk14_x)={14 < trk_units ? 0 : vdd} v(xtop.xdco.trk14_y)={vdd} v(xtop.xdco.trk14_ys)=0 v(xtop.xdco.trk14_b)={14 < trk_units ? 0 : vdd} v(xtop.xdco.trk14_bs)=0
 .ic v(trk15)={15 < trk_units ? vdd : 0} v(xtop.xdco.trk15_xs)={vdd} v(xtop.xdco.trk15_x)={15 < trk_units ? 0 : vdd} v(xtop.xdco.trk15_y)={vdd} v(xtop.xdco.trk15_ys)=0 v(xtop.xdco.trk15_b)={15 < trk_units ? 0 : vdd} v(xtop.xdco.trk15_bs)=0
-.ic v(xtop.xbias.pbias)=0.6927 v(xtop.xbias.nbias)=0.2570
+.ic v(xtop.xbias.pbias)={vdd-0.51} v(xtop.xbias.nbias)=0.26
 
-* oscillator kick, 10 mV about the tank's common mode
-.ic v(xtop.tank_p)=0.684 v(xtop.tank_n)=0.674
+* oscillator kick, 10 mV about the tank's common mode in oscillation
+.ic v(xtop.tank_p)={0.57*vdd+0.005} v(xtop.tank_n)={0.57*vdd-0.005}
 
 * Every deck that holds the DCO runs with the same 8 ps maximum step, so the
 * trapezoidal rule's frequency offset is the same in the bank tables and here.
 * The bridges would otherwise drop trtol to 1.
 .options xtrtol=7 rshunt=1e12
-.save v(clk_ref) v(div) v(early) v(clk125) v(xtop.tank_p) v(xtop.tank_n) i(vdco) i(vdiv) i(vref) i(vbias) i(vbuf)
-* 34 reference cycles after the release. A 910 ns run (50 cycles) took 42 to 46 minutes in CI,
-* the longest single run, and with the present gears the phase is still in its overshoot at
-* cycle 34 (doc/failures.rst, Loop run cut to 650 ns).
-.tran 8p 650n 0 8p
+.save v(clk_ref) v(div) v(early) v(clk125) v(xtop.tank_p) v(xtop.tank_n)
+* the benches set the run's length
+.tran 8p 100n 0 8p
 
 .control
+set num_threads=1
 run
-
-* free-running DCO at the presets, 80 periods before the divider's release
 let tank = v(xtop.tank_p) - v(xtop.tank_n)
-meas tran free_first when tank=0 rise=1 td=12n
-meas tran free_last when tank=0 rise=81 td=12n
-let free_running_ghz = 80/(free_last - free_first)/1e9
-echo free_running_ghz = $&free_running_ghz
-* the bank table of the characterisation at tt at PVT 16, acquisition 5 and 10 units
-let table_ghz = 2.000106
-let free_running_offset_khz = (free_running_ghz - table_ghz)*1e6
-echo table_ghz = $&table_ghz
-echo free_running_offset_khz = $&free_running_offset_khz
-let i_dco = vdco#branch
-let i_div = vdiv#branch
-let i_ref = vref#branch
-let i_bias = vbias#branch
-let i_buf = vbuf#branch
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt clk_ref div early clk125 i_dco i_div i_ref i_bias i_buf
+wrdata loop.txt clk_ref div early clk125 tank
 .endc

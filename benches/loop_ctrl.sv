@@ -3,8 +3,8 @@
 
 module loop_ctrl #(
     parameter logic [4:0]  PRESET_PVT      = 5'd16,
-    parameter logic [4:0]  PRESET_ACQ      = 5'd5,
-    parameter logic [14:0] PRESET_INTEGRAL = 15'd19968,
+    parameter logic [4:0]  PRESET_ACQ      = 5'd10,
+    parameter logic [14:0] PRESET_INTEGRAL = 15'd16384,
     parameter logic [1:0]  PRESET_GEAR     = 2'd1,
     parameter bit          DITHER          = 1'b1,
     parameter int          HOLD_CYCLES     = 4,

@@ -274,7 +274,7 @@ def summarise_start(run, run_state=5):
 
 
 def check_parts(params):
-    for part in ("dco", "div", "bbpd", "noise"):
+    for part in ("dco", "div", "bbpd", "noise", "tail"):
         if not params.has(part):
             raise ParameterError(f"{params.source}: no '{part}' part, which the model needs")
         getattr(params, part)

@@ -258,8 +258,8 @@ def test_decision_threshold_is_the_middle_of_the_last_bracket():
     records = [(-20e-12, True), (20e-12, False), (0.0, False), (-10e-12, True), (-5e-12, True),
                (-2.5e-12, False), (-3.75e-12, True), (-3.125e-12, True), (-2.8125e-12, False),
                (-2.96875e-12, True), (-2.890625e-12, False), (-2.9296875e-12, True)]
-    assert cm.decision_threshold(records, 0.1e-12) == pytest.approx(-2.91015625e-12)
-    assert cm.decision_threshold(records[::-1], 0.1e-12) == pytest.approx(-2.91015625e-12)
+    assert cm.decision_threshold(records, 0.1e-12) == pytest.approx(-2.91015625e-12, rel=1e-9, abs=0)
+    assert cm.decision_threshold(records[::-1], 0.1e-12) == pytest.approx(-2.91015625e-12, rel=1e-9, abs=0)
 
 
 def test_decision_threshold_rejects_swapped_unbracketed_and_wide_searches():
@@ -401,3 +401,142 @@ def test_outside_a_command_bench_the_run_fails(monkeypatch, tmp_path):
     assert characterise.main(["--parts", "dco", "--out", str(tmp_path / "p.json")]) == 1
     assert not (tmp_path / "p.json").exists()
     assert characterise.main(["--parts", "nokit", "--out", str(tmp_path / "p.json")]) == 2
+
+
+# Bias cell in the fixture
+
+def test_the_fixture_takes_ib_from_the_bias_cell(tmp_path):
+    space = Workspace(tmp_path, CASES / "char_header_tt.spice", CASES / "char_header_tt.spice", 1.2, PDK_ROOT)
+    deck = space.render("dco_tran.sp", KIT_CELLS="", VCORE=1.2, IPUSH="-9.5e-06", COMMON_MODE="0.68",
+                        FIXTURE=characterise.fixture(space, 16, 10, characterise.static_trk(1.2, 8), 8,
+                                                     characterise.FIXED_CLOCK),
+                        KICKS="", STOP="1e-08", OUTPUT="run.txt", PROBES="")
+    assert "xbias vdd_bias 0 bias_en ib_out bias" in deck
+    assert "vsense_ib ib_out ib dc 0" in deck and "i_push 0 ib dc {ipush}" in deck
+    assert ".param vcore=1.2 ipush=-9.5e-06 cm=0.68" in deck
+    assert "i(vsense_ib)" in deck
+    assert "ibias" not in deck and "x_mp_bias" not in deck
+
+
+def test_bias_current_is_the_window_mean_and_must_be_the_cell_s():
+    time = np.linspace(0, 10e-9, 1001)
+    sensed = 95e-6 + 2e-6 * np.sin(2 * math.pi * 2e9 * time)
+    assert characterise.bias_current("run", time, sensed, 6.5e-9, 9.5e-9) == pytest.approx(95e-6, rel=2e-3)
+    for wrong in (np.zeros_like(time), np.full_like(time, 1e-3), np.full_like(time, -95e-6)):
+        with pytest.raises(characterise.CharacteriseError, match="bias cell"):
+            characterise.bias_current("run", time, wrong, 6.5e-9, 9.5e-9)
+
+
+def bias_instances():
+    text = (Path(characterise.ROOT) / "circuits" / "bias.sp").read_text()
+    body = text.split(".subckt bias", 1)[1].split(".ends", 1)[0]
+    instances = {}
+    for line in body.splitlines():
+        words = [word for word in line.split(";")[0].split() if "=" not in word]
+        if words and words[0].lower().startswith("x"):
+            instances[words[0].lower()] = words[-1].lower()
+    return instances
+
+
+def test_the_tail_group_names_every_device_of_the_bias_cell():
+    vectors = {"sg13_lv_nmos": "n.xbias.{}.nsg13_lv_nmos", "sg13_lv_pmos": "n.xbias.{}.nsg13_lv_pmos",
+               "rppd": "n.xbias.{}.nr1", "cap_cmim": "r.xbias.{}.r1"}
+    expected = {vectors[kind].format(name) for name, kind in bias_instances().items() if not kind.startswith("sg13g2_")}
+    assert expected == set(characterise.BIAS_DEVICES)
+    tail = characterise.NOISE_GROUPS["tail"]
+    assert set(characterise.BIAS_DEVICES) <= set(tail)
+    assert not any("x_mp_bias" in name for name in tail)
+
+
+def test_group_densities_sum_each_group_and_fail_on_a_missing_source():
+    names = [name for group in characterise.NOISE_GROUPS.values() for name in group]
+    columns = {"onoise_spectrum": np.array([10.0])}
+    for name in names:
+        columns[f"onoise_{name}"] = np.array([0.0])
+    columns["onoise_n.xdut.x_mn_tail.nsg13_lv_nmos"] = np.array([3.0])
+    columns["onoise_n.xbias.x_mp_out_ctat.nsg13_lv_pmos"] = np.array([4.0])
+    columns["onoise_r.xcoil.r_coil"] = np.array([6.0])
+    groups = characterise.group_densities(columns, 0.25)
+    assert groups["tail"][0] == pytest.approx(25 * 0.25)
+    assert groups["coil"][0] == pytest.approx(36 * 0.25)
+    assert groups["pair"][0] == 0.0
+    assert groups["other"][0] == pytest.approx((100 - 61) * 0.25)
+    del columns["onoise_n.xbias.x_res.nr1"]
+    with pytest.raises(characterise.CharacteriseError, match="x_res"):
+        characterise.group_densities(columns, 0.25)
+
+
+# Which runs a part makes
+
+class FakeSpace:
+    vdd = 1.2
+
+
+def fake_dco_runs(monkeypatch, ib=95e-6):
+    """The DCO part's runs replaced by a synthetic tank whose frequency falls 5 MHz/mA with the tail current."""
+    dco = synthetic_dco()
+    calls = []
+
+    def bank_capacitance(space):
+        bits = {bank: [dco[f"c_{bank}_f"][1 << bit] for bit in range(5)] for bank in ("pvt", "acq")}
+        return bits, dco["c_pvt_f"][31] + dco["c_acq_f"][31]
+
+    def fixed_point(space, name, pvt, acq, cells_in, common_mode, window=None, **options):
+        push = options.get("ipush", 0.0)
+        idd = 85 * (ib + push)
+        calls.append((name, push, options.get("vcore")))
+        return {"f_hz": cm.tank_frequency(dco, pvt, acq, cells_in) - 5e9 * (idd - 85 * ib), "amp_v": 0.8,
+                "idd_a": idd, "common_mode_v": 0.68, "ib_a": ib + push}
+
+    def staircase(space, pvt, acq, common_mode):
+        calls.append(("dco_staircase", 0.0, None))
+        return np.array([cm.tank_frequency(dco, pvt, acq, cells) for cells in range(17)])
+
+    monkeypatch.setattr(characterise, "bank_capacitance", bank_capacitance)
+    monkeypatch.setattr(characterise, "fixed_point", fixed_point)
+    monkeypatch.setattr(characterise, "staircase", staircase)
+    return calls
+
+
+def test_tail_pushing_moves_ib_ten_percent_of_the_bias_cell_s(monkeypatch):
+    calls = fake_dco_runs(monkeypatch, ib=95e-6)
+    dco = characterise.dco_part(FakeSpace())
+    pushes = {name: push for name, push, _ in calls}
+    assert pushes["dco_tail_low"] == pytest.approx(-9.5e-6)
+    assert pushes["dco_tail_high"] == pytest.approx(9.5e-6)
+    assert dco["tail_push_hz_per_a"] == pytest.approx(-5e9, rel=1e-6)
+    assert dco["ib_a"] == pytest.approx(95e-6)
+    supplies = sorted(vcore for name, _, vcore in calls if name.startswith("dco_supply"))
+    assert supplies == pytest.approx([1.17, 1.23])
+
+
+def test_without_pushing_no_pushing_run_is_made(monkeypatch):
+    calls = fake_dco_runs(monkeypatch)
+    dco = characterise.dco_part(FakeSpace(), pushing=False)
+    assert not [name for name, _, _ in calls if "supply" in name or "tail" in name]
+    assert "tail_push_hz_per_a" not in dco and "supply_push_hz_per_v" not in dco
+    assert dco["centre"]["trk"] == 8 and dco["common_mode_v"] == 0.68
+    figures = characterise.summary({"dco": dco})
+    assert figures["dco_ib_ua"] == pytest.approx(95.0)
+    assert "dco_tail_push_mhz_per_ma" not in figures
+
+
+def test_the_noise_part_needs_the_pushing_runs(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(characterise.CharacteriseError, match="tail pushing"):
+        characterise.characterise(["dco", "noise"], FakeSpace(), pushing=False)
+
+
+@pytest.mark.parametrize("value, jobs", [("", None), ("2", 2), (" 1 ", 1)])
+def test_spice_jobs_from_the_environment(value, jobs):
+    assert characterise.spice_jobs({characterise.JOBS_VARIABLE: value}) == jobs
+    assert characterise.spice_jobs({}) is None
+
+
+@pytest.mark.parametrize("value", ["0", "-1", "two", "1.5"])
+def test_spice_jobs_refuses_a_bad_value(value):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.spice_jobs({characterise.JOBS_VARIABLE: value})

@@ -1,9 +1,11 @@
-"""Known-answer tests of the inlock bench's count, correction sign and duty cycle."""
+"""Known-answer tests of the inlock bench's count, correction sign, phase, duty cycle, probe and deck."""
+
+import math
 
 import numpy as np
 import pytest
 
-from thiloq import inlock, measure
+from thiloq import inlock, measure, settle
 
 PERIOD = measure.REF_PERIOD
 VDD = 1.2
@@ -76,7 +78,7 @@ def test_thermometer_counts_and_rejects_gaps():
 def test_sample_times_are_the_slot_middles_from_cycle_one():
     ref = reference()
     times = inlock.sample_times(ref, cycles=3)
-    assert times == pytest.approx([ref[1], ref[1] + 8e-9, ref[2], ref[2] + 8e-9, ref[3], ref[3] + 8e-9])
+    assert times == pytest.approx([ref[1], ref[1] + 8e-9, ref[2], ref[2] + 8e-9, ref[3], ref[3] + 8e-9], rel=1e-9, abs=0)
     assert len(inlock.sample_times(ref)) == 18
     with pytest.raises(measure.MeasureError):
         inlock.sample_times(ref[:3], cycles=3)
@@ -124,13 +126,28 @@ def clock(time, first_edge, rise=20e-12):
     return VDD * wave * (time > first_edge - 1e-9)
 
 
-def synthetic_run(first_error, code_after, preset=7.5, periods=None, step=5e-12):
-    """Reference, div and tank waveforms of a run in lock, with the trk lines at code_after from the first decision on."""
+def pulses(time, rises, high=8e-9, edge=20e-12):
+    corners = []
+    for rise in rises:
+        corners += [(rise - edge / 2, 0.0), (rise + edge / 2, VDD), (rise + high - edge / 2, VDD),
+                    (rise + high + edge / 2, 0.0)]
+    points = np.array(corners)
+    return np.interp(time, points[:, 0], points[:, 1], left=0.0, right=0.0)
+
+
+def synthetic_run(first_error, code_after, preset=7.5, periods=None, step=5e-12, drift=0.0):
+    """Reference, div and tank waveforms of a run in lock, with the trk lines at code_after from the first decision on.
+
+    div is late by first_error + k drift at reference edge k.
+    """
     ref_edges = reference(13, 30e-9)
     time = np.arange(0, ref_edges[-1] + 2e-9, step)
     columns = {"time": time}
     columns["clk_ref"] = clock(time, ref_edges[0])
-    columns["div"] = clock(time, ref_edges[0] + first_error)
+    if drift:
+        columns["div"] = pulses(time, ref_edges + first_error + drift * np.arange(len(ref_edges)))
+    else:
+        columns["div"] = clock(time, ref_edges[0] + first_error)
     edges = tank(ref_edges, periods or [0.5e-9] * 13)
     phase = np.interp(time, edges, np.arange(len(edges)))
     columns["tank"] = np.sin(2 * np.pi * phase)
@@ -148,6 +165,7 @@ def test_figures_of_a_locked_run():
     assert result["count"] == 32
     assert result["sign"] == 1
     assert result["start_error_ps"] == pytest.approx(5, abs=0.5)
+    assert result["max_phase_ps"] == pytest.approx(5, abs=0.05)
     assert result["against_units"] == pytest.approx(1.5)
     assert result["duty_pct"] == pytest.approx([47.0, 53.0], abs=0.05)
 
@@ -167,3 +185,114 @@ def test_figures_fail_without_trk_lines():
 def test_deck_substitution_fails_on_a_changed_template(tmp_path):
     with pytest.raises(inlock.BenchError, match="expected one"):
         inlock.substitute("* no such line\n", r"^\.tran .*$", ".tran 8p 1n 0 8p", "transient")
+
+
+# Largest phase error over the ten cycles
+
+@pytest.mark.parametrize("first, drift, worst", [(5e-12, -1.5e-12, 10.0), (-12e-12, 1e-12, 12.0)])
+def test_max_phase_takes_the_largest_magnitude_from_either_end(first, drift, worst):
+    result = inlock.figures(synthetic_run(first, 6, drift=drift), VDD, 7.5)
+    assert result["max_phase_ps"] == pytest.approx(worst, abs=0.05)
+    assert result["start_error_ps"] == pytest.approx(first * 1e12, abs=0.05)
+
+
+def test_max_phase_counts_the_tenth_cycle_and_no_later_one():
+    # div drifts 1 ps a cycle: 10 ps at the tenth cycle, 12 ps at the twelfth edge that the run holds
+    result = inlock.figures(synthetic_run(0.0, 6, drift=1e-12), VDD, 7.5)
+    assert result["max_phase_ps"] == pytest.approx(10.0, abs=0.05)
+
+
+def test_figures_fail_when_div_misses_an_edge_of_the_ten_cycles():
+    columns = synthetic_run(5e-12, 6, drift=-0.1e-12)
+    time = columns["time"]
+    gap = (time > 30e-9 + 9.5 * PERIOD) & (time < 30e-9 + 10.5 * PERIOD)
+    columns["div"] = np.where(gap, 0.0, columns["div"])
+    with pytest.raises(measure.MeasureError, match="no edge beside"):
+        inlock.figures(columns, VDD, 7.5)
+
+
+# Probe before the release
+
+def probe_columns(dco_hz=1.99986e9, first_edge=66.5e-9, error=300e-12, step=4e-12, stop=80e-9):
+    time = np.arange(0.0, stop, step)
+    ref = first_edge + PERIOD * np.arange(-4, 1)
+    return {"time": time, "clk_ref": pulses(time, ref[ref > 0]), "div": pulses(time, [first_edge + error]),
+            "tank": 0.8 * np.sin(2 * math.pi * dco_hz * time + 1.1)}
+
+
+def test_release_probe_known_answer():
+    release = inlock.release_probe(probe_columns(), VDD)
+    assert release.first_edge == pytest.approx(66.5e-9, abs=1e-15)
+    assert release.error == pytest.approx(300e-12, abs=0.05e-12)
+    assert release.free_hz == pytest.approx(1.99986e9, abs=2e3)
+    early = inlock.release_probe(probe_columns(error=-120e-12), VDD)
+    assert early.error == pytest.approx(-120e-12, abs=0.05e-12)
+
+
+def test_release_probe_fails_without_a_divided_edge_or_a_column():
+    columns = probe_columns()
+    columns["div"] = np.zeros_like(columns["time"])
+    with pytest.raises(measure.MeasureError, match="first divided edge"):
+        inlock.release_probe(columns, VDD)
+    columns = probe_columns()
+    del columns["tank"]
+    with pytest.raises(measure.MeasureError, match="tank"):
+        inlock.release_probe(columns, VDD)
+    with pytest.raises(measure.MeasureError, match="too few"):
+        inlock.release_probe(probe_columns(first_edge=24.5e-9, stop=30e-9), VDD)
+
+
+# Deck
+
+def test_deck_carries_the_run_and_no_numbers_of_the_template(monkeypatch, tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text("* top\n")
+    monkeypatch.setattr(inlock, "TOP_NETLIST", top)
+    path = inlock.write_deck(tmp_path, "loop", "h.spice", "n.spice", tmp_path / "loop_ctrl_run.vvp",
+                             (17, 4, 9.73), 0.256e-9, 650e-9, (0.69, 0.257), tank_common_mode=0.66,
+                             extra_saves=["early"], supplies=True)
+    deck = path.read_text()
+    assert ".param ref_delay=2.5e-09 ref_rise=2.56e-10" in deck
+    assert ".param pvt_code=17 acq_code=4 trk_units=9" in deck
+    assert 'sim_args=["loop_ctrl_run.vvp"]' in deck
+    assert ".ic v(xtop.xbias.pbias)=0.69000 v(xtop.xbias.nbias)=0.25700" in deck
+    assert ".ic v(xtop.tank_p)=0.66500 v(xtop.tank_n)=0.65500" in deck
+    assert ".tran 8p 6.5e-07 0 8p" in deck
+    assert "i(vdco) i(vdiv) i(vref) i(vbias) i(vbuf)" in deck
+    assert "let i_buf = vbuf#branch" in deck
+    assert "wrdata loop.txt clk_ref div clk125 tank" in deck and deck.rstrip().endswith(".endc")
+    assert "table_ghz" not in deck and "build/rtl" not in deck
+
+
+def test_deck_without_supplies_saves_no_current(monkeypatch, tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text("* top\n")
+    monkeypatch.setattr(inlock, "TOP_NETLIST", top)
+    deck = inlock.write_deck(tmp_path, "inlock", "h", "n", tmp_path / "c.vvp", (16, 5, 8.2), 0.0, 2e-7,
+                             (0.69, 0.257)).read_text()
+    assert "i(vdco)" not in deck and "#branch" not in deck
+
+
+def test_stop_time_lies_between_steps():
+    assert inlock.stop_time(650e-9) == pytest.approx((81250 + 0.5) * 8e-12, rel=1e-9, abs=0)
+    assert inlock.stop_time(650.004e-9) == pytest.approx((81250 + 0.5) * 8e-12, rel=1e-9, abs=0)
+
+
+def test_tank_common_mode_is_checked():
+    assert inlock.tank_common_mode({"common_mode_v": 0.68}) == 0.68
+    for bad in ({}, {"common_mode_v": True}, {"common_mode_v": 0.05}, {"common_mode_v": "0.6"}):
+        with pytest.raises(settle.BenchError):
+            inlock.tank_common_mode(bad)
+
+
+def test_outside_signoff_the_bench_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert inlock.main([]) == 1
+
+
+def test_the_tables_own_inductance_is_used_and_checked():
+    assert inlock.table_inductance({"l_h": 0.9641e-9, "fit": [{"f_hz": 2e9, "f_table_hz": 2.0004e9}]}) == 0.9641e-9
+    for bad in ({}, {"l_h": -1e-9}, {"l_h": "1n"}, {"l_h": float("nan")}):
+        with pytest.raises(settle.BenchError):
+            inlock.table_inductance(bad)

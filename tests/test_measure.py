@@ -39,7 +39,7 @@ def test_crossings_interpolate_and_tell_edges_apart():
 def test_phase_error_sign_and_size():
     times, errors = measure.phase_errors([10e-9, 26e-9], [10.040e-9, 25.970e-9])
     assert errors * 1e12 == pytest.approx([40.0, -30.0], abs=1e-6)
-    assert times == pytest.approx([10e-9, 26e-9])
+    assert times == pytest.approx([10e-9, 26e-9], rel=1e-9, abs=0)
 
 
 def test_loop_figures_known_answer():
@@ -133,6 +133,19 @@ def test_detector_edges_start_at_the_first_compared_edge():
     columns = loop_columns([12e-12, -3e-12, 5e-12])
     ref_edges, edge_times, errors = measure.detector_edges(columns, VDD)
     assert errors[:3] * 1e12 == pytest.approx([12, -3, 5], abs=0.05)
-    assert ref_edges[0] == pytest.approx(edge_times[0])
+    assert ref_edges[0] == pytest.approx(edge_times[0], rel=1e-9, abs=0)
     with pytest.raises(measure.MeasureError):
         measure.detector_edges(columns, VDD, ["tank"])
+
+
+def test_compared_errors_pick_each_reference_edge_in_order():
+    ref = 10e-9 + PERIOD * np.arange(5)
+    edges = np.array([ref[0], ref[1], ref[3], ref[4]])
+    errors = np.array([1e-12, -2e-12, 4e-12, 5e-12])
+    assert measure.compared_errors(ref, edges, errors, 2) == pytest.approx([1e-12, -2e-12], rel=1e-9, abs=0)
+    with pytest.raises(measure.MeasureError, match="no edge beside"):
+        measure.compared_errors(ref, edges, errors, 4)
+    with pytest.raises(measure.MeasureError, match="fewer than"):
+        measure.compared_errors(ref[:3], edges, errors, 4)
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.compared_errors(ref, ref, [1e-12, float("nan"), 0.0, 0.0, 0.0], 3)

@@ -1,17 +1,16 @@
-"""Block characterisation for the model, settle, inlock and agree benches.
+"""Block characterisation for the model, settle, inlock, agree and loop benches.
 
 Run inside a signoff command bench: `python3 -m thiloq.characterise --parts dco,div --out FILE`.
 """
 
 import argparse
-import fcntl
-import hashlib
+import contextlib
 import json
 import math
 import os
-import re
 import resource
 import sys
+import threading
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,13 +18,21 @@ from pathlib import Path
 import numpy as np
 
 from thiloq import char_measure as cm
+from thiloq import char_tail
 from thiloq.spice_runs import ROOT, SimulationError, Workspace, read_columns
 
-PARTS = ("dco", "div", "bbpd", "noise")
+PARTS = ("dco", "div", "bbpd", "noise", "tail")
 MAX_STEP = 8e-12
-IBIAS = 100e-6
 SUPPLY_STEP = 0.03
 TAIL_STEP = 0.1
+
+# The bias cell feeds the tail in every DCO deck. A current outside this range means that
+# its operating point took the cell's off state or the start-up branch's.
+IB_RANGE = (50e-6, 200e-6)
+
+# Concurrent ngspice runs. On a machine shared with other work, THILOQ_SPICE_JOBS caps them;
+# unset, every run that can go side by side does.
+JOBS_VARIABLE = "THILOQ_SPICE_JOBS"
 
 # Start values of the tank's common mode for the pushing runs, per volt of supply and per
 # unit change of the tail current (from tt). A poor start drags the frequency for tens of ns.
@@ -72,6 +79,39 @@ def cpu_seconds():
 
 def log(message):
     print(f"# {message}", flush=True)
+
+
+_slots = None
+_slots_lock = threading.Lock()
+
+
+def spice_jobs(environ=None):
+    """Concurrent ngspice runs allowed, from THILOQ_SPICE_JOBS, or None for no cap."""
+    value = (os.environ if environ is None else environ).get(JOBS_VARIABLE, "").strip()
+    if not value:
+        return None
+    try:
+        jobs = int(value)
+    except ValueError:
+        raise CharacteriseError(f"{JOBS_VARIABLE}={value!r} is not a whole number") from None
+    if jobs < 1:
+        raise CharacteriseError(f"{JOBS_VARIABLE}={value!r} must be 1 or more")
+    return jobs
+
+
+def spice_slot():
+    global _slots
+    with _slots_lock:
+        if _slots is None:
+            jobs = spice_jobs()
+            _slots = threading.BoundedSemaphore(jobs) if jobs else contextlib.nullcontext()
+    return _slots
+
+
+def simulate(space, name, deck, outputs=()):
+    """space.run, holding one of the slots that THILOQ_SPICE_JOBS allows."""
+    with spice_slot():
+        return space.run(name, deck, outputs)
 
 
 # DCO decks
@@ -125,10 +165,10 @@ def bank_capacitance(space):
                       "destroy all", f"alter v_{bank}{bit} dc = {vdd}"]
     steps += [f"alter v_{bank}{bit} dc = 0" for bank in ("pvt", "acq") for bit in range(5)]
     steps += [measure, "echo c_in = $&c_run", "destroy all"]
-    deck = space.render("dco_ac.sp", KIT_CELLS=dco_kit(space), VCORE=vdd, IBIAS=IBIAS,
+    deck = space.render("dco_ac.sp", KIT_CELLS=dco_kit(space), VCORE=vdd, IPUSH=0,
                         FIXTURE=fixture(space, 0, 0, static_trk(vdd, 0), 0, FIXED_CLOCK),
                         BIT_STEPS="\n".join(steps))
-    figures = space.run("dco_ac", deck)
+    figures = simulate(space, "dco_ac", deck)
     try:
         c_out = figures["c_out"][0]
         bits = {bank: [figures[f"c_{bank}{bit}"][0] - c_out for bit in range(5)] for bank in ("pvt", "acq")}
@@ -141,20 +181,29 @@ def bank_capacitance(space):
     return bits, c_in
 
 
-def dco_run(space, name, pvt, acq, cells_in, common_mode, stop=FIXED_STOP, vcore=None, ibias=IBIAS,
+def dco_run(space, name, pvt, acq, cells_in, common_mode, stop=FIXED_STOP, vcore=None, ipush=0.0,
             trk_sources=None, clock_source=FIXED_CLOCK, kicks="", probes=""):
     vdd = space.vdd
     output = f"{name}.txt"
     deck = space.render("dco_tran.sp", KIT_CELLS=dco_kit(space), VCORE=vcore if vcore is not None else vdd,
-                        IBIAS=ibias, COMMON_MODE=f"{common_mode:.6g}",
+                        IPUSH=f"{ipush:.6g}", COMMON_MODE=f"{common_mode:.6g}",
                         FIXTURE=fixture(space, pvt, acq, trk_sources or static_trk(vdd, cells_in),
                                         cells_in, clock_source),
                         KICKS=kicks, STOP=f"{stop:.6g}", OUTPUT=output, PROBES=probes)
-    space.run(name, deck, [output])
+    simulate(space, name, deck, [output])
     columns = read_columns(space.path(output))
     if columns["time"][-1] < stop * (1 - 1e-6):
         raise CharacteriseError(f"{name}: the waveform ends at {columns['time'][-1]:.4g} s, before {stop:.4g} s")
     return columns
+
+
+def bias_current(name, time, sensed, start, stop):
+    """Mean current from the bias cell into ib over the window, checked against IB_RANGE."""
+    current = cm.window_mean(time, sensed, start, stop)
+    if not IB_RANGE[0] <= current <= IB_RANGE[1]:
+        raise CharacteriseError(f"{name}: the bias cell gives {current * 1e6:.2f} uA, outside "
+                                f"{IB_RANGE[0] * 1e6:.0f} to {IB_RANGE[1] * 1e6:.0f} uA")
+    return current
 
 
 def tank_edges(columns):
@@ -169,15 +218,17 @@ def fixed_point(space, name, pvt, acq, cells_in, common_mode, window=FIXED_WINDO
     columns = dco_run(space, name, pvt, acq, cells_in, common_mode, **options)
     time, differential, rises, falls = tank_edges(columns)
     start, stop = window
+    bias = bias_current(name, time, columns["i(vsense_ib)"], start, stop)
     result = {
         "f_hz": cm.frequency(rises, falls, start, stop),
         "amp_v": cm.amplitude(time, differential, start, stop),
         "idd_a": -cm.window_mean(time, columns["i(vcore)"], start, stop),
         "common_mode_v": cm.window_mean(time, (columns["v(tank_p)"] + columns["v(tank_n)"]) / 2, start, stop),
+        "ib_a": bias + options.get("ipush", 0.0),
     }
     log(f"{name}: pvt {pvt} acq {acq} trk {cells_in}: {result['f_hz'] / 1e9:.6f} GHz, "
         f"{result['amp_v']:.3f} V, {result['idd_a'] * 1e3:.3f} mA, common mode {result['common_mode_v']:.4f} V "
-        f"(started at {common_mode:.4f} V)")
+        f"(started at {common_mode:.4f} V), ib {result['ib_a'] * 1e6:.2f} uA")
     return result
 
 
@@ -218,7 +269,8 @@ def start_run(space):
                        START_COMMON_MODE * space.vdd, stop=START_STOP, window=START_WINDOW)
 
 
-def dco_part(space):
+def dco_part(space, pushing=True):
+    """Bank tables, fit and centre codes, and with pushing the supply and tail pushing runs."""
     vdd = space.vdd
     bits, c_in = bank_capacitance(space)
     c_pvt = cm.code_table(bits["pvt"])
@@ -281,7 +333,23 @@ def dco_part(space):
         log(f"check {run} ({pvt}, {acq_code}, {trk}): {measured / 1e9:.6f} GHz run, {table / 1e9:.6f} GHz table, "
             f"{(measured - table) / 1e3:+.0f} kHz")
 
-    codes = (centre["pvt"], centre["acq"], centre["trk"])
+    dco.update({
+        "fit": fit,
+        "centre": centre,
+        "amp_v": nominal["amp_v"],
+        "idd_a": nominal["idd_a"],
+        "common_mode_v": nominal["common_mode_v"],
+        "ib_a": nominal["ib_a"],
+    })
+    log(f"bias cell into the tail: {nominal['ib_a'] * 1e6:.2f} uA")
+    if pushing:
+        dco.update(pushing_runs(space, (centre["pvt"], centre["acq"], centre["trk"]), common_mode, nominal["ib_a"]))
+    return dco
+
+
+def pushing_runs(space, codes, common_mode, ib):
+    """Supply and tail pushing at the codes, the tail's reference moved by TAIL_STEP of the bias cell's ib."""
+    vdd = space.vdd
     # the four pushing runs, side by side
     with ThreadPoolExecutor(max_workers=4) as pool:
         supply = [pool.submit(fixed_point, space, f"dco_supply_{label}", *codes,
@@ -289,21 +357,18 @@ def dco_part(space):
                               window=PUSH_WINDOW)
                   for label, step in (("low", -SUPPLY_STEP), ("high", SUPPLY_STEP))]
         tail = [pool.submit(fixed_point, space, f"dco_tail_{label}", *codes, common_mode + TAIL_COMMON_MODE * step,
-                            ibias=IBIAS * (1 + step), stop=PUSH_STOP, window=PUSH_WINDOW)
+                            ipush=ib * step, stop=PUSH_STOP, window=PUSH_WINDOW)
                 for label, step in (("low", -TAIL_STEP), ("high", TAIL_STEP))]
         supply = [run.result() for run in supply]
         tail = [run.result() for run in tail]
-    dco.update({
-        "fit": fit,
-        "centre": centre,
+    result = {
         "supply_push_hz_per_v": cm.pushing(vdd - SUPPLY_STEP, supply[0]["f_hz"], vdd + SUPPLY_STEP, supply[1]["f_hz"]),
         "tail_push_hz_per_a": cm.pushing(tail[0]["idd_a"], tail[0]["f_hz"], tail[1]["idd_a"], tail[1]["f_hz"]),
-        "amp_v": nominal["amp_v"],
-        "idd_a": nominal["idd_a"],
-        "common_mode_v": nominal["common_mode_v"],
-    })
-    log(f"pushing: supply {dco['supply_push_hz_per_v'] / 1e6:.2f} MHz/V, tail {dco['tail_push_hz_per_a'] / 1e9:.3f} MHz/mA")
-    return dco
+    }
+    log(f"pushing: supply {result['supply_push_hz_per_v'] / 1e6:.2f} MHz/V, "
+        f"tail {result['tail_push_hz_per_a'] / 1e9:.3f} MHz/mA with ib at {tail[0]['ib_a'] * 1e6:.2f} "
+        f"and {tail[1]['ib_a'] * 1e6:.2f} uA")
+    return result
 
 
 # Divider
@@ -312,7 +377,7 @@ def div_part(space, amplitude, common_mode):
     vdd = space.vdd
     deck = space.render("div_delay.sp", KIT_CELLS=space.kit_cells(["sg13g2_buf_1"]),
                         SWING=f"{amplitude / 2:.6g}", COMMON_MODE=f"{common_mode:.6g}", OUTPUT="div_delay.txt")
-    space.run("div_delay", deck, ["div_delay.txt"])
+    simulate(space, "div_delay", deck, ["div_delay.txt"])
     columns = read_columns(space.path("div_delay.txt"))
     for name in ("v(tank_p)", "v(tank_n)", "v(div)", "v(clk125)", "v(rst_n)", "v(xdut.q4)"):
         if name not in columns:
@@ -365,8 +430,6 @@ def mismatch_header(space, seed):
 
 
 BBPD_KIT_CELLS = ["sg13g2_inv_1", "sg13g2_buf_2"]
-# every subcircuit that the detector's deck instantiates, for the shared part's key
-BBPD_CELLS = ["refbuf", "bbpd", "wires"]
 
 
 def bbpd_offset(space, name, header, centre, span, ends, kit_cells=None):
@@ -382,7 +445,7 @@ def bbpd_offset(space, name, header, centre, span, ends, kit_cells=None):
                         LOW=f"{centre - span:.6g}", HIGH=f"{centre + span:.6g}",
                         COUNT=halvings + first_middle, FIRST_MIDDLE=first_middle,
                         STOP=BBPD_STOP, READ=BBPD_READ, MAX_STEP=BBPD_MAX_STEP, VDD=space.vdd)
-    figures = space.run(name, deck)
+    figures = simulate(space, name, deck)
     try:
         sources, skews, decisions = figures["source_skew"], figures["pin_skew"], figures["early"]
     except KeyError as missing:
@@ -520,13 +583,25 @@ def noise_part(space, dco):
             "l_1mhz_dbc_hz": {"total": cm.dbc(total), "by_source": l_by_source}}
 
 
+# The bias cell's own devices, each of which can move the current into the tail's diode.
+# Its enable inverter sits at a rail and is left to "other".
+BIAS_DEVICES = [
+    "n.xbias.x_mn_diode.nsg13_lv_nmos", "n.xbias.x_mn_wide.nsg13_lv_nmos", "n.xbias.x_res.nr1",
+    "n.xbias.x_mp_diode.nsg13_lv_pmos", "n.xbias.x_mp_mirror.nsg13_lv_pmos", "r.xbias.x_cfilt.r1",
+    "n.xbias.x_mp_copy.nsg13_lv_pmos", "n.xbias.x_mn_vgs.nsg13_lv_nmos", "n.xbias.x_mn_follow.nsg13_lv_nmos",
+    "n.xbias.x_rvgs.nr1", "n.xbias.x_mp_cdiode.nsg13_lv_pmos", "r.xbias.x_ccomp.r1",
+    "n.xbias.x_mp_out_ptat.nsg13_lv_pmos", "n.xbias.x_mp_out_ctat.nsg13_lv_pmos",
+    "n.xbias.x_mp_weak.nsg13_lv_pmos", "n.xbias.x_mn_sense.nsg13_lv_nmos", "n.xbias.x_mn_kick.nsg13_lv_nmos",
+    "n.xbias.x_mn_kickoff.nsg13_lv_nmos", "n.xbias.x_mp_off.nsg13_lv_pmos", "n.xbias.x_mn_off.nsg13_lv_nmos",
+    "n.xbias.x_mn_coff.nsg13_lv_nmos", "n.xbias.x_mp_coff.nsg13_lv_pmos",
+]
+
 # noise vectors of each source group; a name that changes makes the run fail, never drop a source
 NOISE_GROUPS = {
     "pair": ["n.xdut.x_mp_left.nsg13_lv_pmos", "n.xdut.x_mp_right.nsg13_lv_pmos",
              "n.xdut.x_mn_left.nsg13_lv_nmos", "n.xdut.x_mn_right.nsg13_lv_nmos"],
     "tail": ["n.xdut.x_mn_tail.nsg13_lv_nmos", "n.xdut.x_mn_ref.nsg13_lv_nmos", "n.xdut.x_rfilter.nr1",
-             "r.xdut.x_cfilter.r1", "n.xdut.x_mn_fast.nsg13_lv_nmos",
-             "n.x_mp_bias_ref.nsg13_lv_pmos", "n.x_mp_bias_out.nsg13_lv_pmos"],
+             "r.xdut.x_cfilter.r1", "n.xdut.x_mn_fast.nsg13_lv_nmos", *BIAS_DEVICES],
     "coil": ["r.xcoil.r_coil", "r.xcoil.r_sub_p", "r.xcoil.r_sub_n"],
 }
 
@@ -537,6 +612,9 @@ def noise_vectors():
 
 def group_densities(columns, scale):
     """Output noise density of each group, and of everything else, times scale."""
+    missing = [name for names in NOISE_GROUPS.values() for name in names if f"onoise_{name}" not in columns]
+    if "onoise_spectrum" not in columns or missing:
+        raise CharacteriseError("the noise output lacks " + ", ".join(missing or ["onoise_spectrum"]))
     total = np.asarray(columns["onoise_spectrum"]) ** 2
     groups = {}
     for group, names in NOISE_GROUPS.items():
@@ -575,9 +653,9 @@ def tank_noise(space, name, codes, point, offset, carrier):
         f"wrdata {name}_low.txt {noise_vectors()}",
         f"noise v(diff_p, diff_n) vhold_p lin 1 {carrier:.6g} {carrier:.6g} 1", "setplot noise3",
         f"wrdata {name}_carrier.txt {noise_vectors()}"])
-    deck = space.render("dco_noise.sp", KIT_CELLS=dco_kit(space), VCORE=space.vdd, IBIAS=IBIAS,
+    deck = space.render("dco_noise.sp", KIT_CELLS=dco_kit(space), VCORE=space.vdd, IPUSH=0,
                         FIXTURE=noise_fixture(space, codes), HOLDS=holds, SWEEPS=sweeps)
-    space.run(name, deck, [f"{name}_low.txt", f"{name}_carrier.txt"])
+    simulate(space, name, deck, [f"{name}_low.txt", f"{name}_carrier.txt"])
     low = noise_columns(space, name, f"{name}_low.txt")
     high = noise_columns(space, name, f"{name}_carrier.txt")
     # the output is i_p - i_n in volts, and (i_p - i_n) / 2 is the differential current into the tank
@@ -592,7 +670,7 @@ def tank_noise(space, name, codes, point, offset, carrier):
 
 
 def tail_noise(space, codes, tail_voltage):
-    """Noise of the tail device's current at 1 MHz, from the tail path alone (device, filter, mirror, bias feed).
+    """Noise of the tail device's current at 1 MHz, from the tail path alone (device, filter, mirror, bias cell).
 
     The tail node is held at its mean in oscillation. The held node also takes the pair's current
     as the replica moves the pair's gates, which the tail device would block, so only the tail
@@ -602,9 +680,9 @@ def tail_noise(space, codes, tail_voltage):
                        "vsense_tail hold_tail xdut.tail dc 0", "h_tail tail_sense 0 vsense_tail 1"])
     sweeps = "\n".join([f"noise v(tail_sense) vhold_tail lin 1 {OFFSET_HZ:.6g} {OFFSET_HZ:.6g} 1",
                          "setplot noise1", f"wrdata noise_tail.txt {noise_vectors()}"])
-    deck = space.render("dco_noise.sp", KIT_CELLS=dco_kit(space), VCORE=space.vdd, IBIAS=IBIAS,
+    deck = space.render("dco_noise.sp", KIT_CELLS=dco_kit(space), VCORE=space.vdd, IPUSH=0,
                         FIXTURE=noise_fixture(space, codes), HOLDS=holds, SWEEPS=sweeps)
-    space.run("noise_tail", deck, ["noise_tail.txt"])
+    simulate(space, "noise_tail", deck, ["noise_tail.txt"])
     columns = noise_columns(space, "noise_tail", "noise_tail.txt")
     held = float(columns["onoise_spectrum"][0] ** 2)
     tail = float(group_densities(columns, 1.0)["tail"][0])
@@ -624,122 +702,21 @@ def corner_fields():
         raise CharacteriseError(f"corner unknown: {error}") from None
 
 
-# Shared parts
-# The settle, inlock, agree and model benches each need the DCO and divider parts at their
-# corner. The first bench to reach a part runs it and leaves the result here; the others
-# take it, waiting while it runs. The key holds everything that the result depends on, so
-# a changed netlist, corner, deck or measure runs the part again. The detector's part is
-# keyed on the cells that its deck uses alone, so a copy of the build whose DCO core alone
-# differs takes it too.
-CACHE = ROOT / "build" / "char_cache"
-CACHE_SOURCES = ("benches/char", "benches/tank_load.sp", "thiloq/characterise.py",
-                 "thiloq/char_measure.py", "thiloq/spice_runs.py")
-
-
-def subckt_blocks(text):
-    """The netlist's subcircuits, each once, in name order, so that the cells' order does not count."""
-    blocks = re.findall(r"^\.subckt\s.*?^\.ends\b[^\n]*", text, re.MULTILINE | re.IGNORECASE | re.DOTALL)
-    if not blocks:
-        raise CharacteriseError("the netlist holds no subcircuit")
-    return sorted({"\n".join(" ".join(line.split()) for line in block.splitlines()) for block in blocks})
-
-
-def block_name(block):
-    return block.split(None, 2)[1].lower()
-
-
-def used_blocks(blocks, cells, kit_cells=()):
-    """The subcircuits that cells instantiate, directly or through others, cells included.
-
-    A name that no block defines (a kit device or model) adds nothing. A cell that the
-    netlist lacks fails, so that a renamed cell cannot leave a stale part in use; kit cells
-    count when the netlist holds them and otherwise come from the kit's own library.
-    """
-    by_name = {block_name(block): block for block in blocks}
-    missing = sorted({cell.lower() for cell in cells} - set(by_name))
-    if missing:
-        raise CharacteriseError(f"the netlist defines no subcircuit {', '.join(missing)}")
-    used = set()
-    queue = [cell.lower() for cell in cells] + [cell.lower() for cell in kit_cells if cell.lower() in by_name]
-    while queue:
-        name = queue.pop()
-        if name in used:
-            continue
-        used.add(name)
-        lines = []
-        for line in by_name[name].splitlines()[1:]:
-            line = line.split(";")[0]
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-        for line in lines:
-            words = [word for word in line.split() if "=" not in word]
-            if words and words[0][0] in "xX" and words[-1].lower() in by_name:
-                queue.append(words[-1].lower())
-    return [block for block in blocks if block_name(block) in used]
-
-
-def part_key(space, part, inputs, cells=None, kit_cells=()):
-    """Key of a part: every subcircuit of the netlist, or those that cells and kit_cells use."""
-    blocks = subckt_blocks(space.netlist.read_text())
-    if cells is not None:
-        blocks = used_blocks(blocks, cells, kit_cells)
-    digest = hashlib.sha256()
-    for item in (part, json.dumps(inputs, sort_keys=True), space.header.read_text(), str(space.vdd), *blocks):
-        digest.update(item.encode())
-        digest.update(b"\0")
-    for name in CACHE_SOURCES:
-        path = ROOT / name
-        files = sorted(path.rglob("*")) if path.is_dir() else [path]
-        for file in files:
-            if file.is_file():
-                digest.update(str(file.relative_to(ROOT)).encode())
-                digest.update(file.read_bytes())
-    return digest.hexdigest()[:32]
-
-
-def shared_part(space, part, inputs, run, cache=None, cells=None, kit_cells=()):
-    """A part's result, run here or taken from a bench that ran it with the same key.
-
-    Both ways return it as read back from JSON, so every bench sees the same values. cells
-    names the subcircuits that the part's decks instantiate, when it uses only some, and
-    kit_cells the standard cells that they take from the netlist or else from the kit.
-    """
-    cache = CACHE if cache is None else cache
-    cache.mkdir(parents=True, exist_ok=True)
-    key = part_key(space, part, inputs, cells, kit_cells)
-    result_path = cache / f"{part}_{key}.json"
-    with open(cache / f"{part}_{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if result_path.is_file():
-            try:
-                record = json.loads(result_path.read_text())
-                result, folder = record["result"], record["folder"]
-            except (ValueError, KeyError, TypeError) as error:
-                raise CharacteriseError(f"{result_path}: unreadable shared {part} part: {error}") from None
-            log(f"{part} part taken from the run in {folder}, with the same netlist, corner, decks and measures")
-            return result
-        result = json.loads(json.dumps(run()))
-        partial = result_path.with_suffix(".partial")
-        partial.write_text(json.dumps({"folder": str(space.folder), "result": result}) + "\n")
-        partial.replace(result_path)
-        return result
-
-
-def characterise(parts, space):
+def characterise(parts, space, pushing=True):
+    """The parts asked for, each run in space's folder; pushing=False leaves out the DCO's pushing runs."""
     params = {"schema": 1, **corner_fields(), "source": "schematic", "max_step_s": MAX_STEP}
+    if "noise" in parts and not pushing:
+        raise CharacteriseError("the noise part needs the DCO's tail pushing")
     with ThreadPoolExecutor(max_workers=2) as beside:
         # The detector's part shares nothing with the others, so it runs beside them, and the
         # noise part, which needs the DCO part alone, runs beside the divider's.
-        bbpd = beside.submit(shared_part, space, "bbpd", {}, lambda: bbpd_part(space),
-                             cells=BBPD_CELLS, kit_cells=BBPD_KIT_CELLS) if "bbpd" in parts else None
+        bbpd = beside.submit(bbpd_part, space) if "bbpd" in parts else None
         noise = []
 
         def start_noise(dco):
             noise.append(beside.submit(noise_part, space, dco))
 
-        characterise_tank(parts, space, params, start_noise if "noise" in parts else None)
+        characterise_tank(parts, space, params, start_noise if "noise" in parts else None, pushing)
         if "noise" in parts:
             if not noise:
                 raise CharacteriseError("the noise part needs the dco part in the same run")
@@ -747,14 +724,21 @@ def characterise(parts, space):
         if bbpd is not None:
             params["bbpd"] = bbpd.result()
             log(f"bbpd part done at {cpu_seconds():.1f} s of CPU")
+    # The tail's settling after tail_fast, for the model's cold start, from the tail bench's deck
+    if "tail" in parts:
+        try:
+            params["tail"] = char_tail.tail_part(space)
+        except char_tail.TailError as error:
+            raise CharacteriseError(str(error)) from None
+        log(f"tail part done at {cpu_seconds():.1f} s of CPU")
     return params
 
 
-def characterise_tank(parts, space, params, after_dco=None):
+def characterise_tank(parts, space, params, after_dco=None, pushing=True):
     """The DCO and divider parts, into params; after_dco, when given, gets the DCO part first."""
     dco = None
     if "dco" in parts:
-        dco = shared_part(space, "dco", {}, lambda: dco_part(space))
+        dco = dco_part(space, pushing)
         params["dco"] = dco
         log(f"dco part done at {cpu_seconds():.1f} s of CPU")
         if after_dco is not None:
@@ -765,9 +749,7 @@ def characterise_tank(parts, space, params, after_dco=None):
             drive = {"amp_v": start["amp_v"], "common_mode_v": start["common_mode_v"]}
         else:
             drive = dco
-        amp, common_mode = drive["amp_v"], drive["common_mode_v"]
-        params["div"] = shared_part(space, "div", {"amp_v": amp, "common_mode_v": common_mode},
-                                    lambda: div_part(space, amp, common_mode))
+        params["div"] = div_part(space, drive["amp_v"], drive["common_mode_v"])
         log(f"div part done at {cpu_seconds():.1f} s of CPU")
 
 
@@ -784,9 +766,11 @@ def summary(params):
             "dco_l_nh": dco["l_h"] * 1e9, "dco_c_fixed_pf": dco["c_fixed_f"] * 1e12,
             "dco_centre_pvt": codes["pvt"], "dco_centre_acq": codes["acq"], "dco_centre_ghz": centre_hz / 1e9,
             "dco_trk_step_khz": unit_hz / 1e3, "dco_fit_miss_khz": max(near) / 1e3,
-            "dco_supply_push_mhz_per_v": dco["supply_push_hz_per_v"] / 1e6,
-            "dco_tail_push_mhz_per_ma": dco["tail_push_hz_per_a"] / 1e9,
-            "dco_amp_v": dco["amp_v"], "dco_idd_ma": dco["idd_a"] * 1e3})
+            "dco_ib_ua": dco["ib_a"] * 1e6})
+        if "supply_push_hz_per_v" in dco:
+            figures.update({"dco_supply_push_mhz_per_v": dco["supply_push_hz_per_v"] / 1e6,
+                            "dco_tail_push_mhz_per_ma": dco["tail_push_hz_per_a"] / 1e9})
+        figures.update({"dco_amp_v": dco["amp_v"], "dco_idd_ma": dco["idd_a"] * 1e3})
     if "div" in params:
         figures.update({"div_delay_ps": params["div"]["delay_s"] * 1e12,
                         "div_clk125_delay_ps": params["div"]["clk125_delay_s"] * 1e12})

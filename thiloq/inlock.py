@@ -1,14 +1,20 @@
 """Ten reference cycles of the whole transistor loop, started in lock at the corner's presets."""
 
 import argparse
+import contextlib
+import json
 import math
+import resource
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
-from thiloq import measure, settle
+from thiloq import characterise, measure, settle
+from thiloq.char_measure import FitError
 from thiloq.settle import BenchError
+from thiloq.spice_runs import SimulationError, Workspace
 
 ROOT = settle.ROOT
 TEMPLATE = ROOT / "benches" / "loop.sp"
@@ -16,14 +22,19 @@ TOP_NETLIST = ROOT / "build" / "xschem" / "thiloq_analog.spice"
 REF_PERIOD = measure.REF_PERIOD
 CYCLES = 10
 START_ERROR = 5e-12
+GEAR = 1
+HOLD_CYCLES = 1
 # The first reference edge comes just after the controller's reset at 2 ns,
 # which puts the divider's release near 59 ns and the first compared edge near 67 ns.
 REF_DELAY = 2.5e-9
 PROBE_TIME = 80e-9
 FREE_RUN_START = 12e-9
 FREE_RUN_GUARD = 9e-9
+# A correction that moves the held whole units needs one more probe at the new ones.
+MAX_PROBES = 2
 TRK_BITS = [f"trk{index}" for index in range(16)]
 SWITCH_OUTPUTS = ["clk_p", "clk_n"]
+SUPPLIES = {"i_dco": "vdco", "i_div": "vdiv", "i_ref": "vref", "i_bias": "vbias", "i_buf": "vbuf"}
 
 
 # Measurements
@@ -138,16 +149,16 @@ def switch_duty(columns, vdd, ref_edges, tank_edges, cycles=CYCLES):
 def figures(columns, vdd, preset_units):
     ref_edges, edge_times, errors = measure.detector_edges(columns, vdd, ["tank"])
     time = columns["time"]
-    if len(errors) < CYCLES - 1 or np.any(np.abs(edge_times[:CYCLES - 1] - ref_edges[:CYCLES - 1]) > 1e-12):
-        raise measure.MeasureError("div has no edge beside each of the first reference edges")
+    compared = measure.compared_errors(ref_edges, edge_times, errors, CYCLES + 1)
     tank_edges = measure.crossings(time, columns["tank"], 0.0)
     cycle_codes = codes_at(columns, sample_times(ref_edges), vdd).reshape(-1, 2).mean(axis=1)
-    against = correction(errors[:CYCLES - 1], preset_units, cycle_codes)
+    against = correction(compared[:CYCLES - 1], preset_units, cycle_codes)
     return {
         "count": dco_count(ref_edges, tank_edges),
         "duty_pct": switch_duty(columns, vdd, ref_edges, tank_edges),
         "sign": correction_sign(against),
-        "start_error_ps": errors[0] * 1e12,
+        "start_error_ps": compared[0] * 1e12,
+        "max_phase_ps": float(np.max(np.abs(compared))) * 1e12,
         "against_units": against,
     }
 
@@ -158,19 +169,32 @@ def substitute(text, pattern, replacement, what):
     return settle.substitute(text, pattern, replacement, what, TEMPLATE.name)
 
 
+def stop_time(time, step=8e-12):
+    """time moved to half a step past a whole number of steps.
+
+    A run whose end falls on a whole number of fixed steps can stop one rounding error short
+    of it and then fail with a time step too small.
+    """
+    return (math.floor(time / step) + 0.5) * step
+
+
 def write_deck(folder, name, header, netlist, vvp, codes, ref_rise, run_time, bias, tank_common_mode=None,
-               extra_saves=()):
+               extra_saves=(), supplies=False):
+    """The loop deck at these codes, reference and operating point, writing NAME.txt.
+
+    codes holds the PVT and acquisition codes and the preset in tracking units, whose whole
+    units the flops hold until the first clk125 edge. supplies adds the five analog supplies'
+    currents as i_dco, i_div, i_ref, i_bias and i_buf.
+    """
     pvt, acq, units = codes
     if not TOP_NETLIST.is_file():
         raise BenchError(f"{TOP_NETLIST} is missing; run make netlist")
     deck = TEMPLATE.read_text()
     deck = substitute(deck, r"^\.include build/xschem/thiloq_analog\.spice$",
                       f".include {header}\n.include {netlist}\n.include {TOP_NETLIST}", "top-level include")
-    deck = substitute(deck, r"^\.param ref_delay=\S+$", f".param ref_delay={REF_DELAY:.6g} ref_rise={ref_rise:.6g}",
-                      "reference delay")
-    deck = substitute(deck, r"pulse\(0 \{vdd\} \{ref_delay\} 200p 200p 7\.8n 16n\)",
-                      "pulse(0 {vdd} {ref_delay+ref_rise} 200p 200p {7.8n-ref_rise} 16n)", "reference source")
-    deck = substitute(deck, r'sim_args=\["\$ROOT/build/rtl/loop_ctrl\.vvp"\]', f'sim_args=["{Path(vvp).name}"]', "controller")
+    deck = substitute(deck, r"^\.param ref_delay=\S+ ref_rise=\S+$",
+                      f".param ref_delay={REF_DELAY:.6g} ref_rise={ref_rise:.6g}", "reference timing")
+    deck = substitute(deck, r'sim_args=\["loop_ctrl\.vvp"\]', f'sim_args=["{Path(vvp).name}"]', "controller")
     deck = substitute(deck, r"^\.param pvt_code=\d+ acq_code=\d+ trk_units=\d+$",
                       f".param pvt_code={pvt} acq_code={acq} trk_units={int(math.floor(units))}", "preset codes")
     deck = substitute(deck, r"^\.ic v\(xtop\.xbias\.pbias\)=\S+ v\(xtop\.xbias\.nbias\)=\S+$",
@@ -181,18 +205,21 @@ def write_deck(folder, name, header, netlist, vvp, codes, ref_rise, run_time, bi
         deck = substitute(deck, r"^\.ic v\(xtop\.tank_p\)=\S+ v\(xtop\.tank_n\)=\S+$",
                           f".ic v(xtop.tank_p)={tank_common_mode + 0.005:.5f} "
                           f"v(xtop.tank_n)={tank_common_mode - 0.005:.5f}", "tank start")
+    currents = list(SUPPLIES) if supplies else []
     deck = substitute(deck, r"^\.save .*$",
                       ".save v(clk_ref) v(div) v(clk125) v(xtop.tank_p) v(xtop.tank_n) "
-                      + " ".join(f"v({node})" for node in [*TRK_BITS, *extra_saves]), "save line")
+                      + " ".join(f"v({node})" for node in [*TRK_BITS, *extra_saves])
+                      + "".join(f" i({SUPPLIES[current]})" for current in currents), "save line")
     deck = substitute(deck, r"^\.tran .*$", f".tran 8p {run_time:.6g} 0 8p", "transient")
     control = ("\n".join([
         ".control",
         "set num_threads=1",
         "run",
         "let tank = v(xtop.tank_p) - v(xtop.tank_n)",
+        *[f"let {current} = {SUPPLIES[current]}#branch" for current in currents],
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {name}.txt clk_ref div clk125 tank " + " ".join([*TRK_BITS, *extra_saves]),
+        f"wrdata {name}.txt clk_ref div clk125 tank " + " ".join([*TRK_BITS, *extra_saves, *currents]),
         "rusage time",
         ".endc",
     ]))
@@ -242,46 +269,186 @@ def bias_point(folder, header, netlist):
     raise BenchError(f"no bias point in {log}")
 
 
-def run(args):
-    header, netlist, signoff_dir, vdd = settle.environment()
-    params_path = Path(args.params) if args.params else settle.characterise(signoff_dir / "params.json", ["dco", "div"], signoff_dir / "characterise.log")
-    folder = settle.run_folder(signoff_dir, "inlock")
-    params = settle.load_params(params_path, ["dco", "div"])
-    dco = params["dco"]
+# Characterisation and presets
 
-    inductance = settle.fitted_inductance(dco)
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def dco_tables(folder):
+    """The DCO part at this corner, characterised in folder without the pushing runs, and its CPU seconds.
+
+    The part is written to params.json and its log to characterise.log there.
+    """
+    before = children_cpu()
+    log = folder / "characterise.log"
+    try:
+        space = Workspace.from_environment()
+        with open(log, "w") as stream, contextlib.redirect_stdout(stream):
+            params = characterise.characterise(["dco"], space, pushing=False)
+    except (SimulationError, FitError, characterise.CharacteriseError) as error:
+        raise BenchError(f"characterisation failed: {error}; see {log}") from None
+    cpu = children_cpu() - before
+    params["cpu_s"] = round(cpu, 1)
+    (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+    dco = params["dco"]
+    tank_common_mode(dco)
+    return dco, cpu
+
+
+def table_inductance(dco):
+    """The tables' own inductance, with which they meet the characterisation's run at the centre codes.
+
+    The settling run's fitted inductance suits its phase model, but it moved the table at the
+    centre codes by 0.41 MHz at tt, and that is no offset of this deck's DCO.
+    """
+    value = dco.get("l_h")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 1e-6:
+        raise BenchError(f"dco.l_h of {value!r} is not an inductance")
+    return float(value)
+
+
+def tank_common_mode(dco):
+    value = dco.get("common_mode_v")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0.2 < value < 1.2:
+        raise BenchError(f"dco.common_mode_v of {value!r} is not a tank common mode")
+    return float(value)
+
+
+def held_units(units):
+    """Whole tracking units that the flops hold until the first clk125 edge."""
+    return int(math.floor(units))
+
+
+def corrected_units(dco, inductance, pvt, acq, offset_hz, held=None, target=settle.TARGET_HZ):
+    """Tracking units that put this deck's DCO at target, its offset from the table being offset_hz.
+
+    offset_hz is the deck's free-running frequency less the table's at the same codes, so a
+    DCO slower than its table (a negative offset) gets fewer units. held keeps the units
+    within that whole unit, so that the held code, and with it the probe's placement of the
+    first edge, still holds.
+    """
+    if not math.isfinite(offset_hz):
+        raise BenchError("the free-running offset is not a number")
+    units = settle.units_for(dco, inductance, pvt, acq, target - offset_hz)
+    if held is not None:
+        units = min(max(units, held), held + 1 - 1 / settle.INTEGRAL_PER_UNIT)
+    if not 1.5 <= units <= 13.5:
+        raise BenchError(f"{units:.2f} tracking units at PVT {pvt} and acquisition {acq} would hold "
+                         f"{target / 1e9:.3f} GHz, outside 1.5 to 13.5")
+    return units
+
+
+def reference_shift(error, target, either_sign=False):
+    """Shift of the reference's rising edges that turns the first error into target (div late).
+
+    With either_sign the shift gives -target instead when that is the smaller move.
+    """
+    if not (math.isfinite(error) and math.isfinite(target)):
+        raise BenchError("the probe's first error is not a number")
+    return settle.rising_shift(error, target) if either_sign else error - target
+
+
+Release = namedtuple("Release", "first_edge error free_hz")
+
+
+def release_probe(columns, vdd):
+    """First compared edge, its error and the free-running frequency before the divider's release.
+
+    The divider is released on the falling reference edge 8 ns before the first compared
+    edge, and the window ends FREE_RUN_GUARD before that edge.
+    """
+    for name in ("time", "clk_ref", "div", "tank"):
+        if name not in columns:
+            raise measure.MeasureError(f"probe waveform has no column {name}")
+    time = columns["time"]
+    ref_edges = measure.crossings(time, columns["clk_ref"], vdd / 2)
+    div_edges = measure.crossings(time, columns["div"], vdd / 2)
+    if len(div_edges) == 0:
+        raise measure.MeasureError("the probe ends before the first divided edge")
+    edge_times, errors = measure.phase_errors(ref_edges, div_edges)
+    first_edge = float(edge_times[0])
+    free_hz = measure.free_running_hz(time, columns["tank"], FREE_RUN_START, first_edge - FREE_RUN_GUARD)
+    return Release(first_edge, float(errors[0]), free_hz)
+
+
+Start = namedtuple("Start", "pvt acq units integral held table_hz offset_hz preset_error_hz first_edge ref_rise "
+                            "probes cpu")
+
+
+def preset_start(name, folder, header, netlist, dco, inductance, bias, common_mode, vdd, hold_cycles, probe_time,
+                 start_error, either_sign):
+    """Presets at 2.000 GHz corrected by probes of this deck, and the reference placed from the last probe.
+
+    Each probe runs the deck at the held whole units to the first compared edge. The tables
+    give the codes, the probe the deck's offset from the table at those codes, and the
+    integral is moved by that offset. Nothing before the first clk125 edge depends on the
+    integral's fraction, so the last probe's first edge holds for the run.
+    """
     pvt, acq, units = settle.presets(dco, inductance)
     integral = settle.integral_word(units)
-    preset_units = integral / settle.INTEGRAL_PER_UNIT
-    vvp = folder / "inlock_ctrl.vvp"
-    settle.compile_ctrl(vvp, pvt, acq, integral, gear=1, hold_cycles=1, log=folder / "iverilog.log")
+    cpu = 0.0
+    for probe in range(1, MAX_PROBES + 1):
+        # the held units are those of the integral word, which the controller holds
+        held = held_units(integral / settle.INTEGRAL_PER_UNIT)
+        vvp = folder / f"{name}_probe{probe}_ctrl.vvp"
+        settle.compile_ctrl(vvp, pvt, acq, integral, gear=GEAR, hold_cycles=hold_cycles,
+                            log=folder / f"{name}_probe{probe}_iverilog.log")
+        deck = write_deck(folder, f"{name}_probe{probe}", header, netlist, vvp,
+                          (pvt, acq, integral / settle.INTEGRAL_PER_UNIT), 0.0, stop_time(probe_time), bias,
+                          tank_common_mode=common_mode)
+        cpu += settle.ngspice(deck, folder / f"{name}_probe{probe}.log")
+        release = release_probe(measure.read_wrdata(folder / f"{name}_probe{probe}.txt"), vdd)
+        table_hz = settle.frequency(dco, inductance, pvt, acq, held)
+        offset = release.free_hz - table_hz
+        last = probe == MAX_PROBES
+        integral = settle.integral_word(corrected_units(dco, inductance, pvt, acq, offset,
+                                                        held=held if last else None))
+        if held_units(integral / settle.INTEGRAL_PER_UNIT) == held:
+            break
+    units = integral / settle.INTEGRAL_PER_UNIT
+    preset_error = settle.frequency(dco, inductance, pvt, acq, units) + offset - settle.TARGET_HZ
+    return Start(pvt, acq, units, integral, held, table_hz, offset, preset_error, release.first_edge,
+                 reference_shift(release.error, start_error, either_sign), probe, cpu)
+
+
+def free_running(columns, first_edge):
+    """The run's own free-running frequency before the divider's release."""
+    return measure.free_running_hz(columns["time"], columns["tank"], FREE_RUN_START, first_edge - FREE_RUN_GUARD)
+
+
+# Bench
+
+def run(args):
+    header, netlist, signoff_dir, vdd = settle.environment()
+    dco, char_cpu = dco_tables(signoff_dir)
+    folder = settle.run_folder(signoff_dir, "inlock")
+    common_mode = tank_common_mode(dco)
+    inductance = table_inductance(dco)
 
     pbias, nbias, cpu = bias_point(folder, header, netlist)
     bias = (pbias, nbias)
 
-    # Probe to the first compared edge, then move the rising reference edges
-    probe = write_deck(folder, "inlock_probe", header, netlist, vvp, (pvt, acq, units), 0.0, PROBE_TIME, bias)
-    cpu += settle.ngspice(probe, folder / "inlock_probe.log")
-    probe_columns = measure.read_wrdata(folder / "inlock_probe.txt")
-    probe_error = settle.first_error(probe_columns, vdd)
-    first_edge = measure.phase_errors(measure.crossings(probe_columns["time"], probe_columns["clk_ref"], vdd / 2),
-                                      measure.crossings(probe_columns["time"], probe_columns["div"], vdd / 2))[0][0]
-    ref_rise = settle.rising_shift(probe_error, START_ERROR)
+    start = preset_start("inlock", folder, header, netlist, dco, inductance, bias, common_mode, vdd,
+                         HOLD_CYCLES, PROBE_TIME, START_ERROR, either_sign=True)
+    cpu += start.cpu
 
-    # The trapezoidal rule's offset follows the step actually taken, so the loop's DCO is
-    # held against the tables before the divider's release, 16 DCO cycles before its first edge
-    free_hz = measure.free_running_hz(probe_columns["time"], probe_columns["tank"], FREE_RUN_START,
-                                      first_edge - FREE_RUN_GUARD)
-    table_hz = settle.frequency(dco, inductance, pvt, acq, math.floor(units))
-
-    run_time = first_edge + ref_rise + CYCLES * REF_PERIOD + 0.5e-9
-    deck = write_deck(folder, "inlock", header, netlist, vvp, (pvt, acq, units), ref_rise, run_time, bias,
-                      extra_saves=SWITCH_OUTPUTS)
+    vvp = folder / "inlock_ctrl.vvp"
+    settle.compile_ctrl(vvp, start.pvt, start.acq, start.integral, gear=GEAR, hold_cycles=HOLD_CYCLES,
+                        log=folder / "iverilog.log")
+    run_time = start.first_edge + start.ref_rise + CYCLES * REF_PERIOD + 1e-9
+    deck = write_deck(folder, "inlock", header, netlist, vvp, (start.pvt, start.acq, start.units), start.ref_rise,
+                      stop_time(run_time), bias, tank_common_mode=common_mode, extra_saves=SWITCH_OUTPUTS)
     cpu += settle.ngspice(deck, folder / "inlock.log")
-    result = figures(measure.read_wrdata(folder / "inlock.txt"), vdd, preset_units)
-    result.update({"free_running_ghz": free_hz / 1e9, "free_running_offset_khz": (free_hz - table_hz) / 1e3,
-                   "preset_pvt": pvt, "preset_acq": acq, "preset_units": preset_units,
-                   "bias_pbias_v": pbias, "bias_nbias_v": nbias, "spice_cpu_s": cpu})
+    columns = measure.read_wrdata(folder / "inlock.txt")
+    result = figures(columns, vdd, start.units)
+    free_hz = free_running(columns, start.first_edge)
+    result.update({"free_running_ghz": free_hz / 1e9, "free_running_offset_khz": (free_hz - start.table_hz) / 1e3,
+                   "preset_error_khz": start.preset_error_hz / 1e3,
+                   "preset_pvt": start.pvt, "preset_acq": start.acq, "preset_units": start.units,
+                   "probes": start.probes, "dco_ib_ua": dco["ib_a"] * 1e6,
+                   "bias_pbias_v": pbias, "bias_nbias_v": nbias, "char_cpu_s": char_cpu, "spice_cpu_s": cpu})
     return result
 
 
@@ -292,7 +459,6 @@ def print_figures(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="thiloq.inlock")
-    parser.add_argument("--params", help="block parameters file to use instead of running the characterisation")
     return print_figures(parser.parse_args(argv))
 
 

@@ -1,7 +1,7 @@
 """Edge times, phase error and supply power from ngspice waveforms.
 
-The loop bench writes its waveforms with wrdata (one time column, named columns);
-`python3 -m thiloq.measure loop FILE` prints the figures that signoff judges.
+The loop benches write their waveforms with wrdata (one time column, named columns);
+`python3 -m thiloq.measure loop FILE` prints a loop run's figures again from its waveform.
 """
 
 import argparse
@@ -129,6 +129,23 @@ def detector_edges(columns, vdd, extra=()):
     return ref_edges[ref_edges >= edge_times[0] - REF_PERIOD / 4], edge_times, errors
 
 
+def compared_errors(ref_edges, edge_times, errors, count):
+    """The errors at the first count reference edges of ref_edges, each of which must have its divided edge."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    edge_times = np.asarray(edge_times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if len(ref_edges) < count:
+        raise MeasureError(f"{len(ref_edges)} reference edges from the first compared one, fewer than {count}")
+    picked = np.searchsorted(edge_times, ref_edges[:count] - 1e-12)
+    inside = np.minimum(picked, len(edge_times) - 1)
+    if np.any(picked >= len(edge_times)) or np.any(np.abs(edge_times[inside] - ref_edges[:count]) > 1e-12):
+        raise MeasureError(f"div has no edge beside each of the first {count} reference edges")
+    chosen = errors[inside]
+    if not np.all(np.isfinite(chosen)):
+        raise MeasureError("a phase error is not a number")
+    return chosen
+
+
 def average(time, value, start, stop):
     """Time average of value over [start, stop] by the trapezoid rule."""
     if stop <= start or start < time[0] or stop > time[-1] * (1 + 1e-12):
@@ -167,14 +184,14 @@ def loop_figures(columns, vdd, supplies, settle_cycles=8, power_cycles=16):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="thiloq.measure")
     parser.add_argument("what", choices=["loop"])
-    parser.add_argument("file", nargs="?", help="waveform file (default: $SIGNOFF_DIR/loop.txt)")
+    parser.add_argument("file", nargs="?", help="waveform file (default: $SIGNOFF_DIR/loop/loop.txt)")
     parser.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
     parser.add_argument("--supplies", default="i_dco,i_div,i_ref,i_bias,i_buf")
     parser.add_argument("--errors", help="write each cycle's signed phase error here")
     args = parser.parse_args(argv)
     try:
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-        path = args.file or Path(os.environ["SIGNOFF_DIR"]) / "loop.txt"
+        path = args.file or Path(os.environ["SIGNOFF_DIR"]) / "loop" / "loop.txt"
         columns = read_wrdata(path)
         figures = loop_figures(columns, vdd, args.supplies.split(","))
         if args.errors:

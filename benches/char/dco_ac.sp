@@ -3,7 +3,7 @@ Thiloq characterisation: DCO bank capacitance from the tank admittance at 2 GHz
 .include @HEADER@
 .include @NETLIST@
 @KIT_CELLS@
-.param vcore=@VCORE@ ibias=@IBIAS@
+.param vcore=@VCORE@ ipush=@IPUSH@
 
 @FIXTURE@
 

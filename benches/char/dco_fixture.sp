@@ -2,11 +2,17 @@
 vcore vdd_core 0 {vcore}
 vlogic vdd 0 {vdd}
 
-* ib through a PMOS mirror from an ideal reference, as in the dco bench
-ibias bias_ref 0 dc {ibias}
-x_mp_bias_ref bias_ref bias_ref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=1.52p ps=10.72u pd=9.52u
-x_mp_bias_out ib bias_ref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=1.52p ps=10.72u pd=9.52u
+* ib from the bias cell at the corner, enabled and on its own supply, as in the loop
+vbias_supply vdd_bias 0 {vdd}
+v_bias_en bias_en 0 {vdd}
+xbias vdd_bias 0 bias_en ib_out bias
+vsense_ib ib_out ib dc 0
 x_wire_ib ib 0 cparasitic c=50f
+.nodeset v(xbias.pbias)={vdd-0.51} v(xbias.nbias)=0.26
+
+* The tail pushing runs move ib by 10 % either side with this ideal current on top of the
+* bias cell's. It is 0 in every other run.
+i_push 0 ib dc {ipush}
 
 * codes, each bit from a kit inverter whose source holds its complement
 @CODE_DRIVERS@

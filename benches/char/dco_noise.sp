@@ -3,7 +3,7 @@ Thiloq characterisation: DCO noise at one bias point of the cycle
 .include @HEADER@
 .include @NETLIST@
 @KIT_CELLS@
-.param vcore=@VCORE@ ibias=@IBIAS@
+.param vcore=@VCORE@ ipush=@IPUSH@
 
 @FIXTURE@
 

@@ -3,7 +3,7 @@ Thiloq characterisation: DCO transient at fixed codes or with a tracking stairca
 .include @HEADER@
 .include @NETLIST@
 @KIT_CELLS@
-.param vcore=@VCORE@ ibias=@IBIAS@ cm=@COMMON_MODE@
+.param vcore=@VCORE@ ipush=@IPUSH@ cm=@COMMON_MODE@
 
 @FIXTURE@
 
@@ -19,7 +19,7 @@ set num_threads=1
 tran 8p @STOP@ 0 8p
 set wr_singlescale
 set wr_vecnames
-wrdata @OUTPUT@ v(tank_p) v(tank_n) i(vcore) @PROBES@
+wrdata @OUTPUT@ v(tank_p) v(tank_n) i(vcore) i(vsense_ib) @PROBES@
 echo characterisation done
 .endc
 .end
