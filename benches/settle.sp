@@ -33,7 +33,7 @@ vrst rst 0 pwl(0 0 2n 0 2.1n {vdd})
 * controller
 ain [clk_ref clk125 early rst] [clk_ref_d clk125_d early_d rst_n_d] to_bits
 .model to_bits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-actl [rst_n_d early_d clk125_d clk_ref_d] [tail_fast_d bias_en_d div_rst_n_d
+actl [rst_n_d early_d clk125_d clk_ref_d] [gear1_d gear0_d locked_d tail_fast_d bias_en_d div_rst_n_d
 + trk15_d trk14_d trk13_d trk12_d trk11_d trk10_d trk9_d trk8_d
 + trk7_d trk6_d trk5_d trk4_d trk3_d trk2_d trk1_d trk0_d
 + acq4_d acq3_d acq2_d acq1_d acq0_d pvt4_d pvt3_d pvt2_d pvt1_d pvt0_d] ctl
@@ -82,16 +82,19 @@ acodes [pvt4_d pvt3_d pvt2_d pvt1_d pvt0_d acq4_d acq3_d acq2_d acq1_d acq0_d
 + trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 div_rst_n] to_volts
 .model to_volts dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p
 
+* gear and locked, for the waveform only
+astatus [gear1_d gear0_d locked_d] [gear1 gear0 locked] to_volts
+
 * The bridges would otherwise drop trtol to 1. The detector sees the loop's options in every deck.
 .options xtrtol=7 rshunt=1e12
-.save v(clk_ref) v(div)
+.save v(clk_ref) v(div) v(gear1) v(gear0) v(locked)
 
 .control
 set num_threads=1
 tran 8p $&run_time 0 8p
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt clk_ref div
+wrdata settle.txt clk_ref div gear1 gear0 locked
 rusage time
 .endc
 .end

@@ -102,7 +102,7 @@ def waveform(errors, start=66.5e-9, cycles=24, step=5e-12):
 
 def test_transistor_errors_from_the_first_compared_edge():
     errors = ramp() + 0.3 * PS * np.sin(np.arange(25))
-    edges, found = agree.spice_errors(waveform(errors), VDD)
+    edges, found = agree.spice_errors(waveform(errors), VDD, 24)
     assert len(found) == 25
     assert found == pytest.approx(errors, abs=0.01 * PS)
     assert edges[0] == pytest.approx(66.5e-9, abs=1e-15)
@@ -110,21 +110,21 @@ def test_transistor_errors_from_the_first_compared_edge():
 
 
 def test_transistor_errors_keep_the_sign():
-    edges, found = agree.spice_errors(waveform(-ramp()), VDD)
+    edges, found = agree.spice_errors(waveform(-ramp()), VDD, 24)
     assert found[0] == pytest.approx(-16 * PS, abs=0.01 * PS)
 
 
 def test_transistor_errors_fail_on_a_short_run_or_a_missing_edge():
     with pytest.raises(measure.MeasureError, match="reference edges"):
-        agree.spice_errors(waveform(ramp(cycles=20), cycles=20), VDD)
+        agree.spice_errors(waveform(ramp(cycles=20), cycles=20), VDD, 24)
     errors = ramp()
     errors[12] = 9e-9
     with pytest.raises(measure.MeasureError, match="no edge beside"):
-        agree.spice_errors(waveform(errors), VDD)
+        agree.spice_errors(waveform(errors), VDD, 24)
     columns = waveform(ramp())
     del columns["div"]
     with pytest.raises(measure.MeasureError, match="no column div"):
-        agree.spice_errors(columns, VDD)
+        agree.spice_errors(columns, VDD, 24)
 
 
 def test_free_running_frequency_of_a_sine():
@@ -135,13 +135,81 @@ def test_free_running_frequency_of_a_sine():
         measure.free_running_hz(time, tank, 50e-9, 55e-9)
 
 
-def test_agreeing_cycles_count_whole_cycles_before_the_first_difference():
+# Identical-code stretch and frequency fit
+
+def test_identical_stretch_counts_whole_cycles_before_the_first_difference():
     codes = np.array([6, 7, 6, 6, 5, 5, 4, 5])
-    assert agree.agreeing_cycles(codes, codes) == 4
+    assert agree.identical_stretch(codes, codes) == 4
     changed = codes.copy()
     changed[5] = 6
-    assert agree.agreeing_cycles(codes, changed) == 2
-    assert agree.agreeing_cycles(changed, codes) == 2
+    assert agree.identical_stretch(codes, changed) == 2
+    assert agree.identical_stretch(changed, codes) == 2
+    changed[0] = 7
+    assert agree.identical_stretch(codes, changed) == 0
+
+
+@pytest.mark.parametrize("spice, model", [
+    ([6, 7, 6, 6, 5, 5], [6, 7, 6, 6]),
+    ([6, 7, 6, 6], [6, 7, 6, 6, 5, 5]),
+    ([6, 7, 6], [6, 7, 6]),
+    ([], []),
+])
+def test_identical_stretch_refuses_unequal_or_odd_lengths(spice, model):
+    if len(spice) == 0:
+        assert agree.identical_stretch(spice, model) == 0
+        return
+    with pytest.raises(measure.MeasureError):
+        agree.identical_stretch(spice, model)
+
+
+TANK_F = 6.3e-12
+
+
+def drift(change, cycles=34):
+    """Divided-edge move at each edge from a capacitance change, as the fit assumes."""
+    return np.arange(cycles + 1) * measure.REF_PERIOD * change / (2 * TANK_F)
+
+
+@pytest.mark.parametrize("change", [0.4e-15, -0.4e-15])
+def test_frequency_fit_recovers_a_known_offset_with_its_sign(change):
+    model = np.linspace(44, -10, 35) * PS
+    spice = model + drift(change)
+    found, residual = agree.frequency_fit(spice, model, 20, TANK_F)
+    assert found == pytest.approx(change, rel=1e-9)
+    assert found != pytest.approx(2 * change, rel=0.2, abs=0) and found != pytest.approx(change / 2, rel=0.2, abs=0)
+    assert np.max(np.abs(residual)) < 1e-18
+    # Unit check: 0.4 fF of 6.3 pF moves edge 20 by 10.2 ps
+    assert drift(change)[20] == pytest.approx(np.sign(change) * 10.16 * PS, abs=0.01 * PS)
+
+
+def test_frequency_fit_leaves_what_no_frequency_explains():
+    model = np.zeros(35)
+    wobble = np.where(np.arange(35) % 2, 0.3, -0.3) * PS
+    wobble[0] = 0.0
+    spice = model + drift(0.2e-15) + wobble
+    found, residual = agree.frequency_fit(spice, model, 8, TANK_F)
+    assert found == pytest.approx(0.2e-15, rel=0.05)
+    assert len(residual) == 9
+    assert np.sqrt(np.mean(residual ** 2)) == pytest.approx(0.3 * PS * np.sqrt(8 / 9), rel=0.1)
+
+
+def test_frequency_fit_uses_only_the_stretch():
+    model = np.zeros(35)
+    spice = drift(0.3e-15)
+    spice[10:] += 20 * PS
+    found, _ = agree.frequency_fit(spice, model, 9, TANK_F)
+    assert found == pytest.approx(0.3e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("spice, model, cycles", [
+    (np.zeros(35), np.zeros(34), 8),
+    (np.zeros(35), np.zeros(35), 0),
+    (np.zeros(35), np.zeros(35), 35),
+    (np.zeros(35), np.where(np.arange(35) == 3, np.nan, 0.0), 8),
+])
+def test_frequency_fit_refuses_bad_input(spice, model, cycles):
+    with pytest.raises(measure.MeasureError):
+        agree.frequency_fit(spice, model, cycles, TANK_F)
 
 
 def test_decisions_are_read_after_the_falling_edge():
@@ -150,8 +218,8 @@ def test_decisions_are_read_after_the_falling_edge():
     ref = 66.5e-9 - 2 * measure.REF_PERIOD + measure.REF_PERIOD * np.arange(27)
     early_at = [edge for edge, error in zip(ref[2:], errors) if error < 3 * PS]
     columns["early"] = pulses(columns["time"], [edge + 8.2e-9 for edge in early_at], high=15.6e-9)
-    edges, found = agree.spice_errors(columns, VDD)
-    decisions = agree.spice_decisions(columns, edges, VDD)
+    edges, found = agree.spice_errors(columns, VDD, 24)
+    decisions = agree.spice_decisions(columns, edges, VDD, 24)
     assert list(decisions) == [int(error < 3 * PS) for error in errors[:24]]
     assert agree.threshold_bracket(found, decisions) == (pytest.approx(8 * PS / 3, abs=0.01 * PS),
                                                          pytest.approx(10 * PS / 3, abs=0.01 * PS))
@@ -159,9 +227,9 @@ def test_decisions_are_read_after_the_falling_edge():
 
 def test_decisions_fail_without_early_or_past_the_run():
     columns = waveform(ramp())
-    edges, _ = agree.spice_errors(columns, VDD)
+    edges, _ = agree.spice_errors(columns, VDD, 24)
     with pytest.raises(measure.MeasureError, match="no column early"):
-        agree.spice_decisions(columns, edges, VDD)
+        agree.spice_decisions(columns, edges, VDD, 24)
     columns["early"] = np.zeros_like(columns["time"])
     with pytest.raises(measure.MeasureError, match="ends before"):
         agree.spice_decisions(columns, edges, VDD, cycles=25)
@@ -232,7 +300,7 @@ def corner():
             "offset": agree.detector_offset(PARAMS)}
 
 
-def response(corner, controller_class=None, start=16 * PS):
+def response(corner, controller_class=None, start=44 * PS):
     return agree.model_run(corner["params"], corner["preset"], start, corner["offset"],
                            controller_class=controller_class)
 
@@ -243,9 +311,9 @@ def reference(corner):
 
 
 def test_the_model_starts_at_the_asked_error_and_settles(reference):
-    assert len(reference.errors) == 25 and len(reference.codes) == 48 and len(reference.decisions) == 24
-    assert reference.errors[0] == pytest.approx(16 * PS, abs=0.1 * PS)
-    assert abs(reference.errors[-1]) < 8 * PS
+    assert len(reference.errors) == 35 and len(reference.codes) == 68 and len(reference.decisions) == 34
+    assert reference.errors[0] == pytest.approx(44 * PS, abs=0.1 * PS)
+    assert abs(reference.errors[-1]) < 10 * PS
 
 
 def test_the_model_decides_by_its_own_threshold(corner, reference):
@@ -256,8 +324,8 @@ def test_the_model_decides_by_its_own_threshold(corner, reference):
 def test_the_model_against_an_unchanged_copy(corner, reference):
     again = response(corner)
     assert agree.error_pct(reference.errors, again.errors)[0] == pytest.approx(0.0, abs=0.1)
-    assert agree.agreeing_cycles(reference.codes, again.codes) == 24
-    assert agree.agreeing_edges(reference.decisions, again.decisions) == 24
+    assert agree.identical_stretch(reference.codes, again.codes) == 34
+    assert agree.agreeing_edges(reference.decisions, again.decisions) == 34
 
 
 def test_twice_the_proportional_gain_fails(corner, reference):
@@ -266,10 +334,13 @@ def test_twice_the_proportional_gain_fails(corner, reference):
     assert agree.error_pct(other.errors, reference.errors)[0] > 20
 
 
-def test_one_cycle_more_latency_fails(corner, reference):
+def test_one_cycle_more_latency_shows_after_the_zero_crossing(corner, reference):
+    # Every decision is late until the crossing near cycle 20, so the codes stay alike until
+    # then and the extra cycle shows only in the overshoot and the limit cycle after it.
     other = response(corner, OneCycleLate)
-    assert agree.error_pct(reference.errors, other.errors)[0] > 20
-    assert agree.error_pct(other.errors, reference.errors)[0] > 20
+    assert 15 <= agree.identical_stretch(reference.codes, other.codes) <= 25
+    assert agree.error_pct(reference.errors, other.errors)[0] > 5
+    assert agree.error_pct(other.errors, reference.errors)[0] > 5
 
 
 def test_runs_stop_half_a_step_past_a_whole_step():
@@ -279,19 +350,26 @@ def test_runs_stop_half_a_step_past_a_whole_step():
         assert abs(agree.stop_time(time) - time) < 8e-12
 
 
-def test_the_first_cycle_match_finds_a_frequency_offset(corner):
+def test_the_fit_finds_a_frequency_offset(corner):
     unit = float(np.mean(corner["params"].dco["c_trk_unit_f"]))
-    shifted = agree.model_run(corner["params"], corner["preset"], 16 * PS, corner["offset"],
+    shifted = agree.model_run(corner["params"], corner["preset"], 44 * PS, corner["offset"],
                               extra_capacitance_f=0.4 * unit)
-    matched, extra = agree.matched_run(corner["params"], corner["preset"], shifted.errors, corner["offset"])
-    assert extra == pytest.approx(0.4 * unit, rel=0.02)
-    assert agree.error_pct(shifted.errors, matched.errors)[0] < 1
+    fit = agree.fitted_run(corner["params"], corner["preset"], shifted.errors, shifted.codes, corner["offset"])
+    assert fit.extra == pytest.approx(0.4 * unit, rel=0.02)
+    assert fit.cycles >= agree.FIT_CYCLES
+    assert np.max(np.abs(fit.residual)) < 0.05 * PS
+    assert agree.error_pct(shifted.errors, fit.response.errors)[0] < 1
 
 
-@pytest.mark.parametrize("controller_class", [DoubleKp, OneCycleLate])
-def test_the_first_cycle_match_leaves_gain_and_latency_to_fail(corner, controller_class):
+def test_the_fit_refuses_runs_that_part_on_gain(corner):
+    other = response(corner, DoubleKp)
+    with pytest.raises(settle.BenchError, match="same tracking codes for only 1 cycles"):
+        agree.fitted_run(corner["params"], corner["preset"], other.errors, other.codes, corner["offset"])
+
+
+def test_the_fit_leaves_latency_to_the_figure(corner):
     unit = float(np.mean(corner["params"].dco["c_trk_unit_f"]))
-    other = response(corner, controller_class)
-    matched, extra = agree.matched_run(corner["params"], corner["preset"], other.errors, corner["offset"])
-    assert abs(extra) < 0.02 * unit
-    assert agree.error_pct(other.errors, matched.errors)[0] > 20
+    other = response(corner, OneCycleLate)
+    fit = agree.fitted_run(corner["params"], corner["preset"], other.errors, other.codes, corner["offset"])
+    assert abs(fit.extra) < 0.02 * unit
+    assert agree.error_pct(other.errors, fit.response.errors)[0] > 5

@@ -1,4 +1,4 @@
-"""Known-answer tests of the settle bench's fit, presets and reference placement."""
+"""Known-answer tests of the settle bench's fit, presets, reference placement and gear trace."""
 
 import copy
 import json
@@ -172,3 +172,90 @@ def test_outside_signoff_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(settle.BenchError, match="is not set"):
         settle.environment()
+
+
+# Gear trace
+
+def gear_waveform(gears, vdd=1.2, start=120e-9, step=0.1e-9):
+    """gear1, gear0 and locked lines holding gears[k] over the reference cycle that ends at edge k."""
+    edges = start + measure.REF_PERIOD * np.arange(len(gears))
+    time = np.arange(start - measure.REF_PERIOD, edges[-1] + 1e-9, step)
+    cycle = np.clip(np.searchsorted(edges, time - 0.2e-9), 0, len(gears) - 1)
+    codes = np.asarray(gears)[cycle]
+    return edges, {"time": time, "gear1": vdd * (codes >> 1 & 1), "gear0": vdd * (codes & 1),
+                   "locked": vdd * (codes == 3)}
+
+
+def test_gear_trace_reads_each_cycle_and_both_bits_in_order():
+    gears = [1] * 5 + [2] * 4 + [3] * 6 + [1, 3]
+    edges, columns = gear_waveform(gears)
+    assert list(settle.gear_trace(columns, edges, 1.2)) == gears
+    swapped = dict(columns, gear1=columns["gear0"], gear0=columns["gear1"])
+    assert list(settle.gear_trace(swapped, edges, 1.2)) == [{1: 2, 2: 1, 3: 3}[gear] for gear in gears]
+
+
+def test_gear_trace_takes_the_gear_before_each_edge():
+    edges, columns = gear_waveform([1, 1, 2, 2])
+    # A gear that changed at edge 1 shows from the cycle that ends at edge 2
+    assert list(settle.gear_trace(columns, edges, 1.2)) == [1, 1, 2, 2]
+    assert list(settle.gear_trace(columns, edges[:2] + measure.REF_PERIOD, 1.2)) == [1, 2]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda columns: columns.pop("gear0"),
+    lambda columns: columns.__setitem__("gear1", np.array([])),
+    lambda columns: columns.__setitem__("gear0", np.full_like(columns["time"], 0.6)),
+    lambda columns: columns.__setitem__("gear1", columns["gear1"][:10]),
+])
+def test_missing_or_garbled_gear_column_fails(garble):
+    edges, columns = gear_waveform([1, 2, 3, 3])
+    garble(columns)
+    with pytest.raises(measure.MeasureError):
+        settle.gear_trace(columns, edges, 1.2)
+
+
+def test_gear_reading_outside_the_waveform_fails():
+    edges, columns = gear_waveform([1, 2, 3, 3])
+    with pytest.raises(measure.MeasureError, match="outside the waveform"):
+        settle.gear_trace(columns, edges + 10e-9, 1.2)
+    with pytest.raises(measure.MeasureError, match="no cycle"):
+        settle.gear_trace(columns, [], 1.2)
+
+
+def test_last_cycles_all_in_the_dither_gear_pass():
+    settle.judge_gears([1] * 100 + [2] * 60 + [3] * 8)
+    settle.judge_gears([3] * 8)
+
+
+@pytest.mark.parametrize("position", [0, 7])
+def test_one_judged_cycle_outside_the_dither_gear_fails(position):
+    gears = [1] * 100 + [2] * 60 + [3] * 30
+    gears[-8 + position] = 1
+    with pytest.raises(settle.BenchError, match=f"1 of the last 8 .* cycle {182 + position} in track fast"):
+        settle.judge_gears(gears)
+
+
+def test_a_fallback_before_the_judged_cycles_passes_and_one_inside_fails():
+    settle.judge_gears([1] * 50 + [2] * 60 + [3] * 20 + [1] * 30 + [2] * 40 + [3] * 9)
+    with pytest.raises(settle.BenchError, match="4 of the last 8"):
+        settle.judge_gears([1] * 50 + [2] * 60 + [3] * 20 + [1] * 4)
+
+
+def test_a_run_that_never_reaches_the_dither_gear_fails():
+    with pytest.raises(settle.BenchError, match="never reached the dither gear .*track mid from cycle 150"):
+        settle.judge_gears([1] * 150 + [2] * 160)
+    with pytest.raises(settle.BenchError, match="fewer than the 8"):
+        settle.judge_gears([3] * 7)
+
+
+def test_gear_figures_give_each_shift():
+    gears = [1] * 150 + [2] * 60 + [3] * 20 + [1] * 30 + [2] * 40 + [3] * 10
+    locked = [0] * 300 + [1] * 10
+    figures = settle.gear_figures(gears, locked)
+    assert figures["gear_mid_cycle"] == 150 and figures["gear_fine_cycle"] == 210
+    assert figures["gear_shift_cycle"] == [150, 210, 230, 260, 300]
+    assert figures["gear_shift_to"] == [2, 3, 1, 2, 3]
+    assert figures["gear_falls"] == 1 and figures["gear_end"] == 3 and figures["gear_start"] == 1
+    assert figures["locked_end"] == 1 and figures["lock_cycle"] == 300
+    figures = settle.gear_figures([1] * 10, [0] * 10)
+    assert "gear_mid_cycle" not in figures and "lock_cycle" not in figures and figures["gear_shift_cycle"] == []

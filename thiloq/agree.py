@@ -20,27 +20,34 @@ from thiloq.spice_runs import SimulationError, Workspace
 
 REF_PERIOD = measure.REF_PERIOD
 SLOT = REF_PERIOD / 2
-CYCLES = 24
-START_ERROR = 16e-12
-START_TOLERANCE = 2e-12
-MATCH_TOLERANCE = 0.01e-12
 MAX_DETECTOR_OFFSET = 50e-12
-PROBE_TIME = 72e-9
-FREQUENCY_PROBE_TIME = 32e-9
 
-# Track fast: a kick of one tracking unit moves the phase by about 1 ps a cycle, and the
-# integral's 1/8 unit a cycle doubles that within eight cycles. A 16 ps step is crossed near
-# cycle 12 and the integral carries the phase past the detector's threshold, so the 24 cycles
-# hold the proportional slew, the integral's overshoot and the start of the limit cycle. In
-# the finer gears the slew alone would fill the run.
+# The run starts as the loop bench does: the track fast gear, the divider held for four
+# reference cycles, 44 ps off and 34 cycles long. With Kp at 2 units one differing decision
+# splits the runs by 4 ps, which a 16 ps start made a quarter of the figure.
 GEAR = 1
-HOLD_CYCLES = 1
+HOLD_CYCLES = 4
+CYCLES = 34
+START_ERROR = 44e-12
+START_TOLERANCE = 4e-12
+
+# The first compared edge comes near 115 ns
+PROBE_TIME = 120e-9
+FREQUENCY_PROBE_TIME = 32e-9
 
 # A DCO started at its tank's common mode is within about 30 kHz of its final frequency by
 # then. The divider is released 8 ns before the first compared edge, and the window ends 1 ns
 # before that.
 FREE_RUN_START = 12e-9
 FREE_RUN_GUARD = 1e-9
+
+# Frequency fit of the model's DCO
+# The fit reads the frequency over at most the first 8 cycles, in which both runs kick one way,
+# so that the crossing near cycle 20, the overshoot and the limit cycle are predicted, not fitted.
+FIT_CYCLES = 4
+FIT_CYCLES_MAX = 8
+FIT_ROUNDS = 6
+FIT_TOLERANCE = 0.002e-12
 
 
 # Measure
@@ -91,13 +98,36 @@ def tracking_codes(columns, ref_edges, vdd, cycles=CYCLES):
     return inlock.codes_at(columns, times, vdd)
 
 
-def agreeing_cycles(spice_codes, model_codes):
-    """Whole reference cycles from the start edge in which both runs apply the same tracking codes."""
+def identical_stretch(spice_codes, model_codes):
+    """Whole reference cycles from the start edge in which both runs apply the same tracking codes, two slots a cycle."""
     spice_codes = np.asarray(spice_codes)
     model_codes = np.asarray(model_codes)
-    count = min(len(spice_codes), len(model_codes))
-    differ = np.flatnonzero(spice_codes[:count] != model_codes[:count])
-    return (differ[0] if differ.size else count) // 2
+    if spice_codes.ndim != 1 or spice_codes.shape != model_codes.shape or len(spice_codes) % 2:
+        raise measure.MeasureError(f"{spice_codes.size} transistor code slots against {model_codes.size} of the model")
+    differ = np.flatnonzero(spice_codes != model_codes)
+    return int((differ[0] if differ.size else len(spice_codes)) // 2)
+
+
+def frequency_fit(spice, model, cycles, capacitance):
+    """Capacitance to add to the model's DCO so that its phase errors meet the transistors' over edges 0 to cycles,
+    by least squares, and what is left of the difference at each of those edges once it is added.
+
+    Over a stretch of identical codes the runs differ only by their DCOs' frequencies. Adding C moves
+    the model's period by C / (2 capacitance) of itself, so its divided edge k moves by k times that of
+    a reference period. Edge 0 is where both runs start, and the fit leaves it where it is.
+    """
+    spice = np.asarray(spice, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if spice.ndim != 1 or spice.shape != model.shape:
+        raise measure.MeasureError(f"{spice.size} transistor errors against {model.size} model errors")
+    if not 1 <= cycles < len(spice):
+        raise measure.MeasureError(f"a fit over {cycles} cycles of {len(spice) - 1}")
+    difference = (spice - model)[:cycles + 1]
+    if not np.all(np.isfinite(difference)):
+        raise measure.MeasureError("a phase error in the fitted stretch is not a number")
+    moves = np.arange(cycles + 1) * REF_PERIOD / (2 * capacitance)
+    change = float(np.dot(moves, difference) / np.dot(moves, moves))
+    return change, difference - change * moves
 
 
 def spice_decisions(columns, ref_edges, vdd, cycles=CYCLES):
@@ -198,24 +228,36 @@ def model_run(params, preset, start_error_s, offset_s, extra_capacitance_f=0.0, 
     return Response(errors, np.array(controller.taken[:2 * cycles]), run.log["early"][first:first + cycles].copy())
 
 
-def matched_run(params, preset, spice, offset_s, extra_capacitance_f=0.0, controller_class=None, cycles=CYCLES):
-    """The model run whose DCO moves the phase as much as the transistor DCO over the first cycle.
+Fit = namedtuple("Fit", "response extra cycles residual")
 
-    The first decision moves the codes one reference cycle after the start edge, so the first
-    cycle's move gives the DCO's own frequency after the release, whatever the loop's gains and
-    latency. The model's extra capacitance is set to give the same move. Returns the model's
-    response and the extra capacitance.
+
+def fitted_run(params, preset, spice, spice_codes, offset_s, extra_capacitance_f=0.0, controller_class=None,
+               cycles=CYCLES):
+    """The model run whose DCO runs at the transistor DCO's frequency, fitted over the leading stretch of
+    cycles in which both runs apply the same tracking codes, at most FIT_CYCLES_MAX of them.
+
+    The stretch follows the model's codes, so each round runs the model, takes the stretch and refits,
+    until the fit moves the model's phase by less than FIT_TOLERANCE a cycle. A stretch shorter than
+    FIT_CYCLES fails: the runs then part on gain or latency before any frequency can be read.
     """
     total = table_capacitance_f(settle.TARGET_HZ, params.dco["l_h"])
     extra = extra_capacitance_f
-    for _ in range(4):
+    for _ in range(FIT_ROUNDS):
         response = model_run(params, preset, spice[0], offset_s, extra, controller_class, cycles)
-        miss = spice[1] - response.errors[1]
-        if abs(miss) < MATCH_TOLERANCE:
-            return response, extra
-        # A late divided edge is a slow DCO, which more capacitance gives
-        extra += 2 * total * miss / REF_PERIOD
-    raise BenchError(f"model: the first cycle's move stays {miss * 1e12:.3f} ps off the transistors'")
+        stretch = min(identical_stretch(spice_codes, response.codes), FIT_CYCLES_MAX)
+        if stretch < 1:
+            break
+        change, residual = frequency_fit(spice, response.errors, stretch, total)
+        if abs(change) * REF_PERIOD / (2 * total) < FIT_TOLERANCE:
+            if stretch < FIT_CYCLES:
+                break
+            return Fit(response, extra, stretch, residual)
+        extra += change
+    else:
+        raise BenchError(f"model: the frequency fit still moved by {change / total * 1e6:.2f} ppm of the tank "
+                         f"after {FIT_ROUNDS} rounds")
+    raise BenchError(f"model: the runs apply the same tracking codes for only {stretch} cycles from the start "
+                     f"edge, fewer than the {FIT_CYCLES} that the frequency fit needs")
 
 
 # Characterisation
@@ -272,15 +314,9 @@ def stop_time(time, step=8e-12):
     return (math.floor(time / step) + 0.5) * step
 
 
-def held_units(integral):
-    """Whole tracking units on trk before the divider's release, the integer part of the preset level."""
-    return integral >> 11
-
-
 def run(args):
     header, netlist, signoff_dir, vdd = settle.environment()
-    params_path = Path(args.params) if args.params else block_parameters(signoff_dir / "params.json",
-                                                                        signoff_dir / "characterise.log")
+    params_path = block_parameters(signoff_dir / "params.json", signoff_dir / "characterise.log")
     folder = settle.run_folder(signoff_dir, "agree")
     params = settle.load_params(params_path, ["dco", "div"])
     offset = detector_offset(params_path)
@@ -291,68 +327,64 @@ def run(args):
     pbias, nbias, cpu = inlock.bias_point(folder, header, netlist)
     bias = (pbias, nbias)
 
-    def deck(name, preset, ref_rise, run_time):
+    def simulate(name, preset, held, ref_rise, run_time):
+        """One run of the loop deck: the controller built with preset, the tracking flops at held units."""
+        nonlocal cpu
         pvt, acq, integral = preset
         vvp = folder / f"{name}_ctrl.vvp"
         settle.compile_ctrl(vvp, pvt, acq, integral, gear=GEAR, hold_cycles=HOLD_CYCLES,
                             log=folder / f"{name}_iverilog.log")
-        return inlock.write_deck(folder, name, header, netlist, vvp, (pvt, acq, integral / settle.INTEGRAL_PER_UNIT),
-                                 ref_rise, stop_time(run_time), bias, tank_common_mode=common_mode,
-                                 extra_saves=["early"])
+        deck = inlock.write_deck(folder, name, header, netlist, vvp, (pvt, acq, held), ref_rise,
+                                 stop_time(run_time), bias, tank_common_mode=common_mode, extra_saves=["early"])
+        cpu += settle.ngspice(deck, folder / f"{name}.log")
+        return measure.read_wrdata(folder / f"{name}.txt")
 
-    def table_hz(preset):
-        pvt, acq, integral = preset
-        return settle.frequency(dco, inductance, pvt, acq, held_units(integral))
+    def table_hz(pvt, acq, units):
+        return settle.frequency(dco, inductance, pvt, acq, units)
 
-    def loop_offset(name, preset):
-        """The loop's DCO before the release against the table, at the whole units that the preset holds."""
-        nonlocal cpu
-        cpu += settle.ngspice(deck(name, preset, 0.0, FREQUENCY_PROBE_TIME), folder / f"{name}.log")
-        columns = measure.read_wrdata(folder / f"{name}.txt")
-        return measure.free_running_hz(columns["time"], columns["tank"], FREE_RUN_START, FREQUENCY_PROBE_TIME) \
-            - table_hz(preset)
-
-    # Presets that hold the loop's DCO at 2.000 GHz. The tables miss the loop's DCO by 1 to 3 MHz,
-    # and each bank code by up to 0.2 MHz more, so the banks are set from the first probe and the
-    # tracking units from a second one at those banks.
+    # Banks from a short run at the table's presets. The tables miss the loop's DCO by 1 to 3 MHz.
     pvt, acq, units = settle.presets(dco, inductance)
-    table_preset = (pvt, acq, settle.integral_word(units))
-    table_offset = loop_offset("agree_frequency", table_preset)
+    held = math.floor(units)
+    columns = simulate("agree_frequency", (pvt, acq, settle.integral_word(units)), held, 0.0, FREQUENCY_PROBE_TIME)
+    table_offset = measure.free_running_hz(columns["time"], columns["tank"], FREE_RUN_START, FREQUENCY_PROBE_TIME) \
+        - table_hz(pvt, acq, held)
+
+    # Probe at those banks to the first compared edge. Each bank code misses the loop's DCO by up
+    # to 0.2 MHz more, so the tracking preset comes from this run's own frequency before the
+    # release. The flops stay at the probe's whole units until the first compared edge, so the
+    # new preset leaves the first edge where the probe put it.
     pvt, acq, units = settle.presets(dco, inductance, settle.TARGET_HZ - table_offset)
-    banks_offset = loop_offset("agree_frequency_banks", (pvt, acq, settle.integral_word(units)))
+    held = math.floor(units)
+    columns = simulate("agree_probe", (pvt, acq, settle.integral_word(units)), held, 0.0, PROBE_TIME)
+    first_edge, probe_error = settle.first_compared_edge(columns, vdd)
+    banks_offset = measure.free_running_hz(columns["time"], columns["tank"], FREE_RUN_START,
+                                           first_edge - SLOT - FREE_RUN_GUARD) - table_hz(pvt, acq, held)
     units = settle.units_for(dco, inductance, pvt, acq, settle.TARGET_HZ - banks_offset)
     if not 1.5 <= units <= 13.5:
         raise BenchError(f"{units:.2f} tracking units at PVT {pvt} and acquisition {acq} would hold 2.000 GHz")
     preset = (pvt, acq, settle.integral_word(units))
-
-    # Probe to the first compared edge, then move the rising reference edges
-    cpu += settle.ngspice(deck("agree_probe", preset, 0.0, PROBE_TIME), folder / "agree_probe.log")
-    columns = measure.read_wrdata(folder / "agree_probe.txt")
-    probe_error = settle.first_error(columns, vdd)
-    first_edge = measure.phase_errors(measure.crossings(columns["time"], columns["clk_ref"], vdd / 2),
-                                      measure.crossings(columns["time"], columns["div"], vdd / 2))[0][0]
     ref_rise = settle.rising_shift(probe_error, START_ERROR)
 
     run_time = first_edge + ref_rise + args.cycles * REF_PERIOD + 0.5e-9
-    cpu += settle.ngspice(deck("agree", preset, ref_rise, run_time), folder / "agree.log")
-    columns = measure.read_wrdata(folder / "agree.txt")
+    columns = simulate("agree", preset, held, ref_rise, run_time)
     ref_edges, spice = spice_errors(columns, vdd, args.cycles)
     if abs(abs(spice[0]) - START_ERROR) > START_TOLERANCE:
         raise BenchError(f"the run starts {spice[0] * 1e12:.2f} ps off, not {START_ERROR * 1e12:.0f} ps")
     spice_codes = tracking_codes(columns, ref_edges, vdd, args.cycles)
     spice_early = spice_decisions(columns, ref_edges, vdd, args.cycles)
 
-    # The model's DCO at the transistor DCO's frequency over the first cycle, from a first guess
-    # at its frequency before the release
+    # The model's DCO fitted to the transistor DCO over the cycles of identical codes, from its
+    # frequency before the release
     release = ref_edges[0] - SLOT
     start_hz = measure.free_running_hz(columns["time"], columns["tank"], FREE_RUN_START, release - FREE_RUN_GUARD)
-    held_f = table_capacitance_f(table_hz(preset), inductance)
+    held_f = table_capacitance_f(table_hz(pvt, acq, held), inductance)
     model_params = model_parameters(params, inductance)
-    model, extra = matched_run(model_params, preset, spice, offset,
-                               table_capacitance_f(start_hz, inductance) - held_f, cycles=args.cycles)
+    fit = fitted_run(model_params, preset, spice, spice_codes, offset,
+                     table_capacitance_f(start_hz, inductance) - held_f, cycles=args.cycles)
+    model = fit.response
     error, worst = error_pct(spice, model.errors)
-    trim_hz = 1 / (2 * math.pi * math.sqrt(inductance * (held_f + extra))) - table_hz(preset)
-    table_preset_hz = settle.frequency(dco, inductance, pvt, acq, preset[2] / settle.INTEGRAL_PER_UNIT)
+    trim_hz = 1 / (2 * math.pi * math.sqrt(inductance * (held_f + fit.extra))) - table_hz(pvt, acq, held)
+    table_preset_hz = table_hz(pvt, acq, preset[2] / settle.INTEGRAL_PER_UNIT)
 
     (folder / "agree_errors.txt").write_text(
         "# cycle transistor_ps model_ps transistor_early model_early transistor_units model_units\n"
@@ -366,15 +398,20 @@ def run(args):
         "spice_final_ps": spice[-1] * 1e12,
         "model_final_ps": model.errors[-1] * 1e12,
         "decision_agree_edges": agreeing_edges(spice_early, model.decisions),
-        "code_agree_cycles": agreeing_cycles(spice_codes, model.codes),
+        "code_agree_cycles": fit.cycles,
         "dco_table_offset_khz": table_offset / 1e3,
+        "dco_banks_offset_khz": banks_offset / 1e3,
         "dco_model_trim_khz": trim_hz / 1e3,
-        "dco_release_shift_khz": (table_hz(preset) + trim_hz - start_hz) / 1e3,
+        "dco_fit_cycles": fit.cycles,
+        "dco_fit_rms_ps": float(np.sqrt(np.mean(fit.residual ** 2))) * 1e12,
+        "dco_fit_max_ps": float(np.max(np.abs(fit.residual))) * 1e12,
+        "dco_release_shift_khz": (table_hz(pvt, acq, held) + trim_hz - start_hz) / 1e3,
         "dco_preset_error_khz": (table_preset_hz + trim_hz - settle.TARGET_HZ) / 1e3,
         "detector_offset_ps": offset * 1e12,
         "preset_pvt": pvt,
         "preset_acq": acq,
         "preset_units": preset[2] / settle.INTEGRAL_PER_UNIT,
+        "preset_held_units": held,
         "spice_cpu_s": cpu,
     }
 
@@ -388,12 +425,10 @@ def run(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="thiloq.agree")
-    parser.add_argument("--params", help="block parameters file (dco, div and bbpd.offset_s) to use instead of "
-                                         "running the characterisation")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after the start edge")
     args = parser.parse_args(argv)
-    if args.cycles < 2:
-        print("agree: --cycles must be 2 or more", file=sys.stderr)
+    if args.cycles < FIT_CYCLES + 1:
+        print(f"agree: --cycles must be {FIT_CYCLES + 1} or more", file=sys.stderr)
         return 2
     return settle.print_figures("agree", run, args)
 

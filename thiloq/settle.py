@@ -17,14 +17,26 @@ from thiloq import measure
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "settle.sp"
 DIVIDER_MODEL = ROOT / "circuits" / "behavioural" / "div32_xspice.sp"
+LOOP_WRAPPER = ROOT / "benches" / "loop_ctrl.sv"
+SETTLE_WRAPPER = ROOT / "benches" / "settle_ctrl.sv"
 TARGET_HZ = 2.0e9
 INTEGRAL_PER_UNIT = 2048
 START_PHASE = 45e-12
-# In 5 us runs (sign-off run of 3b4f5a7) every corner stayed within 2.5 ps of zero from 1.8 us
-# on, so 2.6 us leaves about 50 locked cycles before the last 8, which the row judges.
-RUN_TIME = 2.6e-6
-PROBE_TIME = 80e-9
 T_LAND = 0.5e-12
+
+# The run starts in the track fast gear, as the loop bench does, and must reach the dither
+# gear through track mid on its own. From 45 ps and presets up to a unit off, the model enters
+# the dither gear 194 to 243 cycles after the start, so 310 cycles leave the last 8 in it.
+GEAR_FAST, GEAR_MID, GEAR_FINE = 1, 2, 3
+GEAR_NAMES = ("acquire", "track fast", "track mid", "dither")
+HOLD_CYCLES = 4
+CYCLES = 310
+JUDGED_CYCLES = 8
+PROBE_TIME = 128e-9
+SAVES = ["clk_ref", "div", "gear1", "gear0", "locked"]
+
+# A bridged logic line reads as a level only within this share of the supply of a rail
+LOGIC_MARGIN = 0.2
 
 
 class BenchError(Exception):
@@ -181,16 +193,17 @@ def integral_word(units):
 
 # Tools
 
-def compile_ctrl(output, pvt, acq, integral, gear, hold_cycles, log):
-    """The controller for d_cosim, built with this run's presets."""
+def compile_ctrl(output, pvt, acq, integral, gear, hold_cycles, log, wrapper=LOOP_WRAPPER):
+    """The controller for d_cosim, built with this run's presets inside wrapper, whose module bears the file's name."""
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise BenchError("no RTL in rtl/")
-    command = ["iverilog", "-g2012", "-o", str(output), "-s", "loop_ctrl",
-               f"-Ploop_ctrl.PRESET_PVT={pvt}", f"-Ploop_ctrl.PRESET_ACQ={acq}",
-               f"-Ploop_ctrl.PRESET_INTEGRAL={integral}", f"-Ploop_ctrl.PRESET_GEAR={gear}",
-               f"-Ploop_ctrl.HOLD_CYCLES={hold_cycles}", "-Ploop_ctrl.TAIL_FAST_CYCLES=0",
-               str(ROOT / "benches" / "loop_ctrl.sv"), *sources]
+    top = Path(wrapper).stem
+    command = ["iverilog", "-g2012", "-o", str(output), "-s", top,
+               f"-P{top}.PRESET_PVT={pvt}", f"-P{top}.PRESET_ACQ={acq}",
+               f"-P{top}.PRESET_INTEGRAL={integral}", f"-P{top}.PRESET_GEAR={gear}",
+               f"-P{top}.HOLD_CYCLES={hold_cycles}", f"-P{top}.TAIL_FAST_CYCLES=0",
+               str(wrapper), *sources]
     with open(log, "w") as stream:
         try:
             result = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
@@ -310,9 +323,103 @@ def run_folder(folder, name):
     return path
 
 
+# Gears
+
+def logic_levels(columns, name, times, vdd):
+    """0 or 1 on a bridged logic line at each of times. A level away from both rails fails."""
+    if name not in columns:
+        raise measure.MeasureError(f"waveform has no column {name}")
+    time, values = np.asarray(columns["time"]), np.asarray(columns[name])
+    times = np.asarray(times, dtype=float)
+    if len(values) < 2 or len(values) != len(time):
+        raise measure.MeasureError(f"column {name} is empty or shorter than the time column")
+    if times.size == 0:
+        raise measure.MeasureError(f"no cycle to read {name} in")
+    if times.min() < time[0] or times.max() > time[-1]:
+        raise measure.MeasureError(f"a reading of {name} lies outside the waveform")
+    levels = np.interp(times, time, values)
+    high = np.abs(levels - vdd) < LOGIC_MARGIN * vdd
+    low = np.abs(levels) < LOGIC_MARGIN * vdd
+    odd = np.flatnonzero(~(high | low))
+    if odd.size:
+        raise measure.MeasureError(f"{name} reads {levels[odd[0]]:.3f} V at {times[odd[0]] * 1e9:.2f} ns, "
+                                   "neither low nor high")
+    return high.astype(int)
+
+
+def gear_trace(columns, edge_times, vdd):
+    """The controller's gear over the reference cycle that ends at each compared edge.
+
+    The gear changes just after a rising reference edge, so it is read half a period before
+    each compared edge, where it has held for 8 ns.
+    """
+    times = np.asarray(edge_times, dtype=float) - measure.REF_PERIOD / 2
+    high, low = (logic_levels(columns, name, times, vdd) for name in ("gear1", "gear0"))
+    return 2 * high + low
+
+
+def gear_changes(gears):
+    """(cycle, gear) at the first compared cycle and at each cycle whose gear differs from the one before."""
+    gears = np.asarray(gears)
+    if gears.size == 0:
+        raise measure.MeasureError("no gear to read")
+    changes = np.flatnonzero(np.diff(gears)) + 1
+    return [(0, int(gears[0]))] + [(int(cycle), int(gears[cycle])) for cycle in changes]
+
+
+def describe(changes):
+    return ", ".join(f"{GEAR_NAMES[gear]} from cycle {cycle}" for cycle, gear in changes)
+
+
+def judge_gears(gears, cycles=JUDGED_CYCLES):
+    """Refuse a run whose last `cycles` compared cycles did not all run in the dither gear, saying why."""
+    gears = np.asarray(gears)
+    if len(gears) < cycles:
+        raise BenchError(f"{len(gears)} compared cycles, fewer than the {cycles} judged")
+    changes = describe(gear_changes(gears))
+    if not np.any(gears == GEAR_FINE):
+        raise BenchError(f"the run never reached the dither gear ({changes})")
+    outside = np.flatnonzero(gears[-cycles:] != GEAR_FINE)
+    if outside.size:
+        first = len(gears) - cycles + outside[0]
+        raise BenchError(f"{outside.size} of the last {cycles} compared cycles ran outside the dither gear, "
+                         f"the first at cycle {first} in {GEAR_NAMES[gears[first]]} ({changes})")
+
+
+def gear_figures(gears, locked):
+    """Cycle of each gear shift, the cycle at which each tracking gear was first reached, and the state at the end."""
+    changes = gear_changes(gears)[1:]
+    figures = {"gear_start": int(gears[0])}
+    for name, gear in (("gear_mid_cycle", GEAR_MID), ("gear_fine_cycle", GEAR_FINE)):
+        reached = np.flatnonzero(np.asarray(gears) == gear)
+        if reached.size:
+            figures[name] = int(reached[0])
+    figures.update({
+        "gear_shift_cycle": [cycle for cycle, _ in changes],
+        "gear_shift_to": [gear for _, gear in changes],
+        "gear_falls": sum(1 for before, after in zip(gears[:-1], gears[1:]) if after < before),
+        "gear_end": int(gears[-1]),
+        "locked_end": int(locked[-1]),
+    })
+    if locked[-1]:
+        unlocked = np.flatnonzero(np.asarray(locked) == 0)
+        figures["lock_cycle"] = int(unlocked[-1] + 1) if unlocked.size else 0
+    return figures
+
+
+# Bench
+
+def first_compared_edge(columns, vdd):
+    """Time of the first reference edge with a divided edge beside it, and div minus reference there."""
+    time = columns["time"]
+    edges, errors = measure.phase_errors(measure.crossings(time, columns["clk_ref"], vdd / 2),
+                                         measure.crossings(time, columns["div"], vdd / 2))
+    return float(edges[0]), float(errors[0])
+
+
 def run(args):
     header, netlist, signoff_dir, vdd = environment()
-    params_path = Path(args.params) if args.params else characterise(signoff_dir / "params.json", ["dco", "div"], signoff_dir / "characterise.log")
+    params_path = characterise(signoff_dir / "params.json", ["dco", "div"], signoff_dir / "characterise.log")
     folder = run_folder(signoff_dir, "settle")
     params = load_params(params_path, ["dco", "div"])
     dco, div = params["dco"], params["div"]
@@ -321,7 +428,8 @@ def run(args):
     pvt, acq, units = presets(dco, inductance)
     integral = integral_word(units)
     vvp = folder / "settle_ctrl.vvp"
-    compile_ctrl(vvp, pvt, acq, integral, gear=3, hold_cycles=1, log=folder / "iverilog.log")
+    compile_ctrl(vvp, pvt, acq, integral, gear=GEAR_FAST, hold_cycles=HOLD_CYCLES, log=folder / "iverilog.log",
+                 wrapper=SETTLE_WRAPPER)
 
     settings = {
         "dco_l": inductance,
@@ -338,18 +446,26 @@ def run(args):
     # Probe to the first compared edge, then move the rising reference edges
     probe = write_deck(folder, "settle_probe", header, netlist, params, settings, vvp, PROBE_TIME, ["clk_ref", "div"])
     cpu = ngspice(probe, folder / "settle_probe.log")
-    probe_error = first_error(measure.read_wrdata(folder / "settle_probe.txt"), vdd)
+    first_edge, probe_error = first_compared_edge(measure.read_wrdata(folder / "settle_probe.txt"), vdd)
     settings["ref_rise"] = rising_shift(probe_error)
 
-    deck = write_deck(folder, "settle", header, netlist, params, settings, vvp, args.run_time, ["clk_ref", "div"])
+    run_time = first_edge + settings["ref_rise"] + args.cycles * measure.REF_PERIOD + 0.5e-9
+    deck = write_deck(folder, "settle", header, netlist, params, settings, vvp, run_time, SAVES)
     cpu += ngspice(deck, folder / "settle.log")
     columns = measure.read_wrdata(folder / "settle.txt")
     figures = measure.loop_figures(columns, vdd, [])
     time = columns["time"]
     edge_times, errors = measure.phase_errors(measure.crossings(time, columns["clk_ref"], vdd / 2),
                                               measure.crossings(time, columns["div"], vdd / 2))
-    (folder / "settle_phase.txt").write_text("".join(f"{t * 1e9:.3f} {e * 1e12:.2f}\n" for t, e in zip(edge_times, errors)))
+    gears = gear_trace(columns, edge_times, vdd)
+    locked = logic_levels(columns, "locked", edge_times - measure.REF_PERIOD / 2, vdd)
+    (folder / "settle_phase.txt").write_text(
+        "# cycle time_ns error_ps gear locked\n"
+        + "".join(f"{index} {edge * 1e9:.3f} {error * 1e12:.2f} {gear} {lock}\n"
+                  for index, (edge, error, gear, lock) in enumerate(zip(edge_times, errors, gears, locked))))
 
+    # The row judges the dither gear holding lock, so the last cycles must all run in it
+    judge_gears(gears)
     for name in ("start_phase_ps", "final_phase_ps"):
         if not math.isfinite(figures[name]):
             raise BenchError(f"{name} is not finite")
@@ -358,6 +474,7 @@ def run(args):
         "start_phase_ps": figures["start_phase_ps"],
         "final_phase_ps": figures["final_phase_ps"],
         "compared_cycles": figures["cycles"],
+        **gear_figures(gears, locked),
         "preset_pvt": pvt,
         "preset_acq": acq,
         "preset_units": units,
@@ -383,9 +500,13 @@ def print_figures(name, run_bench, args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="thiloq.settle")
-    parser.add_argument("--params", help="block parameters file to use instead of running the characterisation")
-    parser.add_argument("--run-time", type=float, default=RUN_TIME, help="simulated time in seconds (default 2.6 us)")
-    return print_figures("settle", run, parser.parse_args(argv))
+    parser.add_argument("--cycles", type=int, default=CYCLES,
+                        help=f"reference cycles after the first compared edge (default {CYCLES})")
+    args = parser.parse_args(argv)
+    if args.cycles < JUDGED_CYCLES + 1:
+        print(f"settle: --cycles must be {JUDGED_CYCLES + 1} or more", file=sys.stderr)
+        return 2
+    return print_figures("settle", run, args)
 
 
 if __name__ == "__main__":
