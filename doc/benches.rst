@@ -137,6 +137,53 @@ Three kicks are
 5 + 6.6 = 11.6 ps. A run whose tables miss its DCO drifts out of that band within
 the ten cycles, which is what the row is for.
 
+Settling bench
+--------------
+
+The settling bench (``python3 -m thiloq.settle``) closes the loop around the
+Verilog-A DCO and the XSPICE divider, both fitted to the bench's own DCO and
+divider parts at the corner, with refbuf and bbpd as transistors and the
+controller's RTL through d_cosim. It starts 45 ps off in the track fast gear with
+the divider held for four cycles, and runs 310 reference cycles from the first
+compared edge, about 5 µs. The controller's wrapper (``benches/settle_ctrl.sv``)
+brings its gear and ``locked`` out through a dac_bridge, so the deck's waveform
+holds the gear of every cycle.
+
+In the model the loop shifts to track mid at cycle 129 to 178 and to the dither
+gear at cycle 194 to 243 from such starts, and is within 0.5 ps of zero 64 cycles
+later. The bench prints the gear at the start and the end, each shift's cycle
+(``gear_mid_cycle``, ``gear_fine_cycle``), the number of falls to a coarser gear
+and the cycle from which ``locked`` holds. ``final_phase_ps`` is the largest
+\|div − ref\| over the last 8 compared cycles, and each of those cycles must be in
+the dither gear: when one is not, or the run never reached that gear, the bench
+stops with the gear trace and a non-zero exit, so ``lock_settle`` fails.
+
+Agreement bench
+---------------
+
+The agreement bench (``python3 -m thiloq.agree``) runs the whole transistor loop
+and the model from the same presets in the track fast gear and compares their
+phase errors edge by edge. It starts as the loop bench does, 44 ps off with the
+divider held for four cycles, and compares 34 cycles after the start edge. Its
+characterisation gives the DCO and divider parts and the detector's nominal
+offset. A 32 ns run at the tables' presets gives the tables' offset from the
+loop's DCO (``dco_table_offset_khz``) and picks the banks, and a probe to the first
+compared edge at those banks gives the frequency before the release and the
+start.
+
+The model's DCO is then fitted to the transistor DCO's frequency. Over cycles in
+which both runs apply the same tracking codes, the two differ only by their DCOs'
+frequencies, so the model's extra capacitance is set by least squares on the
+phase error over the leading stretch of identical codes, at most its first 8
+cycles, in which both runs kick the same way. The crossing near cycle 20, the
+overshoot and the limit cycle after it are then predicted, not fitted. The bench
+prints the fit's residual (``dco_fit_rms_ps``, ``dco_fit_max_ps``) and the model's
+trim, and fails when the stretch is shorter than 4 cycles, where the runs part on
+gain or latency before a frequency can be read. ``error_pct`` is the largest gap
+between the two phase-error sequences over every compared edge, as a share of the
+start. From a 44 ps start a single differing decision splits the runs by
+2 Kp, about 4 ps or 9 % of the start.
+
 Figures
 -------
 

@@ -311,9 +311,9 @@ Review of the logic, model and corners landing
 The landed design was read again by block family (analog netlists and benches,
 controller RTL, model), with short runs where a case could be shown cheaply, and
 the plan was revised and read once more (the H rows). The rows below are the
-analog ones, with H3 to H5 beside the G rows they refine. G1, G8 to G13, H1
-and H2 concern the controller and the model and are not taken here; the
-controller's wait for ``tail_fast`` (G4) goes with them.
+analog ones, with H3 to H5 beside the G rows they refine. G1, G4's controller
+part, G12, H1 and H2 are in the next section; G8 to G11 and G13 concern the
+controller's registers and the estimates and are not taken yet.
 
 .. list-table::
    :header-rows: 1
@@ -421,3 +421,131 @@ controller's wait for ``tail_fast`` (G4) goes with them.
        house style of dco_core, and the design history moved to
        ``doc/failures.rst``.
      - The clkbuf, bbpd and dco benches (run).
+
+Review of the analog repairs landing
+------------------------------------
+
+The landed design was read again, from the circuits and from the loop, the model
+and the sign-off records (the J rows), and the plan revised for it was read once
+more (the K rows). The rows below are those of the loop, the model and the
+benches, with the G and H rows of the previous review that they close.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - J1, K1, K4
+     - The track fast gear (Kp 1 unit, Ki 1/8 unit) could not settle a 40 to
+       48 ps start: its integral reached three times the kick by the crossing,
+       and the model and the transistor loop both ended near 17 ps. With Kp at
+       2 units and a small Ki, the acquire gear's leftover error of up to ±5.6
+       units took track fast 2.3 to 5.8 µs, and the widened Kp field wrapped
+       the 8-bit kick sum.
+     - Serious
+     - The Kp field is one bit wider and track fast runs at Kp = 2 units with
+       Ki = 1/16 unit, the largest that the model sweep of
+       ``doc/track_fast.rst`` (``make trackfast-sweep``) keeps within 10 ps
+       at the end of the loop bench's run over starts of ±40 to ±48 ps and
+       presets ±1 unit off, and that takes hand-overs 1 unit and 90 ps off into
+       track mid within 3.2 µs. At the hand-over the tracking integral is
+       preset to 8 units plus the rounding residual times RAIL_STEP, which the
+       model's cold starts write with the corner's bank ratio. The kick sum is
+       signed, one bit wider and saturated to 0 to 16 units.
+     - ``lock_tt`` and ``lock_time``, ``lock_time_int`` at every corner (run).
+       Port tests and the logic bench's ``track_fast_kick_saturates`` at
+       integrals of 1.5 and 14.5 units in Icarus and Verilator (run), and the
+       sweep's table (make target).
+   * - J2
+     - ``lock_tt``, met in the sign-off run of d6360ff, stood in the pending
+       list again, and its pending text and ``doc/failures.rst`` blamed the
+       run's length and the cycle model.
+     - Serious
+     - The row left the pending list with J1, and ``doc/failures.rst`` now
+       says that the model reproduces the transistor loop and that the gear was
+       the fault ("Cycle model more pessimistic than the transistor loop
+       (withdrawn)").
+     - ``lock_tt`` in the sign-off run (run).
+   * - J3
+     - Benches shared results through ``build/char_cache``, so a figure of
+       model, agree, settle or inlock could come from another bench, run or
+       older models.
+     - Serious
+     - No cache. Each command bench characterises in its own folder only the
+       parts it uses (``doc/benches.rst``), and the commands take no
+       parameters file.
+     - Every command bench's folder holds the decks and logs of its parts
+       (run).
+   * - J4
+     - The bank tables were taken at an ideal 100 µA, so the in-lock run,
+       preset from them, drifted to −62.5 ps at ss and +138 ps at ff, and the
+       agree bench's figure at ff was the residual of a one-cycle trim.
+     - Serious
+     - The characterisation's fixture takes ``ib`` from the bias cell. The
+       in-lock and loop benches correct their presets from probes of their own
+       decks and start at the corner's own operating point. The agree bench
+       fits the model's frequency over up to 8 cycles of identical codes and
+       prints the fit's residual and the tables' offset.
+     - ``inlock_phase`` (``inlock.max_phase_ps`` at most 11.6 ps, derived in
+       ``doc/benches.rst``) and ``model_agreement`` at every corner (run).
+   * - J5, H2, G12
+     - The settle run started in the dither gear, fell back to track fast at
+       cycle 65 through a silent window that nothing blanked after a preset
+       start, and its figure measured track fast.
+     - Serious
+     - Loss of lock is not judged for 128 decisions after a start from preset
+       codes, as after a gear shift. The settle run starts 45 ps off in track
+       fast and runs 310 cycles through track mid into the dither gear, prints
+       its gear trace, and is judged over its last 8 cycles only when all lie
+       in the dither gear.
+     - ``lock_settle`` with the gear trace at every corner (run).
+   * - K2
+     - At Kp = 2 units one differing decision splits the runs by 4 ps, 25 % of
+       a 16 ps start, so the agreement row became a coin toss.
+     - Serious
+     - The agree bench starts 44 ps off and runs 34 cycles with the divider
+       held as in the loop bench. One differing decision is then about 9 % of
+       the start. From there one more cycle of latency reads only 10.6 %
+       (``doc/failures.rst``), which the latency tests cover instead.
+     - ``model_agreement`` at every corner (run).
+   * - K3
+     - Without the cache each corner characterises its blocks up to four times,
+       and CI would pass 70 minutes.
+     - Serious
+     - The loop and in-lock benches leave out the pushing runs, the settle run
+       is 310 cycles and the loop 34, and each bench characterises only what it
+       uses.
+     - The README's bench minutes from the closing clean-clone run (run).
+   * - G1, H1
+     - The linearised bandwidth from a noiseless run measured the limit cycle
+       (7.9 MHz at any gain at a fraction of 1/4), and with noise the integer
+       mode's one-slot kick at D = 2 crossed −3 dB above 6.25 MHz with
+       peaking.
+     - Serious
+     - The model measures the jitter transfer from reference to output phase
+       with a 0.3 ps sine on the reference and every noise source on, takes
+       the first −3 dB crossing, worst over six target fractions, and prints
+       the peaking and the noiseless figure beside it. The reference's phase
+       noise is the row's stated condition. The integer gear's kick is a
+       quarter unit, one slot every second cycle.
+     - ``loop_bw`` and ``loop_bw_int`` at every corner (run), and
+       ``tests/test_model_transfer.py``: a linear loop of known bandwidth
+       through the same code, a doubled gain caught, garbled and empty sweeps
+       failing (run).
+   * - G4
+     - The controller released the divider before ``tail_fast`` fell, on the
+       preset path from reset and after enable rose again, and the model's
+       cold start had no tail drift.
+     - Serious
+     - HOLD releases the divider only once ``tail_fast`` is low. The model's
+       cold starts take the tail current against time from the tail bench's
+       deck, run in the model bench's own folder, through the measured tail
+       pushing.
+     - The logic bench's ``enable_waits_for_tail_fast`` (failed on the RTL
+       before the change, with releases while ``tail_fast`` was high at cycles
+       4 and 526, and passes after it) and ``tests/test_tail_drift.py`` (run).
+

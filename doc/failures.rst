@@ -469,6 +469,15 @@ no_band never raised beyond the acquisition bank's reach
    7.2 µs that the slowest reachable acquisition takes, now also acts on the
    next decision at an end (PVT step, then no_band), in the RTL and its port.
 
+Integer mode's jitter transfer above 6.25 MHz
+   With the kick of one unit for one 8 ns slot (half a unit) at D = 2, the
+   model's measured jitter transfer crossed −3 dB at 8.40 MHz at a target
+   fraction of 0.5, with up to 9.4 dB of peaking (typical corner's test
+   parameters, every noise source on). The integer gear's Kp is now a quarter
+   unit, one unit for one slot in every second reference cycle, which gave
+   5.08 MHz there and a worst DJ of 4.2 ps against 6 (same parameters). Its
+   peaking is still up to 9.2 dB at a fraction of 1/4, which no row gates.
+
 Loop bench
 ----------
 
@@ -618,9 +627,26 @@ Proportional loop cycling in 4D + 4 reference cycles
 Linearised bandwidth above 6.25 MHz at a quarter fraction
    In the noiseless sweep the gain sqrt(2/π)/σ gives 7 to 8 MHz with dither at
    a target fraction near 1/4, where the limit cycle and the MASH-2 leave about
-   0.13 ps rms at the detector. With the reference and DCO noise the loop has
-   0.77 ps rms there and 1.2 MHz. The row is judged on the noiseless sweep, as
-   planned, and is open.
+   0.13 ps rms at the detector. There the dither gear falls into a period-2
+   cycle whose rms is exactly one step, so the figure read 7.93 MHz at any gain
+   and measured the limit cycle, not the loop. The bandwidth is now the first
+   −3 dB crossing of the measured jitter transfer, with a 0.3 ps sine on the
+   reference's phase and every noise source on, worst over six target
+   fractions (2.78 MHz at tt on the test parameters). The noiseless figure is
+   printed beside it and gates nothing.
+
+Model tests that passed whatever the value
+   ``pytest.approx`` keeps an absolute tolerance of 1e-12 unless told
+   otherwise, so a comparison of picosecond or nanosecond values in seconds
+   passed for errors up to a picosecond. Such comparisons now give ``abs=0``.
+
+Aligned start swung by one DCO period
+   The model's aligned start moved the whole periods of its error into the
+   divider's count and the rest into the DCO's starting phase. An error just
+   below zero took one edge off the count and put almost a whole period into
+   the phase, which then wrapped, so the alignment swung between two edges
+   500 ps apart and never settled (track fast sweep, preset 1 unit slow). The
+   count now takes the whole periods of the phase after the move.
 
 Model and transistor loop part at ss
    In the agree bench the model follows the transistor loop within 15 % at tt
@@ -652,6 +678,39 @@ Model tables 1.2 to 2.5 MHz off the loop's DCO
    the transistor loop parted from cycle 19 and the agreement read 20.04 %
    against at most 20 (19.94 % in a hand run before div32's input stage
    became the tank's load on its own).
+
+   The larger part of the miss was the tail's reference. The characterisation
+   fed it an ideal 100 µA, while the loop's bias cell gives 100.0, 95.0 and
+   104.7 µA at tt, ss and ff, and the DCO moves by about −0.46 MHz per µA. The
+   fixture now takes ``ib`` from the bias cell, and the in-lock bench's DCO runs
+   97 kHz (tt) and 77 kHz (ss) above its tables before the release (hand runs
+   of the in-lock bench). The in-lock, loop and agree benches then correct the
+   presets from a probe of their own deck, and the agree bench fits the model's
+   frequency over cycles of identical codes instead of the first cycle alone.
+
+Tables 0.4 MHz above the in-lock deck's DCO at tt
+   The first in-lock run with its own probe preset from the settle bench's
+   fitted inductance, which scales the tables to the mean of the fit points
+   near 2 GHz. Those points read 330 to 585 kHz above the tables away from the
+   centre run, so the table at the centre codes moved by +0.41 MHz. The in-lock
+   and loop benches now preset from the tables' own inductance, which matches
+   the characterisation's centre run, and the probe takes up the rest.
+
+Probe and run held different whole units
+   A correction just below a whole unit rounds up in the integral word, so a
+   bench that took the held units from the real-valued correction would probe
+   at one number of units and run at another. The held units now come from the
+   integral word (found by reading the code, with a test for it; no run met
+   the case).
+
+Agreement from 44 ps blind to one more cycle of latency
+   From a 44 ps start every decision is late until the crossing near cycle 20,
+   so a model with one more cycle of loop latency applies the same codes as the
+   loop up to there and parts from it only after the crossing. Against the
+   unchanged model it reads 10.6 % (model runs on the typical corner's test
+   parameters), inside the 20 % limit, while a doubled Kp reads 50.6 % and
+   leaves no stretch of identical codes to fit. The latency itself is held by
+   the logic bench's slot-by-slot comparison and ``tests/test_rtl_latency.py``.
 
 Settling and in-lock runs
 -------------------------

@@ -398,7 +398,7 @@ def run(args):
         "spice_final_ps": spice[-1] * 1e12,
         "model_final_ps": model.errors[-1] * 1e12,
         "decision_agree_edges": agreeing_edges(spice_early, model.decisions),
-        "code_agree_cycles": fit.cycles,
+        "code_agree_cycles": identical_stretch(spice_codes, model.codes),
         "dco_table_offset_khz": table_offset / 1e3,
         "dco_banks_offset_khz": banks_offset / 1e3,
         "dco_model_trim_khz": trim_hz / 1e3,
