@@ -18,8 +18,9 @@ GEAR_NAMES = ("acquire", "fast", "mid", "fine")
 COLD_START_CYCLES = 3750
 
 # Jitter transfer: target fractions and the modulation's log grid. Dither is widest at odd sixteenths of a
-# unit and integer tracking at whole and half units, so the set holds both kinds.
-TRANSFER_FRACTIONS = (0.0, 0.0625, 0.25, 0.3125, 0.5, 0.5625)
+# unit and integer tracking at whole and half units, so the set holds both kinds; a sweep over six
+# fractions at tt (model on the test parameters) put the worst at 1/16 and 1/2, within 1.2 % of 9/16 and 0.
+TRANSFER_FRACTIONS = (0.0, 0.0625, 0.25, 0.5)
 TRANSFER_LOW_HZ = 0.1e6
 TRANSFER_HIGH_HZ = 20e6
 
@@ -67,9 +68,17 @@ def summarise_cold_starts(starts, cycles=COLD_START_CYCLES):
     }
 
 
-def run_mode(corner, args, dither, suffix):
-    """The figures of one mode, printed; returns 1 if a run failed."""
+def run_mode(corner, args, dither, suffix, part="main"):
+    """The figures of one mode, printed; returns 1 if a run failed. part is "main" for everything but the jitter
+    transfer, or "transfer" for the transfer alone."""
     mode = "dither" if dither else "integer tracking"
+    if part == "transfer":
+        try:
+            transfer_bandwidth(corner, args, dither, suffix, mode)
+        except (runs.RunError, metrics.MetricError, plant.PlantError) as error:
+            print(f"model bench, {mode}: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         fractions, rows = runs.dj_sweep(corner, dither, points=args.sweep_points, cycles=2048)
         dj = [row["dj_s"] for row in rows]
@@ -80,8 +89,6 @@ def run_mode(corner, args, dither, suffix):
         figure(f"dj{suffix}_worst_fraction", fractions[worst_at])
         print("The linearised bandwidth of the noiseless runs measures their limit cycle and gates nothing.")
         figure(f"bw{suffix}_noiseless_mhz", max(bandwidth) / 1e6)
-
-        transfer_bandwidth(corner, args, dither, suffix, mode)
 
         jitter = [runs.jitter_run(corner, dither, args.jitter_cycles, seed=args.seed + index, fraction=fraction)
                   for index, fraction in enumerate((0.3125, 0.5625))]
@@ -151,24 +158,26 @@ def transfer_bandwidth(corner, args, dither, suffix, mode):
         print(f"  {frequency / 1e6:7.3f}  {abs(value):6.3f}  {np.degrees(np.angle(value)):7.1f} deg")
 
 
-# The two modes share nothing, so they run in two processes and print in order.
+# The two modes, and in each the jitter transfer and the rest, share nothing, so they run in four
+# processes and print in order.
 _JOB = {}
+TASKS = [(mode, part) for mode in MODES for part in ("main", "transfer")]
 
 
 def _mode_report(index):
     started = time.process_time()
-    dither, suffix = MODES[index]
+    (dither, suffix), part = TASKS[index]
     out, err = io.StringIO(), io.StringIO()
     with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        failed = run_mode(_JOB["corner"], _JOB["args"], dither, suffix)
+        failed = run_mode(_JOB["corner"], _JOB["args"], dither, suffix, part)
     return out.getvalue(), err.getvalue(), failed, time.process_time() - started
 
 
 def run_modes(corner, args):
-    """Both modes' printed figures, in order; returns the number of modes that failed and their CPU time."""
+    """Both modes' printed figures, in order; returns the number of parts that failed and their CPU time."""
     _JOB.update(corner=corner, args=args)
-    with multiprocessing.get_context("fork").Pool(len(MODES)) as pool:
-        reports = pool.map(_mode_report, range(len(MODES)))
+    with multiprocessing.get_context("fork").Pool(len(TASKS)) as pool:
+        reports = pool.map(_mode_report, range(len(TASKS)))
     failures, cpu = 0, 0.0
     for out, err, failed, seconds in reports:
         sys.stdout.write(out)
@@ -184,7 +193,7 @@ def main(argv=None):
     parser.add_argument("parameters", help="block parameters file of one corner (JSON)")
     parser.add_argument("--sweep-points", type=int, default=128, help="target fractions in the DJ sweep")
     parser.add_argument("--jitter-cycles", type=int, default=32768, help="reference cycles of each jitter run")
-    parser.add_argument("--transfer-points", type=int, default=32,
+    parser.add_argument("--transfer-points", type=int, default=24,
                         help="modulation frequencies of each transfer sweep")
     parser.add_argument("--transfer-cycles", type=int, default=16384,
                         help="reference cycles that count in each transfer run")

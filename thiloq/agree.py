@@ -33,7 +33,6 @@ START_TOLERANCE = 4e-12
 
 # The first compared edge comes near 115 ns
 PROBE_TIME = 120e-9
-FREQUENCY_PROBE_TIME = 32e-9
 
 # A DCO started at its tank's common mode is within about 30 kHz of its final frequency by
 # then. The divider is released 8 ns before the first compared edge, and the window ends 1 ns
@@ -342,18 +341,11 @@ def run(args):
     def table_hz(pvt, acq, units):
         return settle.frequency(dco, inductance, pvt, acq, units)
 
-    # Banks from a short run at the table's presets. The tables miss the loop's DCO by 1 to 3 MHz.
+    # Banks from the tables, then a probe at them to the first compared edge. The tables miss the
+    # loop's DCO by up to a few tenths of a MHz, so the tracking preset comes from this run's own
+    # frequency before the release. The flops stay at the probe's whole units until the first
+    # compared edge, so the new preset leaves the first edge where the probe put it.
     pvt, acq, units = settle.presets(dco, inductance)
-    held = math.floor(units)
-    columns = simulate("agree_frequency", (pvt, acq, settle.integral_word(units)), held, 0.0, FREQUENCY_PROBE_TIME)
-    table_offset = measure.free_running_hz(columns["time"], columns["tank"], FREE_RUN_START, FREQUENCY_PROBE_TIME) \
-        - table_hz(pvt, acq, held)
-
-    # Probe at those banks to the first compared edge. Each bank code misses the loop's DCO by up
-    # to 0.2 MHz more, so the tracking preset comes from this run's own frequency before the
-    # release. The flops stay at the probe's whole units until the first compared edge, so the
-    # new preset leaves the first edge where the probe put it.
-    pvt, acq, units = settle.presets(dco, inductance, settle.TARGET_HZ - table_offset)
     held = math.floor(units)
     columns = simulate("agree_probe", (pvt, acq, settle.integral_word(units)), held, 0.0, PROBE_TIME)
     first_edge, probe_error = settle.first_compared_edge(columns, vdd)
@@ -399,8 +391,7 @@ def run(args):
         "model_final_ps": model.errors[-1] * 1e12,
         "decision_agree_edges": agreeing_edges(spice_early, model.decisions),
         "code_agree_cycles": identical_stretch(spice_codes, model.codes),
-        "dco_table_offset_khz": table_offset / 1e3,
-        "dco_banks_offset_khz": banks_offset / 1e3,
+        "dco_table_offset_khz": banks_offset / 1e3,
         "dco_model_trim_khz": trim_hz / 1e3,
         "dco_fit_cycles": fit.cycles,
         "dco_fit_rms_ps": float(np.sqrt(np.mean(fit.residual ** 2))) * 1e12,

@@ -400,11 +400,11 @@ BBPD_SPAN = 40e-12
 BBPD_SAMPLE_SPAN = 6e-12
 BBPD_RESOLUTION = 0.1e-12
 BBPD_SAMPLES = 30
-# Mismatch samples run one at a time, beside the DCO part when both are asked for: in the
-# sign-off run every core is busy while the three corners' parts run, and more at a time only
-# slowed the block benches beside them. Each is its own ngspice run and deck files, so the
-# figures do not depend on the order, and a failed sample still fails the part.
-BBPD_WORKERS = 1
+# Mismatch samples run three at a time, beside the DCO part when both are asked for. In the
+# sign-off run every core is busy anyway, and the planted fault that reruns the model bench
+# finds cores to spare. Each is its own ngspice run and deck files, so the figures do not
+# depend on the order, and a failed sample still fails the part.
+BBPD_WORKERS = 3
 # The reference falls at 8.3 ns and the retiming flop takes the decision then.
 BBPD_READ = "8.9n"
 BBPD_STOP = "8.95n"

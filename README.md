@@ -154,9 +154,10 @@ bash .ci/run
 edge-by-edge model in both modes. `make settle`, `make inlock` and `make agree` run
 the settling, in-lock and agreement benches at tt, and `make logic` runs the logic
 bench. `make model-coldstarts` and `make model-lossoflock` run the model's long
-sweeps (100 cold starts, 1000 seeds in each mode), and `make crossings` runs each
-block's bench at the crossings of the specification's ranges (`doc/crossings.rst`),
-all outside CI.
+sweeps (100 cold starts, 1000 seeds in each mode), `make trackfast-sweep` writes
+the model sweep behind the track fast gear's Ki (`doc/track_fast.rst`), and `make
+crossings` runs each block's bench at the crossings of the specification's ranges
+(`doc/crossings.rst`), all outside CI.
 
 `make check` is the test command that `.ci/run` calls after installing: it runs the
 project's own tests (`pytest`), then `signoff run signoff/thiloq.toml` whole, then
@@ -186,7 +187,7 @@ run that ends in `SIGNOFF OPEN` has every miss on the pending list, and
 | `thiloq/` | Measurements on simulated waveforms, the block characterisation, and the settle, inlock, agree and logic benches |
 | `tests/` | pytest tests, with cocotb for the RTL, and their inputs in `tests/cases/` |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Control sequence, design review, design failures and the crossings |
+| `doc/` | Control sequence, the loop benches, the track fast sweep, design review, design failures and the crossings |
 | `tools/` | Generator of the xschem symbols and top level, and the loop plot (`make plot-loop` after a sign-off run writes `doc/loop_lock.png`) |
 
 ## Blocks
@@ -214,44 +215,22 @@ run that ends in `SIGNOFF OPEN` has every miss on the pending list, and
 | `clkbuf` | `benches/clkbuf.sp` | Duty cycle of each output into a 150 fF sampling switch at 0.25 V a side through rppd, each edge in its own vector, and 30 mismatch samples | tt, ss, ff |
 | `bbpd` | `benches/bbpd.sp` | `div` through div32's output cell (`buf_2`) and the wire cell, the reference through refbuf from the loop's 200 ps source and rppd, with the loop's options; the switching point by bisection, printed, and the decision for div 5 ps early and late | tt, ss, ff |
 | `tail` | `benches/tail.sp` | Bias and core from the enable, with the tank held at its common mode by sources: an operating point with `tail_fast` low for the settled tail, then the transient through the release of `tail_fast` after 127 reference cycles; the tail current against time, and its error when the PVT search's first count begins | tt, ss, ff, each at −40 and 125 °C and 1.14 and 1.26 V |
-| `model` | `thiloq.characterise`, then `model.bench` | Bank tables at the fixed 8 ps step, pushing, divider delays, the detector's offset with 30 mismatch samples, the ISF and noise sources, then the model in both modes | tt, ss, ff |
-| `settle` | `benches/settle.sp`, `thiloq/settle.py` | The DCO and divider characterised, the Verilog-A phase-domain DCO and the XSPICE divider fitted to them, and 2.6 µs with transistor refbuf and bbpd and the controller in the dither gear, from 45 ps off | tt, ss, ff |
-| `inlock` | `benches/loop.sp` as a template, `thiloq/inlock.py` | The same characterisation, presets and bias point for 2.000 GHz at the corner, then the whole transistor loop in the track fast gear with a 5 ps error for ten reference cycles; the duty cycle at the sampling switches from the transistor DCO's own waveform, and the free-running frequency before the release against the bank tables | tt, ss, ff |
-| `agree` | `benches/loop.sp` as a template, `thiloq/agree.py` | The DCO, divider and detector characterised, then the whole transistor loop and the model from the same preset codes in the track fast gear, 16 ps off, for 24 reference cycles; `error_pct` is the largest gap between the two phase-error sequences as a share of the start error | tt, ss, ff |
+| `model` | `thiloq.characterise`, then `model.bench` | Bank tables at the fixed 8 ps step with `ib` from the bias cell, pushing, divider delays, the detector's offset with 30 mismatch samples, the ISF and noise sources, the tail's settling after `tail_fast` (the tail bench's deck), then the model in both modes: DJ sweep, jitter runs, the jitter transfer for the bandwidth, and 16 cold starts | tt, ss, ff |
+| `settle` | `benches/settle.sp`, `thiloq/settle.py` | The DCO and divider characterised, the Verilog-A phase-domain DCO and the XSPICE divider fitted to them, then transistor refbuf and bbpd with the controller from 45 ps off in the track fast gear through track mid into the dither gear, 310 reference cycles, with the gear trace | tt, ss, ff |
+| `inlock` | `benches/loop.sp` as a template, `thiloq/inlock.py` | The DCO characterised without its pushing runs, the bias point settled at the corner, a probe of its own deck for the presets, then the whole transistor loop in the track fast gear with a 5 ps error for ten reference cycles; the largest phase error over them, and the duty cycle at the sampling switches from the transistor DCO's own waveform | tt, ss, ff |
+| `agree` | `benches/loop.sp` as a template, `thiloq/agree.py` | The DCO, divider and detector characterised, then the whole transistor loop and the model from the same presets in the track fast gear, 44 ps off, for 34 reference cycles, the model's frequency fitted over up to 8 cycles of identical codes; `error_pct` is the largest gap between the two phase-error sequences as a share of the start error | tt, ss, ff |
 | `logic` | `thiloq/logic.py` | The controller's RTL in Icarus and in Verilator under cocotb, closed around the model's DCO, divider and detector: cold starts in both modes, the three no_band cases, loss of lock and relock, a half-unit step, a tracking limit, an 18-cycle square wave on `early`, gear shifts, register writes while running, the slot-by-slot comparison with the port, the integer kick's slots, and the reset test in Icarus | none (RTL) |
-| `loop` | `benches/loop.sp` | The whole transistor loop with the controller through d_cosim, from preset codes in the track fast gear, 34 reference cycles | tt |
+| `loop` | `benches/loop.sp` as a template, `thiloq/loop.py` | The DCO characterised without its pushing runs, the bias point settled, probes of its own deck for the preset integral and the reference's placement, then the whole transistor loop with the controller through d_cosim from 44 ps off in the track fast gear, 34 reference cycles | tt |
 
-The settle, inlock, agree and model benches of one corner share the
-characterisation's DCO and divider parts: the first bench to reach a part runs it
-and leaves the result under `build/char_cache`, keyed by the netlist's cells, the
-corner, the decks and the measuring code, and the others wait for it and take it.
-The model bench's detector samples run one at a time beside the DCO part, whose
-staircase and two fit runs run side by side, as do its four pushing runs; the
-noise part runs beside the divider's, its seven `.noise` runs side by side, and
-the model's two modes run in two processes. The detector's part is keyed on the
-cells that its deck uses alone (refbuf, bbpd, the wire cell and the standard
-cells they hold), so a copy of the build whose DCO core alone differs, as in the
-tracking-bridge fault, takes it from there.
-
-The loop bench starts from PVT 16, acquisition 5 and a tracking integral of
-9.75 units, with the tracking flops at 10 units. The codes come from the bank
-tables of the characterisation at tt, which loads the tank as the top level
-does, and the integral puts the DCO at 2.000 GHz from its free-running frequency
-in this deck. The deck prints that frequency over 80 periods before the release
-against the table, because the trapezoidal rule's offset follows the step
-actually taken: in a 140 ns probe of the deck at tt the DCO ran at 1.99997 GHz,
-141 kHz below the table's 2.00011 GHz at those codes. The bias, the tail filter and every flop node
-start from their settled values, and the tank from a 10 mV kick. The controller
-holds the divider for four reference cycles after its reset and then releases it
-on a falling reference edge. `ref_delay` places the reference against the
-free-running DCO so that the first divided edge lands about 44 ps late. From there
-the loop has 34 reference cycles to settle. `final_phase_ps` is the largest
-|div − ref| at the detector's inputs over the last 8 cycles, and `power_mw` is the
-mean power of the five analog supplies over the last 16 cycles. The controller's
-output inverters sit on their own supply and are not counted. Every deck that
-holds the DCO runs with `xtrtol=7` and one fixed 8 ps maximum step, so the
-trapezoidal rule's frequency offset is the same in the dco bench, the
-characterisation and the loop.
+Each command bench characterises in its own folder the parts it uses and runs its
+decks there, so every deck and log behind a figure lies beside it; no bench takes
+a result from another bench or from an earlier run. `doc/benches.rst` describes
+the loop, in-lock, settle and agree benches, how they take their presets from
+probes of their own decks, and how the in-lock phase limit of 11.6 ps follows
+from the 5 ps step and the track fast gear's limit cycle. Every deck that holds
+the DCO runs with `xtrtol=7` and one fixed 8 ps maximum step, so the trapezoidal
+rule's frequency offset is the same in the dco bench, the characterisation and the
+loop.
 
 ## Known issues
 
