@@ -47,7 +47,7 @@ $(BUILD)/behav/dco_va.osdi: circuits/behavioural/dco_va.va
 	openvaf -o $@ $<
 
 test: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 8 --dist load tests
 
 # Main job: the whole transistor loop at the typical corner
 loop: all

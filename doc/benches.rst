@@ -68,10 +68,10 @@ deck it runs. The steps are:
    is held for four reference cycles, and the DCO's frequency before the release
    is measured against the table at the held codes. The integral is moved by that
    offset.
-#. The tracking flops hold the integral's whole units until the first clk125 edge,
-   which comes with the first divided edge, so the probe's first edge stays valid
-   as long as the correction keeps the whole units. When it does not, a second
-   probe runs at the new whole units and its correction is kept within them.
+#. The run's tracking flops start at the probe's whole units and hold them until
+   the first clk125 edge, which comes with the first divided edge, so the probe's
+   first edge holds for the run whatever the correction; the corrected integral
+   takes over from that edge. One probe serves, as in the agree bench.
 #. The reference's rising edges are moved so that the first compared edge lands
    44 ps late. The falling edges, and with them the release, stay where they were.
 #. The controller is compiled with the presets (hold of four cycles, track fast
@@ -96,8 +96,9 @@ deck it runs. The steps are:
      - the presets after the correction
    * - ``preset_error_khz``
      - the corrected presets' frequency against 2.000 GHz, by the table and the probe's offset
-   * - ``probes``, ``char_cpu_s``, ``spice_cpu_s``
-     - probes run, and the CPU seconds of the characterisation and of the loop decks
+   * - ``held_units``, ``char_cpu_s``, ``spice_cpu_s``
+     - the probe's whole units, which the run's flops hold until the first clk125 edge, and the CPU
+       seconds of the characterisation and of the loop decks
 
 The loop's waveform is ``loop/loop.txt`` in the bench's folder, and
 ``loop/loop_phase.txt`` lists the error at each compared edge. ``make plot-loop``
@@ -108,7 +109,7 @@ In-lock bench
 
 The in-lock bench starts the whole transistor loop in lock at every corner and
 runs it for ten reference cycles. It takes its presets and its first edge from
-probes of its own deck as the loop bench does, with the divider held for
+a probe of its own deck as the loop bench does, with the divider held for
 one cycle, and places the reference so that the first compared edge is 5 ps off
 (early or late, whichever needs the smaller shift). The deck starts at the
 corner's own operating point: the bias point settled at the corner and the tank's

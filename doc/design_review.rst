@@ -486,7 +486,7 @@ benches, with the G and H rows of the previous review that they close.
        agree bench's figure at ff was the residual of a one-cycle trim.
      - Serious
      - The characterisation's fixture takes ``ib`` from the bias cell. The
-       in-lock and loop benches correct their presets from probes of their own
+       in-lock and loop benches correct their presets from a probe of their own
        decks and start at the corner's own operating point. The agree bench
        fits the model's frequency over up to 8 cycles of identical codes and
        prints the fit's residual and the tables' offset.

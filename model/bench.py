@@ -68,17 +68,9 @@ def summarise_cold_starts(starts, cycles=COLD_START_CYCLES):
     }
 
 
-def run_mode(corner, args, dither, suffix, part="main"):
-    """The figures of one mode, printed; returns 1 if a run failed. part is "main" for everything but the jitter
-    transfer, or "transfer" for the transfer alone."""
+def run_mode(corner, args, dither, suffix):
+    """The figures of one mode but its jitter transfer, printed; returns 1 if a run failed."""
     mode = "dither" if dither else "integer tracking"
-    if part == "transfer":
-        try:
-            transfer_bandwidth(corner, args, dither, suffix, mode)
-        except (runs.RunError, metrics.MetricError, plant.PlantError) as error:
-            print(f"model bench, {mode}: {error}", file=sys.stderr)
-            return 1
-        return 0
     try:
         fractions, rows = runs.dj_sweep(corner, dither, points=args.sweep_points, cycles=2048)
         dj = [row["dj_s"] for row in rows]
@@ -127,14 +119,21 @@ def run_mode(corner, args, dither, suffix, part="main"):
     return 0
 
 
-def transfer_bandwidth(corner, args, dither, suffix, mode):
-    frequencies = metrics.modulation_frequencies(TRANSFER_LOW_HZ, TRANSFER_HIGH_HZ, args.transfer_points,
-                                                 args.transfer_cycles)
-    responses, rows = [], []
-    for fraction in TRANSFER_FRACTIONS:
-        response = runs.transfer_run(corner, dither, fraction, frequencies, args.transfer_cycles, args.seed)
-        responses.append(response)
-        rows.append(runs.transfer_figures(frequencies, response))
+def transfer_frequencies(args):
+    return metrics.modulation_frequencies(TRANSFER_LOW_HZ, TRANSFER_HIGH_HZ, args.transfer_points,
+                                          args.transfer_cycles)
+
+
+def transfer_response(corner, args, dither, fraction):
+    """The jitter transfer at one target fraction, one value a modulation frequency."""
+    return runs.transfer_run(corner, dither, fraction, transfer_frequencies(args), args.transfer_cycles, args.seed)
+
+
+def transfer_bandwidth(args, dither, suffix, responses):
+    """Prints the bandwidth and peaking of a mode from its transfer at each target fraction."""
+    mode = "dither" if dither else "integer tracking"
+    frequencies = transfer_frequencies(args)
+    rows = [runs.transfer_figures(frequencies, response) for response in responses]
     worst = runs.worst_transfer(TRANSFER_FRACTIONS, rows)
 
     (low, low_dbc), (high, high_dbc) = noise.CRYSTAL_POINTS
@@ -158,33 +157,57 @@ def transfer_bandwidth(corner, args, dither, suffix, mode):
         print(f"  {frequency / 1e6:7.3f}  {abs(value):6.3f}  {np.degrees(np.angle(value)):7.1f} deg")
 
 
-# The two modes, and in each the jitter transfer and the rest, share nothing, so they run in four
-# processes and print in order.
+# The two modes share nothing, nor do a mode's figures but its transfer and the transfer at each target
+# fraction, so they run as ten processes and print in order.
 _JOB = {}
-TASKS = [(mode, part) for mode in MODES for part in ("main", "transfer")]
+TASKS = [(mode, part) for mode in MODES for part in ("main", *TRANSFER_FRACTIONS)]
+ERRORS = (runs.RunError, metrics.MetricError, plant.PlantError)
 
 
-def _mode_report(index):
+def _task_report(index):
+    """Printed output, errors, failures, CPU seconds and the transfer response (or None) of one task."""
     started = time.process_time()
     (dither, suffix), part = TASKS[index]
     out, err = io.StringIO(), io.StringIO()
+    failed, response = 0, None
     with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        failed = run_mode(_JOB["corner"], _JOB["args"], dither, suffix, part)
-    return out.getvalue(), err.getvalue(), failed, time.process_time() - started
+        if part == "main":
+            failed = run_mode(_JOB["corner"], _JOB["args"], dither, suffix)
+        else:
+            try:
+                response = transfer_response(_JOB["corner"], _JOB["args"], dither, part)
+            except ERRORS as error:
+                mode = "dither" if dither else "integer tracking"
+                print(f"model bench, {mode}: {error}", file=sys.stderr)
+                failed = 1
+    return out.getvalue(), err.getvalue(), failed, time.process_time() - started, response
 
 
 def run_modes(corner, args):
     """Both modes' printed figures, in order; returns the number of parts that failed and their CPU time."""
     _JOB.update(corner=corner, args=args)
     with multiprocessing.get_context("fork").Pool(len(TASKS)) as pool:
-        reports = pool.map(_mode_report, range(len(TASKS)))
+        reports = pool.map(_task_report, range(len(TASKS)))
     failures, cpu = 0, 0.0
-    for out, err, failed, seconds in reports:
-        sys.stdout.write(out)
-        sys.stderr.write(err)
+    for (dither, suffix) in MODES:
+        responses = []
+        for ((task_mode, part), (out, err, failed, seconds, response)) in zip(TASKS, reports):
+            if task_mode != (dither, suffix):
+                continue
+            sys.stdout.write(out)
+            sys.stderr.write(err)
+            failures += failed
+            cpu += seconds
+            if part != "main":
+                responses.append(response)
+        if all(response is not None for response in responses):
+            try:
+                transfer_bandwidth(args, dither, suffix, responses)
+            except ERRORS as error:
+                mode = "dither" if dither else "integer tracking"
+                print(f"model bench, {mode}: {error}", file=sys.stderr)
+                failures += 1
         sys.stdout.flush()
-        failures += failed
-        cpu += seconds
     return failures, cpu
 
 

@@ -140,12 +140,9 @@ def test_table_presets_and_the_units_a_known_offset_moves():
     assert settle.frequency(dco, dco["l_h"], 16, 5, slow) - 141e3 == pytest.approx(2e9, abs=1.0)
 
 
-def test_corrected_units_stay_in_the_held_unit_and_in_range():
+def test_corrected_units_stay_in_range():
     dco = tables()
     step = unit_hz(dco)
-    assert inlock.corrected_units(dco, dco["l_h"], 16, 5, -0.7 * step, held=8) == 8.0
-    top = inlock.corrected_units(dco, dco["l_h"], 16, 5, 0.9 * step, held=8)
-    assert top == pytest.approx(9 - 1 / 2048) and inlock.held_units(top) == 8
     with pytest.raises(settle.BenchError, match="outside"):
         inlock.corrected_units(dco, dco["l_h"], 16, 5, 7 * step)
     with pytest.raises(settle.BenchError):
@@ -199,7 +196,7 @@ def test_one_probe_when_the_correction_keeps_the_held_unit(monkeypatch, tmp_path
     deck = FakeDeck(dco, lambda held: -30e3)
     deck.install(monkeypatch)
     start = deck.start(tmp_path)
-    assert deck.held == [8] and start.probes == 1
+    assert deck.held == [8]
     assert (start.pvt, start.acq, start.held) == (16, 5, 8)
     assert start.units == pytest.approx(8.4 - 30e3 / unit_hz(dco), abs=1e-3)
     assert start.integral == round(start.units * 2048)
@@ -209,39 +206,31 @@ def test_one_probe_when_the_correction_keeps_the_held_unit(monkeypatch, tmp_path
     assert start.cpu == pytest.approx(60.0)
 
 
-def test_a_second_probe_at_the_new_held_unit(monkeypatch, tmp_path):
-    dco = tables()
-    deck = FakeDeck(dco, lambda held: -141e3 if held == 8 else -150e3)
-    deck.install(monkeypatch)
-    start = deck.start(tmp_path)
-    assert deck.held == [8, 7] and start.probes == 2
-    assert start.held == 7
-    assert start.offset_hz == pytest.approx(-150e3)
-    assert start.units == pytest.approx(8.4 - 150e3 / unit_hz(dco), abs=1e-3)
-    assert start.table_hz == pytest.approx(settle.frequency(dco, dco["l_h"], 16, 5, 7))
-
-
-def test_the_last_probe_keeps_its_held_unit(monkeypatch, tmp_path):
+def test_a_correction_across_whole_units_keeps_the_probes_held_code(monkeypatch, tmp_path):
     dco = tables()
     step = unit_hz(dco)
-    # the offsets at 8 and 7 units point at each other's unit
-    deck = FakeDeck(dco, lambda held: -0.45 * step if held == 8 else -0.35 * step)
+    # 141 kHz slow at 8 held units: the preset moves to about 7.27 units, the flops stay at 8
+    deck = FakeDeck(dco, lambda held: -141e3)
     deck.install(monkeypatch)
     start = deck.start(tmp_path)
-    assert deck.held == [8, 7] and start.held == 7
-    assert start.units == pytest.approx(8 - 1 / 2048)
-    assert start.preset_error_hz == pytest.approx(0.05 * step, rel=0.05)
+    assert deck.held == [8] and start.held == 8
+    assert start.units == pytest.approx(8.4 - 141e3 / step, abs=1e-3) and inlock.held_units(start.units) == 7
+    assert start.table_hz == pytest.approx(settle.frequency(dco, dco["l_h"], 16, 5, 8))
+    assert abs(start.preset_error_hz) < step / 2048
+    # and the other way, 0.9 unit fast
+    deck = FakeDeck(dco, lambda held: 0.9 * step)
+    deck.install(monkeypatch)
+    start = deck.start(tmp_path)
+    assert deck.held == [8] and start.held == 8
+    assert start.units == pytest.approx(8.4 + 0.9, abs=0.02)
 
 
 def test_the_held_unit_is_that_of_the_rounded_integral_word(monkeypatch, tmp_path):
     dco = tables()
-    step = unit_hz(dco)
-    # the correction asks for 0.2/2048 unit below 6, which the integral word rounds to 6
-    wanted = 6 - 0.2 / 2048
-    deck = FakeDeck(dco, lambda held: (settle.frequency(dco, dco["l_h"], 16, 5, wanted) - 2e9) * -1)
+    # the tables ask for 0.2/2048 unit below 6, which the integral word rounds to 6
+    monkeypatch.setattr(settle, "presets", lambda dco, inductance: (16, 5, 6 - 0.2 / 2048))
+    deck = FakeDeck(dco, lambda held: 0.0)
     deck.install(monkeypatch)
     start = deck.start(tmp_path)
-    assert deck.held == [8, 6]
-    assert start.held == 6 and inlock.held_units(start.units) == 6
+    assert deck.held == [6] and start.held == 6
     assert start.integral == round(start.units * 2048)
-    assert abs(start.preset_error_hz) < step / 2048

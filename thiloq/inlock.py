@@ -30,8 +30,6 @@ REF_DELAY = 2.5e-9
 PROBE_TIME = 80e-9
 FREE_RUN_START = 12e-9
 FREE_RUN_GUARD = 9e-9
-# A correction that moves the held whole units needs one more probe at the new ones.
-MAX_PROBES = 2
 TRK_BITS = [f"trk{index}" for index in range(16)]
 SWITCH_OUTPUTS = ["clk_p", "clk_n"]
 SUPPLIES = {"i_dco": "vdco", "i_div": "vdiv", "i_ref": "vref", "i_bias": "vbias", "i_buf": "vbuf"}
@@ -321,19 +319,15 @@ def held_units(units):
     return int(math.floor(units))
 
 
-def corrected_units(dco, inductance, pvt, acq, offset_hz, held=None, target=settle.TARGET_HZ):
+def corrected_units(dco, inductance, pvt, acq, offset_hz, target=settle.TARGET_HZ):
     """Tracking units that put this deck's DCO at target, its offset from the table being offset_hz.
 
     offset_hz is the deck's free-running frequency less the table's at the same codes, so a
-    DCO slower than its table (a negative offset) gets fewer units. held keeps the units
-    within that whole unit, so that the held code, and with it the probe's placement of the
-    first edge, still holds.
+    DCO slower than its table (a negative offset) gets fewer units.
     """
     if not math.isfinite(offset_hz):
         raise BenchError("the free-running offset is not a number")
     units = settle.units_for(dco, inductance, pvt, acq, target - offset_hz)
-    if held is not None:
-        units = min(max(units, held), held + 1 - 1 / settle.INTEGRAL_PER_UNIT)
     if not 1.5 <= units <= 13.5:
         raise BenchError(f"{units:.2f} tracking units at PVT {pvt} and acquisition {acq} would hold "
                          f"{target / 1e9:.3f} GHz, outside 1.5 to 13.5")
@@ -374,43 +368,36 @@ def release_probe(columns, vdd):
 
 
 Start = namedtuple("Start", "pvt acq units integral held table_hz offset_hz preset_error_hz first_edge ref_rise "
-                            "probes cpu")
+                            "cpu")
 
 
 def preset_start(name, folder, header, netlist, dco, inductance, bias, common_mode, vdd, hold_cycles, probe_time,
                  start_error, either_sign):
-    """Presets at 2.000 GHz corrected by probes of this deck, and the reference placed from the last probe.
+    """Presets at 2.000 GHz corrected by a probe of this deck, and the reference placed from it.
 
-    Each probe runs the deck at the held whole units to the first compared edge. The tables
-    give the codes, the probe the deck's offset from the table at those codes, and the
-    integral is moved by that offset. Nothing before the first clk125 edge depends on the
-    integral's fraction, so the last probe's first edge holds for the run.
+    The probe runs the deck at the tables' codes to the first compared edge; the tables give
+    the codes, the probe the deck's offset from the table at those codes, and the integral is
+    moved by that offset. The run's flops hold the probe's whole units (held) until the first
+    clk125 edge, which comes with the first divided edge, so the run's DCO matches the probe's
+    up to there and the first edge lands where the probe put it whatever the correction.
     """
     pvt, acq, units = settle.presets(dco, inductance)
-    integral = settle.integral_word(units)
-    cpu = 0.0
-    for probe in range(1, MAX_PROBES + 1):
-        # the held units are those of the integral word, which the controller holds
-        held = held_units(integral / settle.INTEGRAL_PER_UNIT)
-        vvp = folder / f"{name}_probe{probe}_ctrl.vvp"
-        settle.compile_ctrl(vvp, pvt, acq, integral, gear=GEAR, hold_cycles=hold_cycles,
-                            log=folder / f"{name}_probe{probe}_iverilog.log")
-        deck = write_deck(folder, f"{name}_probe{probe}", header, netlist, vvp,
-                          (pvt, acq, integral / settle.INTEGRAL_PER_UNIT), 0.0, stop_time(probe_time), bias,
-                          tank_common_mode=common_mode)
-        cpu += settle.ngspice(deck, folder / f"{name}_probe{probe}.log")
-        release = release_probe(measure.read_wrdata(folder / f"{name}_probe{probe}.txt"), vdd)
-        table_hz = settle.frequency(dco, inductance, pvt, acq, held)
-        offset = release.free_hz - table_hz
-        last = probe == MAX_PROBES
-        integral = settle.integral_word(corrected_units(dco, inductance, pvt, acq, offset,
-                                                        held=held if last else None))
-        if held_units(integral / settle.INTEGRAL_PER_UNIT) == held:
-            break
+    # the held units are those of the integral word, which the controller holds
+    held = held_units(settle.integral_word(units) / settle.INTEGRAL_PER_UNIT)
+    vvp = folder / f"{name}_probe_ctrl.vvp"
+    settle.compile_ctrl(vvp, pvt, acq, settle.integral_word(units), gear=GEAR, hold_cycles=hold_cycles,
+                        log=folder / f"{name}_probe_iverilog.log")
+    deck = write_deck(folder, f"{name}_probe", header, netlist, vvp, (pvt, acq, held), 0.0, stop_time(probe_time),
+                      bias, tank_common_mode=common_mode)
+    cpu = settle.ngspice(deck, folder / f"{name}_probe.log")
+    release = release_probe(measure.read_wrdata(folder / f"{name}_probe.txt"), vdd)
+    table_hz = settle.frequency(dco, inductance, pvt, acq, held)
+    offset = release.free_hz - table_hz
+    integral = settle.integral_word(corrected_units(dco, inductance, pvt, acq, offset))
     units = integral / settle.INTEGRAL_PER_UNIT
     preset_error = settle.frequency(dco, inductance, pvt, acq, units) + offset - settle.TARGET_HZ
     return Start(pvt, acq, units, integral, held, table_hz, offset, preset_error, release.first_edge,
-                 reference_shift(release.error, start_error, either_sign), probe, cpu)
+                 reference_shift(release.error, start_error, either_sign), cpu)
 
 
 def free_running(columns, first_edge):
@@ -438,7 +425,7 @@ def run(args):
     settle.compile_ctrl(vvp, start.pvt, start.acq, start.integral, gear=GEAR, hold_cycles=HOLD_CYCLES,
                         log=folder / "iverilog.log")
     run_time = start.first_edge + start.ref_rise + CYCLES * REF_PERIOD + 1e-9
-    deck = write_deck(folder, "inlock", header, netlist, vvp, (start.pvt, start.acq, start.units), start.ref_rise,
+    deck = write_deck(folder, "inlock", header, netlist, vvp, (start.pvt, start.acq, start.held), start.ref_rise,
                       stop_time(run_time), bias, tank_common_mode=common_mode, extra_saves=SWITCH_OUTPUTS)
     cpu += settle.ngspice(deck, folder / "inlock.log")
     columns = measure.read_wrdata(folder / "inlock.txt")
@@ -447,7 +434,7 @@ def run(args):
     result.update({"free_running_ghz": free_hz / 1e9, "free_running_offset_khz": (free_hz - start.table_hz) / 1e3,
                    "preset_error_khz": start.preset_error_hz / 1e3,
                    "preset_pvt": start.pvt, "preset_acq": start.acq, "preset_units": start.units,
-                   "probes": start.probes, "dco_ib_ua": dco["ib_a"] * 1e6,
+                   "preset_held_units": start.held, "dco_ib_ua": dco["ib_a"] * 1e6,
                    "bias_pbias_v": pbias, "bias_nbias_v": nbias, "char_cpu_s": char_cpu, "spice_cpu_s": cpu})
     return result
 

@@ -62,7 +62,7 @@ def run(args):
     settle.compile_ctrl(vvp, start.pvt, start.acq, start.integral, gear=GEAR, hold_cycles=HOLD_CYCLES,
                         log=folder / "iverilog.log")
     run_time = start.first_edge - REF_PERIOD / 2 + CYCLES * REF_PERIOD
-    deck = inlock.write_deck(folder, "loop", header, netlist, vvp, (start.pvt, start.acq, start.units),
+    deck = inlock.write_deck(folder, "loop", header, netlist, vvp, (start.pvt, start.acq, start.held),
                              start.ref_rise, inlock.stop_time(run_time), bias, tank_common_mode=common_mode,
                              extra_saves=["early"], supplies=True)
     cpu += settle.ngspice(deck, folder / "loop.log")
@@ -88,7 +88,6 @@ def run(args):
         "preset_integral": start.integral,
         "preset_units": start.units,
         "held_units": start.held,
-        "probes": start.probes,
         "dco_ib_ua": dco["ib_a"] * 1e6,
         "char_cpu_s": char_cpu,
         "spice_cpu_s": cpu,

@@ -220,13 +220,13 @@ run that ends in `SIGNOFF OPEN` has every miss on the pending list, and
 | `inlock` | `benches/loop.sp` as a template, `thiloq/inlock.py` | The DCO characterised without its pushing runs, the bias point settled at the corner, a probe of its own deck for the presets, then the whole transistor loop in the track fast gear with a 5 ps error for ten reference cycles; the largest phase error over them, and the duty cycle at the sampling switches from the transistor DCO's own waveform | tt, ss, ff |
 | `agree` | `benches/loop.sp` as a template, `thiloq/agree.py` | The DCO, divider and detector characterised, then the whole transistor loop and the model from the same presets in the track fast gear, 44 ps off, for 34 reference cycles, the model's frequency fitted over up to 8 cycles of identical codes; `error_pct` is the largest gap between the two phase-error sequences as a share of the start error | tt, ss, ff |
 | `logic` | `thiloq/logic.py` | The controller's RTL in Icarus and in Verilator under cocotb, closed around the model's DCO, divider and detector: cold starts in both modes, the three no_band cases, loss of lock and relock, a half-unit step, a tracking limit, an 18-cycle square wave on `early`, gear shifts, register writes while running, the slot-by-slot comparison with the port, the integer kick's slots, and the reset test in Icarus | none (RTL) |
-| `loop` | `benches/loop.sp` as a template, `thiloq/loop.py` | The DCO characterised without its pushing runs, the bias point settled, probes of its own deck for the preset integral and the reference's placement, then the whole transistor loop with the controller through d_cosim from 44 ps off in the track fast gear, 34 reference cycles | tt |
+| `loop` | `benches/loop.sp` as a template, `thiloq/loop.py` | The DCO characterised without its pushing runs, the bias point settled, one probe of its own deck for the preset integral and the reference's placement, then the whole transistor loop with the controller through d_cosim from 44 ps off in the track fast gear, 34 reference cycles | tt |
 
 Each command bench characterises in its own folder the parts it uses and runs its
 decks there, so every deck and log behind a figure lies beside it; no bench takes
 a result from another bench or from an earlier run. `doc/benches.rst` describes
 the loop, in-lock, settle and agree benches, how they take their presets from
-probes of their own decks, and how the in-lock phase limit of 11.6 ps follows
+a probe of their own decks, and how the in-lock phase limit of 11.6 ps follows
 from the 5 ps step and the track fast gear's limit cycle. Every deck that holds
 the DCO runs with `xtrtol=7` and one fixed 8 ps maximum step, so the trapezoidal
 rule's frequency offset is the same in the dco bench, the characterisation and the
