@@ -335,6 +335,7 @@ while n < 5
   meas tran t_last when diff=0 rise=15 td=16.5n
   meas tran i_run avg i(vcore) from=16.5n to=24.5n
   meas tran v_tail_run avg v(xdut.tail) from=16.5n to=24.5n
+  meas tran v_tail_low min v(xdut.tail) from=16.5n to=24.5n
   meas tran v_nbias_run avg v(xdut.nbias) from=16.5n to=24.5n
   let f_run = 14/(t_last - t_first)
   set run = $curplot
@@ -343,6 +344,7 @@ while n < 5
   let push_i[n] = -{$run}.i_run
   if n = 0
     let v_tail_osc = {$run}.v_tail_run
+    let v_tail_osc_min = {$run}.v_tail_low
     let v_nbias_osc = {$run}.v_nbias_run
   end
   destroy $run
@@ -365,6 +367,11 @@ set run = $curplot
 setplot const
 let tail_margin_v = {$run}.vds_tail - {$run}.vdsat_tail
 let tail_margin_osc_v = v_tail_osc - {$run}.vdsat_tail
+* The margin row reads the tail node's mean; its lowest point over the cycle, printed beside
+* it, shows how far the swing takes the tail below saturation at the bottom of each cycle.
+let tail_min_osc_v = v_tail_osc_min
+let tail_vdsat_v = {$run}.vdsat_tail
+let tail_min_margin_osc_v = v_tail_osc_min - {$run}.vdsat_tail
 let replica_margin_op_v = {$run}.vsd_replica - {$run}.vsdsat_replica
 let replica_margin_osc_v = supply - v_nbias_osc - {$run}.vsdsat_replica
 destroy $run
@@ -409,6 +416,9 @@ echo tail_push_mhz_per_ma = $&tail_push_mhz_per_ma
 echo tail_push_signed_mhz_per_ma = $&tail_push_signed_mhz_per_ma
 echo tail_margin_v = $&tail_margin_v
 echo tail_margin_osc_v = $&tail_margin_osc_v
+echo tail_min_osc_v = $&tail_min_osc_v
+echo tail_vdsat_v = $&tail_vdsat_v
+echo tail_min_margin_osc_v = $&tail_min_margin_osc_v
 echo replica_margin_v = $&replica_margin_v
 echo replica_margin_op_v = $&replica_margin_op_v
 echo replica_margin_osc_v = $&replica_margin_osc_v

@@ -8,7 +8,7 @@ module loop_ctrl #(
     parameter logic [1:0]  PRESET_GEAR     = 2'd1,
     parameter bit          DITHER          = 1'b1,
     parameter int          HOLD_CYCLES     = 4,
-    parameter logic [6:0]  TAIL_FAST_CYCLES = 7'd0
+    parameter logic [7:0]  TAIL_FAST_CYCLES = 8'd0
 ) (
     input  wire [3:0]  din,
     output wire [28:0] dout

@@ -10,16 +10,21 @@ x_pass_n div_pass vdd div vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.
 x_pass_p div_pass vss div vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u   ; sized as inv_1
 x_comp_second div_n div_pass vdd vss sg13g2_inv_1   ; same cell on both sides
 * Dummy gates on both inputs delay the data by the rest of the latch aperture, which centres the threshold on the reference edge.
-x_trim_p vss div_p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; about 3 ps
-x_trim_n vss div_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; about 3 ps
+* Trimmed with the replica hold below: at 0.26 um the threshold sat at -2.4 ps at tt and -4.6 ps at ss, at 0.2 um -1.7 and -3.6.
+x_trim_p vss div_p vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u   ; about 2 ps
+x_trim_n vss div_n vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u   ; about 2 ps
 
 * StrongARM latch
 x_tail tail clk_ref vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; fast turn-on, short aperture
-* The tail is held at three quarters of the supply between decisions. Left floating, it crept
-* up for the whole low phase, and the first decision from the operating point sat 4.7 ps
-* above the later ones at ss.
-x_tail_up vdd tail vss rppd w=0.5u l=30u   ; about 15 kohm, settles in a few ns
-x_tail_down tail vss vss rppd w=0.5u l=90u   ; three times x_tail_up, 20 uA in all
+* Between decisions the tail is held near the level it would float to, an input device's
+* threshold below the supply, from a replica of the input pair's common source: a copy of the
+* input device as a follower from the supply, biased at a trickle. Left floating, the tail crept up for the
+* whole low phase, and the first decision from the operating point sat 4.7 ps above the later
+* ones at ss; held at a fixed fraction of the supply, it sat 0.17 V off its floating level at
+* one corner and not at another, and the threshold moved 8.4 ps between tt and ss at -40 C.
+x_tail_rep vdd vdd tail_hold vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u   ; a copy of x_in_p
+x_tail_bias tail_hold vss vss rhigh w=0.5u l=450u   ; about 1.3 Mohm, 0.5 uA: near the threshold, as a floating input is
+x_tail_hold tail_hold tail vss rppd w=0.5u l=120u   ; about 60 kohm, settles the tail in the 8 ns low phase
 x_in_p node_p div_p tail vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u   ; mismatch well under 1 ps
 x_in_n node_n div_n tail vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u   ; mismatch well under 1 ps
 x_latch_np out_p out_n node_p vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; regeneration, light output load

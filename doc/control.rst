@@ -33,7 +33,7 @@ transistor loop benches use the preset start.
    * - BIAS
      - 1
      - ``bias_en`` high, ``tail_fast`` high (tail gate resistor shorted)
-     - ``TAIL_FAST_CYCLES`` (127, 2.0 µs)
+     - TAIL_FAST (table entry 17, reset ``TAIL_FAST_CYCLES``, 127 cycles, 2.0 µs)
    * - SETTLE
      - 2
      - DCO at PVT 16, acquisition at the preset (10) and tracking 8, divider running
@@ -75,6 +75,9 @@ capacitance and a lower frequency. Each decision applies the trial code, opens a
 128-cycle window one cycle later and reads the count four cycles after the
 window closes, 134 cycles in all. The counter counts both edges of ``clk125``,
 each half through its own two-flop synchroniser, so a count is good to ±2 edges.
+It is cleared with the divider and for the first reference cycle of every trial,
+so a trial in which ``clk125`` stops counts nothing rather than keeping the last
+trial's count.
 At 2.000 GHz it is 512, and one edge is 3.9 MHz.
 
 A trial code is kept when its count is at least COUNT_TARGET (512). Two cases
@@ -208,7 +211,9 @@ happens when the acquisition code is already at 0 or 31.
 Loss of lock (tracking gears). A window with fewer than LOSS_CHANGES (2) sign
 changes clears ``locked`` and returns the loop to track fast without a divider
 restart, keeping the integral. If ``early`` then does not change within 256
-further decisions, lock is lost. The loop restarts the divider and enters the
+further decisions, lock is lost. The count of those decisions stops at its end,
+so a tracking limit that falls on the 256th decision (and, coming first, holds
+the loss back) leaves the loss to the next decision rather than 256 later. The loop restarts the divider and enters the
 acquire gear at the same PVT code, from the present acquisition code. A
 62.5 kHz step in lock, for example, keeps ``early`` constant for over 64 cycles
 but changes it again well within 256, so it costs a trip through the tracking
@@ -217,8 +222,9 @@ gears and no divider restart.
 Band limit (acquire gear). When the integer part of the acquisition integral
 sits at 0 or 31 for 256 decisions, the PVT code steps by one (up at 31, down at
 0) and the acquire gear starts again from the preset acquisition code after a
-divider restart. The second time, or when the PVT code is already at its end,
-``no_band`` is raised. A target beyond the acquisition bank's reach makes the
+divider restart. The second time before the loop locks again, or when the PVT
+code is already at its end, ``no_band`` is raised; lock clears the retry, so a
+band-edge event after a later loss of lock gets a retry of its own. A target beyond the acquisition bank's reach makes the
 phase slip, and every slip pulls the integral off its end for a while, so the
 same step is also taken at the first decision at an end once the acquire gear
 has lasted 511 decisions (8.2 µs, past the 7.2 µs that the acquire gear
@@ -234,6 +240,12 @@ is registered in the setup phase. The loop reads its settings (dither, INT_DELAY
 FORCE, the gains and the thresholds) from active copies that follow the
 registers outside RUN and at a gear shift, so a write while the loop runs takes
 effect at the next gear shift or restart and never leaves a bank half-switched.
+The codes that FORCE holds are such copies of the presets too, so a preset
+written while forced codes run reaches the outputs only at the next gear shift
+or restart. A value wider than one register (the preset integral, COUNT_TARGET,
+NO_BAND_LOW and NO_BAND_HIGH) is written high byte first: the high byte waits in
+a holding register and the write of the low byte takes both, so the loop never
+sees a half-written value. A read of a high byte returns the value in use.
 The presets are read only in HOLD. The reset values of the presets and modes are
 parameters of ``ctrl``, which is how a bench starts a run at given codes.
 
@@ -369,6 +381,10 @@ parameters of ``ctrl``, which is how a bench starts a run at given codes.
      - COUNT high, low (read only)
      - [1:0], [7:0] last count of the search
      -
+   * - 17
+     - TAIL_FAST
+     - [7:0] reference cycles of the tail filter bypass from enable
+     - ``TAIL_FAST_CYCLES`` (127)
 
 Kp is 2^n acquisition LSB in the acquire gear and 2^n eighths of a unit in the
 others. Ki is 2^n of the integral's own LSB, which is 1/64 acquisition LSB or
@@ -377,9 +393,12 @@ most 4× and Ki by at most 8× at every shift between tracking gears.
 
 ``bias_en`` follows the enable bit, which resets to 1, so the bias is on while
 the rest of the controller is held in reset. Writing enable = 0 turns the bias
-off and holds the divider in reset. A forced code shows its preset value on the
-output while the loop runs on behind it, and a forced tracking code also turns
-off the kick.
+off and holds the divider in reset. A forced code shows the preset value taken
+with it on the output while the loop runs on behind it, and a forced tracking code
+also turns off the kick. TAIL_FAST's reset of 127 cycles covers the tail's
+settling at every corner and crossing of the tail bench (its error at the PVT
+search's first count stays within ±0.5 %), and the model's cold starts count
+those cycles in their lock time, since they run the port from reset.
 
 Verification
 ------------
@@ -398,9 +417,13 @@ Verification
        mode, the integer kick's slots, an 18-cycle square wave on ``early`` that
        locks, register reads, and, closed around the model's DCO, divider and
        detector, register writes while running, gear shifts, a half-unit step,
-       a tracking limit, loss of lock and relock, cold starts in both modes, the
-       three ``no_band`` cases and the band limit, in Icarus, and a subset in
-       Verilator
+       a tracking limit at either end, loss of lock and relock, cold starts in
+       both modes, the three ``no_band`` cases, the band limit and its
+       direction, a retry at each band-edge event, forced codes held while
+       running, wide values taken whole, the TAIL_FAST register, the quiet
+       count held at its end and a search trial without ``clk125``, in Icarus,
+       and a subset in Verilator. The bench compares the RTL's active copies
+       with the port's after every edge too
    * - ``python3 -m thiloq.logic`` (logic bench)
      - every case above in Icarus and in Verilator, and the reset test in Icarus,
        printing failures, cases and unknowns

@@ -549,3 +549,111 @@ benches, with the G and H rows of the previous review that they close.
        before the change, with releases while ``tail_fast`` was high at cycles
        4 and 526, and passes after it) and ``tests/test_tail_drift.py`` (run).
 
+
+Controller and estimate repairs
+-------------------------------
+
+The controller faults that the logic bench could not catch, the phase-noise
+estimate that disagreed with its own theory, and the detector and DCO rows of
+the analog repairs review. Each controller case was run once on the RTL before
+its change, where it failed (the forced codes moved at once, the preset integral
+was taken half-written, the TAIL_FAST entry read 0, a loss of lock came 512
+decisions after the silent window, the trial without ``clk125`` counted the last
+trial's 512 edges, the second band-edge event raised ``no_band``, and a
+re-centring's phase hit was 8.83 ps), and passes on the RTL after it. ``tracking_limit_steps_acquisition_down`` passed on both:
+the bottom rail was right and only unexercised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G8
+     - With FORCE set a preset written while running moved the forced code at
+       the next edge, and the register-writes case compared only the port's
+       active copies, with a gain that the running gear does not use.
+     - Serious
+     - The forced codes are active copies of the presets, taken with the other
+       copies outside RUN and at a gear shift or restart.
+     - The logic bench's ``forced_codes_hold_while_running``; every case now
+       compares the RTL's active copies with the port's after every edge, and
+       ``register_writes_while_running`` writes the running gear's own gain
+       (run).
+   * - G9
+     - A re-centring steps the acquisition code at the reference edge while the
+       tracking word that compensates it reaches the DCO's flops 16 ns later,
+       a 9 ps phase hit.
+     - Serious
+     - The acquisition step of a re-centring waits one reference cycle, for
+       the ``clk125`` edge on which the DCO's flops take the tracking word that
+       makes up for it.
+     - The logic bench's ``recentring_phase_hit`` (8.83 ps on the RTL before
+       the change, 0.01 ps after it, around the model's DCO) and the tracking
+       limit cases in both directions (run).
+   * - G10
+     - The DJ sweep ran at each corner's own unit, the characterisation's
+       estimate weighted flicker by the ISF's rms value, and the tail's
+       flicker was missing.
+     - Moderate
+     - The model bench sweeps DJ at the corner's own unit and with the
+       tracking cells scaled to 137.5 kHz, the largest unit that the dco
+       bench's rows allow, and the rows read the worse. The characterisation
+       weights each source's flicker by the ISF's DC part, fits the tail's
+       noise to white and flicker from 1 kHz to 10 MHz, and prints the ISF
+       fit's residual; the model takes the tail's flicker through the tail
+       pushing.
+     - ``dj`` and ``dj_int`` at every corner (run), and
+       ``tests/test_model_plant.py`` (the tail's white and flicker parts
+       through the pushing, each with its slope).
+   * - G11
+     - Two tests retyped the code's own phase-noise and bandwidth expressions.
+     - Minor
+     - A resistor-loaded LC tank through the characterisation's chain: the ISF
+       from kicks into an ideal tank, 4kT/R weighted over the bias points and
+       the formula, against kT/(R C² V0² Δω²). The transfer measurement has its
+       linear loop of known bandwidth from the loop repairs.
+     - ``tests/test_characterise.py`` (within 3 %, so a factor of 2 fails),
+       ``tests/test_model_transfer.py`` (run).
+   * - G13
+     - The quiet timer wrapped at 255, the edge counter cleared only with the
+       divider, ten-bit values were taken half-written, the retry flag cleared
+       only on restart, the bottom rail never ran and the PVT-step case
+       checked only the step's size.
+     - Moderate
+     - The timer stops at 255; the counter is cleared for the first reference
+       cycle of every trial; a wide value is taken when its low byte is
+       written; lock clears the retry flag.
+     - ``quiet_timer_holds_at_its_end``, ``stopped_clk125_counts_nothing``,
+       ``wide_values_taken_whole``, ``pvt_retry_at_each_band_edge`` (upward),
+       ``acquisition_edge_moves_pvt_once`` (downward, with its direction) and
+       ``tracking_limit_steps_acquisition_down`` (run).
+   * - H3
+     - The tail filter bypass was a fixed parameter of 127 cycles.
+     - Moderate
+     - TAIL_FAST, table entry 17, with a reset of 127 cycles, which the tail
+       bench's row shows settled within 0.5 % at every corner and crossing;
+       the model's cold starts run the port from reset and count it.
+     - ``tail_fast_time_is_a_register`` and the tail bench's row (run).
+   * - J6
+     - The detector's tail hold moves its threshold by 8.4 ps between tt and
+       ss at −40 °C.
+     - Serious
+     - The tail is held from a replica of the input pair's common source, a
+       copy of the input device as a follower at 0.5 µA, and the dummy gates
+       are re-trimmed; tt and ss at −40 °C now agree within 0.9 ps. The spread
+       left over the corners and crossings, 6.7 ps, lies between the hot
+       corners and comes from the complement path (H4), not the hold.
+     - ``bbpd_early_cold`` and ``bbpd_late_cold`` at ss and −40 °C, the bbpd
+       rows at every corner (run), and ``make crossings`` for the detector.
+   * - J7
+     - The DCO's tail margin row reads the tail node's mean, which hides its
+       minimum below Vdsat at ss.
+     - Serious
+     - The dco bench prints the tail node's minimum over the cycle and its
+       margin to Vdsat beside the row, which keeps its definition. The
+       headroom rows stay pending with their attempts.
+     - ``dco.tail_min_margin_osc_v`` at every corner (run).

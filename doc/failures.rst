@@ -368,6 +368,24 @@ The review's two-copy trial did not reproduce in the offset deck
    offset deck. Neither is left in the design: the tail no longer floats and the
    loads are one cell in every deck.
 
+Detector threshold moved by its tail hold
+   The latch's tail, held between decisions at three quarters of the supply by
+   two rppd resistors, switched at +0.12 ps at tt, +8.55 ps at ss and −40 °C
+   and +2.17 ps at ff and 125 °C (bbpd bench, hand runs), so ``bbpd_late``
+   failed at the cold crossing: the hold sat 0.17 V above the level the tail
+   floats to there and the input pair began to conduct late. The hold now comes
+   from a replica of the input pair's common source, a copy of the input device
+   as a follower from the supply. A one-finger replica at 2.5 µA gave −6.13,
+   −6.75 and −0.77 ps at the same three points; a whole copy at 0.5 µA −2.99,
+   −3.00 and +2.18 ps, so tt and the cold crossing now agree within 0.1 ps. The
+   dummy gates were then re-trimmed: at 0.26 µm the threshold was −2.37 ps at
+   tt, −4.55 ps at ss (125 °C), −1.15 ps at ff (−40 °C), −2.07 ps at ss and
+   −40 °C and +2.49 ps at ff and 125 °C; at 0.2 µm (kept) −1.75, −3.60,
+   −0.53, −0.84 and +3.12 ps. What spread is left (6.7 ps) lies between the hot
+   corners, where the complement of ``div`` through a transmission gate and an
+   inverter answers temperature unlike the true side (below); the 2 ps aimed at
+   needs the matched ``div`` and ``div_b``.
+
 Detector against a mid-supply reference
    Eleven variants that compared ``div`` with a mid-supply reference in the
    latch were simulated, and none was kept. The bare single-ended latch
@@ -477,6 +495,23 @@ Integer mode's jitter transfer above 6.25 MHz
    unit, one unit for one slot in every second reference cycle, which gave
    5.08 MHz there and a worst DJ of 4.2 ps against 6 (same parameters). Its
    peaking is still up to 9.2 dB at a fraction of 1/4, which no row gates.
+
+Controller rules that the logic bench could not catch
+   A reading of the RTL found six faults that no case exercised (logic bench
+   cases written for each, run on the RTL before and after the change). Forced
+   codes were the preset registers themselves, so a preset written while
+   forced codes ran moved them at the next edge. The preset integral and the
+   ten-bit count target and no-band limits were taken a byte at a time, so the
+   search could run with new high bits on an old low byte. The quiet count
+   after a silent window wrapped at 255, so a re-centring on the 256th decision
+   put the loss of lock off by 256 decisions (512 in all). The search's edge
+   counter was cleared only with the divider, so a trial in which clk125
+   stopped read the last trial's 512 edges. The PVT retry flag cleared only on
+   restart, so a band-edge event after a later loss of lock raised no_band at
+   once. And a re-centring stepped the acquisition code at the reference edge
+   while the tracking word that makes up for it reached the DCO's flops one
+   reference cycle later: the DCO ran 1.10 MHz off for 16 ns, 8.83 ps of phase
+   in the case around the model.
 
 Loop bench
 ----------
@@ -781,3 +816,19 @@ Sign-off run
    the samples one at a time, the noise part beside the divider's, settle at
    2.6 µs and the loop at 650 ns, the run of e5c4383 took 58.6 minutes (spec
    check 44.1, faults 10.6).
+
+   The run of 739870b (no cache, settle through the gears) took 84.2 minutes
+   (spec check 58.1, faults 23): the loop started 11.2 minutes in, probed its
+   deck twice (6 minutes each) before its 28-minute run, and the tracking-bridge
+   fault ran the model bench, 11 to 12 minutes a corner, two at a time. The
+   model's transfer sweeps then went into a process each, the detector samples
+   three at a time, agree's bank probe into its edge probe, the loop and in-lock
+   benches to one probe (the flops hold the probe's whole units to the first
+   divided edge), and the tests into eight processes. The run of 98647fd with
+   those cuts took 84.9 minutes (spec check 69.6, faults 11.5) with hand runs
+   of the detector and DCO benches and the logic bench on the same eight cores
+   beside it: the dco runs took 15 to 18 minutes and the loop, queued behind
+   them and the model runs, started 17 minutes in. Every command bench but the
+   loop now runs at a lower priority, so that the block decks, which the loop
+   waits behind, and the loop itself take their cores first.
+

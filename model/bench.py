@@ -24,6 +24,11 @@ TRANSFER_FRACTIONS = (0.0, 0.0625, 0.25, 0.5)
 TRANSFER_LOW_HZ = 0.1e6
 TRANSFER_HIGH_HZ = 20e6
 
+# The DJ rows are judged at the worst tracking unit as well as at the corner's own: the dco bench's rows hold
+# every measured unit within 100 to 137.5 kHz, so a sweep with the cells scaled to 137.5 kHz bounds DJ for any
+# unit that meets them, at every corner and crossing.
+LIMIT_UNIT_HZ = 137.5e3
+
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
@@ -68,17 +73,37 @@ def summarise_cold_starts(starts, cycles=COLD_START_CYCLES):
     }
 
 
+def worst_dj(corner, args, dither):
+    """Largest noiseless DJ over the sweep's target fractions, its fraction, and the rows."""
+    fractions, rows = runs.dj_sweep(corner, dither, points=args.sweep_points, cycles=2048)
+    worst, at = metrics.worst([row["dj_s"] for row in rows])
+    return worst, fractions[at], rows
+
+
+def dj_at_limit(corner, args, dither, suffix):
+    """Prints the DJ sweep with the tracking cells scaled to LIMIT_UNIT_HZ and returns its worst DJ."""
+    mode = "dither" if dither else "integer tracking"
+    unit = corner.tracking_step_hz()
+    worst, fraction, _ = worst_dj(corner.scaled_tracking(LIMIT_UNIT_HZ / unit), args, dither)
+    print(f"Noiseless model runs in lock, {mode}, the tracking cells scaled from {unit / 1e3:.1f} kHz to "
+          f"{LIMIT_UNIT_HZ / 1e3:g} kHz, the largest unit that the dco bench's rows allow:")
+    figure(f"dj{suffix}_limit_pp_ps", worst * 1e12)
+    figure(f"dj{suffix}_limit_worst_fraction", fraction)
+    return worst
+
+
 def run_mode(corner, args, dither, suffix):
-    """The figures of one mode but its jitter transfer, printed; returns 1 if a run failed."""
+    """The figures of one mode but its jitter transfer and its DJ at the unit's limit, printed.
+
+    Returns 1 if a run failed, and the worst DJ at the corner's own unit (or None)."""
     mode = "dither" if dither else "integer tracking"
     try:
-        fractions, rows = runs.dj_sweep(corner, dither, points=args.sweep_points, cycles=2048)
-        dj = [row["dj_s"] for row in rows]
-        worst_dj, worst_at = metrics.worst(dj)
+        dj_own, fraction, rows = worst_dj(corner, args, dither)
         bandwidth = [row["bandwidth_hz"] for row in rows]
-        print(f"Noiseless model runs in lock, {mode}, {len(fractions)} target fractions of a tracking unit:")
-        figure(f"dj{suffix}_pp_ps", worst_dj * 1e12)
-        figure(f"dj{suffix}_worst_fraction", fractions[worst_at])
+        print(f"Noiseless model runs in lock, {mode}, {args.sweep_points} target fractions of the corner's own "
+              f"tracking unit of {corner.tracking_step_hz() / 1e3:.1f} kHz:")
+        figure(f"dj{suffix}_own_pp_ps", dj_own * 1e12)
+        figure(f"dj{suffix}_own_worst_fraction", fraction)
         print("The linearised bandwidth of the noiseless runs measures their limit cycle and gates nothing.")
         figure(f"bw{suffix}_noiseless_mhz", max(bandwidth) / 1e6)
 
@@ -115,8 +140,8 @@ def run_mode(corner, args, dither, suffix):
         figure(f"reentries{suffix}", summary["reentries"])
     except (runs.RunError, metrics.MetricError, plant.PlantError) as error:
         print(f"model bench, {mode}: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return 1, None
+    return 0, dj_own
 
 
 def transfer_frequencies(args):
@@ -157,30 +182,35 @@ def transfer_bandwidth(args, dither, suffix, responses):
         print(f"  {frequency / 1e6:7.3f}  {abs(value):6.3f}  {np.degrees(np.angle(value)):7.1f} deg")
 
 
-# The two modes share nothing, nor do a mode's figures but its transfer and the transfer at each target
-# fraction, so they run as ten processes and print in order.
+# The two modes share nothing, nor do a mode's figures but its transfer and its DJ at the unit's limit, the
+# DJ sweep at the limit and the transfer at each target fraction, so they run as twelve processes and print in
+# order.
 _JOB = {}
-TASKS = [(mode, part) for mode in MODES for part in ("main", *TRANSFER_FRACTIONS)]
+TASKS = [(mode, part) for mode in MODES for part in ("main", "dj_limit", *TRANSFER_FRACTIONS)]
 ERRORS = (runs.RunError, metrics.MetricError, plant.PlantError)
 
 
 def _task_report(index):
-    """Printed output, errors, failures, CPU seconds and the transfer response (or None) of one task."""
+    """Printed output, errors, failures, CPU seconds and the task's result (or None) of one task: the DJ at the
+    corner's own unit, the DJ at the unit's limit or the transfer response."""
     started = time.process_time()
     (dither, suffix), part = TASKS[index]
     out, err = io.StringIO(), io.StringIO()
-    failed, response = 0, None
+    failed, result = 0, None
     with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
         if part == "main":
-            failed = run_mode(_JOB["corner"], _JOB["args"], dither, suffix)
+            failed, result = run_mode(_JOB["corner"], _JOB["args"], dither, suffix)
         else:
             try:
-                response = transfer_response(_JOB["corner"], _JOB["args"], dither, part)
+                if part == "dj_limit":
+                    result = dj_at_limit(_JOB["corner"], _JOB["args"], dither, suffix)
+                else:
+                    result = transfer_response(_JOB["corner"], _JOB["args"], dither, part)
             except ERRORS as error:
                 mode = "dither" if dither else "integer tracking"
                 print(f"model bench, {mode}: {error}", file=sys.stderr)
                 failed = 1
-    return out.getvalue(), err.getvalue(), failed, time.process_time() - started, response
+    return out.getvalue(), err.getvalue(), failed, time.process_time() - started, result
 
 
 def run_modes(corner, args):
@@ -190,16 +220,24 @@ def run_modes(corner, args):
         reports = pool.map(_task_report, range(len(TASKS)))
     failures, cpu = 0, 0.0
     for (dither, suffix) in MODES:
-        responses = []
-        for ((task_mode, part), (out, err, failed, seconds, response)) in zip(TASKS, reports):
+        responses, dj = [], {}
+        for ((task_mode, part), (out, err, failed, seconds, result)) in zip(TASKS, reports):
             if task_mode != (dither, suffix):
                 continue
             sys.stdout.write(out)
             sys.stderr.write(err)
             failures += failed
             cpu += seconds
-            if part != "main":
-                responses.append(response)
+            if part in ("main", "dj_limit"):
+                dj[part] = result
+            else:
+                responses.append(result)
+        if all(value is not None for value in dj.values()):
+            worst = max(dj, key=dj.get)
+            print(f"DJ of the {'dither' if dither else 'integer tracking'} mode, the worse of the corner's own "
+                  "unit and the unit's limit:")
+            figure(f"dj{suffix}_pp_ps", dj[worst] * 1e12)
+            figure(f"dj{suffix}_at_limit", int(worst == "dj_limit"))
         if all(response is not None for response in responses):
             try:
                 transfer_bandwidth(args, dither, suffix, responses)

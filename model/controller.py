@@ -23,7 +23,7 @@ STATE, INDEX, DATA = 0xD, 0xE, 0xF
 GAIN = 0  # 0 to 4: acquire, fast, mid, dither, integer
 SHIFT_CHANGES, SHIFT_DRIFT, LOSS_CHANGES, RAIL_STEP = 5, 6, 7, 8
 TARGET_HI, TARGET_LO, LOW_HI, LOW_LO, HIGH_HI, HIGH_LO = 9, 10, 11, 12, 13, 14
-COUNT_HI, COUNT_LO = 15, 16
+COUNT_HI, COUNT_LO, TAIL_FAST = 15, 16, 17
 
 # Gains as (Ki shift << 3) | Kp shift
 GAIN_RESET = [0x22, 0x3C, 0x2A, 0x18, 0x29]
@@ -64,15 +64,21 @@ def mash_carry(state1, state2, state_carry2, fraction):
 
 
 class Settings:
-    """The register values that the loop uses, in one copy."""
+    """The register values that the loop uses, in one copy.
+
+    The forced codes are the presets taken with the active copies; copy_from leaves them to
+    the caller, since the presets are registers of the controller itself."""
 
     __slots__ = ("dither", "integer_delay", "force", "gain", "shift_changes", "shift_drift",
-                 "loss_changes", "rail_step", "count_target", "no_band_low", "no_band_high")
+                 "loss_changes", "rail_step", "count_target", "no_band_low", "no_band_high",
+                 "forced_pvt", "forced_acq", "forced_level")
+    COPIED = __slots__[:11]
 
-    def __init__(self, dither, integer_delay):
+    def __init__(self, dither, integer_delay, forced=(16, 10, 64)):
         self.dither = dither
         self.integer_delay = integer_delay
         self.force = 0
+        self.forced_pvt, self.forced_acq, self.forced_level = forced
         self.gain = list(GAIN_RESET)
         self.shift_changes = 3
         self.shift_drift = 3
@@ -83,7 +89,7 @@ class Settings:
         self.no_band_high = 520
 
     def copy_from(self, other):
-        for name in self.__slots__:
+        for name in self.COPIED:
             value = getattr(other, name)
             setattr(self, name, list(value) if name == "gain" else value)
 
@@ -120,9 +126,15 @@ class Controller:
         self.preset_integral = p["PRESET_INTEGRAL"]
         self.preset_gear = p["PRESET_GEAR"]
         self.index = 0
-        self.registers = Settings(p["DITHER"], p["INTEGER_DELAY"])
-        self.active = Settings(p["DITHER"], p["INTEGER_DELAY"])
+        forced = (p["PRESET_PVT"], p["PRESET_ACQ"], p["PRESET_INTEGRAL"] >> 8)
+        self.registers = Settings(p["DITHER"], p["INTEGER_DELAY"], forced)
+        self.active = Settings(p["DITHER"], p["INTEGER_DELAY"], forced)
+        # High bytes that wait for their low byte
+        self.preset_hold = p["PRESET_INTEGRAL"] >> 8
+        self.target_hold, self.low_hold, self.high_hold = 2, 1, 2
+        self.tail_fast_cycles = p["TAIL_FAST_CYCLES"]
         self.fast_count = 0
+        self.count_clear = 0
 
         # Sequencer
         self.state = BIAS if p["COLD_START"] else HOLD
@@ -145,6 +157,8 @@ class Controller:
         self.blank = 0
         self.quiet_active = 0
         self.quiet_timer = 0
+        self.recentre_due = 0
+        self.recentre_up = 0
         self.limit_run = 0
         self.edge_run = 0
         self.acquire_run = 0
@@ -188,7 +202,7 @@ class Controller:
 
     def _level(self):
         if self.active.force & FORCE_TRK:
-            return self.preset_integral >> 8
+            return self.active.forced_level
         return self.integral >> 8
 
     def _tracking(self):
@@ -241,6 +255,7 @@ class Controller:
             LOW_HI: registers.no_band_low >> 8, LOW_LO: registers.no_band_low & 0xFF,
             HIGH_HI: registers.no_band_high >> 8, HIGH_LO: registers.no_band_high & 0xFF,
             COUNT_HI: self.last_count >> 8, COUNT_LO: self.last_count & 0xFF,
+            TAIL_FAST: self.tail_fast_cycles,
         }
         return values.get(index, 0)
 
@@ -257,9 +272,9 @@ class Controller:
         elif address == PRESET_ACQ:
             self.preset_acq = data & 0x1F
         elif address == PRESET_INT_HI:
-            self.preset_integral = ((data & 0x7F) << 8) | (self.preset_integral & 0xFF)
+            self.preset_hold = data & 0x7F
         elif address == PRESET_INT_LO:
-            self.preset_integral = (self.preset_integral & 0x7F00) | data
+            self.preset_integral = (self.preset_hold << 8) | data
         elif address == PRESET_GEAR:
             self.preset_gear = data & 3
         elif address == FORCE:
@@ -279,17 +294,19 @@ class Controller:
             elif index == RAIL_STEP:
                 registers.rail_step = data
             elif index == TARGET_HI:
-                registers.count_target = ((data & 3) << 8) | (registers.count_target & 0xFF)
+                self.target_hold = data & 3
             elif index == TARGET_LO:
-                registers.count_target = (registers.count_target & 0x300) | data
+                registers.count_target = (self.target_hold << 8) | data
             elif index == LOW_HI:
-                registers.no_band_low = ((data & 3) << 8) | (registers.no_band_low & 0xFF)
+                self.low_hold = data & 3
             elif index == LOW_LO:
-                registers.no_band_low = (registers.no_band_low & 0x300) | data
+                registers.no_band_low = (self.low_hold << 8) | data
             elif index == HIGH_HI:
-                registers.no_band_high = ((data & 3) << 8) | (registers.no_band_high & 0xFF)
+                self.high_hold = data & 3
             elif index == HIGH_LO:
-                registers.no_band_high = (registers.no_band_high & 0x300) | data
+                registers.no_band_high = (self.high_hold << 8) | data
+            elif index == TAIL_FAST:
+                self.tail_fast_cycles = data
 
     # APB
     def write(self, address, data):
@@ -317,7 +334,7 @@ class Controller:
         gear = self.gear
         tracking_gear = gear != ACQUIRE
         active = self.enable and not self.restart
-        tail_fast = self.fast_count != p["TAIL_FAST_CYCLES"]
+        tail_fast = self.fast_count < self.tail_fast_cycles
         count = self.rise_count + self.fall_count
 
         # Window
@@ -420,12 +437,19 @@ class Controller:
         # Tail filter bypass
         if not self.enable:
             self.fast_count = 0
-        elif self.fast_count != p["TAIL_FAST_CYCLES"]:
+        elif tail_fast:
             self.fast_count += 1
+
+        # The edge counter is held clear while count_clear is high
+        if self.count_clear:
+            self.rise_count = self.fall_count = self.rise_sync = self.fall_sync = 0
 
         # Registers and their active copies
         if apply:
             self.active.copy_from(self.registers)
+            active = self.active
+            active.forced_pvt, active.forced_acq = self.preset_pvt, self.preset_acq
+            active.forced_level = self.preset_integral >> 8
         self.restart = int(write is not None and write[0] == CONTROL and bool(write[1] & 4))
         if write is not None:
             self._write(*write)
@@ -437,6 +461,7 @@ class Controller:
         p = self.p
         state = self.state
         settings = self.active
+        self.count_clear = 0
         if not active:
             self.state = IDLE if not self.enable else BIAS if self.cold_start else HOLD
             self.timer = 0
@@ -446,6 +471,7 @@ class Controller:
             self.locked = 0
             self.no_band = 0
             self.window = 0
+            self.recentre_due = 0
             return
 
         if state == IDLE:
@@ -466,6 +492,7 @@ class Controller:
             if self.timer == (p["SETTLE_CYCLES"] - 1) & 0xFF:
                 self.state = SEARCH
                 self.timer = 0
+                self.count_clear = 1
                 self.bit_index = 4
                 self.result = 0
                 self.recount = 0
@@ -483,6 +510,7 @@ class Controller:
             if timer == COUNT_READ:
                 self.timer = 0
                 self.last_count = count
+                self.count_clear = 1
                 pvt = self.loop_pvt
                 kept = pvt if count >= settings.count_target else self.result
                 if self.recount:
@@ -526,7 +554,20 @@ class Controller:
                 self.release_divider = 1
                 self.state = RUN
 
-        elif state == RUN and step:
+        elif state == RUN:
+            self._run(step, window_holds, near_top, near_limit, at_edge, edge_high, change, acquire_code, value,
+                      mean, rail_event, loss_event, silent_event, edge_event, shift_event, lock_event,
+                      tracking_gear)
+
+    def _run(self, step, window_holds, near_top, near_limit, at_edge, edge_high, change, acquire_code, value,
+             mean, rail_event, loss_event, silent_event, edge_event, shift_event, lock_event, tracking_gear):
+        # A re-centring's acquisition step waits one reference cycle, for the clk125 edge on which the
+        # DCO's flops take the tracking word that makes up for it. The rules below read the code as it was.
+        acq = self.loop_acq
+        if self.recentre_due:
+            self.loop_acq = self.loop_acq + 1 if self.recentre_up else self.loop_acq - 1
+            self.recentre_due = 0
+        if step:
             held = self.held
             if held == 0:
                 self.held = int(window_holds)
@@ -541,7 +582,6 @@ class Controller:
             self.edge_run = (self.edge_run + 1) & 0xFF if not tracking_gear and at_edge else 0
             self.acquire_run = 0 if tracking_gear else min(self.acquire_run + 1, 511)
 
-            acq = self.loop_acq
             if not tracking_gear:
                 self.loop_acq = acquire_code
 
@@ -550,10 +590,11 @@ class Controller:
                     self.quiet_active = 0
                     self.quiet_timer = 0
                 else:
-                    self.quiet_timer = (self.quiet_timer + 1) & 0xFF
+                    self.quiet_timer = min(self.quiet_timer + 1, 255)
 
             if rail_event:
-                self.loop_acq = acq + 1 if near_top else acq - 1
+                self.recentre_due = 1
+                self.recentre_up = int(near_top)
                 self.gear = FAST
                 self.locked = 0
                 self.held = self.sum = 0
@@ -585,6 +626,7 @@ class Controller:
                     self.loop_acq = mean & 0x1F
             elif lock_event:
                 self.locked = 1
+                self.retried = 0
 
     def _enter_acquire(self, code):
         self.state = HOLD
@@ -609,6 +651,8 @@ class Controller:
     def clk125_rise(self):
         if not self.div_rst_n:
             return
+        if self.count_clear:
+            return
         sync = self.rise_sync
         if sync & 2:
             self.rise_count = (self.rise_count + 1) & 0x1FF if sync & 4 else 1
@@ -625,10 +669,11 @@ class Controller:
     def clk125_fall(self, early):
         if not self.div_rst_n:
             return
-        sync = self.fall_sync
-        if sync & 2:
-            self.fall_count = (self.fall_count + 1) & 0x1FF if sync & 4 else 1
-        self.fall_sync = ((sync << 1) | self.window) & 7
+        if not self.count_clear:
+            sync = self.fall_sync
+            if sync & 2:
+                self.fall_count = (self.fall_count + 1) & 0x1FF if sync & 4 else 1
+            self.fall_sync = ((sync << 1) | self.window) & 7
 
         code, fraction = self._selected()
 
@@ -690,8 +735,8 @@ class Controller:
     # Outputs
     def _outputs(self):
         force = self.active.force
-        self.pvt = self.preset_pvt if force & FORCE_PVT else self.loop_pvt
-        self.acq = self.preset_acq if force & FORCE_ACQ else self.loop_acq
+        self.pvt = self.active.forced_pvt if force & FORCE_PVT else self.loop_pvt
+        self.acq = self.active.forced_acq if force & FORCE_ACQ else self.loop_acq
         self.trk = thermometer(self._selected()[0])
         self.bias_en = self.enable
-        self.tail_fast = int(self.fast_count != self.p["TAIL_FAST_CYCLES"])
+        self.tail_fast = int(self.fast_count < self.tail_fast_cycles)

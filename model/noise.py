@@ -47,7 +47,9 @@ def dco_sources_dbc_hz(params, offset_hz):
         flicker = noise["isf_dc"] ** 2 * source["flicker_a2"] / offset
         power = (white + flicker) / (2.0 * q_max ** 2 * (2.0 * math.pi * offset) ** 2)
         result[source["name"]] = 10.0 * np.log10(np.maximum(power, 1e-300))
-    frequency_psd = params.dco["tail_push_hz_per_a"] ** 2 * noise["tail_a2_hz_1mhz"]
+    # The tail's current noise reaches the frequency through the measured tail pushing, flicker and all
+    tail_density = noise["tail_white_a2_hz"] + noise["tail_flicker_a2"] / offset
+    frequency_psd = params.dco["tail_push_hz_per_a"] ** 2 * tail_density
     result["tail"] = 10.0 * np.log10(np.maximum(frequency_psd / (2.0 * offset ** 2), 1e-300))
     return result
 
@@ -67,15 +69,18 @@ def dco_white_diffusion(params):
     f0 = 32 * REF_FREQUENCY
     tank = sum(noise["isf_rms"] ** 2 * source["white_a2_hz"] for source in noise["sources"])
     tank /= 2.0 * noise["q_max_c"] ** 2 * (2.0 * math.pi) ** 2
-    tail = params.dco["tail_push_hz_per_a"] ** 2 * noise["tail_a2_hz_1mhz"] / 2.0
+    tail = params.dco["tail_push_hz_per_a"] ** 2 * noise["tail_white_a2_hz"] / 2.0
     return (tank + tail) / f0 ** 2
 
 
 def dco_flicker_coefficient(params):
-    """K in L(df) = K / df^3 for the tank sources' flicker, upconverted through the ISF's DC part."""
+    """K in L(df) = K / df^3: the tank sources' flicker, upconverted through the ISF's DC part, and the tail's
+    flicker through the tail pushing."""
     noise = params.noise
     flicker = sum(noise["isf_dc"] ** 2 * source["flicker_a2"] for source in noise["sources"])
-    return flicker / (2.0 * noise["q_max_c"] ** 2 * (2.0 * math.pi) ** 2)
+    tank = flicker / (2.0 * noise["q_max_c"] ** 2 * (2.0 * math.pi) ** 2)
+    tail = params.dco["tail_push_hz_per_a"] ** 2 * noise["tail_flicker_a2"] / 2.0
+    return tank + tail
 
 
 def dco_flicker_frequency(count, params, rng, rate_hz=REF_FREQUENCY):

@@ -204,7 +204,7 @@ def _read_tail(part, name):
 
 def _read_noise(part, name):
     noise = {}
-    for key in ("isf_rms", "isf_dc", "q_max_c", "tail_a2_hz_1mhz"):
+    for key in ("isf_rms", "isf_dc", "q_max_c", "tail_a2_hz_1mhz", "tail_white_a2_hz", "tail_flicker_a2"):
         noise[key] = _number(f"{name}.{key}", _key(part, name, key), positive=True)
     if noise["q_max_c"] == 0:
         raise ParameterError(f"{name}.q_max_c: must be above zero")

@@ -14,8 +14,8 @@ module ctrl #(
     parameter bit          DITHER          = 1'b1,
     parameter logic [1:0]  INTEGER_DELAY   = 2'd1,
     parameter int          HOLD_CYCLES     = 4,
-    // Tail filter bypass after reset, 127 cycles is about 2 us
-    parameter logic [6:0]  TAIL_FAST_CYCLES = 7'd127,
+    // Reset value of the tail filter bypass time, 127 cycles is about 2 us
+    parameter logic [7:0]  TAIL_FAST_CYCLES = 8'd127,
     // 1 runs the start-up sequence and search, 0 starts at the presets
     parameter bit          COLD_START      = 1'b0,
     // DCO settling before the search, 32 cycles is 0.5 us
@@ -55,6 +55,10 @@ module ctrl #(
     logic           apply, dither_active;
     logic [1:0]     integer_delay_active;
     logic [2:0]     force_active;
+    logic [4:0]     forced_pvt, forced_acq;
+    logic [6:0]     forced_level;
+    logic [7:0]     tail_fast_cycles;
+    logic           count_clear, counter_rst_n;
     logic [4:0][6:0] gains;
     logic [6:0]     shift_changes, shift_drift, loss_changes;
     logic [7:0]     rail_step;
@@ -88,7 +92,8 @@ module ctrl #(
         .PRESET_GEAR     (PRESET_GEAR),
         .DITHER          (DITHER),
         .INTEGER_DELAY   (INTEGER_DELAY),
-        .COLD_START      (COLD_START)
+        .COLD_START      (COLD_START),
+        .TAIL_FAST_CYCLES (TAIL_FAST_CYCLES)
     ) registers (
         .clk_ref              (clk_ref),
         .rst_n                (ref_rst_n),
@@ -105,10 +110,14 @@ module ctrl #(
         .preset_acq           (preset_acq),
         .preset_integral      (preset_integral),
         .preset_gear          (preset_gear),
+        .tail_fast_cycles     (tail_fast_cycles),
         .apply                (apply),
         .dither_active        (dither_active),
         .integer_delay_active (integer_delay_active),
         .force_active         (force_active),
+        .forced_pvt           (forced_pvt),
+        .forced_acq           (forced_acq),
+        .forced_level         (forced_level),
         .gain_active          (gains),
         .shift_changes        (shift_changes),
         .shift_drift          (shift_drift),
@@ -132,19 +141,20 @@ module ctrl #(
     assign bias_en = enable;
 
     // The tail filter is bypassed while the bias starts, so the DCO's tail
-    // settles in well under a microsecond instead of tens.
-    logic [6:0] fast_count;
+    // settles in well under a microsecond instead of tens. The bypass lasts
+    // the register's count of reference cycles from enable.
+    logic [7:0] fast_count;
 
     always_ff @(posedge clk_ref or negedge ref_rst_n) begin
         if (!ref_rst_n)
             fast_count <= '0;
         else if (!enable)
             fast_count <= '0;
-        else if (fast_count != TAIL_FAST_CYCLES)
+        else if (tail_fast)
             fast_count <= fast_count + 1'b1;
     end
 
-    assign tail_fast = fast_count != TAIL_FAST_CYCLES;
+    assign tail_fast = fast_count < tail_fast_cycles;
 
     ctrl_sequencer #(
         .PRESET_PVT    (PRESET_PVT),
@@ -186,6 +196,7 @@ module ctrl #(
         .release_divider (release_divider),
         .window          (count_window),
         .last_count      (last_count),
+        .count_clear     (count_clear),
         .step            (step),
         .apply           (apply),
         .window_clear    (window_clear),
@@ -195,9 +206,9 @@ module ctrl #(
         .acquire_value   (acquire_value)
     );
 
-    // Forced codes hold their preset whatever the loop does
-    assign pvt = force_active[FORCE_PVT] ? preset_pvt : loop_pvt;
-    assign acq = force_active[FORCE_ACQ] ? preset_acq : loop_acq;
+    // Forced codes hold the presets taken with them whatever the loop does
+    assign pvt = force_active[FORCE_PVT] ? forced_pvt : loop_pvt;
+    assign acq = force_active[FORCE_ACQ] ? forced_acq : loop_acq;
 
     lock_window window (
         .clk_ref       (clk_ref),
@@ -255,14 +266,19 @@ module ctrl #(
         end
     end
 
+    // The counter is cleared with the divider and at the start of every trial
+    // of the search, so a trial in which clk125 stops counts nothing. Its two
+    // reset terms change on opposite edges of clk_ref.
+    assign counter_rst_n = div_rst_n && !count_clear;
+
     edge_counter counter (
         .clk125 (clk125),
-        .rst_n  (div_rst_n),
+        .rst_n  (counter_rst_n),
         .window (count_window),
         .count  (count)
     );
 
-    assign level    = force_active[FORCE_TRK] ? preset_integral[14:8] : integral[14:8];
+    assign level    = force_active[FORCE_TRK] ? forced_level : integral[14:8];
     assign tracking = gear != 2'd0 && !force_active[FORCE_TRK];
 
     dco_path #(

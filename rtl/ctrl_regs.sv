@@ -3,7 +3,9 @@
 // register at 0xE opens a table of gains, thresholds and the last count at
 // 0xF. Settings that steer the running loop reach it through active copies,
 // which follow the registers only while apply is high (outside the run, and
-// at a gear shift), so a write never switches a bank halfway.
+// at a gear shift), so a write never switches a bank halfway. Forced codes
+// are such copies too. A value wider than one register is taken whole when
+// its low byte is written; its high byte waits in a holding register.
 module ctrl_regs #(
     parameter logic [4:0]  PRESET_PVT      = 5'd16,
     parameter logic [4:0]  PRESET_ACQ      = 5'd10,
@@ -11,7 +13,8 @@ module ctrl_regs #(
     parameter logic [1:0]  PRESET_GEAR     = 2'd1,
     parameter bit          DITHER          = 1'b1,
     parameter logic [1:0]  INTEGER_DELAY   = 2'd1,
-    parameter bit          COLD_START      = 1'b0
+    parameter bit          COLD_START      = 1'b0,
+    parameter logic [7:0]  TAIL_FAST_CYCLES = 8'd127
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -31,12 +34,16 @@ module ctrl_regs #(
     output logic [4:0]  preset_acq,
     output logic [14:0] preset_integral,
     output logic [1:0]  preset_gear,
+    output logic [7:0]  tail_fast_cycles,
 
     // Active copies
     input  logic        apply,
     output logic        dither_active,
     output logic [1:0]  integer_delay_active,
     output logic [2:0]  force_active,
+    output logic [4:0]  forced_pvt,
+    output logic [4:0]  forced_acq,
+    output logic [6:0]  forced_level,
     output logic [4:0][6:0] gain_active,
     output logic [6:0]  shift_changes,
     output logic [6:0]  shift_drift,
@@ -87,6 +94,7 @@ module ctrl_regs #(
     localparam logic [4:0] INDEX_HIGH_LOW     = 5'd14;
     localparam logic [4:0] INDEX_COUNT_HIGH   = 5'd15;
     localparam logic [4:0] INDEX_COUNT_LOW    = 5'd16;
+    localparam logic [4:0] INDEX_TAIL_FAST    = 5'd17;
 
     // Gains as {Ki shift, Kp shift}: acquire, track fast, track mid, track
     // dither, track integer. Kp is 2^n acquisition LSB in the acquire gear
@@ -110,6 +118,9 @@ module ctrl_regs #(
     logic [6:0] shift_changes_reg, shift_drift_reg, loss_changes_reg;
     logic [7:0] rail_step_reg;
     logic [9:0] count_target_reg, no_band_low_reg, no_band_high_reg;
+    // High bytes waiting for their low byte
+    logic [6:0] preset_hold;
+    logic [1:0] target_hold, low_hold, high_hold;
 
     assign write = psel && penable && pwrite;
 
@@ -135,6 +146,11 @@ module ctrl_regs #(
             count_target_reg  <= 10'd512;
             no_band_low_reg   <= 10'd507;
             no_band_high_reg  <= 10'd520;
+            preset_hold       <= PRESET_INTEGRAL[14:8];
+            target_hold       <= 2'd2;
+            low_hold          <= 2'd1;
+            high_hold         <= 2'd2;
+            tail_fast_cycles  <= TAIL_FAST_CYCLES;
         end else begin
             restart <= write && paddr == ADDR_CONTROL && pwdata[2];
             if (write) begin
@@ -146,8 +162,8 @@ module ctrl_regs #(
                     ADDR_INT_DELAY:   integer_delay <= pwdata[1:0];
                     ADDR_PRESET_PVT:  preset_pvt <= pwdata[4:0];
                     ADDR_PRESET_ACQ:  preset_acq <= pwdata[4:0];
-                    ADDR_PRESET_INTH: preset_integral[14:8] <= pwdata[6:0];
-                    ADDR_PRESET_INTL: preset_integral[7:0] <= pwdata;
+                    ADDR_PRESET_INTH: preset_hold <= pwdata[6:0];
+                    ADDR_PRESET_INTL: preset_integral <= {preset_hold, pwdata};
                     ADDR_PRESET_GEAR: preset_gear <= pwdata[1:0];
                     ADDR_FORCE:       force_codes <= pwdata[2:0];
                     ADDR_INDEX:       index <= pwdata[4:0];
@@ -159,12 +175,13 @@ module ctrl_regs #(
                             INDEX_SHIFT_DRIFT:   shift_drift_reg <= pwdata[6:0];
                             INDEX_LOSS_CHANGES:  loss_changes_reg <= pwdata[6:0];
                             INDEX_RAIL_STEP:     rail_step_reg <= pwdata;
-                            INDEX_TARGET_HIGH:   count_target_reg[9:8] <= pwdata[1:0];
-                            INDEX_TARGET_LOW:    count_target_reg[7:0] <= pwdata;
-                            INDEX_LOW_HIGH:      no_band_low_reg[9:8] <= pwdata[1:0];
-                            INDEX_LOW_LOW:       no_band_low_reg[7:0] <= pwdata;
-                            INDEX_HIGH_HIGH:     no_band_high_reg[9:8] <= pwdata[1:0];
-                            INDEX_HIGH_LOW:      no_band_high_reg[7:0] <= pwdata;
+                            INDEX_TARGET_HIGH:   target_hold <= pwdata[1:0];
+                            INDEX_TARGET_LOW:    count_target_reg <= {target_hold, pwdata};
+                            INDEX_LOW_HIGH:      low_hold <= pwdata[1:0];
+                            INDEX_LOW_LOW:       no_band_low_reg <= {low_hold, pwdata};
+                            INDEX_HIGH_HIGH:     high_hold <= pwdata[1:0];
+                            INDEX_HIGH_LOW:      no_band_high_reg <= {high_hold, pwdata};
+                            INDEX_TAIL_FAST:     tail_fast_cycles <= pwdata;
                             default: ;
                         endcase
                     end
@@ -180,6 +197,9 @@ module ctrl_regs #(
             dither_active        <= DITHER;
             integer_delay_active <= INTEGER_DELAY;
             force_active         <= '0;
+            forced_pvt           <= PRESET_PVT;
+            forced_acq           <= PRESET_ACQ;
+            forced_level         <= PRESET_INTEGRAL[14:8];
             gain_active          <= GAIN_RESET;
             shift_changes        <= 7'd3;
             shift_drift          <= 7'd3;
@@ -192,6 +212,9 @@ module ctrl_regs #(
             dither_active        <= dither;
             integer_delay_active <= integer_delay;
             force_active         <= force_codes;
+            forced_pvt           <= preset_pvt;
+            forced_acq           <= preset_acq;
+            forced_level         <= preset_integral[14:8];
             gain_active          <= gain;
             shift_changes        <= shift_changes_reg;
             shift_drift          <= shift_drift_reg;
@@ -229,6 +252,7 @@ module ctrl_regs #(
             INDEX_HIGH_LOW:      table_data = high_low;
             INDEX_COUNT_HIGH:    table_data = {6'd0, count_high};
             INDEX_COUNT_LOW:     table_data = count_low;
+            INDEX_TAIL_FAST:     table_data = tail_fast_cycles;
             default:             table_data = 8'd0;
         endcase
     end

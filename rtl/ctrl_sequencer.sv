@@ -52,6 +52,7 @@ module ctrl_sequencer #(
     output logic               release_divider,
     output logic               window,
     output logic [9:0]         last_count,
+    output logic               count_clear,
     output logic               step,
     output logic               apply,
     output logic               window_clear,
@@ -94,6 +95,7 @@ module ctrl_sequencer #(
     logic [6:0]  held;
     logic [7:0]  blank;
     logic        quiet, quiet_active;
+    logic        recentre_due, recentre_up;
     logic [7:0]  quiet_timer;
     logic [5:0]  limit_run;
     logic [7:0]  edge_run;
@@ -213,6 +215,7 @@ module ctrl_sequencer #(
             no_band         <= 1'b0;
             window          <= 1'b0;
             last_count      <= '0;
+            count_clear     <= 1'b0;
             bit_index       <= '0;
             result          <= '0;
             recount         <= 1'b0;
@@ -220,6 +223,8 @@ module ctrl_sequencer #(
             blank           <= '0;
             quiet_active    <= 1'b0;
             quiet_timer     <= '0;
+            recentre_due    <= 1'b0;
+            recentre_up     <= 1'b0;
             limit_run       <= '0;
             edge_run        <= '0;
             acquire_run     <= '0;
@@ -233,7 +238,10 @@ module ctrl_sequencer #(
             locked          <= 1'b0;
             no_band         <= 1'b0;
             window          <= 1'b0;
+            count_clear     <= 1'b0;
+            recentre_due    <= 1'b0;
         end else begin
+            count_clear <= 1'b0;
             case (state)
                 IDLE: begin
                     state <= cold_start ? BIAS : HOLD;
@@ -254,8 +262,9 @@ module ctrl_sequencer #(
 
                 SETTLE: begin
                     if (timer == 8'(SETTLE_CYCLES - 1)) begin
-                        state     <= SEARCH;
-                        timer     <= '0;
+                        state       <= SEARCH;
+                        timer       <= '0;
+                        count_clear <= 1'b1;
                         bit_index <= 3'd4;
                         result    <= '0;
                         recount   <= 1'b0;
@@ -272,8 +281,9 @@ module ctrl_sequencer #(
                     if (timer == COUNT_CLOSE)
                         window <= 1'b0;
                     if (timer == COUNT_READ) begin
-                        timer      <= '0;
-                        last_count <= count;
+                        timer       <= '0;
+                        last_count  <= count;
+                        count_clear <= 1'b1;
                         if (recount) begin
                             if (count < no_band_low) begin
                                 state   <= NO_BAND;
@@ -335,6 +345,13 @@ module ctrl_sequencer #(
                 end
 
                 RUN: begin
+                    // A re-centring's acquisition step waits one reference
+                    // cycle, for the clk125 edge on which the DCO's flops take
+                    // the tracking word that makes up for it.
+                    if (recentre_due) begin
+                        acq          <= recentre_up ? acq + 1'b1 : acq - 1'b1;
+                        recentre_due <= 1'b0;
+                    end
                     if (step) begin
                         // Window bookkeeping
                         // A window that holds starts the count, and the window
@@ -364,13 +381,16 @@ module ctrl_sequencer #(
                             if (change) begin
                                 quiet_active <= 1'b0;
                                 quiet_timer  <= '0;
-                            end else begin
+                            end else if (quiet_timer != 8'd255) begin
+                                // held at its end, so a loss put off by a
+                                // re-centring comes at the next decision
                                 quiet_timer <= quiet_timer + 1'b1;
                             end
                         end
 
                         if (rail_event) begin
-                            acq    <= near_top ? acq + 1'b1 : acq - 1'b1;
+                            recentre_due <= 1'b1;
+                            recentre_up  <= near_top;
                             gear   <= GEAR_FAST;
                             locked <= 1'b0;
                             held   <= '0;
@@ -412,7 +432,9 @@ module ctrl_sequencer #(
                             if (!tracking_gear)
                                 acq <= mean[4:0];
                         end else if (lock_event) begin
-                            locked <= 1'b1;
+                            locked  <= 1'b1;
+                            // each band-edge event gets its own PVT retry
+                            retried <= 1'b0;
                         end
                     end
                 end

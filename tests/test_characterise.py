@@ -340,6 +340,46 @@ def test_weighted_density_weights_by_the_isf():
         cm.weighted_density(gamma, [1.0], 1.0)
 
 
+BOLTZMANN = 1.380649e-23
+
+
+def test_phase_noise_of_a_resistor_loaded_tank_has_the_known_answer():
+    """L = kT / (R C^2 V0^2 dw^2) for an LC tank whose only loss is R, through the characterisation's chain.
+
+    The ISF comes from kicks into an ideal tank (-sin, rms 1/sqrt 2), the resistor's 4kT/R is
+    weighted over the six bias points as the characterisation weights each source, and the sum
+    goes through its formula.
+    """
+    time, wave, kicks = kicked_tank(lambda phase: -np.sin(phase))
+    isf = cm.isf_from_kicks(cm.crossings(time, wave, 0.0, True), cm.crossings(time, wave, 0.0, False), kicks,
+                            0.01, 1.0, 0.1e-9, kicks[0] - 1.5e-9)
+    assert isf["residual_rms"] < 0.01
+    temperature, resistance, capacitance, amplitude, offset = 300.0, 400.0, 6.3e-12, 0.9, 1e6
+    white = 4 * BOLTZMANN * temperature / resistance
+    phases = np.array([-math.pi / 2 + math.pi * index / characterise.BIAS_POINTS
+                       for index in range(characterise.BIAS_POINTS)])
+    gamma = cm.isf_at(isf["coefficients"], phases)
+    density = cm.weighted_density(gamma, [white] * len(phases), isf["isf_rms"])
+    ratio = cm.source_phase_noise(isf["isf_rms"], isf["isf_dc"], density, 0.0, capacitance * amplitude, offset)
+    known = BOLTZMANN * temperature / (resistance * capacitance ** 2 * amplitude ** 2 * (2 * math.pi * offset) ** 2)
+    assert ratio == pytest.approx(known, rel=0.03)
+    # a resistor of twice the value halves it, and 3 dB is far outside the tolerance
+    doubled = cm.source_phase_noise(isf["isf_rms"], isf["isf_dc"], density / 2, 0.0, capacitance * amplitude, offset)
+    assert doubled == pytest.approx(known / 2, rel=0.03)
+    assert cm.dbc(ratio) - cm.dbc(known) == pytest.approx(0.0, abs=0.13)
+
+
+def test_flicker_reaches_the_phase_through_the_isf_dc_part():
+    # an ISF of no DC part takes none of the flicker, one of DC part 0.2 takes 0.04 of it
+    assert cm.source_phase_noise(0.7, 0.0, 0.0, 1e-12, 1e-12, 1e6) == 0.0
+    flicker = cm.source_phase_noise(0.7, 0.2, 0.0, 1e-12, 1e-12, 1e6)
+    assert flicker == pytest.approx(0.04 * 1e-18 / (2 * 1e-24 * (2 * math.pi * 1e6) ** 2), rel=1e-9)
+    # at ten times the offset the flicker part falls 30 dB and the white part 20 dB
+    assert cm.source_phase_noise(0.7, 0.2, 0.0, 1e-12, 1e-12, 1e7) == pytest.approx(flicker / 1000, rel=1e-9)
+    white = cm.source_phase_noise(0.7, 0.2, 1e-22, 0.0, 1e-12, 1e6)
+    assert cm.source_phase_noise(0.7, 0.2, 1e-22, 0.0, 1e-12, 1e7) == pytest.approx(white / 100, rel=1e-9)
+
+
 def test_phase_noise_formulas():
     ratio = cm.tank_phase_noise(0.5, 1e-22, 1e-12, 1e6)
     assert ratio == pytest.approx(0.25 * 1e-22 / (2 * 1e-24 * (2 * math.pi * 1e6) ** 2))

@@ -1,5 +1,6 @@
 """The plant alone, driven by fixed codes: divider timing, detector sign, code timing and DCO noise."""
 
+import json
 import math
 from pathlib import Path
 
@@ -126,3 +127,31 @@ def test_free_running_dco_noise_matches_its_estimate(corner):
     level = 10 ** (noise.dco_total_dbc_hz(corner, 1e6) / 10) * 1e12
     expected = math.sqrt(2 * level * (1 / low - 1 / high)) / (2 * math.pi * 2e9)
     assert metrics.integrated_jitter(error, 2e9, low, high) == pytest.approx(expected, rel=0.1, abs=0)
+
+
+def with_tail(corner, white, flicker):
+    """The corner with the tail's current noise set, and no noise from the tank's sources."""
+    data = json.loads(Path(corner.source).read_text())
+    data["noise"]["tail_white_a2_hz"] = white
+    data["noise"]["tail_flicker_a2"] = flicker
+    for source in data["noise"]["sources"]:
+        source["white_a2_hz"] = source["flicker_a2"] = 0.0
+    return params.Parameters(data, "tail noise only")
+
+
+def test_tail_flicker_reaches_the_phase_through_the_pushing(corner):
+    # L(df) = K_push^2 (white + flicker / df) / (2 df^2): white frequency noise falls 20 dB a decade
+    # and the flicker part 30 dB, and a factor of 2 in either fails
+    push = corner.dco["tail_push_hz_per_a"]
+    white_only = with_tail(corner, 1e-20, 0.0)
+    flicker_only = with_tail(corner, 0.0, 1e-14)
+    for offset in (1e5, 1e6):
+        white_l = 10 ** (noise.dco_sources_dbc_hz(white_only, offset)["tail"] / 10)
+        flicker_l = 10 ** (noise.dco_sources_dbc_hz(flicker_only, offset)["tail"] / 10)
+        assert white_l == pytest.approx(push ** 2 * 1e-20 / (2 * offset ** 2), rel=1e-9)
+        assert flicker_l == pytest.approx(push ** 2 * 1e-14 / (2 * offset ** 3), rel=1e-9)
+    # the flicker coefficient K of L = K / df^3 takes the tail's part, the white diffusion the tail's white part
+    assert noise.dco_flicker_coefficient(flicker_only) == pytest.approx(push ** 2 * 1e-14 / 2, rel=1e-9)
+    assert noise.dco_flicker_coefficient(white_only) == 0.0
+    assert noise.dco_white_diffusion(white_only) == pytest.approx(push ** 2 * 1e-20 / 2 / (32 * 62.5e6) ** 2,
+                                                                  rel=1e-9)

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import cocotb
+import pytest
 from cocotb.triggers import RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -51,6 +52,8 @@ class Divider:
         self.rising = False
         self.rises = 0
         self.div_edges = []
+        # set to stop clk125 and div where they are, as a DCO that stops would
+        self.stopped = False
 
     def half_period(self):
         period = 8000.0
@@ -59,6 +62,9 @@ class Divider:
         return period / 2
 
     def taken(self, event, time, port):
+        if self.stopped:
+            self.next_edge = None
+            return
         if event == "ref_fall":
             if port.div_rst_n and self.next_edge is None:
                 self.rising = False
@@ -153,6 +159,22 @@ class ModelLoop:
         return (min(edges, key=lambda edge: abs(edge - t)) - t) * 1e12
 
 
+# The RTL's active copies (ctrl_regs outputs) and the port's names for them
+ACTIVE_COPIES = {"dither_active": "dither", "integer_delay_active": "integer_delay", "force_active": "force",
+                 "shift_changes": "shift_changes", "shift_drift": "shift_drift", "loss_changes": "loss_changes",
+                 "rail_step": "rail_step", "count_target": "count_target", "no_band_low": "no_band_low",
+                 "no_band_high": "no_band_high", "forced_pvt": "forced_pvt", "forced_acq": "forced_acq",
+                 "forced_level": "forced_level", "tail_fast_cycles": "tail_fast_cycles"}
+
+
+def active_copies(port):
+    """The port's active copies by the RTL's names, the gains packed as ctrl_regs packs them."""
+    active = port.active
+    copies = {rtl: getattr(active, name) for rtl, name in ACTIVE_COPIES.items() if hasattr(active, name)}
+    copies["gain_active"] = sum(gain << (7 * row) for row, gain in enumerate(active.gain))
+    return copies
+
+
 class Bench:
     """Drives ctrl and the port with the same edges and compares every output after each."""
 
@@ -191,6 +213,11 @@ class Bench:
             assert value.is_resolvable and int(value) == getattr(port, name), (
                 f"{event} at {self.now} ps, reference cycle {self.cycle}: {name} is {value} "
                 f"in the RTL and {getattr(port, name)} in the port")
+        for name, expected in active_copies(port).items():
+            value = getattr(dut.registers, name).value
+            assert value.is_resolvable and int(value) == expected, (
+                f"{event} at {self.now} ps, reference cycle {self.cycle}: the active copy {name} is {value} "
+                f"in the RTL and {expected} in the port")
         self.edges += 1
 
     async def edge(self, time, event):
@@ -628,6 +655,11 @@ async def acquisition_edge_moves_pvt_once(dut):
     start_pvt = rows[acquire]["pvt"]
     moves = [k for k in range(acquire + 1, len(rows)) if rows[k]["pvt"] != rows[k - 1]["pvt"]]
     assert len(moves) == 1 and abs(rows[moves[0]]["pvt"] - start_pvt) == 1, f"PVT moves {moves}"
+    # an acquisition code at 31 (the most capacitance, a DCO still fast) asks for one PVT code
+    # more, and one at 0 for one less
+    edge = rows[moves[0] - 1]["acq"]
+    assert edge in (0, 31) and rows[moves[0]]["pvt"] == start_pvt + (1 if edge == 31 else -1), (
+        f"PVT {start_pvt} to {rows[moves[0]]['pvt']} with the acquisition code at {edge}")
     assert rows[moves[0]]["div_rst_n"] == 0, "no divider restart after the PVT step"
     assert rows[-1]["no_band"] == 1 and rows[-1]["state"] == ports.NO_BAND
 
@@ -670,7 +702,9 @@ async def register_writes_while_running(dut):
     # into track mid, never before. Writes in lock change nothing until the
     # restart that takes them, and the loop then locks in integer mode.
     # The gain is written once early changes sign again, because the silent
-    # windows of the first pull-in take the registers too.
+    # windows of the first pull-in take the registers too. The running gear's
+    # own gain is written too, and the bench compares every active copy of the
+    # RTL with the port's after every edge.
     seen = {}
 
     def hook(cycle, bench, loop):
@@ -680,8 +714,13 @@ async def register_writes_while_running(dut):
             bench.write(ports.INDEX, 2)
         if cycle == seen.get("write", -2) + 1:
             bench.write(ports.DATA, 0x42)
-        if cycle > seen.get("write", cycle) + 2 and port.gear == ports.FAST and "mid" not in seen:
+        if cycle == seen.get("write", -3) + 2:
+            bench.write(ports.INDEX, 1)
+        if cycle == seen.get("write", -4) + 3:
+            bench.write(ports.DATA, 0x62)
+        if cycle > seen.get("write", cycle) + 4 and port.gear == ports.FAST and "mid" not in seen:
             assert port.active.gain[2] == ports.GAIN_RESET[2], "mid gain taken before the shift"
+            assert port.active.gain[1] == ports.GAIN_RESET[1], "track fast gain taken while running"
         if port.gear == ports.MID and "mid" not in seen:
             seen["mid"] = cycle
             assert port.active.gain[2] == (4 << 3) | 2
@@ -763,10 +802,14 @@ async def tracking_limit_steps_acquisition(dut):
     steps = [k for k in range(1, len(rows)) if rows[k]["acq"] != rows[k - 1]["acq"]]
     assert steps, "acquisition code never stepped"
     step = steps[0]
-    assert rows[step]["acq"] == PRESET_ACQ + 1 and rows[step]["gear"] == ports.FAST and rows[step]["locked"] == 0
-    assert rows[step - 1]["integral"] >= ports.NEAR_TOP
+    # the integral moves at the decision and the acquisition code one reference cycle later, with
+    # the tracking word that the DCO's flops take then
+    rail = step - 1
+    assert rows[step]["acq"] == PRESET_ACQ + 1 and rows[rail]["acq"] == PRESET_ACQ
+    assert rows[rail]["gear"] == ports.FAST and rows[rail]["locked"] == 0
+    assert rows[rail - 1]["integral"] >= ports.NEAR_TOP
     # 72 eighths of a unit down, give or take this decision's step of Ki
-    assert abs(rows[step]["integral"] - (rows[step - 1]["integral"] - 72 * 256)) <= 256
+    assert abs(rows[rail]["integral"] - (rows[rail - 1]["integral"] - 72 * 256)) <= 256
     assert all(row["div_rst_n"] for row in rows[step - 200:]), "divider restarted"
     assert rows[-1]["locked"] == 1
     worst = worst_phase(rows[step:step + 300])
@@ -833,12 +876,266 @@ async def enable_waits_for_tail_fast(dut):
     dut._log.info(f"releases at cycles {releases}, tail_fast high for {len(fast)} cycles before the second")
 
 
+# Register rules
+
+# Table entry of the tail filter bypass time, in reference cycles
+TAIL_FAST_INDEX = 17
+
+
+def codes(dut):
+    return int(dut.pvt.value), int(dut.acq.value), int(dut.trk.value)
+
+
+@cocotb.test()
+async def forced_codes_hold_while_running(dut):
+    # Codes forced at a restart stay as they were taken while the loop runs:
+    # preset writes in the run reach the outputs only at the next restart
+    bench = await steady_bench(dut, random.Random(17), lag_ps=30)
+    await bench.write_each([(ports.PRESET_PVT, 21), (ports.PRESET_ACQ, 13), (ports.PRESET_INT_HI, 0x51),
+                            (ports.PRESET_INT_LO, 0xA7), (ports.FORCE, 0b111), (ports.CONTROL, 0b111)])
+    await bench.cycles(40, detector)
+    taken = codes(dut)
+    assert taken == (21, 13, (1 << 10) - 1), f"forced codes {taken}"
+    await bench.write_each([(ports.PRESET_PVT, 5), (ports.PRESET_ACQ, 3), (ports.PRESET_INT_HI, 0x20),
+                            (ports.PRESET_INT_LO, 0x00)])
+    for cycle in range(60):
+        await bench.cycles(1, detector)
+        assert codes(dut) == taken, f"forced codes moved to {codes(dut)} {cycle + 1} cycles after the writes"
+    await bench.write_each([(ports.CONTROL, 0b111)])
+    await bench.cycles(40, detector)
+    assert codes(dut) == (5, 3, (1 << 4) - 1), f"codes {codes(dut)} after the restart"
+
+
+@cocotb.test()
+async def wide_values_taken_whole(dut):
+    # A value wider than one register changes only when its last byte is
+    # written: the preset integral at PRESET_INT_LO and the count target and
+    # no-band limits at their low bytes. The search would otherwise run with
+    # the new high bits on the old low byte.
+    bench = await steady_bench(dut, random.Random(19), lag_ps=30)
+    registers = dut.registers
+    await bench.write_each([(ports.PRESET_INT_HI, 0x30)])
+    await bench.cycles(3, detector)
+    assert int(registers.preset_integral.value) == 16384, "preset integral taken half-written"
+    await bench.write_each([(ports.PRESET_INT_LO, 0x11)])
+    await bench.cycles(1, detector)
+    assert int(registers.preset_integral.value) == 0x3011
+    for high, low, name in ((ports.TARGET_HI, ports.TARGET_LO, "count_target_reg"),
+                            (ports.LOW_HI, ports.LOW_LO, "no_band_low_reg"),
+                            (ports.HIGH_HI, ports.HIGH_LO, "no_band_high_reg")):
+        before = int(getattr(registers, name).value)
+        await bench.write_each([(ports.INDEX, high), (ports.DATA, 1)])
+        await bench.cycles(3, detector)
+        assert int(getattr(registers, name).value) == before, f"{name} taken half-written"
+        await bench.write_each([(ports.INDEX, low), (ports.DATA, 0xF3)])
+        await bench.cycles(2, detector)
+        assert int(getattr(registers, name).value) == 0x1F3, f"{name} is {getattr(registers, name).value}"
+
+
+@cocotb.test()
+async def tail_fast_time_is_a_register(dut):
+    # The tail filter bypass lasts the register's count of reference cycles
+    # after enable rises, 127 from reset, and the divider waits for its end
+    bench = await steady_bench(dut, random.Random(23), lag_ps=30)
+    await bench.write_each([(ports.INDEX, TAIL_FAST_INDEX)])
+    bench.read(ports.DATA)
+    await bench.cycles(1, detector)
+    assert int(dut.prdata.value) == 127, f"tail_fast time reads {int(dut.prdata.value)} from reset"
+    for count in (60, 200):
+        await bench.write_each([(ports.DATA, count), (ports.CONTROL, 0b0010)])
+        # counted from the cycle whose rising edge takes enable high again
+        bench.write(ports.CONTROL, 0b0011)
+        fast = 0
+        for _ in range(count + 40):
+            await bench.cycles(1, detector)
+            fast += int(dut.tail_fast.value)
+            assert not (int(dut.tail_fast.value) and int(dut.div_rst_n.value)), "divider ran while tail_fast"
+        assert fast == count, f"tail_fast high for {fast} cycles with the register at {count}"
+        assert int(dut.div_rst_n.value), "divider still held"
+
+
+def quiet_trial(bench, alternate):
+    """Decisions that alternate for alternate cycles from the release and then stay early."""
+    start = {}
+
+    def decide(b):
+        if b.port.div_rst_n and "cycle" not in start:
+            start["cycle"] = b.cycle
+        k = b.cycle - start.get("cycle", 10**9)
+        return k % 2 if 0 <= k < alternate else 1
+    return decide
+
+
+@cocotb.test()
+async def quiet_timer_holds_at_its_end(dut):
+    # Early stuck after a silent window: 256 decisions with no change end in a
+    # loss of lock, even when a re-centring of the tracking integral falls on
+    # the 256th and puts the loss off by one decision. A timer that wraps puts
+    # it off by 256. The preset integral is trimmed, from a first trial, so that
+    # a re-centring lands on that decision.
+    integral = 11 * 2048
+    for trial in range(4):
+        bench = await steady_bench(dut, random.Random(29), lag_ps=30)
+        port = bench.port
+        await bench.write_each(preset_start(integral, ports.FAST))
+        decide = quiet_trial(bench, 200)
+        silent = rails = loss = None
+        rails = []
+        for cycle in range(1100):
+            timer_before = port.quiet_timer
+            integral_before = port.integral
+            await bench.cycles(1, decide)
+            if silent is None and port.quiet_active:
+                silent = cycle
+            # a re-centring moves the integral down by RAIL_STEP eighths (9 units) at its decision
+            if silent is not None and integral_before - port.integral > 8 * 2048 and port.state == ports.RUN:
+                rails.append((cycle, timer_before))
+            if silent is not None and port.state == ports.HOLD:
+                loss = cycle
+                break
+        assert silent is not None and rails, f"trial {trial}: silent window at {silent}, re-centrings {rails}"
+        hits = [cycle for cycle, timer in rails if timer == 255]
+        if hits:
+            dut._log.info(f"integral {integral}: silent at {silent}, re-centring at {hits[0]}, loss at {loss}")
+            assert loss is not None and loss - silent <= 258, (
+                f"loss of lock {None if loss is None else loss - silent} decisions after the silent window")
+            return
+        # move the re-centring after the 255th quiet decision onto it, one cycle a 1/16 unit
+        due = silent + 256
+        after = min((cycle for cycle, _ in rails if cycle >= due - 200), key=lambda cycle: abs(cycle - due))
+        integral += (after - due) * 128
+    assert False, f"no trial put a re-centring on the 256th quiet decision (last integral {integral})"
+
+
+@cocotb.test()
+async def stopped_clk125_counts_nothing(dut):
+    # A trial of the PVT search in which clk125 stops counts no edges. A
+    # counter cleared only with the divider kept the previous trial's count.
+    divider = Divider(random.Random(31), lag_ps=30)
+    bench = Bench(dut, Controller(COLD_START=1), divider)
+    await bench.reset()
+    port = bench.port
+    for _ in range(400):
+        if port.state == ports.SEARCH and port.bit_index == 3:
+            break
+        await bench.cycles(1, detector)
+    assert port.state == ports.SEARCH and port.bit_index == 3, "the search's second trial never began"
+    first_count = int(dut.sequencer.last_count.value)
+    assert first_count >= 500, f"the first trial counted {first_count}"
+    divider.stopped = True
+    for _ in range(200):
+        await bench.cycles(1, detector)
+        if port.bit_index != 3:
+            break
+    count = int(dut.sequencer.last_count.value)
+    assert port.bit_index == 2 and count == 0, f"the trial without clk125 counted {count} (the first {first_count})"
+
+
+@cocotb.test()
+async def pvt_retry_at_each_band_edge(dut):
+    # PVT steps of 3.7 MHz and an acquisition bank that spans half of one.
+    # From a preset start in the acquire gear at PVT 16, where the DCO is
+    # fast, the acquisition code runs to 31 and the PVT code steps up to 17,
+    # where the loop locks. The DCO then speeds up by one PVT step: the loop
+    # loses lock, the acquisition code runs to 31 again, and this second
+    # band-edge event gets a retry of its own, up to 18, where the loop locks.
+    # A retry flag kept from the first event would raise no_band instead. The
+    # acquisition_edge_moves_pvt_once case steps the other way.
+    params = scaled_banks(pvt=0.25, acquisition=0.04)
+    pvt_step = params.frequency(17, PRESET_ACQ, 255) - params.frequency(18, PRESET_ACQ, 255)
+    seen = {}
+
+    def hook(cycle, bench, loop):
+        if "lock" not in seen and bench.port.locked:
+            seen["lock"] = cycle
+        if cycle == seen.get("lock", -100) + 50:
+            loop.shift(bench.now, pvt_step)
+
+    writes = [(ports.PRESET_PVT, 16)] + preset_start(ports.START_INTEGRAL, ports.ACQUIRE)
+    bench, rows = await closed_loop(dut, 4200, extra_at(2e9, 16.9, params=params), writes, hook, params)
+    moves = [(k, rows[k - 1]["pvt"], rows[k]["pvt"], rows[k - 1]["acq"])
+             for k in range(1, len(rows)) if rows[k]["pvt"] != rows[k - 1]["pvt"]]
+    dut._log.info(f"PVT moves (cycle, from, to, acquisition code before): {moves}; {pvt_step / 1e6:.2f} MHz a step")
+    assert "lock" in seen, "never locked at PVT 17"
+    assert not any(row["no_band"] for row in rows), f"no_band rose at cycle {first(rows, no_band=1)}"
+    assert [(old, new, acq) for _, old, new, acq in moves] == [(16, 17, 31), (17, 18, 31)], f"PVT moves {moves}"
+    assert moves[0][0] < seen["lock"] < moves[1][0], "the second retry came before the lock"
+    assert rows[-1]["locked"] and rows[-1]["pvt"] == 18, f"ends in {rows[-1]}"
+
+
+@cocotb.test()
+async def recentring_phase_hit(dut):
+    # A re-centring steps the acquisition code one way and the tracking word
+    # RAIL_STEP eighths of a unit the other. The DCO runs one acquisition step
+    # off for as long as the two land apart, so the phase hit is that step over
+    # 2 GHz times the time between them: 9 ps for a whole reference cycle, and
+    # at most 2 ps when the acquisition code waits for the clk125 edge on which
+    # the DCO's flops take the new word.
+    events = []
+
+    def hook(cycle, bench, loop):
+        if not events:
+            original = loop.taken
+
+            def taken(event, time, port):
+                original(event, time, port)
+                events.append((time, event, port.acq, bin(loop.model.trk_applied).count("1")))
+            loop.taken = taken
+            events.append((bench.now, "start", bench.port.acq, 8))
+        if 600 <= cycle < 1200:
+            loop.shift(bench.now, 300.0)
+
+    bench, rows = await closed_loop(dut, 1300, lock_point(14.0), preset_start(14 * 2048, ports.FAST), hook)
+    changes = [k for k in range(1, len(events)) if events[k][2] != events[k - 1][2] and events[k][1] != "start"]
+    assert changes, "the acquisition code never stepped"
+    k = changes[0]
+    t_acq, acq_before, acq_after = events[k][0], events[k - 1][2], events[k][2]
+    jumps = [(time, units - before) for (_, _, _, before), (time, _, _, units) in zip(events, events[1:])
+             if abs(units - before) >= 6 and abs(time - t_acq) < 40_000]
+    assert jumps, f"no tracking move of 6 units or more within 40 ns of the acquisition step at {t_acq} ps"
+    t_trk, moved = min(jumps, key=lambda jump: abs(jump[0] - t_acq))
+    params = parameters()
+    step_hz = abs(params.frequency(PRESET_PVT, acq_before, 255) - params.frequency(PRESET_PVT, acq_after, 255))
+    hit_ps = step_hz / runs.TARGET_HZ * abs(t_trk - t_acq)
+    dut._log.info(f"re-centring: acquisition {acq_before} to {acq_after} at {t_acq / 1e3:.3f} ns, tracking word "
+                  f"{moved:+d} units at {t_trk / 1e3:.3f} ns; {step_hz / 1e6:.2f} MHz for {abs(t_trk - t_acq) / 1e3:.2f} "
+                  f"ns, a phase hit of {hit_ps:.2f} ps")
+    assert hit_ps <= 2.0, f"a re-centring's phase hit of {hit_ps:.2f} ps"
+
+
+@cocotb.test()
+async def tracking_limit_steps_acquisition_down(dut):
+    # The same as tracking_limit_steps_acquisition with the drift the other
+    # way: the integral reaches its bottom, the acquisition code steps down by
+    # one, the integral goes up by 9 units, and the loop locks again
+    def hook(cycle, bench, loop):
+        if 600 <= cycle < 1200:
+            loop.shift(bench.now, -300.0)
+
+    bench, rows = await closed_loop(dut, 1600, lock_point(2.0), preset_start(2 * 2048, ports.FAST), hook)
+    assert rows[599]["locked"], "not locked before the drift"
+    steps = [k for k in range(1, len(rows)) if rows[k]["acq"] != rows[k - 1]["acq"]]
+    assert steps, "acquisition code never stepped"
+    step = steps[0]
+    rail = step - 1
+    assert rows[step]["acq"] == PRESET_ACQ - 1 and rows[rail]["acq"] == PRESET_ACQ
+    assert rows[rail]["gear"] == ports.FAST and rows[rail]["locked"] == 0
+    assert rows[rail - 1]["integral"] <= ports.NEAR_BOTTOM
+    assert abs(rows[rail]["integral"] - (rows[rail - 1]["integral"] + 72 * 256)) <= 256
+    assert all(row["div_rst_n"] for row in rows[step - 200:]), "divider restarted"
+    assert rows[-1]["locked"] == 1
+    worst = worst_phase(rows[step:step + 300])
+    assert worst < PHASE_PS, f"phase reached {worst:.1f} ps after the acquisition step"
+    dut._log.info(f"phase within {worst:.1f} ps after the acquisition step down")
+
+
 # Cases that the logic bench lists as misses
-def test_rtl_controller():
-    for build in cocotb_runner.BUILDS:
-        cocotb_runner.check("icarus", "test_rtl_controller", build,
-                            BUILD / "rtl" / f"cocotb_controller_icarus_{build}",
-                            logic.tests("icarus", "test_rtl_controller", build))
+# Each build's cases in two halves, each in its own build folder, so that the test runs in four processes
+@pytest.mark.parametrize("build, half", [(build, half) for build in cocotb_runner.BUILDS for half in (0, 1)])
+def test_rtl_controller(build, half):
+    cases = logic.tests("icarus", "test_rtl_controller", build)[half::2]
+    cocotb_runner.check("icarus", "test_rtl_controller", build,
+                        BUILD / "rtl" / f"cocotb_controller_icarus_{build}_{half}", cases)
 
 
 def test_rtl_controller_verilator():

@@ -319,10 +319,13 @@ def isf_from_kicks(rises, falls, kick_times, charge, q_max, guard, start, harmon
     columns = [np.ones(len(phase))]
     for order in range(1, harmonics + 1):
         columns += [np.cos(order * phase), np.sin(order * phase)]
-    coefficients = np.linalg.lstsq(np.column_stack(columns), gamma, rcond=None)[0]
+    design = np.column_stack(columns)
+    coefficients = np.linalg.lstsq(design, gamma, rcond=None)[0]
     dc = coefficients[0]
     rms = math.sqrt(dc ** 2 + 0.5 * float(np.sum(coefficients[1:] ** 2)))
-    return {"phase": phase, "gamma": gamma, "coefficients": coefficients, "isf_rms": rms, "isf_dc": float(dc)}
+    residual = float(np.sqrt(np.mean((design @ coefficients - gamma) ** 2)))
+    return {"phase": phase, "gamma": gamma, "coefficients": coefficients, "isf_rms": rms, "isf_dc": float(dc),
+            "residual_rms": residual}
 
 
 def isf_at(coefficients, phase):
@@ -361,6 +364,17 @@ def weighted_density(gamma, densities, isf_rms):
 def tank_phase_noise(isf_rms, density, q_max, offset_hz):
     """L(df) of a current noise density into the tank (Hajimiri and Lee), as a power ratio."""
     return isf_rms ** 2 * density / (2 * q_max ** 2 * (2 * math.pi * offset_hz) ** 2)
+
+
+def source_phase_noise(isf_rms, isf_dc, white, flicker, q_max, offset_hz):
+    """L(df) of one source into the tank, white A^2/Hz plus flicker A^2 over f, as a power ratio.
+
+    The white part reaches the phase through the ISF's rms value and the flicker part, which
+    lies near DC, through its DC part (Hajimiri and Lee, "A General Theory of Phase Noise in
+    Electrical Oscillators", section on the up-conversion of 1/f noise).
+    """
+    return (tank_phase_noise(isf_rms, white, q_max, offset_hz)
+            + tank_phase_noise(isf_dc, flicker / offset_hz, q_max, offset_hz))
 
 
 def tail_phase_noise(push_hz_per_a, tail_density, offset_hz):

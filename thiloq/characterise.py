@@ -540,8 +540,8 @@ def noise_part(space, dco):
     q_max = capacitance * amplitude
     centres = np.array(starts) + KICK_EDGE + KICK_WIDTH / 2
     isf = cm.isf_from_kicks(rises, falls, centres, charge, q_max, KICK_GUARD, starts[0] - 1.5e-9)
-    log(f"isf: rms {isf['isf_rms']:.4f}, dc {isf['isf_dc']:+.4f} from {KICK_COUNT} kicks of {charge * 1e15:.1f} fC, "
-        f"q_max {q_max * 1e12:.3f} pC")
+    log(f"isf: rms {isf['isf_rms']:.4f}, dc {isf['isf_dc']:+.4f}, fit residual {isf['residual_rms']:.4f} rms "
+        f"from {KICK_COUNT} kicks of {charge * 1e15:.1f} fC, q_max {q_max * 1e12:.3f} pC")
 
     # bias points over half a cycle before the first kick; the other half mirrors it
     rise = rises[(rises > starts[0] - 3 * period) & (rises < starts[0] - period)][0]
@@ -569,17 +569,19 @@ def noise_part(space, dco):
         white = cm.weighted_density(gamma, [value["white"] for value in values], isf["isf_rms"])
         flicker = cm.weighted_density(gamma, [value["flicker"] for value in values], isf["isf_rms"])
         sources.append({"name": group, "white_a2_hz": white, "flicker_a2": flicker})
-        ratio = cm.tank_phase_noise(isf["isf_rms"], white + flicker / OFFSET_HZ, q_max, OFFSET_HZ)
+        ratio = cm.source_phase_noise(isf["isf_rms"], isf["isf_dc"], white, flicker, q_max, OFFSET_HZ)
         l_by_source[group] = cm.dbc(ratio)
         total += ratio
 
-    tail_ratio = cm.tail_phase_noise(dco["tail_push_hz_per_a"], tail_density, OFFSET_HZ)
+    tail_ratio = cm.tail_phase_noise(dco["tail_push_hz_per_a"], tail_density["at_offset_a2_hz"], OFFSET_HZ)
     l_by_source["tail_pushing"] = cm.dbc(tail_ratio)
     total += tail_ratio
     for group, value in l_by_source.items():
         log(f"L(1 MHz) {group}: {value:.1f} dBc/Hz")
-    return {"isf_rms": isf["isf_rms"], "isf_dc": isf["isf_dc"], "q_max_c": q_max, "kicks": KICK_COUNT,
-            "sources": sources, "tail_a2_hz_1mhz": tail_density,
+    return {"isf_rms": isf["isf_rms"], "isf_dc": isf["isf_dc"], "isf_residual": isf["residual_rms"],
+            "q_max_c": q_max, "kicks": KICK_COUNT,
+            "sources": sources, "tail_a2_hz_1mhz": tail_density["at_offset_a2_hz"],
+            "tail_white_a2_hz": tail_density["white_a2_hz"], "tail_flicker_a2": tail_density["flicker_a2"],
             "l_1mhz_dbc_hz": {"total": cm.dbc(total), "by_source": l_by_source}}
 
 
@@ -670,7 +672,8 @@ def tank_noise(space, name, codes, point, offset, carrier):
 
 
 def tail_noise(space, codes, tail_voltage):
-    """Noise of the tail device's current at 1 MHz, from the tail path alone (device, filter, mirror, bias cell).
+    """White (A^2/Hz) and flicker (A^2) noise of the tail device's current, from the tail path alone (device,
+    filter, mirror, bias cell), fitted over 1 kHz to 10 MHz.
 
     The tail node is held at its mean in oscillation. The held node also takes the pair's current
     as the replica moves the pair's gates, which the tail device would block, so only the tail
@@ -678,17 +681,18 @@ def tail_noise(space, codes, tail_voltage):
     """
     holds = "\n".join([f"vhold_tail hold_tail 0 dc {tail_voltage:.6g} ac 1",
                        "vsense_tail hold_tail xdut.tail dc 0", "h_tail tail_sense 0 vsense_tail 1"])
-    sweeps = "\n".join([f"noise v(tail_sense) vhold_tail lin 1 {OFFSET_HZ:.6g} {OFFSET_HZ:.6g} 1",
+    sweeps = "\n".join(["noise v(tail_sense) vhold_tail dec 2 1e3 1e7 1",
                          "setplot noise1", f"wrdata noise_tail.txt {noise_vectors()}"])
     deck = space.render("dco_noise.sp", KIT_CELLS=dco_kit(space), VCORE=space.vdd, IPUSH=0,
                         FIXTURE=noise_fixture(space, codes), HOLDS=holds, SWEEPS=sweeps)
     simulate(space, "noise_tail", deck, ["noise_tail.txt"])
     columns = noise_columns(space, "noise_tail", "noise_tail.txt")
-    held = float(columns["onoise_spectrum"][0] ** 2)
-    tail = float(group_densities(columns, 1.0)["tail"][0])
-    log(f"tail current noise at 1 MHz: {math.sqrt(tail) * 1e12:.1f} pA/rtHz from the tail path, "
-        f"{math.sqrt(held) * 1e12:.1f} pA/rtHz into the held tail node in all")
-    return tail
+    density = np.asarray(group_densities(columns, 1.0)["tail"], dtype=float)
+    white, flicker = cm.white_flicker(columns["frequency"], density)
+    at_offset = white + flicker / OFFSET_HZ
+    log(f"tail current noise at 1 MHz: {math.sqrt(at_offset) * 1e12:.1f} pA/rtHz from the tail path "
+        f"({math.sqrt(white) * 1e12:.1f} white, flicker corner {flicker / white / 1e3 if white else math.inf:.1f} kHz)")
+    return {"white_a2_hz": white, "flicker_a2": flicker, "at_offset_a2_hz": at_offset}
 
 
 # Parameters file
@@ -780,6 +784,8 @@ def summary(params):
                         "bbpd_offset_sigma_ps": params["bbpd"]["offset_sigma_s"] * 1e12})
     if "noise" in params:
         figures.update({"noise_isf_rms": params["noise"]["isf_rms"],
+                        "noise_isf_dc": params["noise"]["isf_dc"],
+                        "noise_isf_residual": params["noise"]["isf_residual"],
                         "noise_l_1mhz_dbc_hz": params["noise"]["l_1mhz_dbc_hz"]["total"]})
     return figures
 

@@ -56,6 +56,16 @@ CASES = [
     Case("no_band_beyond_acquisition_reach", CONTROLLER, "cold"),
     Case("acquisition_edge_moves_pvt_once", CONTROLLER, "cold"),
 
+    # Register and timer rules
+    Case("forced_codes_hold_while_running", CONTROLLER, "preset"),
+    Case("wide_values_taken_whole", CONTROLLER, "preset"),
+    Case("tail_fast_time_is_a_register", CONTROLLER, "preset"),
+    Case("quiet_timer_holds_at_its_end", CONTROLLER, "preset"),
+    Case("tracking_limit_steps_acquisition_down", CONTROLLER, "preset"),
+    Case("pvt_retry_at_each_band_edge", CONTROLLER, "preset"),
+    Case("recentring_phase_hit", CONTROLLER, "preset"),
+    Case("stopped_clk125_counts_nothing", CONTROLLER, "cold"),
+
     # Reset
     Case("reset_preset", RESET, "preset", ICARUS, "no_unknown_output"),
     Case("reset_cold", RESET, "cold", ICARUS, "no_unknown_output"),
