@@ -79,7 +79,9 @@ Results
 Every figure below comes from ``make crossings`` on the schematic, in two runs
 of the same sources. The dco, bias, clkbuf and tail testbenches ran together;
 the div and bbpd testbenches ran again after their benches took the loop's
-drive and the detector its held tail, and the dco testbench ran a third time
+drive and the detector its held tail, the bbpd testbench a third time (``signoff
+sim benches/crossings.toml bbpd`` at the four crossings, ``-j 4``) after its tail
+came to be held from a replica of its input pair, and the dco testbench ran a third time
 (``-j 4``, 7.7 minutes) after its frequency runs came to start at the tank's
 common mode in oscillation (``doc/failures.rst``, "Supply pushing read up to
 12 % low 88 ns after a quiescent start"), which moved the supply pushing at the
@@ -251,15 +253,16 @@ that crossing.
      - 1, met
    * - ``bbpd_late``
      - 0
-     - 1, missed
+     - 0, met
      - 0, met
      - 0, met
      - 0, met
 
-The detector's bracketed threshold was +8.5 ps at ``ss_cold``, +2.4 ps at
-``ff_hot``, +0.1 ps at ``ss_bcs`` and −0.2 ps at ``ff_wcs``. Besides the DCO's
-headroom rows and the bias current, below, the detector's ``bbpd_late`` misses at
-``ss_cold`` (see Detector). The narrowest margins met are the DCO's start-up gain
+The detector's bracketed threshold is −0.84 ps at ``ss_cold``, +3.07 ps at
+``ff_hot``, −2.98 ps at ``ss_bcs`` and −1.14 ps at ``ff_wcs``; with its tail held
+at three quarters of the supply it was +8.5, +2.4, +0.1 and −0.2 ps, and
+``bbpd_late`` missed at ``ss_cold``. Besides the DCO's headroom rows and the bias
+current, below, every row is met. The narrowest margins met are the DCO's start-up gain
 at ``ss_cold`` (2.51 against at least 2.5), the tail's settling at ``ff_wcs``
 (0.46 % against 0.5 %) and the divider's first edge at ``ff_wcs`` (15.22 cycles
 against at least 15). The ``ss_cold`` DCO figures equal those of the sign-off
@@ -339,13 +342,18 @@ sign-off corners.
 Detector
 --------
 
-The detector makes the complement of ``div`` from the same net through a
-transmission gate and an inverter, against two inverters on the true side, and
-the two paths answer temperature and the edge rate of ``div`` differently. At
-``ss_cold`` the threshold sits at +8.5 ps, so a ``div`` 5 ps late is called
-early. A matched ``div`` and ``div_b`` from one retiming latch in div32 is the
-fix; it was staged in hand runs and is not built (``doc/failures.rst``). This
-case is open.
+The latch's tail was held between decisions at three quarters of the supply,
+0.17 V above the level it floats to at ``ss_cold``, where the threshold sat at
++8.5 ps and a ``div`` 5 ps late was called early. It is now held from a replica
+of the input pair's common source and the dummy gates are re-trimmed, so the
+threshold lies within −3.0 to +3.1 ps at the four crossings (−3.6 to +3.1 ps
+with the sign-off corners, hand runs of the bbpd bench). What spread is left
+comes from the hot corners: the complement of ``div`` comes from the same net
+through a transmission gate and an inverter, against two inverters on the true
+side, and the two paths answer temperature and the edge rate of ``div``
+differently. A matched ``div`` and ``div_b`` from one retiming latch in div32 is
+the route to the 2 ps aimed at; it was staged in hand runs and is not built
+(``doc/failures.rst``).
 
 Tail settling
 -------------

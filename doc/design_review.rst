@@ -528,7 +528,7 @@ benches, with the G and H rows of the previous review that they close.
      - Serious
      - The model measures the jitter transfer from reference to output phase
        with a 0.3 ps sine on the reference and every noise source on, takes
-       the first −3 dB crossing, worst over six target fractions, and prints
+       the first −3 dB crossing, worst over four target fractions, and prints
        the peaking and the noiseless figure beside it. The reference's phase
        noise is the row's stated condition. The integer gear's kick is a
        quarter unit, one slot every second cycle.

@@ -668,7 +668,9 @@ Linearised bandwidth above 6.25 MHz at a quarter fraction
    −3 dB crossing of the measured jitter transfer, with a 0.3 ps sine on the
    reference's phase and every noise source on, worst over six target
    fractions (2.78 MHz at tt on the test parameters). The noiseless figure is
-   printed beside it and gates nothing.
+   printed beside it and gates nothing. For CI's time the sign-off bench now
+   sweeps four fractions (0, 1/16, 1/4 and 1/2), which held the worst of the
+   six within 1.2 % at tt (model on the test parameters).
 
 Model tests that passed whatever the value
    ``pytest.approx`` keeps an absolute tolerance of 1e-12 unless told
@@ -831,4 +833,15 @@ Sign-off run
    them and the model runs, started 17 minutes in. Every command bench but the
    loop now runs at a lower priority, so that the block decks, which the loop
    waits behind, and the loop itself take their cores first.
+
+   The run of a500d18 with the other command benches at nice 10 took 70.9
+   minutes (tests 1.9, spec check 55.6, faults 12.7): the dco runs took 6 to 7.5
+   minutes and the loop started 6.6 minutes in, but the in-lock runs, whose rows
+   come after the settle run's, got their slots only as the first in-lock run
+   and the loop ended, and the last ran alone from 40 to 55.6 minutes; the
+   tracking-bridge fault ran the model bench at tt and ss and then at ff, 12.7
+   minutes in all. The fault is now aimed at the dco bench's own tracking-unit
+   row at the slow, cold crossing, one run of about 8 minutes (208 kHz against
+   at most 137.5 in a hand run), the in-lock runs run at full priority, and the
+   model, settle and agree runs at nice 5, 10 and 15.
 

@@ -200,7 +200,7 @@ run that ends in `SIGNOFF OPEN` has every miss on the pending list, and
 | `div32_input` | vdd vss tank_p tank_n sharp | div32's first stage: AC-coupled self-biased inverters on both tank sides with weak cross-coupled keepers and squaring inverters. A cell of its own, so that the tank's load include holds it without the counter. |
 | `div32` | vdd vss tank_p tank_n rst_n clk125 div | The input stage `div32_input`, five TSPC toggle stages as an up-counter preset to 2 in reset, and two TSPC flops on the ÷2 stage that retime `div` (fifth stage) and clk125 (inverted fourth stage). |
 | `refbuf` | vdd vss ref_in clk_ref clk_ref_b | Two kit inverters. |
-| `bbpd` | vdd vss clk_ref clk_ref_b div early | A two-stage front end on each side (two inverters for `div`, a transmission gate and an inverter for its complement), a StrongARM sense amplifier clocked by `clk_ref` whose tail is held at three quarters of the supply between decisions, a NOR SR latch behind inverters, and a kit flop on the falling reference edge. `early` = 1 when `div` rose first. |
+| `bbpd` | vdd vss clk_ref clk_ref_b div early | A two-stage front end on each side (two inverters for `div`, a transmission gate and an inverter for its complement), a StrongARM sense amplifier clocked by `clk_ref` whose tail is held between decisions from a replica of its input pair's common source (a copy of the input device as a follower at 0.5 µA), a NOR SR latch behind inverters, and a kit flop on the falling reference edge. `early` = 1 when `div` rose first. |
 | `clkbuf` | vdd vss tank_p tank_n clk_p clk_n | AC-coupled self-biased complementary pair, restoring inverters tied by cross-coupled inverters, and a two-stage driver into each 150 fF sampling switch. |
 | `wires` | vss tank_p tank_n div clk125 clk_ref clk_ref_b early ib | Wire estimates between blocks as kit cparasitic, each with its length in a comment: 10 fF a tank net to div32 and to clkbuf, 15 fF on `div`, 30 fF on clk125, 25 and 5 fF on the reference pair, 20 fF on `early`, 50 fF on `ib`. |
 | `ctrl` | see `doc/control.rst` | Registers with an indexed table, start-up sequencer, PVT search by clk125 edge count, loop filter in four gears with gear shifting, lock, loss-of-lock and band-limit rules, no_band (reference domain); edge counter, proportional kick, MASH-2 and thermometer encoder (clk125 domain). |
@@ -209,17 +209,17 @@ run that ends in `SIGNOFF OPEN` has every miss on the pending list, and
 
 | Bench | Deck or command | What it runs | Corners |
 |---|---|---|---|
-| `dco` | `benches/dco.sp` | The bias block feeding the core, the tank loaded by `benches/tank_load.sp` (the wire cell, div32's input stage and clkbuf with its sampling switches, the same include as the characterisation's fixture); one run with every bank out and 13 tracking units switched in and out, read from 16.5 ns, every bank in, the tail at 80 %, a single-frequency .ac of each bank bit and of the start-up gain, supply and tail pushing at the codes nearest 2 GHz, each from its own operating point; the frequency runs start at the tank's common mode in oscillation, found by a 6 ns start run, with a 20 mA kick, and the replica mirror's saturation margin | tt, ss, ff, and ss at −40 °C |
+| `dco` | `benches/dco.sp` | The bias block feeding the core, the tank loaded by `benches/tank_load.sp` (the wire cell, div32's input stage and clkbuf with its sampling switches, the same include as the characterisation's fixture); one run with every bank out and 13 tracking units switched in and out, read from 16.5 ns, every bank in, the tail at 80 %, a single-frequency .ac of each bank bit and of the start-up gain, supply and tail pushing at the codes nearest 2 GHz, each from its own operating point; the frequency runs start at the tank's common mode in oscillation, found by a 6 ns start run, with a 20 mA kick, the replica mirror's saturation margin, and the tail node's lowest point over the cycle against its Vdsat beside the tail margin | tt, ss, ff, and ss at −40 °C |
 | `div` | `benches/div.sp` | Ratio with a 2.4 GHz input and edge order after a reset released at four phases, driven at 0.25 V a side through rppd, with the wire cell and the detector, refbuf and tracking clock buffer as loads | tt, ss, ff |
 | `bias` | `benches/bias.sp` | Supply ramp of 100 ns into the DCO's tail reference branch with `tail_fast` high, then the operating point and .noise with `tail_fast` low, and a second bias held off | tt, ss, ff, each at −40 and 125 °C and 1.14 and 1.26 V |
 | `clkbuf` | `benches/clkbuf.sp` | Duty cycle of each output into a 150 fF sampling switch at 0.25 V a side through rppd, each edge in its own vector, and 30 mismatch samples | tt, ss, ff |
-| `bbpd` | `benches/bbpd.sp` | `div` through div32's output cell (`buf_2`) and the wire cell, the reference through refbuf from the loop's 200 ps source and rppd, with the loop's options; the switching point by bisection, printed, and the decision for div 5 ps early and late | tt, ss, ff |
+| `bbpd` | `benches/bbpd.sp` | `div` through div32's output cell (`buf_2`) and the wire cell, the reference through refbuf from the loop's 200 ps source and rppd, with the loop's options; the switching point by bisection, printed, and the decision for div 5 ps early and late | tt, ss, ff, and ss at −40 °C |
 | `tail` | `benches/tail.sp` | Bias and core from the enable, with the tank held at its common mode by sources: an operating point with `tail_fast` low for the settled tail, then the transient through the release of `tail_fast` after 127 reference cycles; the tail current against time, and its error when the PVT search's first count begins | tt, ss, ff, each at −40 and 125 °C and 1.14 and 1.26 V |
-| `model` | `thiloq.characterise`, then `model.bench` | Bank tables at the fixed 8 ps step with `ib` from the bias cell, pushing, divider delays, the detector's offset with 30 mismatch samples, the ISF and noise sources, the tail's settling after `tail_fast` (the tail bench's deck), then the model in both modes: DJ sweep, jitter runs, the jitter transfer for the bandwidth, and 16 cold starts | tt, ss, ff |
+| `model` | `thiloq.characterise`, then `model.bench` | Bank tables at the fixed 8 ps step with `ib` from the bias cell, pushing, divider delays, the detector's offset with 30 mismatch samples, the ISF and noise sources (the tail's fitted to white and flicker), the tail's settling after `tail_fast` (the tail bench's deck), then the model in both modes: DJ sweeps at the corner's own tracking unit and at 137.5 kHz, jitter runs, the jitter transfer for the bandwidth, and 16 cold starts | tt, ss, ff |
 | `settle` | `benches/settle.sp`, `thiloq/settle.py` | The DCO and divider characterised, the Verilog-A phase-domain DCO and the XSPICE divider fitted to them, then transistor refbuf and bbpd with the controller from 45 ps off in the track fast gear through track mid into the dither gear, 310 reference cycles, with the gear trace | tt, ss, ff |
 | `inlock` | `benches/loop.sp` as a template, `thiloq/inlock.py` | The DCO characterised without its pushing runs, the bias point settled at the corner, a probe of its own deck for the presets, then the whole transistor loop in the track fast gear with a 5 ps error for ten reference cycles; the largest phase error over them, and the duty cycle at the sampling switches from the transistor DCO's own waveform | tt, ss, ff |
 | `agree` | `benches/loop.sp` as a template, `thiloq/agree.py` | The DCO, divider and detector characterised, then the whole transistor loop and the model from the same presets in the track fast gear, 44 ps off, for 34 reference cycles, the model's frequency fitted over up to 8 cycles of identical codes; `error_pct` is the largest gap between the two phase-error sequences as a share of the start error | tt, ss, ff |
-| `logic` | `thiloq/logic.py` | The controller's RTL in Icarus and in Verilator under cocotb, closed around the model's DCO, divider and detector: cold starts in both modes, the three no_band cases, loss of lock and relock, a half-unit step, a tracking limit, an 18-cycle square wave on `early`, gear shifts, register writes while running, the slot-by-slot comparison with the port, the integer kick's slots, and the reset test in Icarus | none (RTL) |
+| `logic` | `thiloq/logic.py` | The controller's RTL in Icarus and in Verilator under cocotb, closed around the model's DCO, divider and detector: cold starts in both modes, the three no_band cases, loss of lock and relock, a half-unit step, a tracking limit at either end and a re-centring's phase hit, an 18-cycle square wave on `early`, gear shifts, register writes while running, forced codes, wide values, the TAIL_FAST register, the quiet count, a search trial without `clk125`, a retry at each band-edge event, the slot-by-slot comparison with the port and of the active copies, the integer kick's slots, and the reset test in Icarus | none (RTL) |
 | `loop` | `benches/loop.sp` as a template, `thiloq/loop.py` | The DCO characterised without its pushing runs, the bias point settled, one probe of its own deck for the preset integral and the reference's placement, then the whole transistor loop with the controller through d_cosim from 44 ps off in the track fast gear, 34 reference cycles | tt |
 
 Each command bench characterises in its own folder the parts it uses and runs its
