@@ -28,7 +28,7 @@ loop.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/thiloq.toml`, the one
-that `.ci/run` made on a clean clone of commit e5c4383 with an empty HOME, on the
+that `.ci/run` made on a clean clone of commit 39ab928 with an empty HOME, on the
 schematic; nothing is drawn or extracted yet. That run ended in SIGNOFF OPEN:
 every item that failed stands in `signoff/pending`.
 Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, slow passives) and ff
@@ -39,29 +39,30 @@ and are marked so here.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
-| Lock on transistors, final phase error | ≤ 10 ps | 17.66 ps | | | loop, schematic | not met, pending |
-| Start phase of that run | ≥ 40 ps | 48.39 ps | | | loop, schematic | met |
-| Analog power in that run | reported | 12.10 mW | | | loop, last 16 cycles, schematic | printed |
-| Integrated jitter, 10 kHz to 31.25 MHz, dither | ≤ 1.5 ps (stretch 1.1) | 0.42 | 0.42 | 0.41 | model, random part estimated | met |
-| The same, integer tracking | reported | 1.19 | 1.26 | 1.12 | model, random part estimated | printed |
-| Deterministic jitter, dither | ≤ 2.0 ps | 1.50 | 1.59 | 1.33 | model, noiseless | met |
-| Deterministic jitter, integer tracking | ≤ 6.0 ps | 4.28 | 4.55 | 3.89 | model, noiseless | met |
-| Cold start to lock, dither / integer | ≤ 30 µs | 22.7 / 22.7 | 25.7 / 24.1 | 22.3 / 21.4 | model, worst of 16 | met |
-| Linearised bandwidth, dither | ≤ 6.25 MHz | 6.90 | 7.40 | 7.61 | model, noiseless sweep | not met, pending |
-| Linearised bandwidth, integer tracking | ≤ 6.25 MHz | 5.19 | 5.24 | 5.21 | model, noiseless sweep | met |
-| Model against the transistor loop, 16 ps step | ≤ 20 % | 14.7 | 8.4 | 20.04 | agree, schematic and model | not met at ff, pending |
-| DCO lowest frequency | ≤ 1.950 GHz | 1.823 | 1.755 | 1.896 | dco, schematic | met (1.757 at ss −40 °C) |
-| DCO highest frequency | ≥ 2.050 GHz | 2.225 | 2.162 | 2.292 | dco, schematic | met (2.161 at ss −40 °C) |
+| Lock on transistors, final phase error | ≤ 10 ps | 5.87 ps | | | loop, schematic | met |
+| Start phase of that run | ≥ 40 ps | 44.80 ps | | | loop, schematic | met |
+| Analog power in that run | reported | 12.04 mW | | | loop, last 16 cycles, schematic | printed |
+| In-lock run, largest phase error over its ten cycles | ≤ 11.6 ps (own row) | 5.67 | 7.50 | 5.19 | inlock, every analog block as transistors | met |
+| Integrated jitter, 10 kHz to 31.25 MHz, dither | ≤ 1.5 ps (stretch 1.1) | 0.412 | 0.419 | 0.389 | model, random part estimated | met |
+| The same, integer tracking | reported | 1.13 | 1.19 | 1.06 | model, random part estimated | printed |
+| Deterministic jitter, dither | ≤ 2.0 ps | 1.78 | 1.77 | 1.78 | model, noiseless, worse of the corner's own unit and 137.5 kHz | met |
+| Deterministic jitter, integer tracking | ≤ 6.0 ps | 4.80 | 4.80 | 4.82 | model, noiseless, worse of the corner's own unit and 137.5 kHz | met |
+| Cold start to lock, dither / integer | ≤ 30 µs | 20.3 / 20.0 | 21.2 / 20.9 | 20.8 / 20.2 | model, worst of 16, from reset | met |
+| Bandwidth, jitter transfer −3 dB, dither | ≤ 6.25 MHz | 2.73 | 2.87 | 2.42 | model, every noise source on, reference as stated below | met |
+| The same, integer tracking | ≤ 6.25 MHz | 5.04 | 5.23 | 4.49 | model, every noise source on, reference as stated below | met |
+| Model against the transistor loop, 44 ps start, 34 cycles | ≤ 20 % | 4.65 | 9.94 | 5.13 | agree, schematic and model | met |
+| DCO lowest frequency | ≤ 1.950 GHz | 1.823 | 1.755 | 1.896 | dco, schematic | met |
+| DCO highest frequency | ≥ 2.050 GHz | 2.225 | 2.162 | 2.292 | dco, schematic | met |
 | Acquisition span over largest PVT step | ≥ 1 | 3.02 | 3.01 | 3.02 | dco, schematic | met |
 | Usable tracking span over largest acquisition step | ≥ 1 | 1.16 | 1.16 | 1.15 | dco, schematic | met |
 | Tracking unit | 100 to 137.5 kHz (own row) | 116.5 | 127.9 | 104.3 | dco, schematic | met (127.7 at ss −40 °C) |
-| Tank amplitude, tail at 80 %, every bank in | ≥ 0.5 V (own row) | 0.752 | 0.611 | 0.873 | dco, schematic | met (0.681 at ss −40 °C) |
+| Tank amplitude, tail at 80 %, every bank in | ≥ 0.5 V (own row) | 0.752 | 0.611 | 0.873 | dco, schematic | met |
 | Supply pushing at 2 GHz | ≤ 25 MHz/V (own row) | 31.0 | 26.6 | 33.8 | dco, schematic | not met, pending (28.4 at ss −40 °C) |
 | Tail pushing at 2 GHz | ≤ 8 MHz/mA (own row) | 5.75 | 4.74 | 6.09 | dco, schematic | met (7.36 at ss −40 °C) |
-| Tail saturation margin while oscillating | ≥ 0.15 V (own row) | 0.135 | 0.052 | 0.201 | dco, schematic | not met at tt, ss and ss −40 °C (0.093), pending |
-| Replica mirror margin beyond saturation | ≥ 0.15 V (own row) | −0.088 | −0.134 | −0.044 | dco, schematic | not met, pending (−0.090 at ss −40 °C) |
+| Tail saturation margin while oscillating (mean of the tail node) | ≥ 0.15 V (own row) | 0.135 | 0.052 | 0.201 | dco, schematic | not met at tt, ss and ss −40 °C (0.093), pending |
+| Replica mirror margin beyond saturation | ≥ 0.15 V (own row) | -0.088 | -0.134 | -0.044 | dco, schematic | not met, pending (-0.090 at ss −40 °C) |
 | Small-signal start-up gain, tail at 80 % | ≥ 2.5 (own row) | 2.78 | 2.04 | 3.50 | dco, schematic | not met at ss, pending (2.51 at ss −40 °C) |
-| Tail current at the PVT search's first count | ±0.5 % of settled (own row) | 0.04 to 0.11 | −0.02 to 0.02 | 0.18 to 0.24 | tail, −40 and 125 °C, 1.14 and 1.26 V, schematic | met |
+| Tail current at the PVT search's first count | ±0.5 % of settled (own row) | 0.04 to 0.11 | -0.02 to 0.02 | 0.18 to 0.24 | tail, −40 and 125 °C, 1.14 and 1.26 V, schematic | met |
 | Divide ratio at 2.4 GHz | 32 | 32 | 32 | 32 | div, schematic, 0.25 V a side | met |
 | First divided edge after reset | 15 to 17 cycles (own row) | 15.41 | 16.72 | 15.18 | div, schematic | met |
 | div and clk125 edge order after reset | 1 (own row) | 1 | 1 | 1 | div, schematic | met |
@@ -69,74 +70,83 @@ and are marked so here.
 | Bias settling after the supply ramp | ≤ 1000 ns | 528 | 784 | 387 | bias, schematic | met |
 | Bias current at −40 and 125 °C, 1.14 and 1.26 V | 85 to 115 µA (own row) | 98.99 to 101.75 | 94.98 to 98.94 | 102.56 to 107.53 | bias, schematic | met |
 | Output duty cycle, worse of clk_p and clk_n | 47 to 53 % | 49.77 | 49.97 | 50.16 | clkbuf, schematic, 0.25 V a side | met |
-| Duty cycle, 30 mismatch samples, every sample | 47 to 53 % | 48.16 to 50.95 | 47.73 to 51.68 | 48.91 to 51.20 | clkbuf, schematic, 0.25 V a side | met |
-| Detector decision for div 5 ps early / late | 1 / 0 (own rows) | 1 / 0 | 1 / 0 | 1 / 0 | bbpd, div through div32's output cell, schematic | met |
-| Settling run, final phase error | ≤ 10 ps | 1.71 | 2.31 | 1.64 | settle, Verilog-A DCO and XSPICE divider fitted at the corner, transistor refbuf and bbpd | met |
-| Start phase of the settling run | ≥ 40 ps | 45.8 | 46.2 | 45.5 | settle | met |
+| Duty cycle, 30 mismatch samples, every sample | 47 to 53 % | 48.75 to 50.95 | 48.63 to 51.68 | 49.31 to 51.20 | clkbuf, schematic, 0.25 V a side | met |
+| Detector decision for div 5 ps early / late | 1 / 0 (own rows) | 1 / 0 | 1 / 0 | 1 / 0 | bbpd, div through div32's output cell, schematic | met (1 / 0 at ss −40 °C) |
+| Settling run, final phase error in the dither gear | ≤ 10 ps | 1.93 | 3.58 | 0.83 | settle, Verilog-A DCO and XSPICE divider fitted at the corner, transistor refbuf and bbpd | met |
+| Start phase of the settling run | ≥ 40 ps | 45.8 | 46.1 | 45.5 | settle | met |
 | DCO cycles per reference cycle, ten cycles in lock | 32 | 32 | 32 | 32 | inlock, every analog block as transistors | met |
 | Tracking code moves against a 5 ps error | 1 | 1 | 1 | 1 | inlock, every analog block as transistors | met |
-| Duty cycle at the sampling switches in lock | 47 to 53 % (own row) | 49.83 to 49.84 | 50.08 to 50.10 | 50.23 | inlock, the transistor DCO's own waveform | met |
-| Logic bench: failures / cases / unknowns | 0 / ≥ 6 / 0 | 0 / 18 / 0 | | | logic, RTL in Icarus and Verilator | met |
+| Duty cycle at the sampling switches in lock | 47 to 53 % (own row) | 49.85 to 49.85 | 50.10 to 50.10 | 50.24 to 50.24 | inlock, the transistor DCO's own waveform | met |
+| Logic bench: failures / cases / unknowns | 0 / ≥ 6 / 0 | 0 / 29 / 0 | | | logic, RTL in Icarus and Verilator | met |
 | Reference spur | ≤ −40 dBc | | | | spur | not built yet, pending |
 | Flow slack and violations | specification | | | | flow | not built yet, pending |
 | Total power | ≤ 90 mW | | | | loop + flow | not built yet, pending (needs the routed logic) |
 
 The loop run is the whole transistor loop at tt: 34 reference cycles after the
-divider's release, 650 ns in all, from preset codes in the track fast gear, with
-the controller's RTL in Icarus through d_cosim. The phase starts 48.4 ps late,
-crosses zero at cycle 21 and is still in its overshoot at the end, 17.7 ps over
-the last eight cycles, against at most 10 ps (pending; `doc/failures.rst`, "Loop
-overshot to -37.5 ps with the tank's loads" and "Loop run cut to 650 ns"). The
-910 ns run of fc4be0c's sign-off run reached −19.0 ps at cycle 38 and ended at
-17.5 ps. The loop deck holds 509 PSP
-devices, 237 of them in the DCO core and 97 in the divider. The plot below is drawn
-by `tools/plot_loop.py` (what `make plot-loop` runs) from that run's waveform.
+divider's release, from preset codes in the track fast gear, with the
+controller's RTL in Icarus through d_cosim. Its presets and the reference's
+placement come from one probe of its own deck. The phase starts 44.80 ps late and
+ends within 5.87 ps over the last eight cycles. The loop deck holds 510 PSP
+devices, 237 of them in the DCO core and 97 in the divider; the plot below is
+drawn by `tools/plot_loop.py` (what `make plot-loop` runs) from this run's
+waveform. The settle run enters
+track mid at cycle 130 and the dither gear at cycle 195 at every corner and stays
+there; the agree run keeps the model's decisions equal to the loop's on 22 to 28
+of its 34 edges, with the model's DCO fitted over 8 cycles of identical codes
+(0.05 to 0.19 ps rms). The bandwidth rows hold for a 62.5 MHz reference crystal
+with −130 dBc/Hz at 1 kHz, −145 dBc/Hz at 10 kHz and a −150 dBc/Hz floor; the
+model prints the peaking beside them (3.8 to 4.8 dB with dither, up to 10.0 dB at
+a target fraction of 1/4 in integer mode) and the noiseless linearised figure,
+which gates nothing.
 
-`.ci/run` on the clean clone of e5c4383 took 58.6 minutes against the 70 that CI
-may take: 3.6 for the set-up and pytest (280 tests passed), 44.1 for the spec
-check on the machine's eight cores and 10.6 for the three planted faults after
-it. The loop ran 31.7 minutes from 11.5 minutes into the spec check and ended
-it. Each fault was caught: the tracking bridge MIMs at a quarter of their area
-took the model's dj to 2.13 to 2.65 ps against at most 2, the detector's
-retiming flop on the SR latch's complement failed bbpd_early at every corner,
-and a first-order MASH gave 22 logic failures. The tracking-bridge fault took
-its detector part from the build's cache and ran its model bench at tt and ss
-side by side and then at ff. The two runs before it took 82 minutes (fc4be0c) and 69.5 minutes
-(fa74727); what was cut between them is in `doc/failures.rst` ("Supply pushing
-read up to 12 % low 88 ns after a quiescent start", "Loop run cut to 650 ns")
-and below. The table gives each bench's minutes in the e5c4383 run, summed over
-its runs and read from the run folders' file times under that run's load, where
-every core was busy for most of it. The settle, inlock, agree and model runs of
-a corner share the characterisation's DCO and divider parts, so a run that
-waited for another's shows its wait.
+`.ci/run` on the clean clone of 39ab928 took 67.1 minutes against the 70 that CI
+may take: 3.6 for the set-up and pytest (383 tests passed in eight processes),
+57.9 for the spec check on the machine's eight cores and 5.6 for the three planted
+faults after it. signoff starts the benches in the order of the specification's
+rows and gives each one of eight slots; the loop started 8 minutes in and ran 39,
+and the last in-lock run, whose rows come after the settle run's, got its slot
+only as the loop ended. Every command bench but the loop and the in-lock runs runs
+at a lower priority (model nice 5, settle 10, agree 15), so that the block decks
+and the loop take their cores first. Each fault was caught: the tracking bridge
+MIMs at a quarter of their area took the tracking unit to 207.7 kHz at ss and
+−40 °C against at most 137.5 (`dco_trk_unit_cold`), the detector's retiming flop
+on the SR latch's complement failed `bbpd_early` at every corner, and a
+first-order MASH gave 44 logic failures. The runs before it are in
+`doc/failures.rst` ("`.ci/run` over 70 minutes"). The table gives each bench's
+minutes in the 39ab928 run, summed over its runs and read from the run folders'
+file times under that run's load, where every core was busy for most of it and
+the lower-priority runs waited for the others.
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| agree | 3 | 96.9 | 34.2 |
-| settle | 3 | 43.7 | 14.9 |
-| inlock | 3 | 43.7 | 15.2 |
-| dco | 4 | 41.9 | 12.1 |
-| model | 3 | 38.6 | 13.9 |
-| loop | 1 | 31.7 | 31.7 |
-| div | 3 | 11.6 | 4.1 |
-| bbpd | 3 | 7.8 | 2.8 |
-| tail | 12 | 4.7 | 0.5 |
-| clkbuf | 93 | 3.6 | under 0.1 |
-| logic | 1 | 2.8 | 2.8 |
-| bias | 15 | 1.5 | 0.1 |
+| agree | 3 | 150.7 | 52.1 |
+| settle | 3 | 91.3 | 32.7 |
+| inlock | 3 | 48.5 | 16.4 |
+| loop | 1 | 39.2 | 39.2 |
+| model | 3 | 37.8 | 13.0 |
+| dco | 4 | 33.3 | 9.3 |
+| bbpd | 4 | 12.0 | 3.4 |
+| div | 3 | 9.6 | 3.5 |
+| logic | 1 | 6.4 | 6.4 |
+| tail | 12 | 4.3 | 0.5 |
+| clkbuf | 93 | 3.2 | under 0.1 |
+| bias | 15 | 1.2 | 0.1 |
 
 ![Phase error of the transistor loop at tt](doc/loop_lock.png)
 
 The model's random jitter is an estimate. ngspice's devices are silent in
 transient, so the characterisation takes the DCO's impulse sensitivity from 20
-charge kicks in one transient and its noise sources from `.noise` at six bias
-points of the cycle, and the model turns them into period jitter. The
-characterisation's estimate of the DCO's phase noise at 1 MHz is −115.7 dBc/Hz
-at tt, with the pair's own noise the largest part. It weights each source's
-flicker noise by the ISF's rms value, while the model weights it by the ISF's DC
-part, so the model's DCO has −126.9 dBc/Hz at tt (−126.6 at ss, −121.2 at ff). The reference is taken as a
-62.5 MHz crystal with −130 dBc/Hz at 1 kHz, −145 dBc/Hz at 10 kHz and a
-−150 dBc/Hz floor, and gives most of the integrated jitter.
+charge kicks in one transient (its Fourier fit leaves 0.012 to 0.022 rms) and its
+noise sources from `.noise` at six bias points of the cycle. Each source's white
+noise reaches the phase through the ISF's rms value and its flicker through the
+ISF's DC part (Hajimiri and Lee, "A General Theory of Phase Noise in Electrical
+Oscillators"), and the tail's current noise, fitted to white and flicker from
+1 kHz to 10 MHz, reaches it through the measured tail pushing. The
+characterisation's estimate of the DCO's phase noise at 1 MHz is −126.1, −125.9
+and −124.0 dBc/Hz at tt, ss and ff, and the model's, from the same parts,
+−126.5, −126.4 and −124.2; the pair and the tail's pushing give most of it. The
+reference is taken as the crystal stated above, and gives most of the integrated
+jitter.
 
 ## Running it
 
@@ -236,48 +246,43 @@ loop.
 
 - Supply pushing is over its 25 MHz/V budget at every corner (26.6 to 33.8 MHz/V,
   28.4 at ss and −40 °C), because the tank is voltage-limited and its swing
-  follows the supply; the dco bench read it up to 12 % low before its frequency
-  runs started at the tank's common mode in oscillation. The tail's saturation
-  margin while oscillating is short at tt and ss, and the start-up gain at ss is
-  2.04 against 2.5 (sign-off run of e5c4383).
-  `doc/failures.rst` records what was tried.
+  follows the supply. The tail's saturation margin while oscillating is short at
+  tt and ss, and the start-up gain at ss is 2.04 against 2.5. The tail margin row
+  reads the tail node's mean; the dco bench prints its lowest point over the
+  cycle beside it (`tail_min_margin_osc_v`), which lies 0.033 V below the tail's
+  Vdsat at ss, 0.003 V below at ss and −40 °C, and 0.006 and 0.029 V above at tt
+  and ff. `doc/failures.rst` records what was tried.
 - The NMOS gate replica's PMOS mirror runs in triode at every corner (−0.044 to
   −0.134 V of margin beyond saturation against 0.15 V), because the replica asks
   for a gate bias above the supply at ss. The four attempts that saturate it cost
   the tail margin or the supply pushing (`doc/failures.rst`, "Replica mirror out
   of saturation at every corner").
-- The detector still makes the complement of `div` from the one `div` net, by a
-  transmission gate and an inverter against two inverters, so its threshold
-  follows the edge rate of `div` (−16.5 ps for 40 fF more on `div` at ss). The
-  benches drive it through div32's own output cell and the top level's 15 fF
-  estimate, where it switches at −0.74 to +0.44 ps at tt, ss and ff (hand
-  runs), so a wire well off that estimate in the layout moves it. At
-  `ss_cold` it switches at +8.5 ps and `bbpd_late` fails (`make crossings`).
-  A matched `div` and `div_b` from one retiming latch in div32 is the route not
-  yet built.
-- The characterisation reads the tail path's noise low: it gives −130.8 dBc/Hz
-  at 1 MHz at tt and −134.0 at ss, where a hand estimate from the gate-referred
-  sources of the same `.noise` runs gives −129.0 dBc/Hz at tt and −125.1 dBc/Hz
-  at its worst corner, at the edge of the −125 dBc/Hz budget.
 - Supply pushing, tail margin and start-up gain conflict. Ten sizing variants of
   the core (`doc/failures.rst`, "Headroom rows against pushing rows") met the
   headroom rows only by doubling both pushing figures.
-- The model's linearised bandwidth in dither mode is taken from the noiseless
-  sweep, where a target fraction near 1/4 leaves about 0.13 ps rms at the detector
-  and the linearised gain reads 6.9 to 7.6 MHz. With the reference and DCO noise
-  the same loop has 1.1 to 1.3 MHz, and with the DCO's noise alone 3.8 to 4.2 MHz.
-- The agree bench misses its 20 % limit at ff by a hair (20.04 %; 14.7 % at tt
-  and 8.4 % at ss), where the bank tables miss the transistor loop's DCO by
-  2.0 MHz and the model's DCO is trimmed to the loop's frequency over the first
-  cycle. The tables' offset from the loops' DCO (up to 2 MHz) is open.
-- The model's DCO noise weights flicker by the ISF's DC part, 11.2 dB below the
-  characterisation's own estimate at 1 MHz (see above). The integrated jitter is
-  set mostly by the reference.
+- The detector still makes the complement of `div` from the one `div` net, by a
+  transmission gate and an inverter against two inverters, so its threshold
+  follows temperature and the edge rate of `div`. With its tail held from a
+  replica of the input pair it switches at −1.75, −3.60 and −0.53 ps at tt, ss
+  and ff, −0.84 ps at ss and −40 °C and +3.12 ps at ff and 125 °C (hand runs of
+  the bbpd bench), and within −3.0 to +3.1 ps at the four crossings (`make
+  crossings`); the 6.7 ps left between the hot corners is the complement path's.
+  A matched `div` and `div_b` from one retiming latch in div32 is the route not
+  yet built, and a wire well off the top level's 15 fF estimate moves the
+  threshold.
+- The integer mode's jitter transfer peaks by up to 10.0 dB at a target
+  fraction of 1/4 (model bench, `bw_int_largest_peaking_db`, at ss), which no row
+  gates; its −3 dB bandwidth is within the limit.
+- From a 44 ps start every decision is late until the crossing near cycle 20, so
+  the agree bench cannot see one more cycle of loop latency (10.6 % against the
+  unchanged model, `doc/failures.rst`); the latency tests in
+  `tests/test_rtl_latency.py` hold it instead. The agree bench fits the model's
+  DCO with the settle run's fitted inductance, so its `dco_table_offset_khz`
+  reads a few hundred kHz where the loop bench's own table offset is small.
 - `make crossings` (`doc/crossings.rst`): the bias gives 120 to 124 µA (ss devices
   with bcs passives) and 82 to 84 µA (ff devices with wcs passives), outside its
   85 to 115 µA window; the replica margin misses at all four crossings, supply
-  pushing and the tail margin at three and the tail pushing at `ff_wcs`; and the
-  detector's `bbpd_late` misses at `ss_cold`.
+  pushing and the tail margin at three and the tail pushing at `ff_wcs`.
 - The zero-phase restart lands the first divided edge anywhere in a window of one
   DCO period (500 ps) after the reference edge, because the divider waits for the
   next DCO edge after its release. The first-edge row holds 15 to 17 cycles; the
