@@ -788,16 +788,18 @@ async def small_step_keeps_divider(dut):
     dut._log.info(f"phase within {worst_phase(after):.1f} ps after the step")
 
 
-@cocotb.test()
-async def tracking_limit_steps_acquisition(dut):
-    # A slow drift pushes the tracking integral to its top: the acquisition
-    # code steps up by one, the integral comes down by 9 units in the same
-    # cycle, locked falls, and the loop locks again with no divider restart
+async def tracking_limit(dut, up):
+    """A slow drift pushes the tracking integral to its top (up) or bottom: the acquisition code
+    steps by one towards that end one reference cycle after the integral moves the other way by
+    9 units, locked falls, and the loop locks again with no divider restart."""
+    sign = 1 if up else -1
+    level = 14.0 if up else 2.0
+
     def hook(cycle, bench, loop):
         if 600 <= cycle < 1200:
-            loop.shift(bench.now, 300.0)
+            loop.shift(bench.now, sign * 300.0)
 
-    bench, rows = await closed_loop(dut, 1600, lock_point(14.0), preset_start(14 * 2048, ports.FAST), hook)
+    bench, rows = await closed_loop(dut, 1600, lock_point(level), preset_start(int(level * 2048), ports.FAST), hook)
     assert rows[599]["locked"], "not locked before the drift"
     steps = [k for k in range(1, len(rows)) if rows[k]["acq"] != rows[k - 1]["acq"]]
     assert steps, "acquisition code never stepped"
@@ -805,16 +807,24 @@ async def tracking_limit_steps_acquisition(dut):
     # the integral moves at the decision and the acquisition code one reference cycle later, with
     # the tracking word that the DCO's flops take then
     rail = step - 1
-    assert rows[step]["acq"] == PRESET_ACQ + 1 and rows[rail]["acq"] == PRESET_ACQ
+    assert rows[step]["acq"] == PRESET_ACQ + sign and rows[rail]["acq"] == PRESET_ACQ
     assert rows[rail]["gear"] == ports.FAST and rows[rail]["locked"] == 0
-    assert rows[rail - 1]["integral"] >= ports.NEAR_TOP
-    # 72 eighths of a unit down, give or take this decision's step of Ki
-    assert abs(rows[rail]["integral"] - (rows[rail - 1]["integral"] - 72 * 256)) <= 256
+    if up:
+        assert rows[rail - 1]["integral"] >= ports.NEAR_TOP
+    else:
+        assert rows[rail - 1]["integral"] <= ports.NEAR_BOTTOM
+    # 72 eighths of a unit the other way, give or take this decision's step of Ki
+    assert abs(rows[rail]["integral"] - (rows[rail - 1]["integral"] - sign * 72 * 256)) <= 256
     assert all(row["div_rst_n"] for row in rows[step - 200:]), "divider restarted"
     assert rows[-1]["locked"] == 1
     worst = worst_phase(rows[step:step + 300])
     assert worst < PHASE_PS, f"phase reached {worst:.1f} ps after the acquisition step"
-    dut._log.info(f"phase within {worst:.1f} ps after the acquisition step")
+    dut._log.info(f"phase within {worst:.1f} ps after the acquisition step {'up' if up else 'down'}")
+
+
+@cocotb.test()
+async def tracking_limit_steps_acquisition(dut):
+    await tracking_limit(dut, up=True)
 
 
 @cocotb.test()
@@ -1105,28 +1115,8 @@ async def recentring_phase_hit(dut):
 
 @cocotb.test()
 async def tracking_limit_steps_acquisition_down(dut):
-    # The same as tracking_limit_steps_acquisition with the drift the other
-    # way: the integral reaches its bottom, the acquisition code steps down by
-    # one, the integral goes up by 9 units, and the loop locks again
-    def hook(cycle, bench, loop):
-        if 600 <= cycle < 1200:
-            loop.shift(bench.now, -300.0)
-
-    bench, rows = await closed_loop(dut, 1600, lock_point(2.0), preset_start(2 * 2048, ports.FAST), hook)
-    assert rows[599]["locked"], "not locked before the drift"
-    steps = [k for k in range(1, len(rows)) if rows[k]["acq"] != rows[k - 1]["acq"]]
-    assert steps, "acquisition code never stepped"
-    step = steps[0]
-    rail = step - 1
-    assert rows[step]["acq"] == PRESET_ACQ - 1 and rows[rail]["acq"] == PRESET_ACQ
-    assert rows[rail]["gear"] == ports.FAST and rows[rail]["locked"] == 0
-    assert rows[rail - 1]["integral"] <= ports.NEAR_BOTTOM
-    assert abs(rows[rail]["integral"] - (rows[rail - 1]["integral"] + 72 * 256)) <= 256
-    assert all(row["div_rst_n"] for row in rows[step - 200:]), "divider restarted"
-    assert rows[-1]["locked"] == 1
-    worst = worst_phase(rows[step:step + 300])
-    assert worst < PHASE_PS, f"phase reached {worst:.1f} ps after the acquisition step"
-    dut._log.info(f"phase within {worst:.1f} ps after the acquisition step down")
+    # The same with the drift the other way, where the integral reaches its bottom
+    await tracking_limit(dut, up=False)
 
 
 # Cases that the logic bench lists as misses
