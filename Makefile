@@ -11,9 +11,9 @@ PYTHON := $(abspath $(VENV))/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv netlist rtl behav test loop model settle inlock agree logic crossings model-coldstarts model-lossoflock trackfast-sweep plot-loop signoff check clean
+.PHONY: all venv netlist rtl behav layout layout-png spur test loop model settle inlock agree logic crossings model-coldstarts model-lossoflock trackfast-sweep plot-loop signoff check clean
 
-all: venv netlist rtl behav
+all: venv netlist rtl behav layout
 
 venv: $(VENV)/installed
 
@@ -46,6 +46,28 @@ $(BUILD)/behav/dco_va.osdi: circuits/behavioural/dco_va.va
 	mkdir -p $(BUILD)/behav
 	openvaf -o $@ $<
 
+# DCO core layout, drawn by its script from kit PCells, and its extraction for the loop's decks.
+# Magic writes a device for each gate finger; the merged netlist keeps every capacitor.
+PDK_ROOT ?= /opt/pdk
+layout: $(BUILD)/extracted/dco_core_merged.spice
+
+$(BUILD)/gds/dco_core.gds: layout/dco_core.py
+	mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/dco_core.py -rd out=$(BUILD)/gds/dco_core.part.gds
+	mv $(BUILD)/gds/dco_core.part.gds $@
+
+$(BUILD)/magic/dco_core.spice: $(BUILD)/gds/dco_core.gds circuits/dco_core.sp
+	$(SIGNOFF) extract signoff/dco_core.toml dco_core -D extracted= --to $(BUILD)/magic --out $(BUILD)/magic/log
+	test -s $@
+
+$(BUILD)/extracted/dco_core_merged.spice: $(BUILD)/magic/dco_core.spice tools/merge_fingers.py circuits/dco_core.sp
+	mkdir -p $(BUILD)/extracted
+	$(PYTHON) tools/merge_fingers.py $< $@ --names circuits/dco_core.sp
+
+# Layout picture for the README, from the built GDS
+layout-png: $(BUILD)/gds/dco_core.gds
+	$(PYTHON_EXE) tools/plot_layout.py $< doc/dco_core_layout.png
+
 test: all
 	$(PYTHON) -m pytest -q -n 8 --dist load tests
 
@@ -67,6 +89,10 @@ inlock: all
 # Transistor loop against the model from one preset, 16 ps off
 agree: all
 	$(SIGNOFF) sim $(CONFIG) agree --corner tt
+
+# Reference spur: the drawn core driven by the model's locked code sequence
+spur: all
+	$(SIGNOFF) sim $(CONFIG) spur --corner tt
 
 # Controller RTL in Icarus and Verilator, closed around the model
 logic: all
@@ -99,8 +125,12 @@ plot-loop:
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
+# Both configurations; the drawn core's short run goes alongside the whole PLL's
 check: test
-	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	status=0; $(SIGNOFF) run signoff/dco_core.toml > $(BUILD)/dco_core_signoff.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG) || status=$$?; \
+	wait $$core || status=$$?; \
+	echo "--- signoff/dco_core.toml"; cat $(BUILD)/dco_core_signoff.log; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

@@ -14,7 +14,15 @@ x_mn_tail tail tail_gate vss vss sg13_lv_nmos w=1360u l=0.5u ng=680 as=259p ad=2
 * through it now. tail_fast shorts the resistor while the bias starts and stays high for
 * 127 reference cycles, because at ss the bias settles within 0.1 % only after 1 us.
 x_rfilter ib tail_gate vss rhigh w=0.5u l=77u   ; 250 kohm
-x_cfilter tail_gate vss cap_cmim w=206u l=206u   ; 64 pF, a larger one slows the bias start
+x_cfilter0 tail_gate vss cap_cmim w=68.665u l=68.665u   ; nine of the kit's largest MIM, 64 pF, a larger one slows the bias start
+x_cfilter1 tail_gate vss cap_cmim w=68.665u l=68.665u
+x_cfilter2 tail_gate vss cap_cmim w=68.665u l=68.665u
+x_cfilter3 tail_gate vss cap_cmim w=68.665u l=68.665u
+x_cfilter4 tail_gate vss cap_cmim w=68.665u l=68.665u
+x_cfilter5 tail_gate vss cap_cmim w=68.665u l=68.665u
+x_cfilter6 tail_gate vss cap_cmim w=68.665u l=68.665u
+x_cfilter7 tail_gate vss cap_cmim w=68.665u l=68.665u
+x_cfilter8 tail_gate vss cap_cmim w=68.665u l=68.665u
 x_mn_fast ib tail_fast tail_gate vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   ; about 150 ohm
 
 * replica bias of the NMOS gates
@@ -46,86 +54,80 @@ x_rgate_right gate_right nbias vss rppd w=0.5u l=10u
 x_cfix_left tank_p tank_n cap_cmim w=35.8u l=35.8u   ; sets the band, split to keep the plates symmetric
 x_cfix_right tank_n tank_p cap_cmim w=35.8u l=35.8u
 
-* estimated wire load of the tank, banks spread over about 150 um
-x_wire_p tank_p vss cparasitic c=40f
-x_wire_n tank_n vss cparasitic c=40f
-
 * PVT bank, binary, 75 fF differential unit
-x_cpvt4_left tank_p pvt4_left cap_cmim w=167.519u l=10.498u   ; 16 units, area trimmed for linearity
-x_cpvt4_right tank_n pvt4_right cap_cmim w=167.519u l=10.498u
+x_cpvt4_left tank_p pvt4_left cap_cmim w=167.52u l=10.5u   ; 16 units, area trimmed for linearity
+x_cpvt4_right tank_n pvt4_right cap_cmim w=167.52u l=10.5u
 x_mn_pvt4_switch pvt4_left pvt4 pvt4_right vss sg13_lv_nmos w=512u l=0.13u ng=128 as=98.48p ad=97.28p ps=569.2u pd=560.6u   ; 16 x unit, same Ron C as bit 0
 x_inv_pvt4 pvt4_b pvt4 vdd vss sg13g2_inv_1   ; plate bias, vdd when off, ground when on
 x_rpvt4_left pvt4_left pvt4_b vss rhigh w=0.5u l=7u   ; far above the plate reactance
 x_rpvt4_right pvt4_right pvt4_b vss rhigh w=0.5u l=7u
 
-x_cpvt3_left tank_p pvt3_left cap_cmim w=83.767u l=10.498u   ; 8 units, area trimmed for linearity
-x_cpvt3_right tank_n pvt3_right cap_cmim w=83.767u l=10.498u
+x_cpvt3_left tank_p pvt3_left cap_cmim w=83.765u l=10.5u   ; 8 units, area trimmed for linearity
+x_cpvt3_right tank_n pvt3_right cap_cmim w=83.765u l=10.5u
 x_mn_pvt3_switch pvt3_left pvt3 pvt3_right vss sg13_lv_nmos w=256u l=0.13u ng=64 as=49.84p ad=48.64p ps=288.9u pd=280.3u   ; 8 x unit, same Ron C as bit 0
 x_inv_pvt3 pvt3_b pvt3 vdd vss sg13g2_inv_1   ; plate bias, vdd when off
 x_rpvt3_left pvt3_left pvt3_b vss rhigh w=0.5u l=7u   ; far above the plate reactance
 x_rpvt3_right pvt3_right pvt3_b vss rhigh w=0.5u l=7u
 
-x_cpvt2_left tank_p pvt2_left cap_cmim w=41.895u l=10.498u   ; 4 units, area trimmed for linearity
-x_cpvt2_right tank_n pvt2_right cap_cmim w=41.895u l=10.498u
+x_cpvt2_left tank_p pvt2_left cap_cmim w=41.895u l=10.5u   ; 4 units, area trimmed for linearity
+x_cpvt2_right tank_n pvt2_right cap_cmim w=41.895u l=10.5u
 x_mn_pvt2_switch pvt2_left pvt2 pvt2_right vss sg13_lv_nmos w=128u l=0.13u ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u   ; 4 x unit, same Ron C as bit 0
 x_inv_pvt2 pvt2_b pvt2 vdd vss sg13g2_inv_1   ; plate bias, vdd when off
 x_rpvt2_left pvt2_left pvt2_b vss rhigh w=0.5u l=7u   ; far above the plate reactance
 x_rpvt2_right pvt2_right pvt2_b vss rhigh w=0.5u l=7u
 
-x_cpvt1_left tank_p pvt1_left cap_cmim w=20.959u l=10.498u   ; 2 units, area trimmed for linearity
-x_cpvt1_right tank_n pvt1_right cap_cmim w=20.959u l=10.498u
+x_cpvt1_left tank_p pvt1_left cap_cmim w=20.96u l=10.5u   ; 2 units, area trimmed for linearity
+x_cpvt1_right tank_n pvt1_right cap_cmim w=20.96u l=10.5u
 x_mn_pvt1_switch pvt1_left pvt1 pvt1_right vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u   ; 2 x unit, same Ron C as bit 0
 x_inv_pvt1 pvt1_b pvt1 vdd vss sg13g2_inv_1   ; plate bias, vdd when off
 x_rpvt1_left pvt1_left pvt1_b vss rhigh w=0.5u l=7u   ; far above the plate reactance
 x_rpvt1_right pvt1_right pvt1_b vss rhigh w=0.5u l=7u
 
-x_cpvt0_left tank_p pvt0_left cap_cmim w=10.498u l=10.498u   ; unit cap
-x_cpvt0_right tank_n pvt0_right cap_cmim w=10.498u l=10.498u
+x_cpvt0_left tank_p pvt0_left cap_cmim w=10.5u l=10.5u   ; unit cap
+x_cpvt0_right tank_n pvt0_right cap_cmim w=10.5u l=10.5u
 x_mn_pvt0_switch pvt0_left pvt0 pvt0_right vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u   ; unit switch, Ron well below the unit reactance
 x_inv_pvt0 pvt0_b pvt0 vdd vss sg13g2_inv_1   ; plate bias, vdd when off
 x_rpvt0_left pvt0_left pvt0_b vss rhigh w=0.5u l=7u   ; far above the plate reactance
 x_rpvt0_right pvt0_right pvt0_b vss rhigh w=0.5u l=7u
 
 * acquisition bank, binary, 7.3 fF differential unit
-x_cacq4_left tank_p acq4_left cap_cmim w=51.983u l=3.353u   ; 16 units, area trimmed for linearity
-x_cacq4_right tank_n acq4_right cap_cmim w=51.983u l=3.353u
+x_cacq4_left tank_p acq4_left cap_cmim w=51.985u l=3.355u   ; 16 units, area trimmed for linearity
+x_cacq4_right tank_n acq4_right cap_cmim w=51.985u l=3.355u
 x_mn_acq4_switch acq4_left acq4 acq4_right vss sg13_lv_nmos w=51.2u l=0.13u ng=16 as=10.69p ad=9.728p ps=64.28u pd=57.28u   ; 16 x unit, same Ron C as bit 0
 x_inv_acq4 acq4_b acq4 vdd vss sg13g2_inv_1   ; plate bias, vdd when off
 x_racq4_left acq4_left acq4_b vss rhigh w=0.5u l=7u   ; far above the plate reactance
 x_racq4_right acq4_right acq4_b vss rhigh w=0.5u l=7u
 
-x_cacq3_left tank_p acq3_left cap_cmim w=26.047u l=3.353u   ; 8 units, area trimmed for linearity
-x_cacq3_right tank_n acq3_right cap_cmim w=26.047u l=3.353u
+x_cacq3_left tank_p acq3_left cap_cmim w=26.19u l=3.355u   ; 8 units, area trimmed for linearity
+x_cacq3_right tank_n acq3_right cap_cmim w=26.19u l=3.355u
 x_mn_acq3_switch acq3_left acq3 acq3_right vss sg13_lv_nmos w=25.6u l=0.13u ng=8 as=5.824p ad=4.864p ps=35.64u pd=28.64u   ; 8 x unit, same Ron C as bit 0
 x_inv_acq3 acq3_b acq3 vdd vss sg13g2_inv_1   ; plate bias, vdd when off
 x_racq3_left acq3_left acq3_b vss rhigh w=0.5u l=7u   ; far above the plate reactance
 x_racq3_right acq3_right acq3_b vss rhigh w=0.5u l=7u
 
-x_cacq2_left tank_p acq2_left cap_cmim w=13.076u l=3.353u   ; 4 units, area trimmed for linearity
-x_cacq2_right tank_n acq2_right cap_cmim w=13.076u l=3.353u
+x_cacq2_left tank_p acq2_left cap_cmim w=13.34u l=3.355u   ; 4 units, area trimmed for linearity
+x_cacq2_right tank_n acq2_right cap_cmim w=13.34u l=3.355u
 x_mn_acq2_switch acq2_left acq2 acq2_right vss sg13_lv_nmos w=12.8u l=0.13u ng=4 as=3.392p ad=2.432p ps=21.32u pd=14.32u   ; 4 x unit, same Ron C as bit 0
 x_inv_acq2 acq2_b acq2 vdd vss sg13g2_inv_1   ; plate bias, vdd when off
 x_racq2_left acq2_left acq2_b vss rhigh w=0.5u l=7u   ; far above the plate reactance
 x_racq2_right acq2_right acq2_b vss rhigh w=0.5u l=7u
 
-x_cacq1_left tank_p acq1_left cap_cmim w=6.597u l=3.353u   ; 2 units, area trimmed for linearity
-x_cacq1_right tank_n acq1_right cap_cmim w=6.597u l=3.353u
+x_cacq1_left tank_p acq1_left cap_cmim w=6.94u l=3.355u   ; 2 units, area trimmed for linearity
+x_cacq1_right tank_n acq1_right cap_cmim w=6.94u l=3.355u
 x_mn_acq1_switch acq1_left acq1 acq1_right vss sg13_lv_nmos w=6.4u l=0.13u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u   ; 2 x unit, same Ron C as bit 0
 x_inv_acq1 acq1_b acq1 vdd vss sg13g2_inv_1   ; plate bias, vdd when off
 x_racq1_left acq1_left acq1_b vss rhigh w=0.5u l=14u   ; about 45 kohm, 20 times the plate reactance
 x_racq1_right acq1_right acq1_b vss rhigh w=0.5u l=14u
 
-x_cacq0_left tank_p acq0_left cap_cmim w=3.383u l=3.383u   ; unit cap, trimmed for its longer plate resistors
-x_cacq0_right tank_n acq0_right cap_cmim w=3.383u l=3.383u
+x_cacq0_left tank_p acq0_left cap_cmim w=3.555u l=3.555u   ; unit cap, trimmed for its longer plate resistors
+x_cacq0_right tank_n acq0_right cap_cmim w=3.555u l=3.555u
 x_mn_acq0_switch acq0_left acq0 acq0_right vss sg13_lv_nmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u   ; unit switch, Ron well below the unit reactance
 x_inv_acq0 acq0_b acq0 vdd vss sg13g2_inv_1   ; plate bias, vdd when off
 x_racq0_left acq0_left acq0_b vss rhigh w=0.5u l=28u   ; about 90 kohm, 20 times the plate reactance
 x_racq0_right acq0_right acq0_b vss rhigh w=0.5u l=28u
 
-* tracking clock, wire loads estimated over 16 flops
-x_wire_clk125 clk125 vss cparasitic c=20f
+* tracking clock
 x_clkbuf clock clk125 vdd vss sg13g2_buf_4
-x_wire_clock clock vss cparasitic c=40f
 
 * tracking cells: TSPC flop with its output inverter, and a switched bridge
 * The unit is the step of two 4.5 fF MIMs between the shorted plates and the 3.3 fF bridge MIM,
@@ -145,8 +147,8 @@ x_mn_trk0_b trk0_b trk0_y trk0_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p
 x_mn_trk0_bclk trk0_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 x_mp_trk0_on trk0_on trk0_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u   ; min, light switch gate
 x_mn_trk0_on trk0_on trk0_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-x_ctrk0_left tank_p trk0_left cap_cmim w=1.72u l=1.72u   ; 4.5 fF, centres the unit's spread over the MIM corners
-x_ctrk0_right tank_n trk0_right cap_cmim w=1.72u l=1.72u
+x_ctrk0_left tank_p trk0_left cap_cmim w=1.815u l=1.815u   ; 4.5 fF, centres the unit's spread over the MIM corners
+x_ctrk0_right tank_n trk0_right cap_cmim w=1.815u l=1.815u
 x_ctrk0_bridge trk0_left trk0_right cap_cmim w=1.49u l=1.49u   ; 3.3 fF, sets the off-state
 x_mn_trk0_switch trk0_left trk0_on trk0_right vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; Q above 40 on
 x_rtrk0_left trk0_left trk0_b vss rhigh w=0.5u l=35u   ; about 100 kohm, so its corner and drift barely move the unit
@@ -163,8 +165,8 @@ x_mn_trk1_b trk1_b trk1_y trk1_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p
 x_mn_trk1_bclk trk1_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 x_mp_trk1_on trk1_on trk1_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 x_mn_trk1_on trk1_on trk1_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-x_ctrk1_left tank_p trk1_left cap_cmim w=1.72u l=1.72u
-x_ctrk1_right tank_n trk1_right cap_cmim w=1.72u l=1.72u
+x_ctrk1_left tank_p trk1_left cap_cmim w=1.815u l=1.815u
+x_ctrk1_right tank_n trk1_right cap_cmim w=1.815u l=1.815u
 x_ctrk1_bridge trk1_left trk1_right cap_cmim w=1.49u l=1.49u
 x_mn_trk1_switch trk1_left trk1_on trk1_right vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 x_rtrk1_left trk1_left trk1_b vss rhigh w=0.5u l=35u
@@ -181,8 +183,8 @@ x_mn_trk2_b trk2_b trk2_y trk2_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p
 x_mn_trk2_bclk trk2_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 x_mp_trk2_on trk2_on trk2_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 x_mn_trk2_on trk2_on trk2_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-x_ctrk2_left tank_p trk2_left cap_cmim w=1.72u l=1.72u
-x_ctrk2_right tank_n trk2_right cap_cmim w=1.72u l=1.72u
+x_ctrk2_left tank_p trk2_left cap_cmim w=1.815u l=1.815u
+x_ctrk2_right tank_n trk2_right cap_cmim w=1.815u l=1.815u
 x_ctrk2_bridge trk2_left trk2_right cap_cmim w=1.49u l=1.49u
 x_mn_trk2_switch trk2_left trk2_on trk2_right vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 x_rtrk2_left trk2_left trk2_b vss rhigh w=0.5u l=35u
@@ -199,8 +201,8 @@ x_mn_trk3_b trk3_b trk3_y trk3_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p
 x_mn_trk3_bclk trk3_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 x_mp_trk3_on trk3_on trk3_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 x_mn_trk3_on trk3_on trk3_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-x_ctrk3_left tank_p trk3_left cap_cmim w=1.72u l=1.72u
-x_ctrk3_right tank_n trk3_right cap_cmim w=1.72u l=1.72u
+x_ctrk3_left tank_p trk3_left cap_cmim w=1.815u l=1.815u
+x_ctrk3_right tank_n trk3_right cap_cmim w=1.815u l=1.815u
 x_ctrk3_bridge trk3_left trk3_right cap_cmim w=1.49u l=1.49u
 x_mn_trk3_switch trk3_left trk3_on trk3_right vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 x_rtrk3_left trk3_left trk3_b vss rhigh w=0.5u l=35u
@@ -217,8 +219,8 @@ x_mn_trk4_b trk4_b trk4_y trk4_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p
 x_mn_trk4_bclk trk4_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 x_mp_trk4_on trk4_on trk4_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 x_mn_trk4_on trk4_on trk4_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-x_ctrk4_left tank_p trk4_left cap_cmim w=1.72u l=1.72u
-x_ctrk4_right tank_n trk4_right cap_cmim w=1.72u l=1.72u
+x_ctrk4_left tank_p trk4_left cap_cmim w=1.815u l=1.815u
+x_ctrk4_right tank_n trk4_right cap_cmim w=1.815u l=1.815u
 x_ctrk4_bridge trk4_left trk4_right cap_cmim w=1.49u l=1.49u
 x_mn_trk4_switch trk4_left trk4_on trk4_right vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 x_rtrk4_left trk4_left trk4_b vss rhigh w=0.5u l=35u
@@ -235,8 +237,8 @@ x_mn_trk5_b trk5_b trk5_y trk5_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p
 x_mn_trk5_bclk trk5_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 x_mp_trk5_on trk5_on trk5_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 x_mn_trk5_on trk5_on trk5_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-x_ctrk5_left tank_p trk5_left cap_cmim w=1.72u l=1.72u
-x_ctrk5_right tank_n trk5_right cap_cmim w=1.72u l=1.72u
+x_ctrk5_left tank_p trk5_left cap_cmim w=1.815u l=1.815u
+x_ctrk5_right tank_n trk5_right cap_cmim w=1.815u l=1.815u
 x_ctrk5_bridge trk5_left trk5_right cap_cmim w=1.49u l=1.49u
 x_mn_trk5_switch trk5_left trk5_on trk5_right vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 x_rtrk5_left trk5_left trk5_b vss rhigh w=0.5u l=35u
@@ -253,8 +255,8 @@ x_mn_trk6_b trk6_b trk6_y trk6_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p
 x_mn_trk6_bclk trk6_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 x_mp_trk6_on trk6_on trk6_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 x_mn_trk6_on trk6_on trk6_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-x_ctrk6_left tank_p trk6_left cap_cmim w=1.72u l=1.72u
-x_ctrk6_right tank_n trk6_right cap_cmim w=1.72u l=1.72u
+x_ctrk6_left tank_p trk6_left cap_cmim w=1.815u l=1.815u
+x_ctrk6_right tank_n trk6_right cap_cmim w=1.815u l=1.815u
 x_ctrk6_bridge trk6_left trk6_right cap_cmim w=1.49u l=1.49u
 x_mn_trk6_switch trk6_left trk6_on trk6_right vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 x_rtrk6_left trk6_left trk6_b vss rhigh w=0.5u l=35u
@@ -271,8 +273,8 @@ x_mn_trk7_b trk7_b trk7_y trk7_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p
 x_mn_trk7_bclk trk7_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 x_mp_trk7_on trk7_on trk7_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 x_mn_trk7_on trk7_on trk7_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-x_ctrk7_left tank_p trk7_left cap_cmim w=1.72u l=1.72u
-x_ctrk7_right tank_n trk7_right cap_cmim w=1.72u l=1.72u
+x_ctrk7_left tank_p trk7_left cap_cmim w=1.815u l=1.815u
+x_ctrk7_right tank_n trk7_right cap_cmim w=1.815u l=1.815u
 x_ctrk7_bridge trk7_left trk7_right cap_cmim w=1.49u l=1.49u
 x_mn_trk7_switch trk7_left trk7_on trk7_right vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 x_rtrk7_left trk7_left trk7_b vss rhigh w=0.5u l=35u
@@ -289,8 +291,8 @@ x_mn_trk8_b trk8_b trk8_y trk8_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p
 x_mn_trk8_bclk trk8_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 x_mp_trk8_on trk8_on trk8_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 x_mn_trk8_on trk8_on trk8_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-x_ctrk8_left tank_p trk8_left cap_cmim w=1.72u l=1.72u
-x_ctrk8_right tank_n trk8_right cap_cmim w=1.72u l=1.72u
+x_ctrk8_left tank_p trk8_left cap_cmim w=1.815u l=1.815u
+x_ctrk8_right tank_n trk8_right cap_cmim w=1.815u l=1.815u
 x_ctrk8_bridge trk8_left trk8_right cap_cmim w=1.49u l=1.49u
 x_mn_trk8_switch trk8_left trk8_on trk8_right vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 x_rtrk8_left trk8_left trk8_b vss rhigh w=0.5u l=35u
@@ -307,8 +309,8 @@ x_mn_trk9_b trk9_b trk9_y trk9_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p
 x_mn_trk9_bclk trk9_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 x_mp_trk9_on trk9_on trk9_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 x_mn_trk9_on trk9_on trk9_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-x_ctrk9_left tank_p trk9_left cap_cmim w=1.72u l=1.72u
-x_ctrk9_right tank_n trk9_right cap_cmim w=1.72u l=1.72u
+x_ctrk9_left tank_p trk9_left cap_cmim w=1.815u l=1.815u
+x_ctrk9_right tank_n trk9_right cap_cmim w=1.815u l=1.815u
 x_ctrk9_bridge trk9_left trk9_right cap_cmim w=1.49u l=1.49u
 x_mn_trk9_switch trk9_left trk9_on trk9_right vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 x_rtrk9_left trk9_left trk9_b vss rhigh w=0.5u l=35u
@@ -325,8 +327,8 @@ x_mn_trk10_b trk10_b trk10_y trk10_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.
 x_mn_trk10_bclk trk10_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 x_mp_trk10_on trk10_on trk10_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 x_mn_trk10_on trk10_on trk10_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-x_ctrk10_left tank_p trk10_left cap_cmim w=1.72u l=1.72u
-x_ctrk10_right tank_n trk10_right cap_cmim w=1.72u l=1.72u
+x_ctrk10_left tank_p trk10_left cap_cmim w=1.815u l=1.815u
+x_ctrk10_right tank_n trk10_right cap_cmim w=1.815u l=1.815u
 x_ctrk10_bridge trk10_left trk10_right cap_cmim w=1.49u l=1.49u
 x_mn_trk10_switch trk10_left trk10_on trk10_right vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 x_rtrk10_left trk10_left trk10_b vss rhigh w=0.5u l=35u
@@ -343,8 +345,8 @@ x_mn_trk11_b trk11_b trk11_y trk11_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.
 x_mn_trk11_bclk trk11_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 x_mp_trk11_on trk11_on trk11_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 x_mn_trk11_on trk11_on trk11_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-x_ctrk11_left tank_p trk11_left cap_cmim w=1.72u l=1.72u
-x_ctrk11_right tank_n trk11_right cap_cmim w=1.72u l=1.72u
+x_ctrk11_left tank_p trk11_left cap_cmim w=1.815u l=1.815u
+x_ctrk11_right tank_n trk11_right cap_cmim w=1.815u l=1.815u
 x_ctrk11_bridge trk11_left trk11_right cap_cmim w=1.49u l=1.49u
 x_mn_trk11_switch trk11_left trk11_on trk11_right vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 x_rtrk11_left trk11_left trk11_b vss rhigh w=0.5u l=35u
@@ -361,8 +363,8 @@ x_mn_trk12_b trk12_b trk12_y trk12_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.
 x_mn_trk12_bclk trk12_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 x_mp_trk12_on trk12_on trk12_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 x_mn_trk12_on trk12_on trk12_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-x_ctrk12_left tank_p trk12_left cap_cmim w=1.72u l=1.72u
-x_ctrk12_right tank_n trk12_right cap_cmim w=1.72u l=1.72u
+x_ctrk12_left tank_p trk12_left cap_cmim w=1.815u l=1.815u
+x_ctrk12_right tank_n trk12_right cap_cmim w=1.815u l=1.815u
 x_ctrk12_bridge trk12_left trk12_right cap_cmim w=1.49u l=1.49u
 x_mn_trk12_switch trk12_left trk12_on trk12_right vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 x_rtrk12_left trk12_left trk12_b vss rhigh w=0.5u l=35u
@@ -379,8 +381,8 @@ x_mn_trk13_b trk13_b trk13_y trk13_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.
 x_mn_trk13_bclk trk13_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 x_mp_trk13_on trk13_on trk13_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 x_mn_trk13_on trk13_on trk13_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-x_ctrk13_left tank_p trk13_left cap_cmim w=1.72u l=1.72u
-x_ctrk13_right tank_n trk13_right cap_cmim w=1.72u l=1.72u
+x_ctrk13_left tank_p trk13_left cap_cmim w=1.815u l=1.815u
+x_ctrk13_right tank_n trk13_right cap_cmim w=1.815u l=1.815u
 x_ctrk13_bridge trk13_left trk13_right cap_cmim w=1.49u l=1.49u
 x_mn_trk13_switch trk13_left trk13_on trk13_right vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 x_rtrk13_left trk13_left trk13_b vss rhigh w=0.5u l=35u
@@ -397,8 +399,8 @@ x_mn_trk14_b trk14_b trk14_y trk14_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.
 x_mn_trk14_bclk trk14_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 x_mp_trk14_on trk14_on trk14_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 x_mn_trk14_on trk14_on trk14_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-x_ctrk14_left tank_p trk14_left cap_cmim w=1.72u l=1.72u
-x_ctrk14_right tank_n trk14_right cap_cmim w=1.72u l=1.72u
+x_ctrk14_left tank_p trk14_left cap_cmim w=1.815u l=1.815u
+x_ctrk14_right tank_n trk14_right cap_cmim w=1.815u l=1.815u
 x_ctrk14_bridge trk14_left trk14_right cap_cmim w=1.49u l=1.49u
 x_mn_trk14_switch trk14_left trk14_on trk14_right vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 x_rtrk14_left trk14_left trk14_b vss rhigh w=0.5u l=35u
@@ -415,8 +417,8 @@ x_mn_trk15_b trk15_b trk15_y trk15_bs vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.
 x_mn_trk15_bclk trk15_bs clock vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 x_mp_trk15_on trk15_on trk15_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 x_mn_trk15_on trk15_on trk15_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-x_ctrk15_left tank_p trk15_left cap_cmim w=1.72u l=1.72u
-x_ctrk15_right tank_n trk15_right cap_cmim w=1.72u l=1.72u
+x_ctrk15_left tank_p trk15_left cap_cmim w=1.815u l=1.815u
+x_ctrk15_right tank_n trk15_right cap_cmim w=1.815u l=1.815u
 x_ctrk15_bridge trk15_left trk15_right cap_cmim w=1.49u l=1.49u
 x_mn_trk15_switch trk15_left trk15_on trk15_right vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 x_rtrk15_left trk15_left trk15_b vss rhigh w=0.5u l=35u

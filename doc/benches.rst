@@ -1,7 +1,7 @@
 Loop benches and their characterisation
 =======================================
 
-The model, settle, agree, inlock and loop benches are command benches. Each one
+The model, settle, agree, inlock, loop and spur benches are command benches. Each one
 characterises at its corner the blocks that it needs, in its own folder
 (``$SIGNOFF_DIR``), and then runs its decks there too, so every deck and log
 behind a figure lies beside it. No bench takes a part from another bench or from
@@ -25,9 +25,13 @@ an earlier run.
    * - inlock, loop
      - DCO, without the pushing runs
      - the preset codes and the tank's common mode in oscillation
+   * - spur
+     - DCO, without the pushing runs, divider
+     - the model's bank tables, presets and clk125 timing, and the tank's common mode
 
-The inlock and loop benches leave out the four pushing runs, since no figure of
-theirs uses them. The ``thiloq.characterise`` functions run the parts, and
+The inlock, loop and spur benches leave out the four pushing runs, since no figure
+of theirs uses them. The model's parameter reader takes a DCO part without them,
+and the model bench's loader asks for them. The ``thiloq.characterise`` functions run the parts, and
 ``THILOQ_SPICE_JOBS`` caps how many of its ngspice runs go side by side (unset,
 every run that can does). On a machine shared with other work we set it to 1 or 2.
 

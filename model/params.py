@@ -7,6 +7,7 @@ from pathlib import Path
 SCHEMA = 1
 BANK_CODES = 32
 TRACKING_CELLS = 16
+PUSHING = ("supply_push_hz_per_v", "tail_push_hz_per_a")
 
 
 class ParameterError(Exception):
@@ -154,8 +155,13 @@ def _read_dco(part, name):
         "c_acq_f": _table(f"{name}.c_acq_f", _key(part, name, "c_acq_f"), BANK_CODES, first_zero=True),
         "c_trk_unit_f": _table(f"{name}.c_trk_unit_f", _key(part, name, "c_trk_unit_f"), TRACKING_CELLS),
     }
-    for key in ("supply_push_hz_per_v", "tail_push_hz_per_a", "amp_v", "idd_a"):
+    for key in ("amp_v", "idd_a"):
         dco[key] = _number(f"{name}.{key}", _key(part, name, key))
+    # Only the noise estimate and the cold start's tail drift use the pushing, so a part made
+    # without the pushing runs still loads. runs.load_corner asks for it.
+    for key in PUSHING:
+        if key in part:
+            dco[key] = _number(f"{name}.{key}", part[key])
     centre = _key(part, name, "centre")
     if not isinstance(centre, dict):
         raise ParameterError(f"{name}.centre: not an object")

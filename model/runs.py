@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from model import metrics, plant
-from model.params import ParameterError, load as load_parameters
+from model.params import PUSHING, ParameterError, load as load_parameters
 
 GEAR_ACQUIRE, GEAR_FAST, GEAR_MID, GEAR_FINE = 0, 1, 2, 3
 INTEGRAL_UNIT = 2048
@@ -278,6 +278,9 @@ def check_parts(params):
         if not params.has(part):
             raise ParameterError(f"{params.source}: no '{part}' part, which the model needs")
         getattr(params, part)
+    for key in PUSHING:
+        if key not in params.dco:
+            raise ParameterError(f"{params.source}: dco: missing key '{key}', which the model's noise needs")
 
 
 def load_corner(path):

@@ -89,3 +89,21 @@ def test_garbled_value(tmp_path, mutate, message):
     mutate(data)
     with pytest.raises(params.ParameterError, match=message):
         params.load(write(tmp_path, data))
+
+
+def test_pushing_may_be_left_out_but_the_model_bench_asks_for_it(tmp_path):
+    from model import runs
+
+    data = case_data()
+    for key in params.PUSHING:
+        del data["dco"][key]
+    path = write(tmp_path, data)
+    corner = params.load(path)
+    assert corner.frequency(16, 7, 0x00FF) == pytest.approx(1.9999e9, rel=1e-4)
+    assert "tail_push_hz_per_a" not in corner.dco
+    with pytest.raises(params.ParameterError, match="missing key 'supply_push_hz_per_v'"):
+        runs.load_corner(path)
+
+    data["dco"]["tail_push_hz_per_a"] = "fast"
+    with pytest.raises(params.ParameterError, match="finite number"):
+        params.load(write(tmp_path, data))

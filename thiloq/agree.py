@@ -266,7 +266,7 @@ def block_parameters(out, log):
     try:
         space = Workspace.from_environment()
         with open(log, "w") as stream, contextlib.redirect_stdout(stream):
-            params = characterise.characterise(["dco", "div"], space)
+            params = characterise.characterise(["dco", "div"], space, pushing=False)
             offset, _ = characterise.bbpd_offset(space, "bbpd_nominal", space.header, 0.0, characterise.BBPD_SPAN,
                                                  ends=True)
     except (SimulationError, FitError, characterise.CharacteriseError) as error:

@@ -603,7 +603,7 @@ NOISE_GROUPS = {
     "pair": ["n.xdut.x_mp_left.nsg13_lv_pmos", "n.xdut.x_mp_right.nsg13_lv_pmos",
              "n.xdut.x_mn_left.nsg13_lv_nmos", "n.xdut.x_mn_right.nsg13_lv_nmos"],
     "tail": ["n.xdut.x_mn_tail.nsg13_lv_nmos", "n.xdut.x_mn_ref.nsg13_lv_nmos", "n.xdut.x_rfilter.nr1",
-             "r.xdut.x_cfilter.r1", "n.xdut.x_mn_fast.nsg13_lv_nmos", *BIAS_DEVICES],
+             *[f"r.xdut.x_cfilter{k}.r1" for k in range(9)], "n.xdut.x_mn_fast.nsg13_lv_nmos", *BIAS_DEVICES],
     "coil": ["r.xcoil.r_coil", "r.xcoil.r_sub_p", "r.xcoil.r_sub_n"],
 }
 
