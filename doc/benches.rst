@@ -20,7 +20,7 @@ an earlier run.
      - DCO, divider
      - the Verilog-A DCO and the XSPICE divider
    * - agree
-     - DCO, divider, the detector's nominal offset
+     - DCO without the pushing runs, divider, the detector's nominal offset
      - the model run beside the transistor loop
    * - inlock, loop
      - DCO, without the pushing runs
@@ -29,9 +29,11 @@ an earlier run.
      - DCO, without the pushing runs, divider
      - the model's bank tables, presets and clk125 timing, and the tank's common mode
 
-The inlock, loop and spur benches leave out the four pushing runs, since no figure
-of theirs uses them. The model's parameter reader takes a DCO part without them,
-and the model bench's loader asks for them. The ``thiloq.characterise`` functions run the parts, and
+The agree, inlock, loop and spur benches leave out the four pushing runs, since
+no figure of theirs uses them: the agree bench's model runs noiseless from a
+preset, with no tail drift. The model's parameter reader takes a DCO part without
+them, and the model bench's loader asks for them. The ``thiloq.characterise``
+functions run the parts, and
 ``THILOQ_SPICE_JOBS`` caps how many of its ngspice runs go side by side (unset,
 every run that can does). On a machine shared with other work we set it to 1 or 2.
 

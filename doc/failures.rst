@@ -274,6 +274,89 @@ Tracking step read between 0.2 and 2.1 fF across corners
    were then compared over the same window. The unit is now read in one run
    again, with its windows after 88 ns (see below).
 
+DCO core layout
+---------------
+
+The entries below were met while drawing ``dco_core`` with ``layout/dco_core.py``.
+Their figures come from the dco bench on the extracted core at tt, one run each,
+unless they say otherwise.
+
+Tracking unit of 85 kHz on the first extraction
+   Every capacitor of the first drawing sat under a tank bus 50 µm from the axis,
+   so each tracking plate reached the switch on the axis through 50 µm of Metal5
+   and each bank plate through 50 µm of Metal1 or Metal2. That gave each tracking
+   plate 3.5 fF to ground, which raises the off-state capacitance and not the
+   on-state (the switch's midpoint is a virtual ground), and the unit fell from
+   116.5 to 85.0 kHz, under its 100 kHz floor. The buses now step in to 12 µm
+   from the axis over the acquisition and tracking rows, and the tracking cell's
+   resistors run outwards from its capacitors, so each plate's own wiring is a
+   few µm. The plate then had 2.0 fF to ground and the unit came to 100.0 kHz.
+
+Acquisition steps from 0.99 to 1.48 MHz
+   The wiring of a bank bit's plates does not scale with the bit, so it takes
+   more off a small bit's step than off a large one's. On the first extraction
+   the bits measured 6.46, 13.70, 28.35, 57.56 and 115.77 fF by the dco bench's
+   .ac, so the step from code 15 to 16 was 1.5 times code 0's and the usable
+   tracking span over the largest acquisition step fell to 0.88 against at least
+   1. Bits 0 to 3 were widened (3.385 to 3.555 µm square, 6.595 to 6.94, 13.075 to
+   13.34 and 26.045 to 26.19 µm long) from a straight-line fit of the measured
+   capacitance against the drawn area, and the steps then spread over 1.07 to
+   1.11 MHz. The tracking capacitors went from 1.72 to 1.815 µm square, which
+   brought the unit to 102.6 kHz at ff, the lowest corner, in a run at 1.8 µm,
+   with the last 1.815 µm judged in the sign-off run.
+
+Tracking table garbled at ss
+   The first sign-off run on the extracted core gave the model a tracking table at
+   ss whose cells ran from 0.05 to 1.76 fF (the dco bench's own unit was even,
+   129.6 kHz), and the model's DJ at ss came to 3.50 ps against 2.0. The
+   characterisation's staircase clocked the flops for 0.6 ns a slot. On the drawn
+   core at ss that pulse left a flop's output half-way for three slots (a hand run
+   of the staircase deck showed the first switch's gate at 0.3 V after its first
+   pulse), so each cell's step landed in later slots. With a 1.45 ns pulse the
+   steps were even but alternated between about 125 and 160 kHz, because the
+   3.25 ns slot held 6.5 DCO cycles and every other window started half a cycle
+   later in the cells' switching transient. The staircase now holds 7 cycles a
+   slot (3.5 ns) with a 1.45 ns clock pulse, and gave 130 to 133 kHz a cell at ss,
+   119.2 to 119.9 at tt and 107.6 to 109.5 at ff (first cells aside) in hand runs
+   of the sign-off run's decks.
+
+Fixed capacitors through a 1 µm strip
+   The first drawing put each fixed capacitor under one bus and took its bottom
+   plate to the other bus on a 1 µm Metal5 strip 110 µm long, about 9 Ω in series
+   with 1.9 pF, a Q near 5 at 2 GHz. The two capacitors now sit between the buses,
+   one above the other and turned about the axis: each bottom plate climbs into
+   the nearer bus and each top plate reaches the far bus on a 25 µm TopMetal1
+   strap (the kit wants a slit in TopMetal1 over 30 µm).
+
+Tail shorted to ground
+   The substrate ties between the NMOS pair's fingers were first joined to the
+   row's Metal1 source line, which is the tail node. LVS showed it as a tail
+   device with its drain and source on one net. The ties now go up to a Metal5
+   ground line above the row.
+
+Ports shorted by a riser
+   A Metal3 riser from the replica's nbias track crossed the bias row's ib and
+   vdd tracks, and LVS reported the ports vdd and ib shorted. The riser is now on
+   Metal4. In the tracking cell the code input's via stack first sat on the
+   right plate's riser, which LVS showed as each trk port joined to a plate.
+
+Capacitor sizes off the 5 nm grid
+   The schematic's MIM sizes had been trimmed to 1 nm (167.519 µm and the like),
+   which the kit's grid rule refuses once drawn. They are rounded to 5 nm, a
+   change of under 0.01 %. The 206 µm filter capacitor was over the kit's largest
+   MIM (5625 µm²) and is now nine 68.665 µm MIMs, in the schematic too.
+
+Layout script exiting 0 on an error
+   KLayout's ``-r`` runner returns 0 when a script raises ``SystemExit`` with a
+   message, so the first script's own checks could not stop ``make``. It raises
+   ``RuntimeError`` now, which returns 1.
+
+Extraction returned the merged netlist
+   With ``extracted`` set in ``signoff/dco_core.toml``, ``signoff extract`` writes
+   that file rather than Magic's netlist, so the merge read its own output. The
+   Makefile now extracts with ``-D extracted=`` into ``build/magic/`` and merges
+   from there.
+
 Divider
 -------
 

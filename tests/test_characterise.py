@@ -580,3 +580,32 @@ def test_spice_jobs_from_the_environment(value, jobs):
 def test_spice_jobs_refuses_a_bad_value(value):
     with pytest.raises(characterise.CharacteriseError):
         characterise.spice_jobs({characterise.JOBS_VARIABLE: value})
+
+
+def test_centre_run_alternating_between_two_codes_keeps_the_nearer(monkeypatch):
+    fake_dco_runs(monkeypatch)
+    table = synthetic_dco()
+    centre = cm.centre_codes(table)
+    step = (cm.tank_frequency(table, centre["pvt"], centre["acq"], 8)
+            - cm.tank_frequency(table, centre["pvt"], centre["acq"] + 1, 8))
+    fake = characterise.fixed_point
+    runs = []
+
+    # The first centre run reads 0.6 of an acquisition step high, which trims the table onto the
+    # next code; that code's run reads 0.3 of a step low, which trims it back to the first.
+    def fixed_point(space, name, pvt, acq, cells_in, common_mode, window=None, **options):
+        run = fake(space, name, pvt, acq, cells_in, common_mode, window, **options)
+        if name == "dco_centre":
+            offset = 0.6 if not runs or acq == runs[0][0] else -0.3
+            run = dict(run, f_hz=run["f_hz"] + offset * step)
+            runs.append((acq, run["f_hz"]))
+        return run
+
+    monkeypatch.setattr(characterise, "fixed_point", fixed_point)
+    dco = characterise.dco_part(FakeSpace(), pushing=False)
+    assert len(runs) == 2 and runs[0][0] != runs[1][0]
+    nearer = min(runs, key=lambda run: abs(run[1] - cm.TARGET_HZ))
+    farther = max(runs, key=lambda run: abs(run[1] - cm.TARGET_HZ))
+    assert nearer != farther
+    assert dco["centre"]["acq"] == nearer[0]
+    assert dco["fit"][-1]["acq"] == nearer[0] and dco["fit"][-1]["f_hz"] == nearer[1]

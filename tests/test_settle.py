@@ -126,6 +126,18 @@ def test_missing_part_fails(tmp_path):
     assert settle.load_params(write(tmp_path, data), ["dco"])["dco"]["l_h"] > 0
 
 
+def test_pushing_is_asked_for_unless_the_bench_needs_none(tmp_path):
+    data = json.loads(PARAMS.read_text())
+    del data["dco"]["supply_push_hz_per_v"]
+    del data["dco"]["tail_push_hz_per_a"]
+    with pytest.raises(settle.BenchError, match="lacks 'supply_push_hz_per_v'"):
+        settle.load_params(write(tmp_path, data), ["dco", "div"])
+    assert settle.load_params(write(tmp_path, data), ["dco", "div"], pushing=False)["dco"]["l_h"] > 0
+    data["dco"]["supply_push_hz_per_v"] = "fast"
+    with pytest.raises(settle.BenchError, match="supply_push_hz_per_v"):
+        settle.load_params(write(tmp_path, data), ["dco", "div"])
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda data: data["dco"]["c_pvt_f"].pop(), "c_pvt_f must hold 32"),
     (lambda data: data["dco"].__setitem__("l_h", "1n"), "dco.l_h is not a finite number"),

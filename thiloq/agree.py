@@ -317,7 +317,7 @@ def run(args):
     header, netlist, signoff_dir, vdd = settle.environment()
     params_path = block_parameters(signoff_dir / "params.json", signoff_dir / "characterise.log")
     folder = settle.run_folder(signoff_dir, "agree")
-    params = settle.load_params(params_path, ["dco", "div"])
+    params = settle.load_params(params_path, ["dco", "div"], pushing=False)
     offset = detector_offset(params_path)
     dco = params["dco"]
     common_mode = tank_common_mode(dco)

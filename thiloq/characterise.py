@@ -59,12 +59,16 @@ START_STOP = 6e-9
 START_WINDOW = (3.8e-9, 5.95e-9)
 START_COMMON_MODE = 0.57
 
-# tracking staircase: one cell more at each clock edge, measured between edges
+# Tracking staircase: one cell more at each clock edge, measured between edges. The slot holds
+# a whole number of DCO cycles (7 at 2 GHz), because a window that starts half a cycle later in
+# every other slot read the cells' switching transient as steps alternating by 20 % on the drawn
+# core. The clock stays high for 1.45 ns: the drawn core's flops at ss need more than the
+# 0.6 ns that served the schematic (clk125 itself is high for 4 ns).
 STAIR_START = 6e-9
-STAIR_SLOT = 3.25e-9
-STAIR_GUARD = 0.8e-9
-STAIR_HIGH = 0.6e-9
-STAIR_INPUT = 0.7e-9
+STAIR_SLOT = 3.5e-9
+STAIR_GUARD = 1.65e-9
+STAIR_HIGH = 1.45e-9
+STAIR_INPUT = 1.55e-9
 
 
 class CharacteriseError(Exception):
@@ -307,16 +311,26 @@ def dco_part(space, pushing=True):
     # Anchor the fixed capacitance on a run at the centre codes, where the loop works. The bank
     # bits' .ac capacitance differs a little from their share in oscillation, which left the
     # fit 0.2 MHz off at the major carry of the PVT bank at tt.
-    for _ in range(2):
+    visited = []
+    for _ in range(3):
         nominal = fixed_point(space, "dco_centre", centre["pvt"], centre["acq"], centre["trk"], common_mode)
         untrimmed = dco["c_fixed_f"]
         trimmed = (cm.k_value(nominal["f_hz"]) / dco["l_h"]
                              - (cm.k_value(cm.tank_frequency(dco, centre["pvt"], centre["acq"], centre["trk"]))
                                 / dco["l_h"] - untrimmed))
         dco["c_fixed_f"] = trimmed
+        visited.append((dict(centre), nominal, trimmed))
         log(f"fixed capacitance trimmed by {(trimmed - untrimmed) * 1e15:+.3f} fF to meet the centre run")
         moved = cm.centre_codes(dco)
         if moved == centre:
+            break
+        if any(moved == earlier for earlier, _, _ in visited):
+            # The target lies half-way between two acquisition codes, and each one's run trims the
+            # table towards the other: keep the one whose run came nearer the target.
+            centre, nominal, trimmed = min(visited, key=lambda item: abs(item[1]["f_hz"] - cm.TARGET_HZ))
+            dco["c_fixed_f"] = trimmed
+            log(f"the centre runs alternate between two codes; keeping {centre}, "
+                f"{(nominal['f_hz'] - cm.TARGET_HZ) / 1e3:+.0f} kHz from the target")
             break
         log(f"the trimmed table moves the centre to {moved}")
         centre = moved

@@ -59,7 +59,7 @@ def _table(values, length, where):
     return [_number(value, f"{where}[{index}]", positive=False) for index, value in enumerate(values)]
 
 
-def load_params(path, parts):
+def load_params(path, parts, pushing=True):
     """The block parameters file, checked for the parts that a bench needs."""
     path = Path(path)
     if not path.is_file():
@@ -84,8 +84,9 @@ def load_params(path, parts):
             units = _table(dco["c_trk_unit_f"], 16, "dco.c_trk_unit_f")
             _number(dco["amp_v"], "dco.amp_v")
             _number(dco["idd_a"], "dco.idd_a", positive=False)
-            _number(dco["supply_push_hz_per_v"], "dco.supply_push_hz_per_v", positive=False)
-            _number(dco["tail_push_hz_per_a"], "dco.tail_push_hz_per_a", positive=False)
+            if pushing:
+                _number(dco["supply_push_hz_per_v"], "dco.supply_push_hz_per_v", positive=False)
+                _number(dco["tail_push_hz_per_a"], "dco.tail_push_hz_per_a", positive=False)
             for key in ("pvt", "acq"):
                 code = dco["centre"][key]
                 if not isinstance(code, int) or not 0 <= code <= 31:

@@ -170,8 +170,12 @@ crossings` runs each block's bench at the crossings of the specification's range
 (`doc/crossings.rst`), all outside CI.
 
 `make check` is the test command that `.ci/run` calls after installing: it runs the
-project's own tests (`pytest`), then `signoff run signoff/thiloq.toml` whole, then
-prints `signoff/pending`. `.ci/run` stops with a message when a tool that the
+project's own tests (`pytest`), then `signoff run signoff/dco_core.toml` (the drawn
+core: DRC, LVS, extraction and its start-up) beside `signoff run
+signoff/thiloq.toml`, both whole, then prints `signoff/pending`. `make layout`
+draws the DCO core and extracts it, `make layout-png` redraws
+`doc/dco_core_layout.png` from the built GDS, and `make spur` runs the reference
+spur bench at tt. `.ci/run` stops with a message when a tool that the
 machine provides is missing or at another version: ngspice 45 with d_cosim, Icarus
 Verilog 13, Verilator 5, Yosys, xschem 3 and OpenVAF. The Python packages of
 `requirements.txt` (cocotb pinned to 2.1.0) go into a virtual environment in
@@ -191,21 +195,22 @@ run that ends in `SIGNOFF OPEN` has every miss on the pending list, and
 |---|---|
 | `circuits/` | One SPICE subcircuit a block, and the Verilog-A DCO and XSPICE divider of the settling run |
 | `xschem/` | Block symbols and the analog top level, netlisted by `make` into `build/xschem/` |
+| `layout/` | The DCO core's layout script, which `make layout` runs into `build/gds/` before the extraction |
 | `rtl/` | The controller in SystemVerilog |
 | `model/` | The edge-by-edge model and the controller's cycle-accurate port |
 | `benches/` | ngspice decks of the block benches, the loop and the settling run, the characterisation's deck templates, and the loop's d_cosim wrapper |
 | `thiloq/` | Measurements on simulated waveforms, the block characterisation, and the settle, inlock, agree and logic benches |
 | `tests/` | pytest tests, with cocotb for the RTL, and their inputs in `tests/cases/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The two sign-off configurations (the whole PLL, and the drawn core alone), the locked limits and the pending list |
 | `doc/` | Control sequence, the loop benches, the track fast sweep, design review, design failures and the crossings |
-| `tools/` | Generator of the xschem symbols and top level, and the loop plot (`make plot-loop` after a sign-off run writes `doc/loop_lock.png`) |
+| `tools/` | Generator of the xschem symbols and top level, the loop plot (`make plot-loop` after a sign-off run writes `doc/loop_lock.png`), the layout plot (`make layout-png`) and the extraction's finger merge |
 
 ## Blocks
 
 | Block | Ports | Design |
 |---|---|---|
 | `bias` | vdd vss en ib | Weak-inversion beta multiplier on rppd (rising with temperature, about 40 %) summed with an NMOS gate-source voltage over rppd (falling, about 60 %), with a start-up branch, sourcing 100 µA into the DCO's tail reference. |
-| `dco_core` | vdd vss tank_p tank_n ib pvt4..0 acq4..0 trk15..0 clk125 tail_fast | Complementary cross-coupled pair (320/160 µm at 0.13 µm, about 0.9 pF of the 6.3 pF tank) with its NMOS gates AC-coupled and biased from a replica, an NMOS tail mirrored 85 times from `ib` through a 250 kΩ rhigh and 64 pF MIM gate filter that `tail_fast` bypasses at start-up, PVT (75 fF unit) and acquisition (7.3 fF unit) banks with their plates biased through rhigh resistors, and 16 tracking cells, each a true-single-phase flop retiming `trk` on the rising edge of clk125 whose output inverter drives a switched MIM bridge (4.5 fF, 4.5 fF and 3.3 fF) with its plates biased through 100 kΩ. 237 transistors. |
+| `dco_core` | vdd vss tank_p tank_n ib pvt4..0 acq4..0 trk15..0 clk125 tail_fast | Drawn (`doc/layout.rst`), and simulated everywhere from its extraction. Complementary cross-coupled pair (320/160 µm at 0.13 µm, about 0.9 pF of the 6.3 pF tank) with its NMOS gates AC-coupled and biased from a replica, an NMOS tail mirrored 85 times from `ib` through a 250 kΩ rhigh and a gate filter of nine MIMs (64 pF) that `tail_fast` bypasses at start-up, PVT (75 fF unit) and acquisition (7.3 fF unit) banks with their plates biased through rhigh resistors, and 16 tracking cells, each a true-single-phase flop retiming `trk` on the rising edge of clk125 whose output inverter drives a switched MIM bridge (two 1.815 µm MIMs to the tank and a 1.49 µm bridge) with its plates biased through 100 kΩ. 237 transistors. |
 | `coil` | tank_p tank_n vss | Pi model of the 1.0 nH coil, Q of 10 at 2 GHz, 60 fF and 400 Ω to vss at each end. It is not drawn. |
 | `div32_input` | vdd vss tank_p tank_n sharp | div32's first stage: AC-coupled self-biased inverters on both tank sides with weak cross-coupled keepers and squaring inverters. A cell of its own, so that the tank's load include holds it without the counter. |
 | `div32` | vdd vss tank_p tank_n rst_n clk125 div | The input stage `div32_input`, five TSPC toggle stages as an up-counter preset to 2 in reset, and two TSPC flops on the ÷2 stage that retime `div` (fifth stage) and clk125 (inverted fourth stage). |
@@ -230,6 +235,8 @@ run that ends in `SIGNOFF OPEN` has every miss on the pending list, and
 | `inlock` | `benches/loop.sp` as a template, `thiloq/inlock.py` | The DCO characterised without its pushing runs, the bias point settled at the corner, a probe of its own deck for the presets, then the whole transistor loop in the track fast gear with a 5 ps error for ten reference cycles; the largest phase error over them, and the duty cycle at the sampling switches from the transistor DCO's own waveform | tt, ss, ff |
 | `agree` | `benches/loop.sp` as a template, `thiloq/agree.py` | The DCO, divider and detector characterised, then the whole transistor loop and the model from the same presets in the track fast gear, 44 ps off, for 34 reference cycles, the model's frequency fitted over up to 8 cycles of identical codes; `error_pct` is the largest gap between the two phase-error sequences as a share of the start error | tt, ss, ff |
 | `logic` | `thiloq/logic.py` | The controller's RTL in Icarus and in Verilator under cocotb, closed around the model's DCO, divider and detector: cold starts in both modes, the three no_band cases, loss of lock and relock, a half-unit step, a tracking limit at either end and a re-centring's phase hit, an 18-cycle square wave on `early`, gear shifts, register writes while running, forced codes, wide values, the TAIL_FAST register, the quiet count, a search trial without `clk125`, a retry at each band-edge event, the slot-by-slot comparison with the port and of the active copies, the integer kick's slots, and the reset test in Icarus | none (RTL) |
+| `spur` | `thiloq/spur.py` | The DCO and divider characterised without the pushing runs, the model locked in the dither gear, then the transistor core played the model's tracking codes and clk125 edges for 320 ns; the spectrum of the tank voltage over 19 reference periods, Blackman-Harris window, and the larger sideband at 62.5 MHz (`doc/spur.rst`) | tt, ss, ff |
+| `core` | `benches/core.sp` | In `signoff/dco_core.toml`: the extracted core with the coil, the bias cell feeding `ib` less a fifth, every bank in, the top level's tank loads, from rest; the peak differential amplitude | tt, ss, ff |
 | `loop` | `benches/loop.sp` as a template, `thiloq/loop.py` | The DCO characterised without its pushing runs, the bias point settled, one probe of its own deck for the preset integral and the reference's placement, then the whole transistor loop with the controller through d_cosim from 44 ps off in the track fast gear, 34 reference cycles | tt |
 
 Each command bench characterises in its own folder the parts it uses and runs its
@@ -287,5 +294,11 @@ loop.
   DCO period (500 ps) after the reference edge, because the divider waits for the
   next DCO edge after its release. The first-edge row holds 15 to 17 cycles; the
   spread over release phases is about ±0.7 cycle at any corner.
-- The spur and flow benches, the DCO layout and the layout fault are not built
-  yet, and stand in `signoff/pending`.
+- The pair reaches the tank buses through a 3 µm Metal3 band (`tank_p`) and a
+  3 µm Metal4 band (`tank_n`) with 0.3 µm risers from each drain, not on the
+  thickest metal; they carry the pair's current, not the tank's, but their
+  resistance is not in the capacitance-only extraction. The PVT bank's plates
+  still reach their switches through about 48 µm of Metal1 and Metal2 each side.
+- The tracking unit sits 2.6 % over its 100 kHz floor at ff in the run at
+  1.8 µm that set the retrim; `doc/failures.rst` ("DCO core layout") has the steps.
+- The flow bench is not built yet and its rows stand in `signoff/pending`.
