@@ -112,7 +112,9 @@ x_drive_clock clk125 clock_b vdd 0 sg13g2_inv_2
 .ic v(xdut.trk15_xs)={vdd} v(xdut.trk15_x)={vdd} v(xdut.trk15_y)={vdd} v(xdut.trk15_ys)=0 v(xdut.trk15_b)={vdd} v(xdut.trk15_bs)=0
 
 * Without rshunt the flops' floating nodes gave a spurious operating point at ss and -40 C.
-.options rshunt=1e12 xtrtol=7
+* With 1e12 the drawn core's extraction found no operating point at ff, -40 C and 1.14 V
+* (gmin and source stepping failed), where 1e10 settles to within 0.2 % of the tail.
+.options rshunt=1e10 xtrtol=7
 * The operating point failed at ff, -40 C and 1.14 V without a guess for the tail gate.
 .nodeset v(xbias.pbias)={vdd-0.51} v(xbias.nbias)=0.26 v(ib)=0.42 v(xdut.tail_gate)=0.42
 

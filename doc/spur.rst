@@ -124,10 +124,10 @@ Figures
 Results
 -------
 
-The figures below come from one ``signoff sim signoff/thiloq.toml spur --corner
-tt,ss,ff`` run on the schematic, with the circuits of commit ada11bc, the
-transistor DCO core driven by the model's codes. The three corners ran side by
-side on a machine with a load average of 3 to 5.
+The figures below come from the spur bench of the sign-off run that ``.ci/run``
+made on a clean clone of commit ef09e7e, on the extracted core (the layout's
+netlist with its parallel fingers merged), the core driven by the model's codes.
+The three corners ran beside the rest of the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -140,41 +140,45 @@ side on a machine with a load average of 3 to 5.
      - Codes (preset)
      - Bench CPU
    * - tt
-     - −81.5
-     - −81.6, −81.5
-     - −81.3
+     - −70.8
+     - −71.0, −70.8
+     - −70.6
      - 2.0001 GHz
-     - 4 to 6 (4.98)
-     - 10.8 min
+     - 3 to 4 (3.40)
+     - 13.9 min
    * - ss
-     - −71.8
-     - −72.3, −71.8
-     - −71.7
+     - −71.1
+     - −71.6, −71.1
+     - −71.1
      - 2.0001 GHz
-     - 1 to 3 (2.33)
-     - 10.2 min
+     - 5 to 7 (5.86)
+     - 12.6 min
    * - ff
-     - −96.9
-     - −96.9, −99.0
-     - −97.2
+     - −68.8
+     - −68.8, −68.9
+     - −68.7
      - 2.0000 GHz
-     - 9 to 11 (9.83)
-     - 10.9 min
+     - 9 to 11 (10.30)
+     - 14.2 min
 
-Each bench's CPU splits into about 3 minutes of characterisation (2.6 at tt on an
-idle machine), a quarter of a minute for the slice, and 7 minutes for the 320 ns
-deck of 347 MOS devices (about 1.3 s of CPU a simulated ns). The ff figure lies
-within about 10 dB of the simulation's own floor, which reads −100 to −110 dB
-away from the carrier's lines.
+Each bench's CPU splits into 3.5 to 4.2 minutes of characterisation, a quarter of
+a minute for the slice, and 8.7 to 9.8 minutes for the 320 ns deck of 347 MOS
+devices, under the load of the whole sign-off run. The window lets the carrier
+leak −121.7 dB into the 62.5 MHz bins, 47 dB below the lowest sideband measured.
+
+On the schematic (commit ada11bc, before the drawing) the same bench gave −81.5,
+−71.8 and −96.9 dBc at tt, ss and ff. The drawn core's sidebands are higher at tt
+and ff. The two runs played different code sequences (the presets moved with the
+drawn banks), so they do not compare like for like, and the split between the
+codes' own content and the flops' coupling on the drawn core has not been
+measured.
 
 The code's own part of the spur can be checked by hand. A code whose record
 holds a part of a units at 62.5 MHz (the mean of the codes with every second slot
 negated) moves the frequency by a square wave of ±a units. Its fundamental is
 (4/π) a times the unit, and each sideband is half the modulation index, that
-fundamental over 62.5 MHz. The ss record holds a = 0.21 units at the run's
-121 kHz unit, which gives −71.7 dBc against the −71.8 dBc measured, and the tt
-record a = 0.16 units at 115 kHz, which gives −74.7 dBc against −81.5 dBc. The ff record holds none,
-and what is left there is the flops' clock and switching on the tank. The worst
-code, one that alternates between two neighbouring units every slot (a = 0.5 at
-a target fraction of one half), gives about −63 dBc at the largest unit that the
-dco rows allow (137.5 kHz).
+fundamental over 62.5 MHz. On the schematic the ss record held a = 0.21 units at
+the run's 121 kHz unit, which gives −71.7 dBc against the −71.8 dBc measured.
+The worst code, one that alternates between two neighbouring units every slot
+(a = 0.5 at a target fraction of one half), gives about −63 dBc at the largest
+unit that the dco rows allow (137.5 kHz).

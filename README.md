@@ -148,6 +148,19 @@ and −124.0 dBc/Hz at tt, ss and ff, and the model's, from the same parts,
 reference is taken as the crystal stated above, and gives most of the integrated
 jitter.
 
+## Layout
+
+![DCO core layout, flattened](doc/dco_core_layout.png)
+
+The DCO core is drawn by `layout/dco_core.py` from the kit's PCells and two kit
+standard cells, and passes the kit's KLayout DRC deck with no error and LVS
+against `circuits/dco_core.sp` (375 devices and 33 ports in Magic's count)
+in `signoff run signoff/dco_core.toml`. Its bounding box is 448.1 × 737.2 µm,
+0.330 mm² (`dco_core.area_um2`), most of it the 64 pF tail filter (nine MIMs at the
+bottom, 210 µm square) and the PVT bank's capacitors, which reach 218 µm left
+of the axis. The coil is not drawn. `doc/layout.rst` describes the floorplan,
+and the picture comes from `make layout-png`.
+
 ## Running it
 
 Two commands do everything on a fresh machine, from the project's root. The first
