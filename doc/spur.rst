@@ -125,7 +125,7 @@ Results
 -------
 
 The figures below come from the spur bench of the sign-off run that ``.ci/run``
-made on a clean clone of commit ef09e7e, on the extracted core (the layout's
+made on a clean clone of commit c809dde, on the extracted core (the layout's
 netlist with its parallel fingers merged), the core driven by the model's codes.
 The three corners ran beside the rest of the sign-off run.
 

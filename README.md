@@ -28,9 +28,10 @@ loop.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/thiloq.toml`, the one
-that `.ci/run` made on a clean clone of commit 39ab928 with an empty HOME, on the
-schematic; nothing is drawn or extracted yet. That run ended in SIGNOFF OPEN:
-every item that failed stands in `signoff/pending`.
+that `.ci/run` made on a clean clone of commit c809dde with an empty HOME. The DCO
+core is simulated from its extracted layout (Magic's capacitance with parallel
+fingers merged, `doc/layout.rst`) and every other block from its schematic. That
+run ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`.
 Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, slow passives) and ff
 (1.26 V, −40 °C, fast passives), and "ss −40 °C" is the slow corner at its cold
 end. Model figures come from the edge-by-edge model on block parameters that
@@ -39,30 +40,30 @@ and are marked so here.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
-| Lock on transistors, final phase error | ≤ 10 ps | 5.87 ps | | | loop, schematic | met |
-| Start phase of that run | ≥ 40 ps | 44.80 ps | | | loop, schematic | met |
-| Analog power in that run | reported | 12.04 mW | | | loop, last 16 cycles, schematic | printed |
-| In-lock run, largest phase error over its ten cycles | ≤ 11.6 ps (own row) | 5.67 | 7.50 | 5.19 | inlock, every analog block as transistors | met |
-| Integrated jitter, 10 kHz to 31.25 MHz, dither | ≤ 1.5 ps (stretch 1.1) | 0.412 | 0.419 | 0.389 | model, random part estimated | met |
-| The same, integer tracking | reported | 1.13 | 1.19 | 1.06 | model, random part estimated | printed |
-| Deterministic jitter, dither | ≤ 2.0 ps | 1.78 | 1.77 | 1.78 | model, noiseless, worse of the corner's own unit and 137.5 kHz | met |
-| Deterministic jitter, integer tracking | ≤ 6.0 ps | 4.80 | 4.80 | 4.82 | model, noiseless, worse of the corner's own unit and 137.5 kHz | met |
-| Cold start to lock, dither / integer | ≤ 30 µs | 20.3 / 20.0 | 21.2 / 20.9 | 20.8 / 20.2 | model, worst of 16, from reset | met |
-| Bandwidth, jitter transfer −3 dB, dither | ≤ 6.25 MHz | 2.73 | 2.87 | 2.42 | model, every noise source on, reference as stated below | met |
-| The same, integer tracking | ≤ 6.25 MHz | 5.04 | 5.23 | 4.49 | model, every noise source on, reference as stated below | met |
-| Model against the transistor loop, 44 ps start, 34 cycles | ≤ 20 % | 4.65 | 9.94 | 5.13 | agree, schematic and model | met |
-| DCO lowest frequency | ≤ 1.950 GHz | 1.823 | 1.755 | 1.896 | dco, schematic | met |
-| DCO highest frequency | ≥ 2.050 GHz | 2.225 | 2.162 | 2.292 | dco, schematic | met |
-| Acquisition span over largest PVT step | ≥ 1 | 3.02 | 3.01 | 3.02 | dco, schematic | met |
-| Usable tracking span over largest acquisition step | ≥ 1 | 1.16 | 1.16 | 1.15 | dco, schematic | met |
-| Tracking unit | 100 to 137.5 kHz (own row) | 116.5 | 127.9 | 104.3 | dco, schematic | met (127.7 at ss −40 °C) |
-| Tank amplitude, tail at 80 %, every bank in | ≥ 0.5 V (own row) | 0.752 | 0.611 | 0.873 | dco, schematic | met |
-| Supply pushing at 2 GHz | ≤ 25 MHz/V (own row) | 31.0 | 26.6 | 33.8 | dco, schematic | not met, pending (28.4 at ss −40 °C) |
-| Tail pushing at 2 GHz | ≤ 8 MHz/mA (own row) | 5.75 | 4.74 | 6.09 | dco, schematic | met (7.36 at ss −40 °C) |
-| Tail saturation margin while oscillating (mean of the tail node) | ≥ 0.15 V (own row) | 0.135 | 0.052 | 0.201 | dco, schematic | not met at tt, ss and ss −40 °C (0.093), pending |
-| Replica mirror margin beyond saturation | ≥ 0.15 V (own row) | -0.088 | -0.134 | -0.044 | dco, schematic | not met, pending (-0.090 at ss −40 °C) |
-| Small-signal start-up gain, tail at 80 % | ≥ 2.5 (own row) | 2.78 | 2.04 | 3.50 | dco, schematic | not met at ss, pending (2.51 at ss −40 °C) |
-| Tail current at the PVT search's first count | ±0.5 % of settled (own row) | 0.04 to 0.11 | -0.02 to 0.02 | 0.18 to 0.24 | tail, −40 and 125 °C, 1.14 and 1.26 V, schematic | met |
+| Lock on transistors, final phase error | ≤ 10 ps | 5.85 ps | | | loop, extracted core | met |
+| Start phase of that run | ≥ 40 ps | 45.02 ps | | | loop, extracted core | met |
+| Analog power in that run | reported | 12.11 mW | | | loop, last 16 cycles, extracted core | printed |
+| In-lock run, largest phase error over its ten cycles | ≤ 11.6 ps (own row) | 5.27 | 7.41 | 5.24 | inlock, every analog block as transistors, extracted core | met |
+| Integrated jitter, 10 kHz to 31.25 MHz, dither | ≤ 1.5 ps (stretch 1.1) | 0.425 | 0.444 | 0.396 | model on the extracted core's parameters, random part estimated | met |
+| The same, integer tracking | reported | 1.19 | 1.28 | 1.08 | model on the extracted core's parameters, random part estimated | printed |
+| Deterministic jitter, dither | ≤ 2.0 ps | 1.79 | 1.80 | 1.78 | model on the extracted core's parameters, noiseless, worse of the corner's own unit and 137.5 kHz | met |
+| Deterministic jitter, integer tracking | ≤ 6.0 ps | 4.83 | 4.85 | 4.80 | model on the extracted core's parameters, noiseless, worse of the corner's own unit and 137.5 kHz | met |
+| Cold start to lock, dither / integer | ≤ 30 µs | 21.1 / 20.7 | 20.8 / 20.9 | 20.4 / 20.0 | model on the extracted core's parameters, worst of 16, from reset | met |
+| Bandwidth, jitter transfer −3 dB, dither | ≤ 6.25 MHz | 2.78 | 3.01 | 2.56 | model on the extracted core's parameters, every noise source on | met |
+| The same, integer tracking | ≤ 6.25 MHz | 5.27 | 5.55 | 4.77 | model on the extracted core's parameters, every noise source on | met |
+| Model against the transistor loop, 44 ps start, 34 cycles | ≤ 20 % | 4.67 | 7.05 | 5.05 | agree, extracted core and model | met |
+| DCO lowest frequency | ≤ 1.950 GHz | 1.829 | 1.759 | 1.905 | dco, extracted core | met |
+| DCO highest frequency | ≥ 2.050 GHz | 2.218 | 2.153 | 2.286 | dco, extracted core | met |
+| Acquisition span over largest PVT step | ≥ 1 | 2.82 | 2.83 | 2.80 | dco, extracted core | met |
+| Usable tracking span over largest acquisition step | ≥ 1 | 1.38 | 1.34 | 1.39 | dco, extracted core | met |
+| Tracking unit | 100 to 137.5 kHz (own row) | 118.4 | 129.6 | 104.8 | dco, extracted core | met (129.6 at ss −40 °C) |
+| Tank amplitude, tail at 80 %, every bank in | ≥ 0.5 V (own row) | 0.762 | 0.620 | 0.883 | dco, extracted core | met |
+| Supply pushing at 2 GHz | ≤ 25 MHz/V (own row) | 31.4 | 25.2 | 35.6 | dco, extracted core | not met, pending (27.4 at ss −40 °C) |
+| Tail pushing at 2 GHz | ≤ 8 MHz/mA (own row) | 5.21 | 4.07 | 5.66 | dco, extracted core | met (6.55 at ss −40 °C) |
+| Tail saturation margin while oscillating (mean of the tail node) | ≥ 0.15 V (own row) | 0.133 | 0.050 | 0.199 | dco, extracted core | not met at tt, ss and ss −40 °C (0.091), pending |
+| Replica mirror margin beyond saturation | ≥ 0.15 V (own row) | -0.088 | -0.134 | -0.044 | dco, extracted core | not met, pending (-0.090 at ss −40 °C) |
+| Small-signal start-up gain, tail at 80 % | ≥ 2.5 (own row) | 2.80 | 2.06 | 3.54 | dco, extracted core | not met at ss, pending (2.53 at ss −40 °C) |
+| Tail current at the PVT search's first count | ±0.5 % of settled (own row) | 0.15 to 0.36 | 0.12 to 0.36 | 0.27 to 0.42 | tail, −40 and 125 °C, 1.14 and 1.26 V, extracted core | met |
 | Divide ratio at 2.4 GHz | 32 | 32 | 32 | 32 | div, schematic, 0.25 V a side | met |
 | First divided edge after reset | 15 to 17 cycles (own row) | 15.41 | 16.72 | 15.18 | div, schematic | met |
 | div and clk125 edge order after reset | 1 (own row) | 1 | 1 | 1 | div, schematic | met |
@@ -72,21 +73,22 @@ and are marked so here.
 | Output duty cycle, worse of clk_p and clk_n | 47 to 53 % | 49.77 | 49.97 | 50.16 | clkbuf, schematic, 0.25 V a side | met |
 | Duty cycle, 30 mismatch samples, every sample | 47 to 53 % | 48.75 to 50.95 | 48.63 to 51.68 | 49.31 to 51.20 | clkbuf, schematic, 0.25 V a side | met |
 | Detector decision for div 5 ps early / late | 1 / 0 (own rows) | 1 / 0 | 1 / 0 | 1 / 0 | bbpd, div through div32's output cell, schematic | met (1 / 0 at ss −40 °C) |
-| Settling run, final phase error in the dither gear | ≤ 10 ps | 1.93 | 3.58 | 0.83 | settle, Verilog-A DCO and XSPICE divider fitted at the corner, transistor refbuf and bbpd | met |
+| Settling run, final phase error in the dither gear | ≤ 10 ps | 2.15 | 3.42 | 0.74 | settle, Verilog-A DCO fitted to the extracted core and XSPICE divider, transistor refbuf and bbpd | met |
 | Start phase of the settling run | ≥ 40 ps | 45.8 | 46.1 | 45.5 | settle | met |
-| DCO cycles per reference cycle, ten cycles in lock | 32 | 32 | 32 | 32 | inlock, every analog block as transistors | met |
-| Tracking code moves against a 5 ps error | 1 | 1 | 1 | 1 | inlock, every analog block as transistors | met |
-| Duty cycle at the sampling switches in lock | 47 to 53 % (own row) | 49.85 to 49.85 | 50.10 to 50.10 | 50.24 to 50.24 | inlock, the transistor DCO's own waveform | met |
+| DCO cycles per reference cycle, ten cycles in lock | 32 | 32 | 32 | 32 | inlock, every analog block as transistors, extracted core | met |
+| Tracking code moves against a 5 ps error | 1 | 1 | 1 | 1 | inlock, every analog block as transistors, extracted core | met |
+| Duty cycle at the sampling switches in lock | 47 to 53 % (own row) | 49.78 to 49.78 | 50.01 to 50.01 | 50.23 to 50.23 | inlock, the extracted DCO's own waveform | met |
+| Reference spur at 62.5 MHz | ≤ −40 dBc (stretch −45) | −70.8 | −71.1 | −68.8 | spur, extracted core played the model's locked codes | met |
+| Core start-up, extracted core alone, tail at 80 %, every bank in | ≥ 0.5 V | 0.768 | 0.624 | 0.888 | core (signoff/dco_core.toml), extracted core | met |
 | Logic bench: failures / cases / unknowns | 0 / ≥ 6 / 0 | 0 / 29 / 0 | | | logic, RTL in Icarus and Verilator | met |
-| Reference spur | ≤ −40 dBc | | | | spur | not built yet, pending |
 | Flow slack and violations | specification | | | | flow | not built yet, pending |
 | Total power | ≤ 90 mW | | | | loop + flow | not built yet, pending (needs the routed logic) |
 
 The loop run is the whole transistor loop at tt: 34 reference cycles after the
 divider's release, from preset codes in the track fast gear, with the
 controller's RTL in Icarus through d_cosim. Its presets and the reference's
-placement come from one probe of its own deck. The phase starts 44.80 ps late and
-ends within 5.87 ps over the last eight cycles. The loop deck holds 510 PSP
+placement come from one probe of its own deck. The phase starts 45.02 ps late and
+ends within 5.85 ps over the last eight cycles. The loop deck holds 510 PSP
 devices, 237 of them in the DCO core and 97 in the divider; the plot below is
 drawn by `tools/plot_loop.py` (what `make plot-loop` runs) from this run's
 waveform. The settle run enters
@@ -99,38 +101,32 @@ model prints the peaking beside them (3.8 to 4.8 dB with dither, up to 10.0 dB a
 a target fraction of 1/4 in integer mode) and the noiseless linearised figure,
 which gates nothing.
 
-`.ci/run` on the clean clone of 39ab928 took 67.1 minutes against the 70 that CI
-may take: 3.6 for the set-up and pytest (383 tests passed in eight processes),
-57.9 for the spec check on the machine's eight cores and 5.6 for the three planted
-faults after it. signoff starts the benches in the order of the specification's
-rows and gives each one of eight slots; the loop started 8 minutes in and ran 39,
-and the last in-lock run, whose rows come after the settle run's, got its slot
-only as the loop ended. Every command bench but the loop and the in-lock runs runs
-at a lower priority (model nice 5, settle 10, agree 15), so that the block decks
-and the loop take their cores first. Each fault was caught: the tracking bridge
-MIMs at a quarter of their area took the tracking unit to 207.7 kHz at ss and
-−40 °C against at most 137.5 (`dco_trk_unit_cold`), the detector's retiming flop
-on the SR latch's complement failed `bbpd_early` at every corner, and a
-first-order MASH gave 44 logic failures. The runs before it are in
-`doc/failures.rst` ("`.ci/run` over 70 minutes"). The table gives each bench's
-minutes in the 39ab928 run, summed over its runs and read from the run folders'
-file times under that run's load, where every core was busy for most of it and
-the lower-priority runs waited for the others.
+`.ci/run` on the clean clone of c809dde took 70 minutes, at the 70 that CI may take:
+2.8 minutes of pytest (438 tests in eight processes) after the set-up, 61.1 for the
+spec check of `signoff/thiloq.toml` on the machine's eight cores, with
+`signoff/dco_core.toml` (DRC, LVS, extraction, the core bench and the layout fault,
+about 2 minutes) beside it, and 6.2 for the three planted faults. The spur bench
+(three runs of about 13 CPU minutes) is the addition of this run, and CI has no
+margin left; the next cuts are inside the agree and settle benches. Each planted
+fault was caught, the layout fault (every tracking cell's right MIM at half its
+area) by LVS. The table gives each bench's minutes in that run, summed over its runs and read
+from the run folders' file times under the run's load.
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| agree | 3 | 150.7 | 52.1 |
-| settle | 3 | 91.3 | 32.7 |
-| inlock | 3 | 48.5 | 16.4 |
-| loop | 1 | 39.2 | 39.2 |
-| model | 3 | 37.8 | 13.0 |
-| dco | 4 | 33.3 | 9.3 |
-| bbpd | 4 | 12.0 | 3.4 |
-| div | 3 | 9.6 | 3.5 |
-| logic | 1 | 6.4 | 6.4 |
-| tail | 12 | 4.3 | 0.5 |
-| clkbuf | 93 | 3.2 | under 0.1 |
-| bias | 15 | 1.2 | 0.1 |
+| agree | 3 | 150.8 | 53.0 |
+| settle | 3 | 68.9 | 23.8 |
+| spur | 3 | 49.2 | 17.9 |
+| inlock | 3 | 45.9 | 16.7 |
+| model | 3 | 40.5 | 14.6 |
+| loop | 1 | 35.4 | 35.4 |
+| dco | 4 | 32.8 | 9.4 |
+| div | 3 | 9.1 | 3.2 |
+| bbpd | 4 | 9.1 | 2.4 |
+| logic | 1 | 4.5 | 4.5 |
+| tail | 12 | 4.3 | 0.4 |
+| clkbuf | 93 | 2.9 | 0.1 |
+| bias | 15 | 1.1 | 0.1 |
 
 ![Phase error of the transistor loop at tt](doc/loop_lock.png)
 
