@@ -320,6 +320,15 @@ Tracking table garbled at ss
    119.2 to 119.9 at tt and 107.6 to 109.5 at ff (first cells aside) in hand runs
    of the sign-off run's decks.
 
+Static plate bias tried and taken back
+   The tracking flop's inverted output floats while clk125 is low, and the plates'
+   charge coming back through their resistors lifted it from 0.13 to 0.38 V after
+   a switch-on (hand run of the staircase deck at ss, 1.6 ns clock pulse). A
+   separate inverter of the switch's gate for the plate bias removed that, but
+   with only a gate on it the flop's output then dipped at every rising clock
+   edge, and with the staircase's short pulses every cell switched on within
+   two slots. The cell keeps the flop's output on the resistors.
+
 Fixed capacitors through a 1 µm strip
    The first drawing put each fixed capacitor under one bus and took its bottom
    plate to the other bus on a 1 µm Metal5 strip 110 µm long, about 9 Ω in series
