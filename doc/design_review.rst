@@ -394,8 +394,12 @@ controller's registers and the estimates and are not taken yet.
        loads (those wires, div32's input stage and the whole clkbuf with its
        sampling switches) are one include, ``benches/tank_load.sp``, that the dco bench and
        the characterisation's fixture use, so the bank tables, the fitted
-       behavioural DCO and the loop see the same tank.
-     - The loop bench and the in-lock bench print the free-running frequency
+       behavioural DCO and the loop see the same tank. Since the core was drawn, its own
+       wiring (about 250 fF on each tank node) comes from its extraction in
+       every deck that holds it, in place of the 40 fF a side it carried as an
+       estimate.
+     - Every bench of the sign-off run of c809dde simulated the extracted
+       core (run). The loop bench and the in-lock bench print the free-running frequency
        at the presets against the tables (run; in hand runs the loop's DCO ran
        141 kHz below the table at tt, and the in-lock bench's 36 kHz below,
        455 kHz above and 1.24 MHz below it at tt, ss and ff, which stays open

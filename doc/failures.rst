@@ -320,6 +320,15 @@ Tracking table garbled at ss
    119.2 to 119.9 at tt and 107.6 to 109.5 at ff (first cells aside) in hand runs
    of the sign-off run's decks.
 
+Tail bench without an operating point at ff and -40 C
+   On the extracted core the tail bench's operating point at ff, −40 °C and
+   1.14 V failed (gmin and source stepping both failed, and ngspice's transient
+   fallback found the state with no tail current), which stopped the sign-off
+   run of ef09e7e. The same deck converged with the extraction's capacitors left
+   out, and with the shunt to ground at every node raised from 1 pS to 100 pS
+   (``rshunt`` of 1e10). The bench uses 1e10 now: the settled tail moved by 0.15 %
+   in that hand run, and the operating point and the transient share the shunt.
+
 Static plate bias tried and taken back
    The tracking flop's inverted output floats while clk125 is low, and the plates'
    charge coming back through their resistors lifted it from 0.13 to 0.38 V after

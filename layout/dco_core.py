@@ -411,66 +411,16 @@ def tracking_cell(layout, name, inner):
         ("pmos", 0.45, 1, ["vdd", "on"], ["b"]),
         ("ntap1", "vdd"),
     ]
-    pins = []
-    x = -0.405
-    well = None
-    for entry in devices:
-        if entry[0] is None:
-            x += entry[1]
-            continue
-        if entry[0] in ("ptap1", "ntap1"):
-            size = 0.6 if entry[0] == "ptap1" else 1.0
-            tap(cell, entry[0], x, y_device, size, size)
-            centre = x + size / 2
-            cell.box("Metal1", centre - 0.155, y_device + size / 2 - 0.155, centre + 0.155, y_device + size / 2 + 0.155)
-            cell.box("Via1", centre - 0.095, y_device + size / 2 - 0.095, centre + 0.095, y_device + size / 2 + 0.095)
-            pins.append(("up", entry[1], centre, y_device + size / 2 - 0.145))
-            x += size + 0.8
-            continue
-        kind, width, fingers, strips, gates = entry
-        if kind == "pmos" and well is None:
-            well = x - 0.5
-        device = Finger(layout, cell, kind, width, fingers, x, y_device, strips, gates)
-        pins += device.pins
-        x = device.x2 + 0.9
-    cell.box("NWell", well, y_device - 0.75, x - 0.8 + 0.3, y_device + 1.3)
-
     # tracks: gate nets below the row, source and drain nets above it
     gate_tracks = {"b": 2.6, "on": 3.2, "x": 3.8, "y": 4.4, "clock": 5.0, "trk": 5.6}
     strip_tracks = {"left": 7.6, "right": 8.2, "x": 8.8, "y": 9.4, "b": 10.0, "on": 10.6, "vss": 11.2, "vdd": 11.8}
-    risers = {"x": x + 0.2, "y": x + 1.0, "on": x + 1.8, "b": None}
-    spans = {}
-    for direction, net, px, py in pins:
-        track = (strip_tracks if direction == "up" else gate_tracks)[net]
-        cell.box("Metal2", px - 0.12, min(py, track - 0.145), px + 0.12, max(py, track + 0.145))
-        cell.box("Via2", px - 0.095, track - 0.095, px + 0.095, track + 0.095)
-        spans.setdefault((direction, net), []).append(px)
-    spans[("up", "left")].append(-2.65)
-    spans[("up", "right")].append(2.65)
-    spans[("up", "b")] += [5.92]
-    spans[("down", "b")] += [5.92] + far_heads
-    spans[("down", "clock")].append(CLOCK_TRUNK[1])
-    spans[("up", "vdd")].append(VDD_TRUNK[1])
-    spans[("up", "vss")].append(VSS_TRUNK[0])
-    for net, rx in risers.items():
-        if rx is not None:
-            spans[("up", net)].append(rx)
-            spans[("down", net)].append(rx)
-    for (direction, net), xs in spans.items():
-        track = (strip_tracks if direction == "up" else gate_tracks)[net]
-        cell.box("Metal3", min(xs) - 0.2, track - 0.15, max(xs) + 0.2, track + 0.15)
-
-    def riser(rx, y1, y2, vias):
-        cell.box("Metal4", rx - 0.15, y1, rx + 0.15, y2)
-        for vy in vias:
-            cell.box("Via3", rx - 0.095, vy - 0.095, rx + 0.095, vy + 0.095)
-
-    for net, rx in risers.items():
-        if rx is not None:
-            riser(rx, gate_tracks[net] - 0.2, strip_tracks[net] + 0.2, [gate_tracks[net], strip_tracks[net]])
-    riser(5.92, gate_tracks["b"] - 0.2, strip_tracks["b"] + 0.2, [gate_tracks["b"], strip_tracks["b"]])
-    riser(-2.65, 0.7, strip_tracks["left"] + 0.2, [strip_tracks["left"]])
-    riser(2.65, 0.7, strip_tracks["right"] + 0.2, [strip_tracks["right"]])
+    links = {"x": None, "y": None, "on": None, "b": 5.92}
+    extra = [(("up", "left"), -2.65), (("up", "right"), 2.65), (("down", "clock"), CLOCK_TRUNK[1]),
+             (("up", "vdd"), VDD_TRUNK[1]), (("up", "vss"), VSS_TRUNK[0])]
+    extra += [(("down", "b"), far) for far in far_heads]
+    _, spans = device_row(layout, cell, devices, -0.405, y_device, gate_tracks, strip_tracks, links, extra)
+    riser(cell, "Metal4", -2.65, 0.7, strip_tracks["left"] + 0.2, [strip_tracks["left"]])
+    riser(cell, "Metal4", 2.65, 0.7, strip_tracks["right"] + 0.2, [strip_tracks["right"]])
     cell.box("Via3", CLOCK_TRUNK[0] + 0.055, gate_tracks["clock"] - 0.095, CLOCK_TRUNK[1] - 0.055, gate_tracks["clock"] + 0.095)
     cell.box("Via3", VDD_TRUNK[0] + 0.3, strip_tracks["vdd"] - 0.095, VDD_TRUNK[0] + 0.49, strip_tracks["vdd"] + 0.095)
 
@@ -487,6 +437,7 @@ def tracking_cell(layout, name, inner):
 
 # A row of Finger devices and taps with its two channels of Metal3 tracks. Entries are
 # (kind, width, fingers, strip nets, gate nets[, length]), (tap kind, net) or (None, gap).
+# Each link is a Metal4 riser joining a net's two tracks; one at None goes after the row.
 def device_row(layout, cell, entries, x, y_device, gate_tracks, strip_tracks, links, extra=()):
     pins = []
     wells = []
@@ -519,6 +470,8 @@ def device_row(layout, cell, entries, x, y_device, gate_tracks, strip_tracks, li
         x = device.x2 + 0.9
     for x1, x2 in wells:
         cell.box("NWell", x1, y_device - 0.75, x2, top + 0.85)
+    after = [net for net, rx in links.items() if rx is None]
+    links = dict(links, **{net: x + 0.2 + 0.8 * index for index, net in enumerate(after)})
 
     spans = {}
     for direction, net, px, py in pins:
