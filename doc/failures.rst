@@ -346,6 +346,15 @@ Fixed capacitors through a 1 µm strip
    the nearer bus and each top plate reaches the far bus on a 25 µm TopMetal1
    strap (the kit wants a slit in TopMetal1 over 30 µm).
 
+Tail rows beyond the latch-up distance
+   Each of the tail's ten rows is 43 µm of N+ Activ with a substrate tie at each
+   end, so the middle 21.5 µm of the rows at the bottom (away from the pair's
+   ties) lay more than 20 µm from any tie, against the kit's rule LU.b. The
+   deck's check, which flags only a region wholly beyond that distance, passed
+   it. Each row now has a tie its whole length under its ground line, 0.35 µm
+   below the active, and the farthest N+ Activ in the cell is 13.5 µm from a tie
+   (hand run on the GDS).
+
 Tail shorted to ground
    The substrate ties between the NMOS pair's fingers were first joined to the
    row's Metal1 source line, which is the tail node. LVS showed it as a tail

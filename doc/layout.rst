@@ -39,7 +39,9 @@ From the bottom up:
        5 kΩ gate resistors and the replica's 0.6 pF beside them
    * - Tail
      - The 1360 µm tail in ten rows of 68 fingers, its drains up to the pair's
-       sources on four Metal3 lines, its gates on three Metal4 lines
+       sources on four Metal3 lines, its gates on three Metal4 lines; a substrate
+       tie runs the length of each row under its ground line, beside one at each
+       end
    * - Pair
      - NMOS row, then a Metal3 band (``tank_p``) under a Metal4 band
        (``tank_n``) that reach the buses, then the PMOS row turned over. Each
@@ -112,3 +114,13 @@ loads, from rest. ``core_startup`` holds its peak differential amplitude to at
 least 0.5 V at tt, ss and ff. The planted layout fault
 (``tests/faults/tracking_mim_half_area.patch``) draws every tracking cell's right
 MIM at half its area, and LVS must refuse it.
+
+The kit's rule LU.b puts every part of N+ Activ outside NWell within 20 µm of a
+substrate tie. The deck's own check of it, which ``signoff`` runs, flags only an
+N+ region that lies wholly beyond 20 µm of a tie, so a long row with ties at its
+ends alone passes there while its middle breaks the rule. No step of CI checks
+LU.b for every part of the N+ Activ. A hand run on the GDS of this drawing,
+which grew the ties in steps of 0.25 µm with KLayout's region functions, found
+every part of the N+ Activ outside NWell within 13.5 µm of a substrate tie (the
+farthest in the PVT bank's largest switch), and every part of the P+ Activ inside
+NWell within 20 µm of a well tie (LU.a).

@@ -614,6 +614,10 @@ def core(layout, top):
             x = tail_x - 1.3 if side < 0 else tail_x + tail.width + 0.7
             tap(c, "ptap1", x, y, 0.6, 2.0)
             c.box("Metal1", x + 0.17, y - 0.6, x + 0.43, y + 1.8)
+        # a substrate tie the length of the row under its source line, 0.35 um below the
+        # active: the row is 43 um long, and ties at its ends alone would leave the middle
+        # 21.5 um of it beyond 20 um from a tie (LU.b)
+        tap(c, "ptap1", tail_x, y - 0.95, tail.width, 0.6)
         c.box("Metal1", tail_x - 1.3, y - 0.7, tail_x + tail.width + 1.3, y - 0.3)
         for xl in lines_tail:
             c.box("Via2", xl - 0.095, terms["drain"].cy - 0.095, xl + 0.095, terms["drain"].cy + 0.095)
