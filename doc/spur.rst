@@ -125,7 +125,7 @@ Results
 -------
 
 The figures below come from the spur bench of the sign-off run that ``.ci/run``
-made on a clean clone of commit c809dde, on the extracted core (the layout's
+made on a clean clone of commit ce8d9c9, on the extracted core (the layout's
 netlist with its parallel fingers merged), the core driven by the model's codes.
 The three corners ran beside the rest of the sign-off run.
 
@@ -140,36 +140,41 @@ The three corners ran beside the rest of the sign-off run.
      - Codes (preset)
      - Bench CPU
    * - tt
-     - −70.8
-     - −71.0, −70.8
-     - −70.6
+     - −86.8
+     - −87.3, −86.8
+     - −87.5
      - 2.0001 GHz
-     - 3 to 4 (3.40)
-     - 13.9 min
+     - 3 to 4 (3.38)
+     - 9.8 min
    * - ss
-     - −71.1
-     - −71.6, −71.1
-     - −71.1
+     - −73.2
+     - −74.0, −73.2
+     - −73.3
      - 2.0001 GHz
-     - 5 to 7 (5.86)
-     - 12.6 min
+     - 5 to 7 (5.85)
+     - 9.1 min
    * - ff
-     - −68.8
-     - −68.8, −68.9
-     - −68.7
+     - −70.9
+     - −70.9, −71.1
+     - −70.9
      - 2.0000 GHz
-     - 9 to 11 (10.30)
-     - 14.2 min
+     - 10 to 11 (10.26)
+     - 10.1 min
 
-Each bench's CPU splits into 3.5 to 4.2 minutes of characterisation, a quarter of
-a minute for the slice, and 8.7 to 9.8 minutes for the 320 ns deck of 347 MOS
+Each bench's CPU splits into 2.9 to 3.4 minutes of characterisation, a third of
+a minute for the slice, and 5.8 to 6.7 minutes for the 320 ns deck of 347 MOS
 devices, under the load of the whole sign-off run. The window lets the carrier
-leak −121.7 dB into the 62.5 MHz bins, 47 dB below the lowest sideband measured.
+leak −121.7 dB into the 62.5 MHz bins, 34 dB below the lowest sideband measured.
+The run of c809dde, on the core before each tail row got its full-length
+substrate tie (which moved no tank capacitance in the extraction), gave −70.8,
+−71.1 and −68.8 dBc from presets of 3.40, 5.86 and 10.30 units. What moved the
+tt bin by 16 dB between the two runs has not been found; the figure is the level
+of one 3.3 MHz bin, which holds the dither's shaped noise as well as a line.
 
 On the schematic (commit ada11bc, before the drawing) the same bench gave −81.5,
-−71.8 and −96.9 dBc at tt, ss and ff. The drawn core's sidebands are higher at tt
-and ff. The two runs played different code sequences (the presets moved with the
-drawn banks), so they do not compare like for like, and the split between the
+−71.8 and −96.9 dBc at tt, ss and ff. The drawn core's sideband in the run of
+ce8d9c9 is higher at ff and lower at tt and ss. The two runs played different
+code sequences (the presets moved with the drawn banks), so they do not compare like for like, and the split between the
 codes' own content and the flops' coupling on the drawn core has not been
 measured.
 

@@ -25,7 +25,7 @@ def main(source, target, vdd=1.2):
     axis.axhline(0, color="0.5", linewidth=0.5)
     axis.set_xlabel("reference cycle after the divider release")
     axis.set_ylabel("div - ref (ps)")
-    axis.set_title("Loop bench of the sign-off run at tt, track fast gear (schematic)", fontsize=9)
+    axis.set_title("Loop bench of the sign-off run at tt, track fast gear (extracted DCO core)", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 

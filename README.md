@@ -28,7 +28,7 @@ loop.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/thiloq.toml`, the one
-that `.ci/run` made on a clean clone of commit c809dde with an empty HOME. The DCO
+that `.ci/run` made on a clean clone of commit ce8d9c9 with an empty HOME. The DCO
 core is simulated from its extracted layout (Magic's capacitance with parallel
 fingers merged, `doc/layout.rst`) and every other block from its schematic. That
 run ended in SIGNOFF OPEN: every item that failed stands in `signoff/pending`.
@@ -40,26 +40,26 @@ and are marked so here.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
-| Lock on transistors, final phase error | ≤ 10 ps | 5.85 ps | | | loop, extracted core | met |
+| Lock on transistors, final phase error | ≤ 10 ps | 5.19 ps | | | loop, extracted core | met |
 | Start phase of that run | ≥ 40 ps | 45.02 ps | | | loop, extracted core | met |
 | Analog power in that run | reported | 12.11 mW | | | loop, last 16 cycles, extracted core | printed |
-| In-lock run, largest phase error over its ten cycles | ≤ 11.6 ps (own row) | 5.27 | 7.41 | 5.24 | inlock, every analog block as transistors, extracted core | met |
-| Integrated jitter, 10 kHz to 31.25 MHz, dither | ≤ 1.5 ps (stretch 1.1) | 0.425 | 0.444 | 0.396 | model on the extracted core's parameters, random part estimated | met |
-| The same, integer tracking | reported | 1.19 | 1.28 | 1.08 | model on the extracted core's parameters, random part estimated | printed |
-| Deterministic jitter, dither | ≤ 2.0 ps | 1.79 | 1.80 | 1.78 | model on the extracted core's parameters, noiseless, worse of the corner's own unit and 137.5 kHz | met |
-| Deterministic jitter, integer tracking | ≤ 6.0 ps | 4.83 | 4.85 | 4.80 | model on the extracted core's parameters, noiseless, worse of the corner's own unit and 137.5 kHz | met |
-| Cold start to lock, dither / integer | ≤ 30 µs | 21.1 / 20.7 | 20.8 / 20.9 | 20.4 / 20.0 | model on the extracted core's parameters, worst of 16, from reset | met |
-| Bandwidth, jitter transfer −3 dB, dither | ≤ 6.25 MHz | 2.78 | 3.01 | 2.56 | model on the extracted core's parameters, every noise source on | met |
-| The same, integer tracking | ≤ 6.25 MHz | 5.27 | 5.55 | 4.77 | model on the extracted core's parameters, every noise source on | met |
-| Model against the transistor loop, 44 ps start, 34 cycles | ≤ 20 % | 4.67 | 7.05 | 5.05 | agree, extracted core and model | met |
+| In-lock run, largest phase error over its ten cycles | ≤ 11.6 ps (own row) | 5.24 | 7.31 | 5.20 | inlock, every analog block as transistors, extracted core | met |
+| Integrated jitter, 10 kHz to 31.25 MHz, dither | ≤ 1.5 ps (stretch 1.1) | 0.423 | 0.447 | 0.393 | model on the extracted core's parameters, random part estimated | met |
+| The same, integer tracking | reported | 1.18 | 1.29 | 1.08 | model on the extracted core's parameters, random part estimated | printed |
+| Deterministic jitter, dither | ≤ 2.0 ps | 1.79 | 1.78 | 1.81 | model on the extracted core's parameters, noiseless, worse of the corner's own unit and 137.5 kHz | met |
+| Deterministic jitter, integer tracking | ≤ 6.0 ps | 4.82 | 4.84 | 4.81 | model on the extracted core's parameters, noiseless, worse of the corner's own unit and 137.5 kHz | met |
+| Cold start to lock, dither / integer | ≤ 30 µs | 20.7 / 20.5 | 20.8 / 20.9 | 20.1 / 19.7 | model on the extracted core's parameters, worst of 16, from reset | met |
+| Bandwidth, jitter transfer −3 dB, dither | ≤ 6.25 MHz | 2.79 | 3.01 | 2.58 | model on the extracted core's parameters, every noise source on | met |
+| The same, integer tracking | ≤ 6.25 MHz | 5.12 | 5.55 | 4.56 | model on the extracted core's parameters, every noise source on | met |
+| Model against the transistor loop, 44 ps start, 34 cycles | ≤ 20 % | 6.94 | 11.09 | 4.26 | agree, extracted core and model | met |
 | DCO lowest frequency | ≤ 1.950 GHz | 1.829 | 1.759 | 1.905 | dco, extracted core | met |
 | DCO highest frequency | ≥ 2.050 GHz | 2.218 | 2.153 | 2.286 | dco, extracted core | met |
 | Acquisition span over largest PVT step | ≥ 1 | 2.82 | 2.83 | 2.80 | dco, extracted core | met |
 | Usable tracking span over largest acquisition step | ≥ 1 | 1.38 | 1.34 | 1.39 | dco, extracted core | met |
-| Tracking unit | 100 to 137.5 kHz (own row) | 118.4 | 129.6 | 104.8 | dco, extracted core | met (129.6 at ss −40 °C) |
+| Tracking unit | 100 to 137.5 kHz (own row) | 118.3 | 129.5 | 104.7 | dco, extracted core | met (129.5 at ss −40 °C) |
 | Tank amplitude, tail at 80 %, every bank in | ≥ 0.5 V (own row) | 0.762 | 0.620 | 0.883 | dco, extracted core | met |
 | Supply pushing at 2 GHz | ≤ 25 MHz/V (own row) | 31.4 | 25.2 | 35.6 | dco, extracted core | not met, pending (27.4 at ss −40 °C) |
-| Tail pushing at 2 GHz | ≤ 8 MHz/mA (own row) | 5.21 | 4.07 | 5.66 | dco, extracted core | met (6.55 at ss −40 °C) |
+| Tail pushing at 2 GHz | ≤ 8 MHz/mA (own row) | 5.21 | 4.07 | 5.66 | dco, extracted core | met (6.54 at ss −40 °C) |
 | Tail saturation margin while oscillating (mean of the tail node) | ≥ 0.15 V (own row) | 0.133 | 0.050 | 0.199 | dco, extracted core | not met at tt, ss and ss −40 °C (0.091), pending |
 | Replica mirror margin beyond saturation | ≥ 0.15 V (own row) | -0.088 | -0.134 | -0.044 | dco, extracted core | not met, pending (-0.090 at ss −40 °C) |
 | Small-signal start-up gain, tail at 80 % | ≥ 2.5 (own row) | 2.80 | 2.06 | 3.54 | dco, extracted core | not met at ss, pending (2.53 at ss −40 °C) |
@@ -71,14 +71,14 @@ and are marked so here.
 | Bias settling after the supply ramp | ≤ 1000 ns | 528 | 784 | 387 | bias, schematic | met |
 | Bias current at −40 and 125 °C, 1.14 and 1.26 V | 85 to 115 µA (own row) | 98.99 to 101.75 | 94.98 to 98.94 | 102.56 to 107.53 | bias, schematic | met |
 | Output duty cycle, worse of clk_p and clk_n | 47 to 53 % | 49.77 | 49.97 | 50.16 | clkbuf, schematic, 0.25 V a side | met |
-| Duty cycle, 30 mismatch samples, every sample | 47 to 53 % | 48.75 to 50.95 | 48.63 to 51.68 | 49.31 to 51.20 | clkbuf, schematic, 0.25 V a side | met |
+| Duty cycle, 30 mismatch samples, every sample | 47 to 53 % | 48.16 to 50.95 | 47.73 to 51.68 | 48.91 to 51.20 | clkbuf, schematic, 0.25 V a side | met |
 | Detector decision for div 5 ps early / late | 1 / 0 (own rows) | 1 / 0 | 1 / 0 | 1 / 0 | bbpd, div through div32's output cell, schematic | met (1 / 0 at ss −40 °C) |
-| Settling run, final phase error in the dither gear | ≤ 10 ps | 2.15 | 3.42 | 0.74 | settle, Verilog-A DCO fitted to the extracted core and XSPICE divider, transistor refbuf and bbpd | met |
+| Settling run, final phase error in the dither gear | ≤ 10 ps | 1.97 | 3.35 | 0.86 | settle, Verilog-A DCO fitted to the extracted core and XSPICE divider, transistor refbuf and bbpd | met |
 | Start phase of the settling run | ≥ 40 ps | 45.8 | 46.1 | 45.5 | settle | met |
 | DCO cycles per reference cycle, ten cycles in lock | 32 | 32 | 32 | 32 | inlock, every analog block as transistors, extracted core | met |
 | Tracking code moves against a 5 ps error | 1 | 1 | 1 | 1 | inlock, every analog block as transistors, extracted core | met |
-| Duty cycle at the sampling switches in lock | 47 to 53 % (own row) | 49.78 to 49.78 | 50.01 to 50.01 | 50.23 to 50.23 | inlock, the extracted DCO's own waveform | met |
-| Reference spur at 62.5 MHz | ≤ −40 dBc (stretch −45) | −70.8 | −71.1 | −68.8 | spur, extracted core played the model's locked codes | met |
+| Duty cycle at the sampling switches in lock | 47 to 53 % (own row) | 49.78 to 49.79 | 50.01 to 50.02 | 50.23 to 50.23 | inlock, the extracted DCO's own waveform | met |
+| Reference spur at 62.5 MHz | ≤ −40 dBc (stretch −45) | −86.8 | −73.2 | −70.9 | spur, extracted core played the model's locked codes | met |
 | Core start-up, extracted core alone, tail at 80 %, every bank in | ≥ 0.5 V | 0.768 | 0.624 | 0.888 | core (signoff/dco_core.toml), extracted core | met |
 | Logic bench: failures / cases / unknowns | 0 / ≥ 6 / 0 | 0 / 29 / 0 | | | logic, RTL in Icarus and Verilator | met |
 | Flow slack and violations | specification | | | | flow | not built yet, pending |
@@ -88,45 +88,44 @@ The loop run is the whole transistor loop at tt: 34 reference cycles after the
 divider's release, from preset codes in the track fast gear, with the
 controller's RTL in Icarus through d_cosim. Its presets and the reference's
 placement come from one probe of its own deck. The phase starts 45.02 ps late and
-ends within 5.85 ps over the last eight cycles. The loop deck holds 510 PSP
+ends within 5.19 ps over the last eight cycles. The loop deck holds 510 PSP
 devices, 237 of them in the DCO core and 97 in the divider; the plot below is
 drawn by `tools/plot_loop.py` (what `make plot-loop` runs) from this run's
 waveform. The settle run enters
 track mid at cycle 130 and the dither gear at cycle 195 at every corner and stays
-there; the agree run keeps the model's decisions equal to the loop's on 22 to 28
+there; the agree run keeps the model's decisions equal to the loop's on 18 to 22
 of its 34 edges, with the model's DCO fitted over 8 cycles of identical codes
-(0.05 to 0.19 ps rms). The bandwidth rows hold for a 62.5 MHz reference crystal
+(0.07 to 0.11 ps rms). The bandwidth rows hold for a 62.5 MHz reference crystal
 with −130 dBc/Hz at 1 kHz, −145 dBc/Hz at 10 kHz and a −150 dBc/Hz floor; the
-model prints the peaking beside them (3.8 to 4.8 dB with dither, up to 10.0 dB at
+model prints the peaking beside them (4.1 to 4.9 dB with dither, up to 9.8 dB at
 a target fraction of 1/4 in integer mode) and the noiseless linearised figure,
 which gates nothing.
 
-`.ci/run` on the clean clone of c809dde took 70 minutes, at the 70 that CI may take:
-2.8 minutes of pytest (438 tests in eight processes) after the set-up, 61.1 for the
+`.ci/run` on the clean clone of ce8d9c9 took 47 minutes of the 70 that CI may take:
+2.1 minutes of pytest (438 tests in eight processes) after the set-up, 40.3 for the
 spec check of `signoff/thiloq.toml` on the machine's eight cores, with
 `signoff/dco_core.toml` (DRC, LVS, extraction, the core bench and the layout fault,
-about 2 minutes) beside it, and 6.2 for the three planted faults. The spur bench
-(three runs of about 13 CPU minutes) is the addition of this run, and CI has no
-margin left; the next cuts are inside the agree and settle benches. Each planted
-fault was caught, the layout fault (every tracking cell's right MIM at half its
-area) by LVS. The table gives each bench's minutes in that run, summed over its runs and read
-from the run folders' file times under the run's load.
+about 1.5 minutes) beside it, and 3.6 for the three planted faults. The run of
+c809dde, with the same benches, took 70 minutes on the machine of that day. Each
+planted fault was caught, the layout fault (every tracking cell's right MIM at half
+its area) by LVS. The table gives each bench's minutes in the run of ce8d9c9, summed
+over its runs and read from the run folders' file times under the run's load.
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| agree | 3 | 150.8 | 53.0 |
-| settle | 3 | 68.9 | 23.8 |
-| spur | 3 | 49.2 | 17.9 |
-| inlock | 3 | 45.9 | 16.7 |
-| model | 3 | 40.5 | 14.6 |
-| loop | 1 | 35.4 | 35.4 |
-| dco | 4 | 32.8 | 9.4 |
-| div | 3 | 9.1 | 3.2 |
-| bbpd | 4 | 9.1 | 2.4 |
-| logic | 1 | 4.5 | 4.5 |
-| tail | 12 | 4.3 | 0.4 |
-| clkbuf | 93 | 2.9 | 0.1 |
-| bias | 15 | 1.1 | 0.1 |
+| agree | 3 | 99.4 | 35.1 |
+| settle | 3 | 45.4 | 15.5 |
+| spur | 3 | 32.6 | 11.4 |
+| inlock | 3 | 30.5 | 10.4 |
+| model | 3 | 26.5 | 9.4 |
+| loop | 1 | 23.5 | 23.5 |
+| dco | 4 | 21.6 | 6.0 |
+| bbpd | 4 | 6.6 | 1.8 |
+| div | 3 | 5.9 | 2.1 |
+| tail | 12 | 2.9 | 0.4 |
+| logic | 1 | 2.8 | 2.8 |
+| clkbuf | 93 | 2.2 | under 0.1 |
+| bias | 15 | 0.7 | 0.1 |
 
 ![Phase error of the transistor loop at tt](doc/loop_lock.png)
 
@@ -138,9 +137,9 @@ noise reaches the phase through the ISF's rms value and its flicker through the
 ISF's DC part (Hajimiri and Lee, "A General Theory of Phase Noise in Electrical
 Oscillators"), and the tail's current noise, fitted to white and flicker from
 1 kHz to 10 MHz, reaches it through the measured tail pushing. The
-characterisation's estimate of the DCO's phase noise at 1 MHz is −126.1, −125.9
-and −124.0 dBc/Hz at tt, ss and ff, and the model's, from the same parts,
-−126.5, −126.4 and −124.2; the pair and the tail's pushing give most of it. The
+characterisation's estimate of the DCO's phase noise at 1 MHz is −126.4, −126.2
+and −124.6 dBc/Hz at tt, ss and ff, and the model's, from the same parts,
+−126.9, −126.7 and −124.8; the pair and the tail's pushing give most of it. The
 reference is taken as the crystal stated above, and gives most of the integrated
 jitter.
 
@@ -260,14 +259,15 @@ loop.
 
 ## Known issues
 
-- Supply pushing is over its 25 MHz/V budget at every corner (26.6 to 33.8 MHz/V,
-  28.4 at ss and −40 °C), because the tank is voltage-limited and its swing
-  follows the supply. The tail's saturation margin while oscillating is short at
-  tt and ss, and the start-up gain at ss is 2.04 against 2.5. The tail margin row
+- Supply pushing is over its 25 MHz/V budget at every corner (25.2 to 35.6 MHz/V,
+  27.4 at ss and −40 °C, dco bench on the extracted core in the sign-off run of
+  ce8d9c9), because the tank is voltage-limited and its swing follows the
+  supply. The tail's saturation margin while oscillating is short at tt and ss,
+  and the start-up gain at ss is 2.06 against 2.5 (same run). The tail margin row
   reads the tail node's mean; the dco bench prints its lowest point over the
-  cycle beside it (`tail_min_margin_osc_v`), which lies 0.033 V below the tail's
-  Vdsat at ss, 0.003 V below at ss and −40 °C, and 0.006 and 0.029 V above at tt
-  and ff. `doc/failures.rst` records what was tried.
+  cycle beside it (`tail_min_margin_osc_v`), which in that run lies 0.037 V below
+  the tail's Vdsat at ss, 0.009 V below at ss and −40 °C, and 0.004 and 0.027 V
+  above at tt and ff. `doc/failures.rst` records what was tried.
 - The NMOS gate replica's PMOS mirror runs in triode at every corner (−0.044 to
   −0.134 V of margin beyond saturation against 0.15 V), because the replica asks
   for a gate bias above the supply at ss. The four attempts that saturate it cost
@@ -286,9 +286,9 @@ loop.
   A matched `div` and `div_b` from one retiming latch in div32 is the route not
   yet built, and a wire well off the top level's 15 fF estimate moves the
   threshold.
-- The integer mode's jitter transfer peaks by up to 10.0 dB at a target
-  fraction of 1/4 (model bench, `bw_int_largest_peaking_db`, at ss), which no row
-  gates; its −3 dB bandwidth is within the limit.
+- The integer mode's jitter transfer peaks by up to 9.8 dB at a target
+  fraction of 1/4 (model bench, `bw_int_largest_peaking_db`, at tt, sign-off run
+  of ce8d9c9), which no row gates; its −3 dB bandwidth is within the limit.
 - From a 44 ps start every decision is late until the crossing near cycle 20, so
   the agree bench cannot see one more cycle of loop latency (10.6 % against the
   unchanged model, `doc/failures.rst`); the latency tests in
@@ -308,6 +308,11 @@ loop.
   thickest metal; they carry the pair's current, not the tank's, but their
   resistance is not in the capacitance-only extraction. The PVT bank's plates
   still reach their switches through about 48 µm of Metal1 and Metal2 each side.
-- The tracking unit sits 2.6 % over its 100 kHz floor at ff in the run at
-  1.8 µm that set the retrim; `doc/failures.rst` ("DCO core layout") has the steps.
+- The tracking unit sits 4.7 % over its 100 kHz floor at ff (104.7 kHz, dco
+  bench on the extracted core, sign-off run of ce8d9c9); `doc/failures.rst`
+  ("DCO core layout") has the steps of its retrim.
+- No step of CI checks the kit's latch-up rule LU.b for every part of the N+
+  Activ: `signoff` runs the kit deck's LU.b, which flags only a region wholly
+  beyond 20 µm of a substrate tie. A hand run on the drawn core found every part
+  within 13.5 µm (`doc/layout.rst`, "Checks").
 - The flow bench is not built yet and its rows stand in `signoff/pending`.
